@@ -1,0 +1,40 @@
+CONFIG := signoff/mobius_vane.toml
+STATE ?= 00000
+CORNER ?= tt
+VIEW ?= schematic
+SIM := build/signoff/mobius_vane.sim.chain/spec/chain/$(CORNER)
+
+.PHONY: deps sparams phase-error stage test pytest signoff
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# MAIN JOB
+sparams: deps
+	signoff sim $(CONFIG) chain --corner $(CORNER) --schematic
+	mkdir -p build/sparams
+	python3 -m mobius_vane.touchstone $(SIM) $(STATE) build/sparams/mobius_vane_$(STATE)_$(CORNER).s2p
+
+phase-error: deps
+	@test "$(VIEW)" = schematic || { echo "VIEW=$(VIEW): the core is not drawn yet, only VIEW=schematic exists" >&2; exit 1; }
+	signoff sim $(CONFIG) chain --corner $(CORNER) --schematic
+	python3 -m mobius_vane.chain_report --table $(SIM)
+
+# one stage wrapper between 50 ohm ports, e.g. make stage STAGE=tee45
+stage: deps
+	signoff sim $(CONFIG) stage_$(STAGE) --corner $(CORNER) --schematic
+
+# TESTS
+test: pytest signoff
+
+pytest: deps
+	python3 -m pytest -q tests
+
+signoff: deps
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,22 @@
+* tee22: 22.5 degree switched low-pass T
+.subckt tee22 in mid out tank bit vdd vss
+
+* SWITCHES
+xbypass in gate_bypass out vss sg13_lv_nmos w=67u l=0.13u ng=13   ; 10 ohm on, junctions set the links
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=20u l=0.13u ng=4    ; 35 ohm on, off capacitance sets the tank
+
+* SHUNT CAP
+xcap mid tank cap_cmim w=3.25u l=3.25u                            ; 16 fF, retuned for the switch parasitics
+
+* GATE DRIVE
+xr_bypass gate_bypass bit_n vss rppd w=0.5u l=15u                 ; 8 kohm, far above the gate reactance
+xr_shunt gate_shunt bit vss rppd w=0.5u l=15u
+xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u
+xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* WIRE LOAD ESTIMATE
+cw_in in vss 2f
+cw_mid mid vss 2f
+cw_out out vss 2f
+cw_tank tank vss 2f
+.ends tee22

@@ -1,0 +1,104 @@
+Design review findings
+======================
+
+The architecture was reviewed before any design work by reviewers who had only
+the requirements and the plan. Each finding below was shown with a failing
+case. The table keeps what we did about it and which bench, row or test covers
+it in this repository. A cover that is not built yet is named by its key in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - high
+     - Each pi stage's switch junction carries two switch junctions and the
+       off path (20 to 30 fF). With nothing to tune it, the chain's output
+       return loss falls to 5 to 6 dB.
+     - A shunt junction inductor from ``in`` and ``out`` of each pi stage to
+       ``vss``, tuned on the stage bench. It also gives the port its DC return.
+     - Stage benches ``stage_pi180`` and ``stage_pi90`` (return loss in both
+       states). Rows ``input_return_loss`` and ``output_return_loss``.
+   * - R2
+     - high
+     - A bypassed T stage is its on resistance with about 10 fF at each port.
+       Three in a row reflect in phase and reach 8.0 dB return loss in state
+       11000 at 64 GHz before extraction.
+     - Series link inductors between adjacent stages make the bypassed T
+       stages an artificial 50 ohm line. Each T stage is tuned with its links.
+     - Bench ``tee_group`` (the three T stages bypassed, as in states xx000).
+       Chain return-loss rows.
+   * - R3
+     - medium
+     - A 14 dB stage return loss does not give 8 dB for the chain, because
+       the 32 states rotate later reflections through the phase of the first.
+     - Each stage aims at 16 dB where reachable, and the chain's return loss
+       from the cascade of all 32 states must be at least 9.5 dB at every
+       corner before layout.
+     - Rows ``input_return_loss`` and ``output_return_loss`` on the whole
+       chain. The cascade figure from the model bench is pending
+       (``model_bench``).
+   * - R4
+     - medium
+     - Stages tuned alone to 0.4 degree give 3 degrees RMS and a -7.2 degree
+       peak in the chain, because the reference state 00000 is the most
+       disturbed.
+     - Stages are trimmed in the cascade with their real neighbours. The
+       chain bench prints the signed step error of every bit.
+     - Row ``rms_phase_error`` at every corner. Chain figures
+       ``step_error_bit4_deg`` to ``step_error_bit0_deg``.
+   * - R5
+     - medium
+     - With every step 2.5 degrees late the RMS passes at 6.85 degrees but
+       state 11111 lands past 360 degrees, so the carry from 31 to 0 is
+       negative.
+     - The sum of the step errors, and e(pi180) less the four smaller, are
+       held within 6 degrees at every corner.
+     - Rows ``function_typical`` and ``function_corners``. Chain figures
+       ``ordered_steps`` and ``smallest_step_deg``. Tests of the 31 to 0 step
+       in ``tests/test_figures.py``.
+   * - R6
+     - medium
+     - Gate tunnelling of the switches held on from ``vdd`` is about 0.03 nA
+       per um. State 00000 holds 300 to 360 um on from ``vdd``, and an idle
+       bench in state 11111 would hide it.
+     - The width held on from ``vdd`` is capped and every state is measured.
+     - Bench ``idle`` over all 32 states, ``vdd`` and bit-pin current apart.
+       Row ``supply_current``.
+   * - R7
+     - medium
+     - A 32-state compression sweep takes 1.6 to 3.2 CPU hours and 40
+       mismatch samples of a slow chain bench take 20 CPU minutes, so CI
+       overruns its 30 minute aim.
+     - The compression bench sweeps power only on the state with the largest
+       off-switch swing. The chain bench runs in under a second.
+     - Bench ``compression``. The recorded full sweep is pending
+       (``compression_sweep``). CI duration in the README.
+   * - R8
+     - medium
+     - The off input switch of pi180 sees about 0.63 of the port swing, which
+       reaches threshold near 5 dBm, so 8 dBm cannot hold.
+     - The aim is 5 dBm at typical. The pi180 series positions are to be
+       stacked if the first cut misses.
+     - Stretch row ``input_compression``. The recorded run at ff is pending
+       (``compression_sweep``).
+   * - R9
+     - low
+     - At ss and 85 C the pi90 low-pass path loses about 5.7 dB, above a
+       5 dB budget.
+     - The pi stages are budgeted 6.5 dB each and pi90's loss difference
+       2.5 dB.
+     - Row ``insertion_loss`` at ``ss_hot``. Row ``rms_gain_error``.
+   * - R10
+     - low
+     - Line loads placed only in the top cell are missing from the model's
+       cascade and move the chain 0.5 to 1.1 degree away from the model.
+     - Each wrapper holds its stage's inductors, its halves of the links and
+       its interface loads. The top cell is only the cascade of wrappers.
+     - Row ``model_agreement``, pending until the model exists (``model``).

@@ -1,0 +1,206 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+Z0 = 50.0
+DRIVE = 2.0
+STATE_COUNT = 32
+BIT_COUNT = 5
+CHAIN_FREQUENCIES = 57e9 + 0.5e9 * np.arange(15)
+FREQUENCY_TOLERANCE = 1.0  # Hz
+BENCH_VECTORS = ("fwd_in", "fwd_out", "rev_in", "rev_out")
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NOT_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
+
+
+class MeasurementError(Exception):
+    """Input data that cannot give a trustworthy figure."""
+
+
+# WRDATA READER
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file into a dict of vectors keyed by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read as text ({error})") from error
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasurementError(f"{path}: file is empty")
+    names = numbered[0][1]
+    columns = _header_columns(path, names)
+
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasurementError(
+                f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        rows.append([_parse_number(path, number, field) for field in fields])
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+    table = np.array(rows, dtype=float)
+
+    vectors = {}
+    for name, (first, count) in columns.items():
+        if count == 1:
+            vectors[name] = table[:, first]
+        else:
+            vectors[name] = table[:, first] + 1j * table[:, first + 1]
+
+    if "frequency" not in vectors:
+        raise MeasurementError(f"{path}: no frequency column")
+    frequency = vectors["frequency"]
+    if np.iscomplexobj(frequency):
+        if np.any(frequency.imag != 0):
+            raise MeasurementError(f"{path}: frequency has a nonzero imaginary part")
+        frequency = frequency.real
+        vectors["frequency"] = frequency
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: frequency does not increase strictly")
+    return vectors
+
+
+def _header_columns(path, names):
+    columns = {}
+    position = 0
+    while position < len(names):
+        name = names[position]
+        if name in columns:
+            raise MeasurementError(f"{path}: header name {name} appears more than twice or apart")
+        try:
+            float(name)
+        except ValueError:
+            pass
+        else:
+            raise MeasurementError(f"{path}: first line is data, the wr_vecnames header is missing")
+        count = 1
+        if position + 1 < len(names) and names[position + 1] == name:
+            count = 2
+        columns[name] = (position, count)
+        position += count
+    return columns
+
+
+def _parse_number(path, line_number, field):
+    if NOT_FINITE.fullmatch(field):
+        raise MeasurementError(f"{path}:{line_number}: value {field} is not finite")
+    if not NUMBER.fullmatch(field):
+        raise MeasurementError(f"{path}:{line_number}: cannot parse {field!r} as a number")
+    value = float(field)
+    if not math.isfinite(value):
+        raise MeasurementError(f"{path}:{line_number}: value {field} is not finite")
+    return value
+
+
+# NETWORKS
+
+def network_from_vectors(frequency, fwd_in, fwd_out, rev_in, rev_out, drive=DRIVE, name=None):
+    """Turn the port voltages of the fwd and rev runs into a two-port network."""
+    if not (math.isfinite(drive) and drive > 0):
+        raise MeasurementError(f"drive {drive} must be a positive amplitude")
+    incident = drive / 2.0
+    frequency = np.asarray(frequency, dtype=float)
+    voltages = [np.asarray(vector) for vector in (fwd_in, fwd_out, rev_in, rev_out)]
+    for label, vector in zip(BENCH_VECTORS, voltages):
+        if vector.shape != frequency.shape:
+            raise MeasurementError(f"{label} has {vector.size} points, the frequency grid has {frequency.size}")
+        if not np.all(np.isfinite(vector)):
+            raise MeasurementError(f"{label} contains NaN or inf")
+
+    s = np.empty((frequency.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = voltages[0] / incident - 1.0
+    s[:, 1, 0] = voltages[1] / incident
+    s[:, 0, 1] = voltages[2] / incident
+    s[:, 1, 1] = voltages[3] / incident - 1.0
+    grid = skrf.Frequency.from_f(frequency, unit="hz")
+    return skrf.Network(frequency=grid, s=s, z0=Z0, name=name)
+
+
+def read_network(path, drive=DRIVE):
+    """Read one bench file as a two-port network."""
+    path = Path(path)
+    vectors = read_wrdata(path)
+    for name in BENCH_VECTORS:
+        if name not in vectors:
+            raise MeasurementError(f"{path}: vector {name} is missing")
+        if not np.iscomplexobj(vectors[name]):
+            raise MeasurementError(f"{path}: vector {name} has one column, a complex pair is needed")
+    return network_from_vectors(
+        vectors["frequency"], *(vectors[name] for name in BENCH_VECTORS),
+        drive=drive, name=path.stem)
+
+
+def write_touchstone(network, path):
+    """Write a network as a Touchstone .s2p file at exactly this path."""
+    path = Path(path)
+    if path.suffix.lower() != ".s2p":
+        raise MeasurementError(f"{path}: a Touchstone two-port file must end in .s2p")
+    network.write_touchstone(filename=str(path), form="ri")
+    return path
+
+
+# RUN FOLDERS
+
+def state_word(index):
+    return format(index, f"0{BIT_COUNT}b")
+
+
+def state_index(word):
+    if not re.fullmatch(r"[01]{%d}" % BIT_COUNT, word):
+        raise MeasurementError(f"state {word!r} is not a {BIT_COUNT}-bit word such as 10110")
+    return int(word, 2)
+
+
+def check_chain_grid(frequency, path="chain"):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.shape != CHAIN_FREQUENCIES.shape or np.any(
+            np.abs(frequency - CHAIN_FREQUENCIES) > FREQUENCY_TOLERANCE):
+        raise MeasurementError(
+            f"{path}: frequency grid is not 57 to 64 GHz in 0.5 GHz steps "
+            f"({frequency.size} points from {frequency[0]:g} to {frequency[-1]:g} Hz)")
+
+
+def _same_grid(first, second):
+    return first.shape == second.shape and np.all(np.abs(first - second) <= FREQUENCY_TOLERANCE)
+
+
+def read_chain(folder, drive=DRIVE):
+    """Read the 32 state files of a chain run, returning frequencies and networks in state order."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: run folder not found")
+    paths = [folder / f"state_{state_word(index)}.dat" for index in range(STATE_COUNT)]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise MeasurementError(f"{folder}: {len(missing)} of 32 state files missing: {' '.join(missing)}")
+
+    networks = [read_network(path, drive) for path in paths]
+    for path, network in zip(paths, networks):
+        check_chain_grid(network.f, path)
+    return networks[0].f, networks
+
+
+def read_stage(folder, drive=DRIVE):
+    """Read state_0 and state_1 of a stage run, returning frequencies and both networks."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: run folder not found")
+    paths = [folder / "state_0.dat", folder / "state_1.dat"]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise MeasurementError(f"{folder}: stage files missing: {' '.join(missing)}")
+
+    networks = [read_network(path, drive) for path in paths]
+    frequency = networks[0].f
+    if not _same_grid(networks[1].f, frequency):
+        raise MeasurementError(f"{paths[1]}: frequency grid differs from {paths[0].name}")
+    return frequency, networks

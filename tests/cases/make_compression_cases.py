@@ -1,0 +1,109 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+FREQUENCY = 60e9
+REFERENCE_OHM = 50.0
+PERIODS = 6
+SAMPLES_PER_PERIOD = 24
+STATE = 13
+GAIN_DB = -8.0
+LIMIT_VOLT = 0.9              # incident peak at which tanh starts to bend
+PHASE_DEG = -40.0
+OUTPUT_OFFSET = 2e-3
+
+HERE = Path(__file__).resolve().parent
+
+
+# SIGNAL MODEL
+
+def incident_peak(power_dbm):
+    return math.sqrt(2 * REFERENCE_OHM * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def tanh_fundamental(peak):
+    """Peak of the fundamental of LIMIT_VOLT * tanh(peak * sin / LIMIT_VOLT)."""
+    angle = 2 * math.pi * np.arange(4096) / 4096
+    wave = LIMIT_VOLT * np.tanh(peak * np.sin(angle) / LIMIT_VOLT)
+    return 2 * np.mean(wave * np.sin(angle))
+
+
+def tanh_gain_db(power_dbm):
+    peak = incident_peak(power_dbm)
+    return GAIN_DB + 20 * math.log10(tanh_fundamental(peak) / peak)
+
+
+def analytic_p1db_dbm():
+    low, high = -30.0, 30.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if tanh_gain_db(middle) > GAIN_DB - 1:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def interpolated_p1db_dbm(powers):
+    gains = [tanh_gain_db(power) for power in powers]
+    target = gains[0] - 1
+    for index in range(1, len(gains)):
+        if gains[index] <= target:
+            fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
+            return powers[index - 1] + fraction * (powers[index] - powers[index - 1])
+    raise ValueError("the powers do not reach the 1 dB point")
+
+
+# CASE WRITER
+
+def write_case(name, powers, compress=True, source_scale=1.0, output_scale=1.0):
+    folder = HERE / name
+    folder.mkdir(exist_ok=True)
+    for old in folder.glob("sweep*"):
+        old.unlink()
+
+    time = np.arange(PERIODS * SAMPLES_PER_PERIOD + 1) / (SAMPLES_PER_PERIOD * FREQUENCY)
+    omega = 2 * math.pi * FREQUENCY
+    gain = 10 ** (GAIN_DB / 20)
+    lines = [f"frequency_hz {FREQUENCY:g}", f"state {STATE}",
+             f"ac_gain_db {GAIN_DB:g}", f"points {len(powers)}"]
+    for power in powers:
+        peak = incident_peak(power)
+        source = 2 * peak * np.sin(omega * time) * source_scale
+        incident = peak * np.sin(omega * time + math.radians(PHASE_DEG))
+        if compress:
+            output = gain * LIMIT_VOLT * np.tanh(incident / LIMIT_VOLT)
+        else:
+            output = gain * incident
+        output = output * output_scale + OUTPUT_OFFSET
+
+        file_name = f"sweep_{power:g}dbm.dat"
+        rows = [" time              v(source_in)      v(rf_out)"]
+        rows += [f" {t:.9e}  {s:.9e}  {v:.9e}" for t, s, v in zip(time, source, output)]
+        (folder / file_name).write_text("\n".join(rows) + "\n")
+        lines.append(f"point {power:g} {file_name}")
+    (folder / "sweep.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def main():
+    sweep = list(range(-10, 15, 2))
+    folder = write_case("compression_tanh", sweep)
+    expected = [
+        f"compression_state {STATE}",
+        f"small_signal_gain_db {tanh_gain_db(sweep[0]):.6f}",
+        f"input_p1db_dbm {interpolated_p1db_dbm(sweep):.6f}",
+        f"analytic_p1db_dbm {analytic_p1db_dbm():.6f}",
+    ]
+    (folder / "expected.txt").write_text("\n".join(expected) + "\n")
+
+    write_case("compression_linear", [-10, -4, 2, 8, 14], compress=False)
+
+    # the deck's mistake of driving the incident amplitude as the open-circuit one
+    write_case("compression_source_halved", [-10, 0, 10], source_scale=0.5)
+    write_case("compression_output_doubled", [-10, 0, 10], output_scale=2.0)
+
+
+if __name__ == "__main__":
+    main()
