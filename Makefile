@@ -7,22 +7,22 @@ SIM := build/signoff/mobius_vane.sim.chain/spec/chain/$(CORNER)
 .PHONY: deps sparams phase-error stage test pytest signoff
 
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # MAIN JOB
 sparams: deps
-	signoff sim $(CONFIG) chain --corner $(CORNER) --schematic
+	signoff sim $(CONFIG) chain --corner $(CORNER) --schematic --samples 0
 	mkdir -p build/sparams
 	python3 -m mobius_vane.touchstone $(SIM) $(STATE) build/sparams/mobius_vane_$(STATE)_$(CORNER).s2p
 
 phase-error: deps
 	@test "$(VIEW)" = schematic || { echo "VIEW=$(VIEW): the core is not drawn yet, only VIEW=schematic exists" >&2; exit 1; }
-	signoff sim $(CONFIG) chain --corner $(CORNER) --schematic
+	signoff sim $(CONFIG) chain --corner $(CORNER) --schematic --samples 0
 	python3 -m mobius_vane.chain_report --table $(SIM)
 
 # one stage wrapper between 50 ohm ports, e.g. make stage STAGE=tee45
 stage: deps
-	signoff sim $(CONFIG) stage_$(STAGE) --corner $(CORNER) --schematic
+	signoff sim $(CONFIG) stage_$(STAGE) --corner $(CORNER) --schematic --samples 0
 
 # TESTS
 test: pytest signoff

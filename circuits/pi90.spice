@@ -20,11 +20,11 @@ xbleed_b lp_b vss vss rppd w=0.5u l=19u
 * Each switch has its own gate resistor. A gate net shared by the two
 * switches of one path bridges in to out through the off switches and
 * cancels the other path at 60 GHz.
-xr_hp_in gate_hp_in bit_n vss rppd w=0.5u l=15u                   ; 8 kohm, far above the gate reactance
-xr_hp_out gate_hp_out bit_n vss rppd w=0.5u l=15u
-xr_lp_in gate_lp_in bit vss rppd w=0.5u l=15u
-xr_lp_out gate_lp_out bit vss rppd w=0.5u l=15u
-xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                ; drives two gates through 8 kohm
+xr_hp_in gate_hp_in bit_n vss rppd w=0.5u l=10u                   ; 5 kohm, over 50 times the gate reactance
+xr_hp_out gate_hp_out bit_n vss rppd w=0.5u l=10u
+xr_lp_in gate_lp_in bit vss rppd w=0.5u l=10u
+xr_lp_out gate_lp_out bit vss rppd w=0.5u l=10u
+xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                ; drives two gates through 5 kohm
 xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * WIRE LOAD ESTIMATE

@@ -9,8 +9,8 @@ xshunt tank gate_shunt vss vss sg13_lv_nmos w=20u l=0.13u ng=4    ; 35 ohm on, o
 xcap mid tank cap_cmim w=3.25u l=3.25u                            ; 16 fF, retuned for the switch parasitics
 
 * GATE DRIVE
-xr_bypass gate_bypass bit_n vss rppd w=0.5u l=15u                 ; 8 kohm, far above the gate reactance
-xr_shunt gate_shunt bit vss rppd w=0.5u l=15u
+xr_bypass gate_bypass bit_n vss rppd w=0.5u l=10u                 ; 5 kohm, over 50 times the gate reactance
+xr_shunt gate_shunt bit vss rppd w=0.5u l=10u
 xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u
 xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u
 

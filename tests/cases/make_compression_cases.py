@@ -1,4 +1,6 @@
+# Generates the compression_* folders in tests/cases (run: python3 tests/cases/make_compression_cases.py [FOLDER]).
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +15,7 @@ LIMIT_VOLT = 0.9              # incident peak at which tanh starts to bend
 PHASE_DEG = -40.0
 OUTPUT_OFFSET = 2e-3
 
-HERE = Path(__file__).resolve().parent
+HERE = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
 
 
 # SIGNAL MODEL
