@@ -2,30 +2,30 @@
 .subckt pi180 in out hp_a hp_b lp_a lp_b bit vdd vss
 
 * HIGH-PASS PATH, ON AT BIT 0
-xhp_in in gate_hp_in hp_a vss sg13_lv_nmos w=54u l=0.13u ng=11    ; 13 ohm on, two in series
-xhp_out hp_b gate_hp_out out vss sg13_lv_nmos w=54u l=0.13u ng=11
-xhp_cap hp_a hp_b cap_cmim w=5.88u l=5.88u                        ; 53 fF series arm
+xhp_in in gate_hp_in hp_a vss sg13_lv_nmos w=48.5u l=0.13u ng=10 rfmode=1   ; 14 ohm on, two in series
+xhp_out hp_b gate_hp_out out vss sg13_lv_nmos w=48.5u l=0.13u ng=10 rfmode=1
+xhp_cap hp_a hp_b cap_cmim w=5.59u l=5.59u                                  ; 48 fF series arm
 
 * LOW-PASS PATH, ON AT BIT 1
-xlp_in in gate_lp_in lp_a vss sg13_lv_nmos w=57.5u l=0.13u ng=12  ; 12 ohm on
-xlp_out lp_b gate_lp_out out vss sg13_lv_nmos w=57.5u l=0.13u ng=12
-xlp_cap_a lp_a vss cap_cmim w=5.33u l=5.33u                       ; 43 fF with the switch junction
-xlp_cap_b lp_b vss cap_cmim w=5.33u l=5.33u
+xlp_in in gate_lp_in lp_a vss sg13_lv_nmos w=49.5u l=0.13u ng=10 rfmode=1   ; 14 ohm on
+xlp_out lp_b gate_lp_out out vss sg13_lv_nmos w=49.5u l=0.13u ng=10 rfmode=1
+xlp_cap_a lp_a vss cap_cmim w=5.06u l=5.06u                                 ; 39 fF with the switch junction
+xlp_cap_b lp_b vss cap_cmim w=5.06u l=5.06u
 
 * DC BLEEDS
-xbleed_a lp_a vss vss rppd w=0.5u l=19u                           ; 10 kohm, holds a deselected node at 0 V
+xbleed_a lp_a vss vss rppd w=0.5u l=19u                                     ; 10 kohm, holds a deselected node at 0 V
 xbleed_b lp_b vss vss rppd w=0.5u l=19u
 
 * GATE DRIVE
 * Each switch has its own gate resistor. A gate net shared by the two
 * switches of one path bridges in to out through the off switches and
 * cancels the other path at 60 GHz.
-xr_hp_in gate_hp_in bit_n vss rppd w=0.5u l=10u                   ; 5 kohm, over 50 times the gate reactance
+xr_hp_in gate_hp_in bit_n vss rppd w=0.5u l=10u                             ; 5.3 kohm, sized with its gate for settling
 xr_hp_out gate_hp_out bit_n vss rppd w=0.5u l=10u
-xr_lp_in gate_lp_in bit vss rppd w=0.5u l=10u
+xr_lp_in gate_lp_in bit vss rppd w=0.5u l=10u                               ; 5.3 kohm
 xr_lp_out gate_lp_out bit vss rppd w=0.5u l=10u
-xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                ; drives two gates through 5 kohm
-xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u
+xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                          ; small beside the gate resistors
+xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; twice the nmos for even edges
 
 * WIRE LOAD ESTIMATE
 cw_in in vss 2f

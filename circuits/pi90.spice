@@ -2,30 +2,30 @@
 .subckt pi90 in out hp_a hp_b lp_a lp_b bit vdd vss
 
 * HIGH-PASS PATH, ON AT BIT 0
-xhp_in in gate_hp_in hp_a vss sg13_lv_nmos w=57.5u l=0.13u ng=12  ; 12 ohm on, two in series
-xhp_out hp_b gate_hp_out out vss sg13_lv_nmos w=57.5u l=0.13u ng=12
-xhp_cap hp_a hp_b cap_cmim w=6.48u l=6.48u                        ; 64 fF series arm
+xhp_in in gate_hp_in hp_a vss sg13_lv_nmos w=30.5u l=0.13u ng=6 rfmode=1    ; 23 ohm on, two in series
+xhp_out hp_b gate_hp_out out vss sg13_lv_nmos w=30.5u l=0.13u ng=6 rfmode=1
+xhp_cap hp_a hp_b cap_cmim w=7.12u l=7.12u                                  ; 77 fF series arm
 
 * LOW-PASS PATH, ON AT BIT 1
-xlp_in in gate_lp_in lp_a vss sg13_lv_nmos w=76.5u l=0.13u ng=15  ; 9 ohm on
-xlp_out lp_b gate_lp_out out vss sg13_lv_nmos w=76.5u l=0.13u ng=15
-xlp_cap_a lp_a vss cap_cmim w=4.42u l=4.42u                       ; 30 fF with the switch junction
-xlp_cap_b lp_b vss cap_cmim w=4.42u l=4.42u
+xlp_in in gate_lp_in lp_a vss sg13_lv_nmos w=46.5u l=0.13u ng=9 rfmode=1    ; 15 ohm on
+xlp_out lp_b gate_lp_out out vss sg13_lv_nmos w=46.5u l=0.13u ng=9 rfmode=1
+xlp_cap_a lp_a vss cap_cmim w=5.71u l=5.71u                                 ; 50 fF with the switch junction
+xlp_cap_b lp_b vss cap_cmim w=5.71u l=5.71u
 
 * DC BLEEDS
-xbleed_a lp_a vss vss rppd w=0.5u l=19u                           ; 10 kohm, holds a deselected node at 0 V
+xbleed_a lp_a vss vss rppd w=0.5u l=19u                                     ; 10 kohm, holds a deselected node at 0 V
 xbleed_b lp_b vss vss rppd w=0.5u l=19u
 
 * GATE DRIVE
 * Each switch has its own gate resistor. A gate net shared by the two
 * switches of one path bridges in to out through the off switches and
 * cancels the other path at 60 GHz.
-xr_hp_in gate_hp_in bit_n vss rppd w=0.5u l=10u                   ; 5 kohm, over 50 times the gate reactance
+xr_hp_in gate_hp_in bit_n vss rppd w=0.5u l=10u                             ; 5.3 kohm, sized with its gate for settling
 xr_hp_out gate_hp_out bit_n vss rppd w=0.5u l=10u
-xr_lp_in gate_lp_in bit vss rppd w=0.5u l=10u
+xr_lp_in gate_lp_in bit vss rppd w=0.5u l=10u                               ; 5.3 kohm
 xr_lp_out gate_lp_out bit vss rppd w=0.5u l=10u
-xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                ; drives two gates through 5 kohm
-xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u
+xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                          ; small beside the gate resistors
+xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; twice the nmos for even edges
 
 * WIRE LOAD ESTIMATE
 cw_in in vss 2f

@@ -2,17 +2,17 @@
 .subckt tee11 in mid out tank bit vdd vss
 
 * SWITCHES
-xbypass in gate_bypass out vss sg13_lv_nmos w=56u l=0.13u ng=11   ; 12 ohm on, junctions set the links
-xshunt tank gate_shunt vss vss sg13_lv_nmos w=16u l=0.13u ng=3    ; 44 ohm on, off capacitance sets the tank
+xbypass in gate_bypass out vss sg13_lv_nmos w=131.5u l=0.13u ng=26 rfmode=1 ; 5 ohm on, junctions set the links
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=12.5u l=0.13u ng=2 rfmode=1   ; 56 ohm on, off capacitance sets the tank
 
 * SHUNT CAP
-xcap mid tank cap_cmim w=3.28u l=3.28u                            ; 17 fF, makes up the bypass lag
+xcap mid tank cap_cmim w=2.46u l=2.46u                                      ; 9 fF, makes up the bypass lag
 
 * GATE DRIVE
-xr_bypass gate_bypass bit_n vss rppd w=0.5u l=10u                 ; 5 kohm, over 50 times the gate reactance
-xr_shunt gate_shunt bit vss rppd w=0.5u l=10u
-xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u
-xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u
+xr_bypass gate_bypass bit_n vss rppd w=0.5u l=4.5u                          ; 2.5 kohm, sized with its gate for settling
+xr_shunt gate_shunt bit vss rppd w=0.5u l=10u                               ; 5.3 kohm
+xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                          ; small beside the gate resistors
+xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; twice the nmos for even edges
 
 * WIRE LOAD ESTIMATE
 cw_in in vss 2f

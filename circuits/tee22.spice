@@ -2,17 +2,17 @@
 .subckt tee22 in mid out tank bit vdd vss
 
 * SWITCHES
-xbypass in gate_bypass out vss sg13_lv_nmos w=67u l=0.13u ng=13   ; 10 ohm on, junctions set the links
-xshunt tank gate_shunt vss vss sg13_lv_nmos w=20u l=0.13u ng=4    ; 35 ohm on, off capacitance sets the tank
+xbypass in gate_bypass out vss sg13_lv_nmos w=162.5u l=0.13u ng=32 rfmode=1 ; 4 ohm on, junctions set the links
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=9.5u l=0.13u ng=2 rfmode=1    ; 74 ohm on, off capacitance sets the tank
 
 * SHUNT CAP
-xcap mid tank cap_cmim w=3.25u l=3.25u                            ; 16 fF, retuned for the switch parasitics
+xcap mid tank cap_cmim w=2.9u l=2.9u                                        ; 13 fF, retuned for the switch parasitics
 
 * GATE DRIVE
-xr_bypass gate_bypass bit_n vss rppd w=0.5u l=10u                 ; 5 kohm, over 50 times the gate reactance
-xr_shunt gate_shunt bit vss rppd w=0.5u l=10u
-xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u
-xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u
+xr_bypass gate_bypass bit_n vss rppd w=0.5u l=3.5u                          ; 1.9 kohm, sized with its gate for settling
+xr_shunt gate_shunt bit vss rppd w=0.5u l=10u                               ; 5.3 kohm
+xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                          ; small beside the gate resistors
+xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; twice the nmos for even edges
 
 * WIRE LOAD ESTIMATE
 cw_in in vss 2f

@@ -2,17 +2,17 @@
 .subckt tee45 in mid out tank bit vdd vss
 
 * SWITCHES
-xbypass in gate_bypass out vss sg13_lv_nmos w=68.5u l=0.13u ng=14 ; 10 ohm on, junctions set the links
-xshunt tank gate_shunt vss vss sg13_lv_nmos w=27.5u l=0.13u ng=6  ; 25 ohm on, off capacitance sets the tank
+xbypass in gate_bypass out vss sg13_lv_nmos w=51u l=0.13u ng=10 rfmode=1    ; 14 ohm on, junctions set the links
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=22.5u l=0.13u ng=4 rfmode=1   ; 31 ohm on, off capacitance sets the tank
 
 * SHUNT CAP
-xcap mid tank cap_cmim w=3.93u l=3.93u                            ; 24 fF, retuned for the switch parasitics
+xcap mid tank cap_cmim w=4.49u l=4.49u                                      ; 31 fF, retuned for the switch parasitics
 
 * GATE DRIVE
-xr_bypass gate_bypass bit_n vss rppd w=0.5u l=10u                 ; 5 kohm, over 50 times the gate reactance
-xr_shunt gate_shunt bit vss rppd w=0.5u l=10u
-xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u
-xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u
+xr_bypass gate_bypass bit_n vss rppd w=0.5u l=10u                           ; 5.3 kohm, sized with its gate for settling
+xr_shunt gate_shunt bit vss rppd w=0.5u l=10u                               ; 5.3 kohm
+xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                          ; small beside the gate resistors
+xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; twice the nmos for even edges
 
 * WIRE LOAD ESTIMATE
 cw_in in vss 2f

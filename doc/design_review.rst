@@ -77,7 +77,7 @@ it in this repository. A cover that is not built yet is named by its key in
        mismatch samples of a slow chain bench take 20 CPU minutes, so CI
        overruns its 30 minute aim.
      - The compression bench sweeps power only on the state with the largest
-       off-switch swing. The chain bench runs in under a second.
+       off-switch swing. The chain bench takes about one CPU second.
      - Bench ``compression``. The recorded full sweep is pending
        (``compression_sweep``). CI duration in the README.
    * - R8

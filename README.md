@@ -21,6 +21,12 @@ stages into an artificial 50 ohm line. Switches are sg13_lv_nmos with rppd
 gate resistors, each bit has its own CMOS inverter, and the inductors are
 lumped models with a Q of 10 at 60 GHz.
 
+Every RF switch is simulated with the kit's RF card (`rfmode=1`), which puts
+the source and drain junctions behind the substrate resistance. With the body
+on `vss`, that resistance sets most of the loss. The chain was also trimmed to
+meet every RF row on the quasi-static card, which an extracted layout may
+fall back to.
+
 ## Pins
 
 | pin | direction | function |
@@ -51,34 +57,36 @@ between stages).
 
 | row | limit | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| RMS phase error at 60 GHz (deg) | at most 8 | 1.01 | 1.49 | 0.83 | 0.75 |
-| RMS gain error at 60 GHz (dB) | at most 2.5 | 0.16 | 0.15 | 0.18 | 0.21 |
-| worst insertion loss at 60 GHz (dB) | at most 27 | 11.5 | 12.4 | 13.5 | 11.8 |
-| input return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 14.9 | 15.9 | 15.6 | 14.6 |
-| output return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 14.9 | 15.0 | 13.6 | 13.2 |
+| RMS phase error at 60 GHz (deg) | at most 8 | 0.84 | 1.69 | 1.71 | 2.66 |
+| RMS gain error at 60 GHz (dB) | at most 2.5 | 0.65 | 0.70 | 0.80 | 0.70 |
+| worst insertion loss at 60 GHz (dB) | at most 27 | 19.3 | 20.7 | 22.2 | 19.6 |
+| input return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 15.1 | 13.5 | 14.2 | 13.3 |
+| output return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 13.6 | 14.0 | 13.6 | 12.6 |
 | ordered phase steps | 32 | 32 | 32 | 32 | 32 |
-| gate settling to 10% (ns) | at most 5 | 2.45 | 2.89 | 2.99 | 2.15 |
-| supply current, worst of 32 states (nA) | at most 50 | 15.0 | | | |
-| input P1dB, worst state (dBm) | stretch, at least 5 | 10.4 | | | |
+| gate settling to 10% (ns) | at most 5 | 1.72 | 2.02 | 2.08 | 1.51 |
+| supply current, worst of 32 states (nA) | at most 50 | 18.1 | | | |
+| input P1dB, worst state (dBm) | stretch, at least 5 | 11.3 | | | |
 
 In the same run, all 40 fixed-seed mismatch samples at ss stayed within 8
-degrees RMS phase error (the worst was 1.66 degrees), against a limit of 36
+degrees RMS phase error (the worst was 1.79 degrees), against a limit of 36
 of 40. The row that compares the model with the whole chain is open, because
-the model is not written yet.
+the model is not written yet. The worst loss is above the plan's 18 dB
+budget, because the RF card loses more in each switch junction than the plan
+assumed.
 
 Each stage on its own 50 ohm bench at tt (`make stage STAGE=NAME`, schematic):
 
 | stage | step (deg) | loss, state 0 / 1 (dB) | least return loss (dB) |
 |---|---|---|---|
-| pi180 | 179.26 | 3.81 / 3.71 | 20.3 |
-| tee45 | 44.94 | 1.40 / 1.29 | 19.3 |
-| tee11 | 13.68 | 1.02 / 0.87 | 18.9 |
-| tee22 | 23.70 | 1.19 / 0.88 | 17.0 |
-| pi90 | 90.11 | 3.99 / 4.15 | 11.4 |
+| pi180 | 179.50 | 4.81 / 4.44 | 16.6 |
+| tee45 | 45.44 | 2.29 / 1.99 | 14.9 |
+| tee11 | 11.66 | 1.38 / 1.22 | 15.2 |
+| tee22 | 26.12 | 1.54 / 1.85 | 11.6 |
+| pi90 | 86.94 | 7.11 / 8.12 | 6.7 |
 
-The stages were trimmed in the cascade with their real neighbours, so
-tee11 and tee22 read long on a bare 50 ohm bench, and pi90 matches its
-neighbours better than 50 ohm.
+The stages were trimmed in the cascade with their real neighbours, not on a
+bare 50 ohm bench. tee22 reads long there, and pi90 matches its neighbours
+rather than 50 ohm, so its input return loss on its own bench is low.
 
 ## Use
 
@@ -100,7 +108,7 @@ make test
 
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `make test` took
-about 1.5 minutes on 8 cores.
+about 3.5 minutes on 8 cores.
 
 ## Sign-off
 
