@@ -9,7 +9,7 @@ xl_hp_a hp_a vss inductor l=121.2p                ; high-pass shunt arms
 xl_hp_b hp_b vss inductor l=121.2p
 xl_lp lp_a lp_b inductor l=137.8p                 ; low-pass series arm
 xl_link_out core_out out inductor l=12.6p         ; half of the link to tee45
-cw_in in vss 2.5f
+cw_in in vss 2.5f                                 ; half of an interface line load
 cw_out out vss 2.5f
 .ends pi180_stage
 
@@ -21,7 +21,7 @@ xl_series_in core_in mid inductor l=44.7p         ; low-pass T arms
 xl_series_out mid core_out inductor l=44.7p
 xl_tank tank vss inductor l=351.2p                ; opens against the off shunt switch
 xl_link_out core_out out inductor l=28.7p         ; half of the link to tee11
-cw_in in vss 2.5f
+cw_in in vss 2.5f                                 ; half of an interface line load
 cw_out out vss 2.5f
 .ends tee45_stage
 
@@ -33,7 +33,7 @@ xl_series_in core_in mid inductor l=14.6p         ; low-pass T arms
 xl_series_out mid core_out inductor l=14.6p
 xl_tank tank vss inductor l=993.9p                ; opens against the off shunt switch
 xl_link_out core_out out inductor l=31.5p         ; half of the link to tee22
-cw_in in vss 2.5f
+cw_in in vss 2.5f                                 ; half of an interface line load
 cw_out out vss 2.5f
 .ends tee11_stage
 
@@ -45,7 +45,7 @@ xl_series_in core_in mid inductor l=25.0p         ; low-pass T arms
 xl_series_out mid core_out inductor l=25.0p
 xl_tank tank vss inductor l=664.1p                ; opens against the off shunt switch
 xl_link_out core_out out inductor l=26.3p         ; half of the link to pi90
-cw_in in vss 2.5f
+cw_in in vss 2.5f                                 ; half of an interface line load
 cw_out out vss 2.5f
 .ends tee22_stage
 
@@ -55,10 +55,10 @@ xl_link_in in core_in inductor l=43.8p            ; half of the link to tee22
 xcore core_in out hp_a hp_b lp_a lp_b bit vdd vss pi90
 xl_junction_in core_in vss inductor l=110.9p      ; tunes out the switch junctions
 xl_junction_out out vss inductor l=158.2p
-xl_hp_a hp_a vss inductor l=1000.0p               ; high-pass shunt arms
+xl_hp_a hp_a vss inductor l=1000.0p               ; held at 1 nH to keep self-resonance clear
 xl_hp_b hp_b vss inductor l=1000.0p
 xl_lp lp_a lp_b inductor l=63.9p                  ; low-pass series arm
-cw_in in vss 2.5f
+cw_in in vss 2.5f                                 ; half of an interface line load
 cw_out out vss 2.5f
 .ends pi90_stage
 

@@ -2,14 +2,14 @@
 .subckt pi180 in out hp_a hp_b lp_a lp_b bit vdd vss
 
 * HIGH-PASS PATH, ON AT BIT 0
-xhp_in in gate_hp_in hp_a vss sg13_lv_nmos w=48.5u l=0.13u ng=10 rfmode=1   ; 14 ohm on, two in series
+xhp_in in gate_hp_in hp_a vss sg13_lv_nmos w=48.5u l=0.13u ng=10 rfmode=1   ; 14 ohm on, wider adds lossy junction at in
 xhp_out hp_b gate_hp_out out vss sg13_lv_nmos w=48.5u l=0.13u ng=10 rfmode=1
-xhp_cap hp_a hp_b cap_cmim w=5.59u l=5.59u                                  ; 48 fF series arm
+xhp_cap hp_a hp_b cap_cmim w=5.59u l=5.59u                                  ; 48 fF, leading arm with the shunt inductors
 
 * LOW-PASS PATH, ON AT BIT 1
-xlp_in in gate_lp_in lp_a vss sg13_lv_nmos w=49.5u l=0.13u ng=10 rfmode=1   ; 14 ohm on
+xlp_in in gate_lp_in lp_a vss sg13_lv_nmos w=49.5u l=0.13u ng=10 rfmode=1   ; 14 ohm on, trimmed against junction loss
 xlp_out lp_b gate_lp_out out vss sg13_lv_nmos w=49.5u l=0.13u ng=10 rfmode=1
-xlp_cap_a lp_a vss cap_cmim w=5.06u l=5.06u                                 ; 39 fF with the switch junction
+xlp_cap_a lp_a vss cap_cmim w=5.06u l=5.06u                                 ; 39 fF, lagging arm less the switch junction
 xlp_cap_b lp_b vss cap_cmim w=5.06u l=5.06u
 
 * DC BLEEDS

@@ -2,8 +2,8 @@
 .subckt tee11 in mid out tank bit vdd vss
 
 * SWITCHES
-xbypass in gate_bypass out vss sg13_lv_nmos w=131.5u l=0.13u ng=26 rfmode=1 ; 5 ohm on, junctions set the links
-xshunt tank gate_shunt vss vss sg13_lv_nmos w=12.5u l=0.13u ng=2 rfmode=1   ; 56 ohm on, off capacitance sets the tank
+xbypass in gate_bypass out vss sg13_lv_nmos w=131.5u l=0.13u ng=26 rfmode=1 ; 5 ohm on, bypass loss against junction at the links
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=12.5u l=0.13u ng=2 rfmode=1   ; 56 ohm on, small so the tank stays low-loss
 
 * SHUNT CAP
 xcap mid tank cap_cmim w=2.46u l=2.46u                                      ; 9 fF, makes up the bypass lag

@@ -2,8 +2,8 @@
 .subckt tee22 in mid out tank bit vdd vss
 
 * SWITCHES
-xbypass in gate_bypass out vss sg13_lv_nmos w=162.5u l=0.13u ng=32 rfmode=1 ; 4 ohm on, junctions set the links
-xshunt tank gate_shunt vss vss sg13_lv_nmos w=9.5u l=0.13u ng=2 rfmode=1    ; 74 ohm on, off capacitance sets the tank
+xbypass in gate_bypass out vss sg13_lv_nmos w=162.5u l=0.13u ng=32 rfmode=1 ; 4 ohm on, bypass loss against junction at the links
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=9.5u l=0.13u ng=2 rfmode=1    ; 74 ohm on, small so the tank stays low-loss
 
 * SHUNT CAP
 xcap mid tank cap_cmim w=2.9u l=2.9u                                        ; 13 fF, retuned for the switch parasitics

@@ -2,8 +2,8 @@
 .subckt tee45 in mid out tank bit vdd vss
 
 * SWITCHES
-xbypass in gate_bypass out vss sg13_lv_nmos w=51u l=0.13u ng=10 rfmode=1    ; 14 ohm on, junctions set the links
-xshunt tank gate_shunt vss vss sg13_lv_nmos w=22.5u l=0.13u ng=4 rfmode=1   ; 31 ohm on, off capacitance sets the tank
+xbypass in gate_bypass out vss sg13_lv_nmos w=51u l=0.13u ng=10 rfmode=1    ; 14 ohm on, bypass loss against junction at the links
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=22.5u l=0.13u ng=4 rfmode=1   ; 31 ohm on, small so the tank stays low-loss
 
 * SHUNT CAP
 xcap mid tank cap_cmim w=4.49u l=4.49u                                      ; 31 fF, retuned for the switch parasitics

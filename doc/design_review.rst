@@ -5,7 +5,9 @@ The architecture was reviewed before any design work by reviewers who had only
 the requirements and the plan. Each finding below was shown with a failing
 case. The table keeps what we did about it and which bench, row or test covers
 it in this repository. A cover that is not built yet is named by its key in
-``signoff/pending``.
+``signoff/pending``. The figures in the failing cases are the reviewers'
+hand calculations on the plan, not simulations of this design. Figures of
+the design itself are in the README, each with the run that made it.
 
 .. list-table::
    :header-rows: 1

@@ -108,7 +108,7 @@ make test
 
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `make test` took
-about 3.5 minutes on 8 cores.
+3 minutes 16 seconds on 8 cores, in a run of `.ci/run` on a fresh clone.
 
 ## Sign-off
 

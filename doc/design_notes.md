@@ -22,7 +22,8 @@ off path rather than the on path.
 ## Starting element values missed every stage
 
 The architecture's element values are ideal 50 ohm networks. With the
-switches in place the stages came out wrong on their own benches (tt): tee45
+switches in place the stages came out wrong on their own benches (scratch
+runs of the stage benches at tt): tee45
 11 dB input return loss in the bypass state, tee22 16.6 degrees for 22.5,
 tee11 9.2 degrees for 11.25, pi90 76.8 to 100.7 degrees depending on switch
 width.
