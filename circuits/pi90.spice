@@ -24,8 +24,8 @@ xr_hp_in gate_hp_in bit_n vss rppd w=0.5u l=10u                             ; 5.
 xr_hp_out gate_hp_out bit_n vss rppd w=0.5u l=10u
 xr_lp_in gate_lp_in bit vss rppd w=0.5u l=10u                               ; 5.3 kohm
 xr_lp_out gate_lp_out bit vss rppd w=0.5u l=10u
-xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                          ; small beside the gate resistors
-xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; twice the nmos for even edges
+xinv_n bit_n bit vss vss sg13_lv_nmos w=3u l=0.13u                          ; a twentieth of the two high-pass gates it drives
+xinv_p bit_n bit vdd vdd sg13_lv_pmos w=6u l=0.13u                          ; twice the nmos for even edges
 
 * WIRE LOAD ESTIMATE
 cw_in in vss 2f

@@ -11,12 +11,6 @@ xcap mid tank cap_cmim w=2.9u l=2.9u                                        ; 13
 * GATE DRIVE
 xr_bypass gate_bypass bit_n vss rppd w=0.5u l=3.5u                          ; 1.9 kohm, sized with its gate for settling
 xr_shunt gate_shunt bit vss rppd w=0.5u l=10u                               ; 5.3 kohm
-xinv_n bit_n bit vss vss sg13_lv_nmos w=1u l=0.13u                          ; small beside the gate resistors
-xinv_p bit_n bit vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; twice the nmos for even edges
-
-* WIRE LOAD ESTIMATE
-cw_in in vss 2f
-cw_mid mid vss 2f
-cw_out out vss 2f
-cw_tank tank vss 2f
+xinv_n bit_n bit vss vss sg13_lv_nmos w=8u l=0.13u                          ; a twentieth of the bypass width it drives
+xinv_p bit_n bit vdd vdd sg13_lv_pmos w=16u l=0.13u                         ; twice the nmos for even edges
 .ends tee22
