@@ -2,11 +2,11 @@
 .subckt tee11 in mid out tank bit vdd vss
 
 * SWITCHES
-xbypass in gate_bypass out vss sg13_lv_nmos w=131.5u l=0.13u ng=26 rfmode=1 ; 5 ohm on, bypass loss against junction at the links
-xshunt tank gate_shunt vss vss sg13_lv_nmos w=12.5u l=0.13u ng=2 rfmode=1   ; 56 ohm on, small so the tank stays low-loss
+xbypass in gate_bypass out vss sg13_lv_nmos w=130u l=0.13u ng=26 rfmode=1   ; 5 ohm on, bypass loss against junction at the links
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=28u l=0.13u ng=4 rfmode=1     ; off capacitance opens the 480 pH tank
 
 * SHUNT CAP
-xcap mid tank cap_cmim w=2.46u l=2.46u                                      ; 9 fF, makes up the bypass lag
+xcap mid tank cap_cmim w=2.96u l=2.96u                                      ; 14 fF, makes up the bypass lag
 
 * GATE DRIVE
 xr_bypass gate_bypass bit_n vss rppd w=0.5u l=4.5u                          ; 2.5 kohm, sized with its gate for settling

@@ -207,6 +207,21 @@ def damaged_files(root):
     real = [vectors[0], ("fwd_out", s21.real)] + vectors[2:]
     (root / "fault_real_vector.dat").write_text(wrdata_text(CHAIN_GRID, real))
 
+def netlist_cases(root):
+    # a tank at the first cut's 1 nH, and an inductor whose value was lost
+    (root / "inductor_over_limit.spice").write_text(
+        ".subckt tee11_stage in out bit vdd vss\n"
+        "xl_link_in in core_in inductor l=5.0p\n"
+        "xcore core_in mid core_out tank bit vdd vss tee11\n"
+        "xl_tank tank vss inductor l=1n ; opens against the off shunt switch\n"
+        "xl_link_out core_out out inductor l=500p\n"
+        ".ends tee11_stage\n")
+    (root / "inductor_no_value.spice").write_text(
+        ".subckt tee22_stage in out bit vdd vss\n"
+        "xl_tank tank vss inductor\n"
+        ".ends tee22_stage\n")
+
+
 def main():
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     for folder in root.glob("chain_*"):
@@ -218,6 +233,7 @@ def main():
     stage_cases(root)
     known_networks(root)
     damaged_files(root)
+    netlist_cases(root)
 
 
 if __name__ == "__main__":
