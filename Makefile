@@ -4,7 +4,7 @@ CORNER ?= tt
 VIEW ?= schematic
 SIM := build/signoff/mobius_vane.sim.chain/spec/chain/$(CORNER)
 
-.PHONY: deps sparams phase-error stage test pytest signoff
+.PHONY: deps sparams phase-error stage test pytest signoff gds
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -24,13 +24,18 @@ phase-error: deps
 stage: deps
 	signoff sim $(CONFIG) stage_$(STAGE) --corner $(CORNER) --schematic --samples 0
 
+# LAYOUT
+gds:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
 # TESTS
 test: pytest signoff
 
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps
+signoff: deps gds
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

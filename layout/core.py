@@ -1,0 +1,538 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("tee45", "tee11", "tee22")
+OUTPUT = ROOT / "build" / "gds"
+
+GRID = 0.005    # um
+FINGER_GRID = 0.01
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+# via layer, size, space, enclosure below, enclosure above
+VIAS = (
+    ("Via1", 0.19, 0.29, 0.05, 0.05),
+    ("Via2", 0.19, 0.29, 0.05, 0.05),
+    ("Via3", 0.19, 0.29, 0.05, 0.05),
+    ("Via4", 0.19, 0.29, 0.05, 0.05),
+    ("TopVia1", 0.42, 0.42, 0.10, 0.42),
+    ("TopVia2", 0.90, 1.06, 0.50, 0.50),
+)
+
+BUS = 2.5           # width of the RF buses on TopMetal1
+RAIL = 0.21         # Metal1 and Metal2 over a source or drain
+WIRE = 0.3          # control wires on Metal2 and Metal3
+POLY_BAR = 0.3
+COLLECTOR = 0.8     # Metal1 to Metal5 bar that joins the rails of one net
+RING = 1.0          # width of a substrate-tap ring
+RING_GAP = 1.0      # clear space inside a ring
+SPACE = 2.0         # between blocks
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def dbu(value):
+    return int(round(snap(value) * 1000))
+
+
+# NETLIST
+
+class NetlistError(Exception):
+    pass
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?[0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise NetlistError(f"cannot read {text!r} as a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read_leaf(cell):
+    """Device lines of a leaf subcircuit, keyed by instance name."""
+    path = ROOT / "circuits" / f"{cell}.spice"
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        devices[keyword] = {"nets": nets[:-1], "model": nets[-1], "parameters": parameters}
+    return devices
+
+
+def device(devices, name, model, cell):
+    if name not in devices:
+        raise NetlistError(f"{cell}: device {name} not found in circuits/{cell}.spice")
+    entry = devices[name]
+    if entry["model"] != model:
+        raise NetlistError(f"{cell}: {name} is a {entry['model']}, {model} was expected")
+    unknown = set(entry["parameters"]) - {"w", "l", "ng", "rfmode", "m"}
+    if unknown or spice_number(entry["parameters"].get("m", "1")) != 1:
+        raise NetlistError(f"{cell}: {name} has parameters this layout does not draw: {entry['parameters']}")
+    return entry
+
+
+def mos_size(entry):
+    parameters = entry["parameters"]
+    width = spice_number(parameters["w"]) * 1e6
+    length = spice_number(parameters["l"]) * 1e6
+    fingers = int(spice_number(parameters.get("ng", "1")))
+    # The PCell draws no contacts on a finger off the 10 nm grid, so each finger is rounded to it.
+    finger = round(width / fingers / FINGER_GRID) * FINGER_GRID
+    return {"finger": finger, "length": length, "fingers": fingers}
+
+
+def square_size(entry):
+    parameters = entry["parameters"]
+    return {name: spice_number(parameters[name]) * 1e6 for name in ("w", "l")}
+
+
+# DRAWING
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        self.cell.shapes(self.index[layer]).insert(db.Box(dbu(left), dbu(bottom), dbu(right), dbu(top)))
+
+    def label(self, layer, text, x, y):
+        number, _ = LAYERS[layer]
+        pin = self.layout.layer(number, 2)
+        self.cell.shapes(pin).insert(db.Text(text, db.Trans(db.Point(dbu(x), dbu(y)))))
+
+    def pin(self, layer, text, x1, y1, x2, y2):
+        number, _ = LAYERS[layer]
+        pin = self.layout.layer(number, 2)
+        self.cell.shapes(pin).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
+        self.label(layer, text, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def pcell(self, name, parameters):
+        key = (name, tuple(sorted(parameters.items())))
+        if key not in self.pcells:
+            variant = self.layout.create_cell(name, "SG13_dev", parameters)
+            if variant is None:
+                raise RuntimeError(f"PCell {name} is not available, check KLAYOUT_PATH")
+            self.pcells[key] = variant
+        return self.pcells[key]
+
+    def place(self, variant, x, y, rotation=0):
+        transform = db.Trans(rotation, False, db.Point(dbu(x), dbu(y)))
+        self.cell.insert(db.CellInstArray(variant.cell_index(), transform))
+
+    def shapes_of(self, variant, layer):
+        """Boxes of a PCell variant on one layer, in um."""
+        boxes = []
+        for shape in variant.shapes(self.index[layer]).each():
+            if shape.is_box() or shape.is_polygon():
+                box = shape.bbox()
+                boxes.append((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+        return boxes
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Metal on every level from bottom to top over the box, with via arrays between."""
+        left, right = sorted((x1, x2))
+        low, high = sorted((y1, y2))
+        first, last = METALS.index(bottom), METALS.index(top)
+        for metal in METALS[first:last + 1]:
+            self.box(metal, left, low, right, high)
+        for level in range(first, last):
+            self.via_array(VIAS[level], left, low, right, high)
+
+    def collector(self, top, x1, x2, bar, bus):
+        """Metal1 to Metal5 on a collector bar, and a wider TopMetal1 bus over it."""
+        last = "Metal5" if top == "TopMetal1" else top
+        self.stack("Metal1", last, x1, bar[0], x2, bar[1])
+        if top == "TopMetal1":
+            self.box("TopMetal1", x1, bus[0], x2, bus[1])
+            layer, size, space, below, above = VIAS[METALS.index("Metal5")]
+            self.via_array((layer, size, space, below, 0.0), x1 + above, bar[0], x2 - above, bar[1])
+
+    def via_array(self, rule, x1, y1, x2, y2):
+        layer, size, space, below, above = rule
+        margin = max(below, above)
+        columns = int((x2 - x1 - 2 * margin + space) // (size + space))
+        rows = int((y2 - y1 - 2 * margin + space) // (size + space))
+        if columns < 1 or rows < 1:
+            raise RuntimeError(f"{layer}: no room for a via in ({x1}, {y1}; {x2}, {y2})")
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        start_x = snap((x1 + x2 - span_x) / 2)
+        start_y = snap((y1 + y2 - span_y) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = start_x + column * (size + space)
+                y = start_y + row * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    def wire(self, layer, points, width=WIRE):
+        """Manhattan path of boxes through the points."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if abs(xa - xb) > 1e-6 and abs(ya - yb) > 1e-6:
+                raise RuntimeError(f"wire segment ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
+            self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def route(self, points):
+        """Control route, horizontal runs on Metal3 and vertical runs on Metal2."""
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.wire("Metal3" if abs(ya - yb) < 1e-6 else "Metal2", [(xa, ya), (xb, yb)])
+        for x, y in points[1:-1]:
+            self.stack("Metal2", "Metal3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def ring(self, x1, y1, x2, y2):
+        """Substrate-tap ring whose outer edge is the box."""
+        # drawn by hand, because abutted ptap1 PCells put contacts too close at the corners
+        sides = [
+            (x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+            (x1, y1 + RING, x1 + RING, y2 - RING), (x2 - RING, y1 + RING, x2, y2 - RING),
+        ]
+        for left, bottom, right, top in sides:
+            self.box("Activ", left, bottom, right, top)
+            self.contacts(left + 0.12, bottom + 0.12, right - 0.12, top - 0.12)
+        self.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y1 + RING + 0.03)
+        self.box("pSD", x1 - 0.03, y2 - RING - 0.03, x2 + 0.03, y2 + 0.03)
+        self.box("pSD", x1 - 0.03, y1 - 0.03, x1 + RING + 0.03, y2 + 0.03)
+        self.box("pSD", x2 - RING - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        inset = 0.07
+        self.box("Metal1", x1 + inset, y1 + inset, x2 - inset, y1 + RING - inset)
+        self.box("Metal1", x1 + inset, y2 - RING + inset, x2 - inset, y2 - inset)
+        self.box("Metal1", x1 + inset, y1 + inset, x1 + RING - inset, y2 - inset)
+        self.box("Metal1", x2 - RING + inset, y1 + inset, x2 - inset, y2 - inset)
+
+    def contacts(self, x1, y1, x2, y2):
+        size, space = 0.16, 0.18
+        columns = int((x2 - x1 + space) // (size + space))
+        rows = int((y2 - y1 + space) // (size + space))
+        start_x = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+        start_y = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = start_x + column * (size + space)
+                y = start_y + row * (size + space)
+                self.box("Cont", x, y, x + size, y + size)
+
+
+# SWITCH
+
+def rails(canvas, variant):
+    """Centre of each source and drain rail, left to right, with the active extent."""
+    active = max(canvas.shapes_of(variant, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    height = active[3] - active[1]
+    centres = sorted((box[0] + box[2]) / 2 for box in canvas.shapes_of(variant, "Metal1")
+                     if box[3] - box[1] >= 0.9 * height)
+    return sorted(set(round(centre, 4) for centre in centres)), active
+
+
+def draw_switch(canvas, x0, y0, size, symmetric, upper_net, lower_net):
+    """A multi-finger nMOS in its tap ring.
+
+    Rails of upper_net rise on Metal1 to a collector bar above the device, rails
+    of lower_net fall to one below. Returns the geometry that the cell wires to.
+    """
+    fingers, finger, length = size["fingers"], size["finger"], size["length"]
+
+    # split an even device in two so that both nets get the same number of rails
+    if symmetric and fingers % 2 == 0:
+        units = [fingers // 2, fingers // 2]
+    else:
+        units = [fingers]
+
+    inner = x0 + RING + RING_GAP + 0.8    # left edge of the first active
+    lower_bus = (y0 + RING + RING_GAP, y0 + RING + RING_GAP + BUS)
+    active_y = lower_bus[1] + 0.5
+    rail_list, x = [], inner
+    for number, count in enumerate(units):
+        variant = canvas.pcell("nmos", {"w": f"{finger * count:.3f}u", "l": f"{length:.3f}u", "ng": str(count)})
+        canvas.place(variant, x, active_y)
+        centres, active = rails(canvas, variant)
+        if len(centres) != count + 1:
+            raise RuntimeError(f"nmos PCell with {count} fingers drew {len(centres)} rails")
+        nets = [upper_net if index % 2 == 0 else lower_net for index in range(count + 1)]
+        if number == 1:
+            # second half is the first turned end for end, with the nets exchanged
+            first = rail_list[-(count + 1):]
+            nets = [lower_net if net == upper_net else upper_net for _, net in reversed(first)]
+        rail_list += [(x + centre, net) for centre, net in zip(centres, nets)]
+        right = x + active[2]
+        x = right + 0.6
+    active_top = active_y + finger
+    left_edge, right_edge = inner, right
+
+    # poly ring joining every gate at both ends
+    outer = (left_edge - 0.18 - POLY_BAR, active_y - 0.18 - POLY_BAR, right_edge + 0.18 + POLY_BAR, active_top + 0.18 + POLY_BAR)
+    canvas.box("GatPoly", outer[0], outer[1], outer[2], outer[1] + POLY_BAR)
+    canvas.box("GatPoly", outer[0], outer[3] - POLY_BAR, outer[2], outer[3])
+    canvas.box("GatPoly", outer[0], outer[1], outer[0] + POLY_BAR, outer[3])
+    canvas.box("GatPoly", outer[2] - POLY_BAR, outer[1], outer[2], outer[3])
+
+    # gate contacts outside the poly ring on both sides, the left one is wired out
+    gate_y = (active_y + active_top) / 2
+    for side_x, direction in ((outer[0], -1), (outer[2], 1)):
+        contact_x = side_x + direction * 0.2
+        canvas.box("GatPoly", side_x - direction * POLY_BAR, gate_y - 0.25, contact_x + direction * 0.25, gate_y + 0.25)
+        canvas.box("Cont", contact_x - 0.08, gate_y - 0.08, contact_x + 0.08, gate_y + 0.08)
+        canvas.stack("Metal1", "Metal3", contact_x - 0.25, gate_y - 0.25, contact_x + 0.25, gate_y + 0.25)
+    gate_pad = outer[0] - 0.2
+
+    # rails leave the active on bare Metal1 only, because any parallel
+    # Metal2 along them adds to the capacitance across the switch
+    upper_bus = (outer[3] + 0.5, outer[3] + 0.5 + BUS)
+    upper_bar = ((upper_bus[0] + upper_bus[1]) / 2 - COLLECTOR / 2, (upper_bus[0] + upper_bus[1]) / 2 + COLLECTOR / 2)
+    lower_bar = ((lower_bus[0] + lower_bus[1]) / 2 - COLLECTOR / 2, (lower_bus[0] + lower_bus[1]) / 2 + COLLECTOR / 2)
+    for centre, net in rail_list:
+        if net == upper_net:
+            canvas.box("Metal1", centre - 0.08, active_top - 0.1, centre + 0.08, upper_bar[1])
+        else:
+            canvas.box("Metal1", centre - 0.08, lower_bar[0], centre + 0.08, active_y + 0.1)
+    span = (rail_list[0][0] - 0.3, rail_list[-1][0] + 0.3)
+    canvas.box("Metal1", span[0], upper_bar[0], span[1], upper_bar[1])
+    canvas.box("Metal1", span[0], lower_bar[0], span[1], lower_bar[1])
+
+    ring_right = right_edge + 0.8 + RING_GAP + RING
+    ring_top = upper_bus[1] + RING_GAP + RING
+    canvas.ring(x0, y0, ring_right, ring_top)
+    return {
+        "box": (x0, y0, ring_right, ring_top),
+        "span": span,
+        "upper": upper_bus,
+        "lower": lower_bus,
+        "upper_bar": upper_bar,
+        "lower_bar": lower_bar,
+        "gate": (gate_pad, gate_y),
+        "rails": rail_list,
+        "active": (active_y, active_top),
+    }
+
+
+# CELL
+
+def draw_cell(cell):
+    devices = read_leaf(cell)
+    bypass = mos_size(device(devices, "xbypass", "sg13_lv_nmos", cell))
+    shunt = mos_size(device(devices, "xshunt", "sg13_lv_nmos", cell))
+    cap = square_size(device(devices, "xcap", "cap_cmim", cell))
+    r_bypass = square_size(device(devices, "xr_bypass", "rppd", cell))
+    r_shunt = square_size(device(devices, "xr_shunt", "rppd", cell))
+    inverter_n = mos_size(device(devices, "xinv_n", "sg13_lv_nmos", cell))
+    inverter_p = mos_size(device(devices, "xinv_p", "sg13_lv_pmos", cell))
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(cell)
+    canvas = Canvas(layout, top)
+
+    # CONTROL BLOCK
+    # inverter with the n device on the left, gates joined below, drains above
+    n_variant = canvas.pcell("nmos", {"w": f"{inverter_n['finger'] * inverter_n['fingers']:.3f}u",
+                                      "l": f"{inverter_n['length']:.3f}u", "ng": str(inverter_n["fingers"])})
+    p_variant = canvas.pcell("pmos", {"w": f"{inverter_p['finger'] * inverter_p['fingers']:.3f}u",
+                                      "l": f"{inverter_p['length']:.3f}u", "ng": str(inverter_p["fingers"])})
+    if inverter_n["fingers"] != 1 or inverter_p["fingers"] != 1:
+        raise NetlistError(f"{cell}: the inverter is drawn with one finger per device")
+    n_rails, n_active = rails(canvas, n_variant)
+    p_rails, p_active = rails(canvas, p_variant)
+    n_gate = canvas.shapes_of(n_variant, "GatPoly")[0]
+    p_gate = canvas.shapes_of(p_variant, "GatPoly")[0]
+
+    tap_x = 0.0
+    n_x = tap_x + 1.0 + 1.0
+    p_x = n_x + n_active[2] + 1.6
+    base_y = 3.0
+    canvas.place(n_variant, n_x, base_y)
+    canvas.place(p_variant, p_x, base_y)
+    n_height, p_height = inverter_n["finger"], inverter_p["finger"]
+
+    # substrate tap beside the n device, n-well tap beside the p device
+    canvas.place(canvas.pcell("ptap1", {"w": "1.0u", "l": f"{max(n_height, 2.0):.3f}u"}), tap_x, base_y)
+    ntap_x = p_x + p_active[2] + 1.0
+    ntap_height = max(min(p_height, 4.0), 2.0)
+    canvas.place(canvas.pcell("ntap1", {"w": "1.0u", "l": f"{ntap_height:.3f}u"}), ntap_x, base_y + p_height - ntap_height)
+    canvas.box("NWell", p_x - 0.31, base_y - 0.31, ntap_x + 1.0 + 0.31, base_y + p_height + 0.31)
+
+    # gates joined on Metal1 below the devices
+    gate_y = base_y - 0.7
+    # the n contact sits to the right, clear of the source rail that runs down to ground
+    n_contact = n_x + n_gate[0] + 0.45
+    p_contact = p_x + (p_gate[0] + p_gate[2]) / 2
+    for contact, gate in ((n_contact, (n_x + n_gate[0], n_x + n_gate[2])),
+                          (p_contact, (p_x + p_gate[0], p_x + p_gate[2]))):
+        canvas.box("GatPoly", gate[0], gate_y - 0.2, gate[1], base_y)
+        canvas.box("GatPoly", min(gate[0], contact - 0.2), gate_y - 0.2, max(gate[1], contact + 0.2), gate_y + 0.2)
+        canvas.box("Cont", contact - 0.08, gate_y - 0.08, contact + 0.08, gate_y + 0.08)
+    canvas.box("Metal1", n_contact - 0.2, gate_y - 0.2, p_contact + 0.2, gate_y + 0.2)
+    bit_x = n_contact
+
+    # sources: n to the ground bar below, p to the supply bar above
+    n_source, n_drain = n_x + n_rails[0], n_x + n_rails[1]
+    p_drain, p_source = p_x + p_rails[0], p_x + p_rails[1]
+    ground_y = gate_y - 1.0
+    canvas.box("Metal1", n_source - RAIL / 2, ground_y, n_source + RAIL / 2, base_y + 0.5)
+    canvas.box("Metal1", tap_x + 0.08, ground_y - 0.3, n_source + RAIL / 2, ground_y + 0.3)
+    canvas.box("Metal1", tap_x + 0.08, ground_y, tap_x + 0.92, base_y + 0.5)
+
+    drain_y = base_y + max(n_height, p_height) + 0.7
+    supply_y = drain_y + 1.0
+    canvas.box("Metal1", n_drain - RAIL / 2, base_y + n_height - 0.5, n_drain + RAIL / 2, drain_y + 0.2)
+    canvas.box("Metal1", p_drain - RAIL / 2, base_y + p_height - 0.5, p_drain + RAIL / 2, drain_y + 0.2)
+    canvas.box("Metal1", n_drain - RAIL / 2, drain_y - 0.2, p_drain + RAIL / 2, drain_y + 0.2)
+    canvas.box("Metal1", p_source - RAIL / 2, base_y + p_height - 0.5, p_source + RAIL / 2, supply_y + 0.3)
+    canvas.box("Metal1", p_source - RAIL / 2, supply_y - 0.3, ntap_x + 0.92, supply_y + 0.3)
+    canvas.box("Metal1", ntap_x + 0.08, base_y + p_height - 0.5, ntap_x + 0.92, supply_y + 0.3)
+    bit_n_x = p_drain
+
+    # gate resistors above the inverter, bottom terminals over their nets
+    resistor_y = supply_y + 2.0
+    terminals = {}
+    for name, size, x_net, bottom_net in (("shunt", r_shunt, bit_x, "bit"), ("bypass", r_bypass, bit_n_x, "bit_n")):
+        variant = canvas.pcell("rppd", {"w": f"{size['w']:.3f}u", "l": f"{size['l']:.3f}u"})
+        contacts = sorted(canvas.shapes_of(variant, "Metal1"), key=lambda box: box[1])
+        low, high = contacts[0], contacts[-1]
+        x = x_net - (low[0] + low[2]) / 2
+        y = resistor_y - low[1]
+        canvas.place(variant, x, y)
+        low_centre = (x + (low[0] + low[2]) / 2, y + (low[1] + low[3]) / 2)
+        high_centre = (x + (high[0] + high[2]) / 2, y + (high[1] + high[3]) / 2)
+        # pads grow away from the body to meet the minimum Metal3 area
+        canvas.stack("Metal1", "Metal2", low_centre[0] - 0.23, low_centre[1] - 0.25, low_centre[0] + 0.23, low_centre[1] + 0.15)
+        canvas.stack("Metal1", "Metal3", high_centre[0] - 0.23, high_centre[1] - 0.15, high_centre[0] + 0.23, high_centre[1] + 0.25)
+        terminals[name] = high_centre
+        terminals[bottom_net] = low_centre
+
+    # bit and bit_n up on Metal2
+    canvas.stack("Metal1", "Metal2", bit_x - 0.2, gate_y - 0.2, bit_x + 0.2, gate_y + 0.2)
+    canvas.wire("Metal2", [(bit_x, gate_y), terminals["bit"]])
+    canvas.stack("Metal1", "Metal2", bit_n_x - 0.2, drain_y - 0.2, bit_n_x + 0.2, drain_y + 0.2)
+    canvas.wire("Metal2", [(bit_n_x, drain_y), terminals["bit_n"]])
+    control_right = ntap_x + 1.0 + 0.31
+
+    # RF COLUMN
+    column_x = control_right + 2 * SPACE + 2.0
+    shunt_block = draw_switch(canvas, column_x, 0.0, shunt, False, "tank", "vss")
+
+    # shunt sources to the ring on Metal1, drains up to the tank collector
+    box = shunt_block["box"]
+    low, high = shunt_block["lower_bar"]
+    canvas.box("Metal1", box[0] + 0.5, low, box[2] - 0.5, high)
+    upper = shunt_block["upper_bar"]
+    span = shunt_block["span"]
+    canvas.collector("Metal5", span[0], span[1], upper, upper)
+
+    # shunt cap above the shunt switch, bottom plate on the tank collector
+    cap_variant = canvas.pcell("cmim", {"w": f"{cap['w']:.3f}u", "l": f"{cap['l']:.3f}u"})
+    cap_box = cap_variant.bbox()
+    cap_x = (span[0] + span[1]) / 2 - (cap_box.left + cap_box.right) / 2000
+    cap_y = box[3] + SPACE - cap_box.bottom / 1000
+    canvas.place(cap_variant, cap_x, cap_y)
+    tank_x = (span[0] + span[1]) / 2
+    cap_bottom = cap_y + cap_box.bottom / 1000
+    canvas.box("Metal5", tank_x - 0.5, upper[0], tank_x + 0.5, cap_bottom + 0.5)
+    plate = canvas.shapes_of(cap_variant, "TopMetal1")[0]
+    plate = (cap_x + plate[0], cap_y + plate[1], cap_x + plate[2], cap_y + plate[3])
+    cap_top = cap_y + cap_box.top / 1000
+
+    # bypass switch above the cap
+    bypass_y = cap_top + SPACE + 1.0
+    bypass_block = draw_switch(canvas, column_x, bypass_y, bypass, True, "in", "out")
+    span = bypass_block["span"]
+    upper, lower = bypass_block["upper"], bypass_block["lower"]
+    canvas.collector("TopMetal1", span[0], span[1], bypass_block["upper_bar"], upper)
+    canvas.collector("TopMetal1", span[0], span[1], bypass_block["lower_bar"], lower)
+    ring_box = bypass_block["box"]
+    in_x = ring_box[0] - 2.0
+    out_x = ring_box[2] + 2.0
+    canvas.box("TopMetal1", in_x, upper[0], span[1], upper[1])
+    canvas.box("TopMetal1", span[0], lower[0], out_x, lower[1])
+
+    # rings joined on Metal1 along their left sides
+    canvas.box("Metal1", box[0] + 0.08, box[3] - 0.5, box[0] + RING - 0.08, ring_box[1] + 0.5)
+
+    # ground from the inverter to the shunt ring along the bottom
+    canvas.box("Metal1", tap_x + 0.08, ground_y - 0.3, box[0] + 0.5, ground_y + 0.3)
+    if ground_y - 0.3 < box[1]:
+        canvas.box("Metal1", box[0], ground_y - 0.3, box[0] + RING, box[1] + 0.5)
+
+    # GATE ROUTES
+    # gates leave their rings on Metal3 and drop on Metal2 tracks between the blocks
+    track_shunt = column_x - SPACE
+    track_bypass = column_x - SPACE - 1.2
+    shunt_gate = shunt_block["gate"]
+    bypass_gate = bypass_block["gate"]
+    high_shunt = terminals["shunt"]
+    high_bypass = terminals["bypass"]
+    lift_bypass = max(high_shunt[1], high_bypass[1]) + 1.0
+    lift_shunt = lift_bypass + 1.0
+    while abs(bypass_gate[1] - lift_shunt) < 1.0:
+        lift_shunt += 0.5
+    canvas.route([high_shunt, (high_shunt[0], lift_shunt), (track_shunt, lift_shunt),
+                  (track_shunt, shunt_gate[1]), shunt_gate])
+    canvas.route([high_bypass, (high_bypass[0], lift_bypass), (track_bypass, lift_bypass),
+                  (track_bypass, bypass_gate[1]), bypass_gate])
+
+    # PINS
+    canvas.pin("TopMetal1", "in", in_x, upper[0], in_x + 2.0, upper[1])
+    canvas.pin("TopMetal1", "out", out_x - 2.0, lower[0], out_x, lower[1])
+    canvas.pin("TopMetal1", "mid", *plate)
+    canvas.pin("Metal5", "tank", tank_x - 0.5, box[3] - 0.5, tank_x + 0.5, box[3] + 0.5)
+    canvas.pin("Metal1", "bit", (n_contact + p_contact) / 2 - 0.2, gate_y - 0.2, (n_contact + p_contact) / 2 + 0.2, gate_y + 0.2)
+    canvas.pin("Metal1", "vdd", ntap_x + 0.1, supply_y - 0.3, ntap_x + 0.9, supply_y + 0.3)
+    canvas.pin("Metal1", "vss", tap_x + 0.1, ground_y - 0.3, tap_x + 0.9, ground_y + 0.3)
+
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT / f"{cell}.gds"))
+    return top.bbox()
+
+
+def main():
+    for cell in CELLS:
+        bbox = draw_cell(cell)
+        print(f"{cell}: {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um -> build/gds/{cell}.gds")
+
+
+try:
+    main()
+except NetlistError as error:
+    print(f"layout: {error}", file=sys.stderr)
+    sys.exit(1)
