@@ -1,4 +1,4 @@
-Mobius-Vane tee group (tee45, tee11, tee22), two-port S-parameters with all bits low and all high
+Mobius-Vane tee group (tee45, tee11, tee22), two-port S-parameters in all 8 states of bit2, bit1 and bit0
 .include circuits/mobius_vane.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -34,26 +34,30 @@ op
 set supply = "$&v(vdd)"
 save rf_in rf_out
 
-foreach state 0 1
- alter vb2 dc = $state*$supply
- alter vb1 dc = $state*$supply
- alter vb0 dc = $state*$supply
+foreach b2 0 1
+ foreach b1 0 1
+  foreach b0 0 1
+   alter vb2 dc = $b2*$supply
+   alter vb1 dc = $b1*$supply
+   alter vb0 dc = $b0*$supply
 
- * forward, then reverse
- ac lin 15 57g 64g
- set forward = $curplot
- alter vport_in ac = 0
- alter vport_out ac = 2
- ac lin 15 57g 64g
- let rev_in = v(rf_in)
- let rev_out = v(rf_out)
- let fwd_in = {$forward}.v(rf_in)
- let fwd_out = {$forward}.v(rf_out)
- set stem = state_$state
- wrdata {$stem}.dat fwd_in fwd_out rev_in rev_out
- alter vport_in ac = 2
- alter vport_out ac = 0
- destroy all
+   * forward, then reverse
+   ac lin 15 57g 64g
+   set forward = $curplot
+   alter vport_in ac = 0
+   alter vport_out ac = 2
+   ac lin 15 57g 64g
+   let rev_in = v(rf_in)
+   let rev_out = v(rf_out)
+   let fwd_in = {$forward}.v(rf_in)
+   let fwd_out = {$forward}.v(rf_out)
+   set stem = state_$b2$b1$b0
+   wrdata {$stem}.dat fwd_in fwd_out rev_in rev_out
+   alter vport_in ac = 2
+   alter vport_out ac = 0
+   destroy all
+  end
+ end
 end
 .endc
 .end

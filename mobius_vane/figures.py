@@ -176,6 +176,30 @@ def chain_figures(frequency, s):
     return figures
 
 
+# GROUP FIGURES
+
+def group_figures(frequency, s):
+    """Least return loss of either port over the band and all states, from S shaped (states, points, 2, 2)."""
+    s = np.asarray(s)
+    frequency = np.asarray(frequency, dtype=float)
+    if s.ndim != 4 or s.shape[0] < 1 or s.shape[1:] != (frequency.size, 2, 2):
+        raise MeasurementError(f"S-parameters have shape {s.shape}, (states, {frequency.size}, 2, 2) is needed")
+    input_loss, input_state, input_frequency = least_return_loss(frequency, s[:, :, 0, 0])
+    output_loss, output_state, output_frequency = least_return_loss(frequency, s[:, :, 1, 1])
+    if input_loss <= output_loss:
+        port, state, worst_frequency = 1, input_state, input_frequency
+    else:
+        port, state, worst_frequency = 2, output_state, output_frequency
+    return {
+        "return_loss_db": min(input_loss, output_loss),
+        "input_return_loss_db": input_loss,
+        "output_return_loss_db": output_loss,
+        "worst_port": port,
+        "worst_state": state,
+        "worst_frequency_ghz": worst_frequency / 1e9,
+    }
+
+
 # STAGE FIGURES
 
 def stage_figures(frequency, s_state0, s_state1, nominal):

@@ -9,6 +9,8 @@ Z0 = 50.0
 DRIVE = 2.0
 STATE_COUNT = 32
 BIT_COUNT = 5
+GROUP_BIT_COUNT = 3     # bit2, bit1, bit0 of the three T stages
+GROUP_STATE_COUNT = 8
 CHAIN_FREQUENCIES = 57e9 + 0.5e9 * np.arange(15)
 FREQUENCY_TOLERANCE = 1.0  # Hz
 BENCH_VECTORS = ("fwd_in", "fwd_out", "rev_in", "rev_out")
@@ -182,6 +184,27 @@ def read_chain(folder, drive=DRIVE):
     missing = [path.name for path in paths if not path.is_file()]
     if missing:
         raise MeasurementError(f"{folder}: {len(missing)} of 32 state files missing: {' '.join(missing)}")
+
+    networks = [read_network(path, drive) for path in paths]
+    for path, network in zip(paths, networks):
+        check_chain_grid(network.f, path)
+    return networks[0].f, networks
+
+
+def group_word(index):
+    return format(index, f"0{GROUP_BIT_COUNT}b")
+
+
+def read_group(folder, drive=DRIVE):
+    """Read the 8 state files of a tee group run (bit2, bit1, bit0), returning frequencies and networks."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: run folder not found")
+    paths = [folder / f"state_{group_word(index)}.dat" for index in range(GROUP_STATE_COUNT)]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise MeasurementError(
+            f"{folder}: {len(missing)} of {GROUP_STATE_COUNT} state files missing: {' '.join(missing)}")
 
     networks = [read_network(path, drive) for path in paths]
     for path, network in zip(paths, networks):

@@ -157,6 +157,51 @@ def stage_cases(root):
     path.write_text("".join(lines))
 
 
+# TEE GROUP RUNS
+
+def group_files(folder, input_points=(), output_points=()):
+    # Return loss rises with the state and away from 60 GHz, so only the overrides set the worst point.
+    folder.mkdir(parents=True, exist_ok=True)
+    offset = (CHAIN_GRID - CENTER) / 1e9
+    for state in range(8):
+        s21 = polar(3.0 + 0.4 * state + 0.2 * offset, (-60.0 - 11.25 * state) * CHAIN_GRID / CENTER)
+        input_loss = 14 + 0.2 * state + 0.3 * np.abs(offset)
+        output_loss = 15 + 0.1 * state + 0.4 * np.abs(offset)
+        input_phase = 30 + 4 * state + 6 * offset
+        for point_state, frequency, value in input_points:
+            if point_state == state:
+                point = np.flatnonzero(CHAIN_GRID == frequency)
+                if np.iscomplexobj(value):
+                    input_loss[point], input_phase[point] = -20 * np.log10(abs(value)), np.degrees(np.angle(value))
+                else:
+                    input_loss[point] = value
+        for point_state, frequency, value in output_points:
+            if point_state == state:
+                output_loss[np.flatnonzero(CHAIN_GRID == frequency)] = value
+        s11 = polar(input_loss, input_phase)
+        s22 = polar(output_loss, -50 + 3 * state - 5 * offset)
+        text = wrdata_text(CHAIN_GRID, bench_vectors(s11, s21, s21, s22))
+        (folder / f"state_{state:03b}.dat").write_text(text)
+
+
+def group_cases(root):
+    # 100 ohm on a 50 ohm port reflects exactly 1/3
+    group_files(root / "group_known_reflection", input_points=[(3, 60e9, complex(1 / 3, 0))])
+    group_files(root / "group_input_worst", input_points=[(5, 57e9, 9.0)], output_points=[(2, 64e9, 9.5)])
+    group_files(root / "group_output_worst", input_points=[(6, 63e9, 9.5)], output_points=[(1, 58e9, 8.5)])
+
+    missing = root / "group_missing_state"
+    group_files(missing)
+    (missing / "state_110.dat").unlink()
+
+    garbled = root / "group_garbled"
+    group_files(garbled)
+    path = garbled / "state_011.dat"
+    lines = path.read_text().splitlines(keepends=True)
+    lines[8] = lines[8].replace("e-01", "e-0l", 1)
+    path.write_text("".join(lines))
+
+
 # KNOWN NETWORKS
 
 def known_networks(root):
@@ -213,9 +258,12 @@ def main():
         shutil.rmtree(folder)
     for folder in root.glob("stage_*"):
         shutil.rmtree(folder)
+    for folder in root.glob("group_*"):
+        shutil.rmtree(folder)
     root.mkdir(parents=True, exist_ok=True)
     chain_cases(root)
     stage_cases(root)
+    group_cases(root)
     known_networks(root)
     damaged_files(root)
 
