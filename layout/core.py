@@ -31,10 +31,11 @@ VIAS = (
     ("TopVia2", 0.90, 1.06, 0.50, 0.50),
 )
 
-BUS = 2.5           # width of the RF buses on TopMetal1
+BUS = 1.8           # height of an RF pad on TopMetal1
+PAD = 2.0           # its length
 RAIL = 0.21         # Metal1 and Metal2 over a source or drain
 WIRE = 0.3          # control wires on Metal2 and Metal3
-POLY_BAR = 0.3
+POLY_BAR = 0.2
 COLLECTOR = 0.8     # Metal1 to Metal5 bar that joins the rails of one net
 RING = 1.0          # width of a substrate-tap ring
 RING_GAP = 1.0      # clear space inside a ring
@@ -180,14 +181,14 @@ class Canvas:
         for level in range(first, last):
             self.via_array(VIAS[level], left, low, right, high)
 
-    def collector(self, top, x1, x2, bar, bus):
-        """Metal1 to Metal5 on a collector bar, and a wider TopMetal1 bus over it."""
-        last = "Metal5" if top == "TopMetal1" else top
-        self.stack("Metal1", last, x1, bar[0], x2, bar[1])
-        if top == "TopMetal1":
-            self.box("TopMetal1", x1, bus[0], x2, bus[1])
+    def collector(self, x1, x2, bar, pad=None):
+        """Metal1 to Metal5 on a collector bar, with an optional TopMetal1 pad (x1, y1, x2, y2) over part of it."""
+        self.stack("Metal1", "Metal5", x1, bar[0], x2, bar[1])
+        if pad:
+            self.box("TopMetal1", *pad)
             layer, size, space, below, above = VIAS[METALS.index("Metal5")]
-            self.via_array((layer, size, space, below, 0.0), x1 + above, bar[0], x2 - above, bar[1])
+            self.via_array((layer, size, space, below, 0.0), max(x1, pad[0] + above), bar[0],
+                           min(x2, pad[2] - above), bar[1])
 
     def via_array(self, rule, x1, y1, x2, y2):
         layer, size, space, below, above = rule
@@ -300,21 +301,18 @@ def draw_switch(canvas, x0, y0, size, symmetric, upper_net, lower_net):
     active_top = active_y + finger
     left_edge, right_edge = inner, right
 
-    # poly ring joining every gate at both ends
+    # poly bars join every gate at both ends, the fingers join the bars
     outer = (left_edge - 0.18 - POLY_BAR, active_y - 0.18 - POLY_BAR, right_edge + 0.18 + POLY_BAR, active_top + 0.18 + POLY_BAR)
     canvas.box("GatPoly", outer[0], outer[1], outer[2], outer[1] + POLY_BAR)
     canvas.box("GatPoly", outer[0], outer[3] - POLY_BAR, outer[2], outer[3])
-    canvas.box("GatPoly", outer[0], outer[1], outer[0] + POLY_BAR, outer[3])
-    canvas.box("GatPoly", outer[2] - POLY_BAR, outer[1], outer[2], outer[3])
 
-    # gate contacts outside the poly ring on both sides, the left one is wired out
-    gate_y = (active_y + active_top) / 2
-    for side_x, direction in ((outer[0], -1), (outer[2], 1)):
-        contact_x = side_x + direction * 0.2
-        canvas.box("GatPoly", side_x - direction * POLY_BAR, gate_y - 0.25, contact_x + direction * 0.25, gate_y + 0.25)
-        canvas.box("Cont", contact_x - 0.08, gate_y - 0.08, contact_x + 0.08, gate_y + 0.08)
-        canvas.stack("Metal1", "Metal3", contact_x - 0.25, gate_y - 0.25, contact_x + 0.25, gate_y + 0.25)
-    gate_pad = outer[0] - 0.2
+    # one gate contact at the left end of the upper bar; more poly only adds capacitance
+    gate_y = outer[3] - POLY_BAR / 2
+    contact_x = outer[0] - 0.2
+    canvas.box("GatPoly", contact_x - 0.25, gate_y - 0.25, outer[0] + POLY_BAR, gate_y + 0.25)
+    canvas.box("Cont", contact_x - 0.08, gate_y - 0.08, contact_x + 0.08, gate_y + 0.08)
+    canvas.stack("Metal1", "Metal3", contact_x - 0.25, gate_y - 0.25, contact_x + 0.25, gate_y + 0.25)
+    gate_pad = contact_x
 
     # rails leave the active on bare Metal1 only, because any parallel
     # Metal2 along them adds to the capacitance across the switch
@@ -344,6 +342,26 @@ def draw_switch(canvas, x0, y0, size, symmetric, upper_net, lower_net):
         "rails": rail_list,
         "active": (active_y, active_top),
     }
+
+
+def place_resistor(canvas, size, x, y, up, draw=True):
+    """An rppd with its gate terminal at (x, y), running up or down from it; returns its far terminal."""
+    variant = canvas.pcell("rppd", {"w": f"{size['w']:.3f}u", "l": f"{size['l']:.3f}u"})
+    contacts = sorted(canvas.shapes_of(variant, "Metal1"), key=lambda box: box[1])
+    near, far = (contacts[0], contacts[-1]) if up else (contacts[-1], contacts[0])
+    origin_x = x - (near[0] + near[2]) / 2
+    origin_y = y - (near[1] + near[3]) / 2
+    far_centre = (origin_x + (far[0] + far[2]) / 2, origin_y + (far[1] + far[3]) / 2)
+    if not draw:
+        return far_centre
+
+    # pads grow away from the body to meet the minimum Metal3 area
+    outward = 1 if up else -1
+    canvas.place(variant, origin_x, origin_y)
+    canvas.stack("Metal1", "Metal2", x - 0.23, y - 0.15 - 0.1 * (outward > 0), x + 0.23, y + 0.15 + 0.1 * (outward < 0))
+    fx, fy = far_centre
+    canvas.stack("Metal1", "Metal3", fx - 0.23, fy - 0.15 - 0.1 * (outward < 0), fx + 0.23, fy + 0.15 + 0.1 * (outward > 0))
+    return far_centre
 
 
 # CELL
@@ -423,33 +441,13 @@ def draw_cell(cell):
     canvas.box("Metal1", ntap_x + 0.08, base_y + p_height - 0.5, ntap_x + 0.92, supply_y + 0.3)
     bit_n_x = p_drain
 
-    # gate resistors above the inverter, bottom terminals over their nets
-    resistor_y = supply_y + 2.0
-    terminals = {}
-    for name, size, x_net, bottom_net in (("shunt", r_shunt, bit_x, "bit"), ("bypass", r_bypass, bit_n_x, "bit_n")):
-        variant = canvas.pcell("rppd", {"w": f"{size['w']:.3f}u", "l": f"{size['l']:.3f}u"})
-        contacts = sorted(canvas.shapes_of(variant, "Metal1"), key=lambda box: box[1])
-        low, high = contacts[0], contacts[-1]
-        x = x_net - (low[0] + low[2]) / 2
-        y = resistor_y - low[1]
-        canvas.place(variant, x, y)
-        low_centre = (x + (low[0] + low[2]) / 2, y + (low[1] + low[3]) / 2)
-        high_centre = (x + (high[0] + high[2]) / 2, y + (high[1] + high[3]) / 2)
-        # pads grow away from the body to meet the minimum Metal3 area
-        canvas.stack("Metal1", "Metal2", low_centre[0] - 0.23, low_centre[1] - 0.25, low_centre[0] + 0.23, low_centre[1] + 0.15)
-        canvas.stack("Metal1", "Metal3", high_centre[0] - 0.23, high_centre[1] - 0.15, high_centre[0] + 0.23, high_centre[1] + 0.25)
-        terminals[name] = high_centre
-        terminals[bottom_net] = low_centre
-
-    # bit and bit_n up on Metal2
     canvas.stack("Metal1", "Metal2", bit_x - 0.2, gate_y - 0.2, bit_x + 0.2, gate_y + 0.2)
-    canvas.wire("Metal2", [(bit_x, gate_y), terminals["bit"]])
     canvas.stack("Metal1", "Metal2", bit_n_x - 0.2, drain_y - 0.2, bit_n_x + 0.2, drain_y + 0.2)
-    canvas.wire("Metal2", [(bit_n_x, drain_y), terminals["bit_n"]])
     control_right = ntap_x + 1.0 + 0.31
 
     # RF COLUMN
-    column_x = control_right + 2 * SPACE + 2.0
+    resistor_x = control_right + SPACE + 1.0
+    column_x = resistor_x + 0.7 + SPACE
     shunt_block = draw_switch(canvas, column_x, 0.0, shunt, False, "tank", "vss")
 
     # shunt sources to the ring on Metal1, drains up to the tank collector
@@ -458,7 +456,7 @@ def draw_cell(cell):
     canvas.box("Metal1", box[0] + 0.5, low, box[2] - 0.5, high)
     upper = shunt_block["upper_bar"]
     span = shunt_block["span"]
-    canvas.collector("Metal5", span[0], span[1], upper, upper)
+    canvas.collector(span[0], span[1], upper)
 
     # shunt cap above the shunt switch, bottom plate on the tank collector
     cap_variant = canvas.pcell("cmim", {"w": f"{cap['w']:.3f}u", "l": f"{cap['l']:.3f}u"})
@@ -478,13 +476,13 @@ def draw_cell(cell):
     bypass_block = draw_switch(canvas, column_x, bypass_y, bypass, True, "in", "out")
     span = bypass_block["span"]
     upper, lower = bypass_block["upper"], bypass_block["lower"]
-    canvas.collector("TopMetal1", span[0], span[1], bypass_block["upper_bar"], upper)
-    canvas.collector("TopMetal1", span[0], span[1], bypass_block["lower_bar"], lower)
+    # TopMetal1 only on a pad at the far end of each collector, because a
+    # full-length TopMetal1 bus added more capacitance than the Metal5 bar below it
+    in_pad = (span[0], upper[0], span[0] + PAD, upper[1])
+    out_pad = (span[1] - PAD, lower[0], span[1], lower[1])
+    canvas.collector(span[0], span[1], bypass_block["upper_bar"], in_pad)
+    canvas.collector(span[0], span[1], bypass_block["lower_bar"], out_pad)
     ring_box = bypass_block["box"]
-    in_x = ring_box[0] - 2.0
-    out_x = ring_box[2] + 2.0
-    canvas.box("TopMetal1", in_x, upper[0], span[1], upper[1])
-    canvas.box("TopMetal1", span[0], lower[0], out_x, lower[1])
 
     # rings joined on Metal1 along their left sides
     canvas.box("Metal1", box[0] + 0.08, box[3] - 0.5, box[0] + RING - 0.08, ring_box[1] + 0.5)
@@ -494,26 +492,27 @@ def draw_cell(cell):
     if ground_y - 0.3 < box[1]:
         canvas.box("Metal1", box[0], ground_y - 0.3, box[0] + RING, box[1] + 0.5)
 
-    # GATE ROUTES
-    # gates leave their rings on Metal3 and drop on Metal2 tracks between the blocks
-    track_shunt = column_x - SPACE
-    track_bypass = column_x - SPACE - 1.2
+    # GATE RESISTORS
+    # Each rppd sits right beside its switch, so that the long control wires
+    # hang on the driver side and add no capacitance to the RF gate.
     shunt_gate = shunt_block["gate"]
     bypass_gate = bypass_block["gate"]
-    high_shunt = terminals["shunt"]
-    high_bypass = terminals["bypass"]
-    lift_bypass = max(high_shunt[1], high_bypass[1]) + 1.0
-    lift_shunt = lift_bypass + 1.0
-    while abs(bypass_gate[1] - lift_shunt) < 1.0:
-        lift_shunt += 0.5
-    canvas.route([high_shunt, (high_shunt[0], lift_shunt), (track_shunt, lift_shunt),
-                  (track_shunt, shunt_gate[1]), shunt_gate])
-    canvas.route([high_bypass, (high_bypass[0], lift_bypass), (track_bypass, lift_bypass),
-                  (track_bypass, bypass_gate[1]), bypass_gate])
+    bit_end = place_resistor(canvas, r_shunt, resistor_x, shunt_gate[1], up=True)
+    bypass_down = place_resistor(canvas, r_bypass, resistor_x, bypass_gate[1], up=False, draw=False)
+    fits_below = bypass_down[1] - 0.5 > bit_end[1] + 1.5
+    bit_n_end = place_resistor(canvas, r_bypass, resistor_x, bypass_gate[1], up=not fits_below)
+    canvas.wire("Metal2", [(resistor_x, shunt_gate[1]), shunt_gate])
+    canvas.wire("Metal2", [(resistor_x, bypass_gate[1]), bypass_gate])
+
+    # CONTROL ROUTES
+    if abs(bit_end[1] - bit_n_end[1]) < 1.0:
+        raise RuntimeError(f"{cell}: bit and bit_n routes meet at y = {bit_end[1]:.2f}")
+    canvas.route([(bit_x, gate_y), (bit_x, bit_end[1]), bit_end])
+    canvas.route([(bit_n_x, drain_y), (bit_n_x, bit_n_end[1]), bit_n_end])
 
     # PINS
-    canvas.pin("TopMetal1", "in", in_x, upper[0], in_x + 2.0, upper[1])
-    canvas.pin("TopMetal1", "out", out_x - 2.0, lower[0], out_x, lower[1])
+    canvas.pin("TopMetal1", "in", *in_pad)
+    canvas.pin("TopMetal1", "out", *out_pad)
     canvas.pin("TopMetal1", "mid", *plate)
     canvas.pin("Metal5", "tank", tank_x - 0.5, box[3] - 0.5, tank_x + 0.5, box[3] + 0.5)
     canvas.pin("Metal1", "bit", (n_contact + p_contact) / 2 - 0.2, gate_y - 0.2, (n_contact + p_contact) / 2 + 0.2, gate_y + 0.2)
