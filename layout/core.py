@@ -266,11 +266,12 @@ def rails(canvas, variant):
     return sorted(set(round(centre, 4) for centre in centres)), active
 
 
-def draw_switch(canvas, x0, y0, size, symmetric, upper_net, lower_net):
+def draw_switch(canvas, x0, y0, size, symmetric, upper_net, lower_net, outer_net):
     """A multi-finger nMOS in its tap ring.
 
     Rails of upper_net rise on Metal1 to a collector bar above the device, rails
-    of lower_net fall to one below. Returns the geometry that the cell wires to.
+    of lower_net fall to one below, and outer_net takes the first rail. Returns
+    the geometry that the cell wires to.
     """
     fingers, finger, length = size["fingers"], size["finger"], size["length"]
 
@@ -290,7 +291,8 @@ def draw_switch(canvas, x0, y0, size, symmetric, upper_net, lower_net):
         centres, active = rails(canvas, variant)
         if len(centres) != count + 1:
             raise RuntimeError(f"nmos PCell with {count} fingers drew {len(centres)} rails")
-        nets = [upper_net if index % 2 == 0 else lower_net for index in range(count + 1)]
+        inner_net = lower_net if outer_net == upper_net else upper_net
+        nets = [outer_net if index % 2 == 0 else inner_net for index in range(count + 1)]
         if number == 1:
             # second half is the first turned end for end, with the nets exchanged
             first = rail_list[-(count + 1):]
@@ -448,7 +450,8 @@ def draw_cell(cell):
     # RF COLUMN
     resistor_x = control_right + SPACE + 1.0
     column_x = resistor_x + 0.7 + SPACE
-    shunt_block = draw_switch(canvas, column_x, 0.0, shunt, False, "tank", "vss")
+    # ground takes the outer rails, so the tank carries the least junction
+    shunt_block = draw_switch(canvas, column_x, 0.0, shunt, False, "tank", "vss", "vss")
 
     # shunt sources to the ring on Metal1, drains up to the tank collector
     box = shunt_block["box"]
@@ -473,7 +476,7 @@ def draw_cell(cell):
 
     # bypass switch above the cap
     bypass_y = cap_top + SPACE + 1.0
-    bypass_block = draw_switch(canvas, column_x, bypass_y, bypass, True, "in", "out")
+    bypass_block = draw_switch(canvas, column_x, bypass_y, bypass, True, "in", "out", "in")
     span = bypass_block["span"]
     upper, lower = bypass_block["upper"], bypass_block["lower"]
     # TopMetal1 only on a pad at the far end of each collector, because a
