@@ -36,7 +36,9 @@ PAD = 2.0           # its length
 RAIL = 0.21         # Metal1 and Metal2 over a source or drain
 WIRE = 0.3          # control wires on Metal2 and Metal3
 POLY_BAR = 0.2
-COLLECTOR = 0.8     # Metal1 to Metal5 bar that joins the rails of one net
+COLLECTOR = 0.8     # Metal1 and Metal5 bars that join the rails of one net
+POST = 0.3          # via posts between them
+POST_PITCH = 1.0
 RING = 1.0          # width of a substrate-tap ring
 RING_GAP = 1.0      # clear space inside a ring
 SPACE = 2.0         # between blocks
@@ -183,7 +185,14 @@ class Canvas:
 
     def collector(self, x1, x2, bar, pad=None):
         """Metal1 to Metal5 on a collector bar, with an optional TopMetal1 pad (x1, y1, x2, y2) over part of it."""
-        self.stack("Metal1", "Metal5", x1, bar[0], x2, bar[1])
+        # Metal2 to Metal4 only as posts between the two bars
+        self.box("Metal1", x1, bar[0], x2, bar[1])
+        self.box("Metal5", x1, bar[0], x2, bar[1])
+        count = max(2, int((x2 - x1 - POST) // POST_PITCH) + 1)
+        pitch = (x2 - x1 - POST) / (count - 1)
+        for index in range(count):
+            left = snap(x1 + index * pitch)
+            self.stack("Metal1", "Metal5", left, bar[0], left + POST, bar[1])
         if pad:
             self.box("TopMetal1", *pad)
             layer, size, space, below, above = VIAS[METALS.index("Metal5")]
