@@ -375,6 +375,89 @@ def place_resistor(canvas, size, x, y, up, draw=True):
     return far_centre
 
 
+# DRIVER
+
+def inverter_device(canvas, kind, size, x, y, source_to, drain_to):
+    """One inverter device at (x, y): sources run to source_to, drains to drain_to,
+    and the gates join on a poly bar on the source side with a contact at its left end."""
+    variant = canvas.pcell(kind, {"w": f"{size['finger'] * size['fingers']:.3f}u",
+                                  "l": f"{size['length']:.3f}u", "ng": str(size["fingers"])})
+    canvas.place(variant, x, y)
+    centres, active = rails(canvas, variant)
+    top = y + size["finger"]
+    centres = [x + centre for centre in centres]
+    for index, centre in enumerate(centres):
+        target = source_to if index % 2 == 0 else drain_to
+        if target < y:
+            canvas.box("Metal1", centre - 0.08, target, centre + 0.08, y + 0.1)
+        else:
+            canvas.box("Metal1", centre - 0.08, top - 0.1, centre + 0.08, target)
+
+    left = x + active[0] - 0.18 - POLY_BAR
+    right = x + active[2] + 0.18 + POLY_BAR
+    if source_to < y:
+        bar = (y - 0.18 - POLY_BAR, y - 0.18)
+    else:
+        bar = (top + 0.18, top + 0.18 + POLY_BAR)
+    canvas.box("GatPoly", left, bar[0], right, bar[1])
+    gate_y = (bar[0] + bar[1]) / 2
+    contact_x = left - 0.2
+    canvas.box("GatPoly", contact_x - 0.25, gate_y - 0.25, left + POLY_BAR, gate_y + 0.25)
+    canvas.box("Cont", contact_x - 0.08, gate_y - 0.08, contact_x + 0.08, gate_y + 0.08)
+    canvas.stack("Metal1", "Metal3", contact_x - 0.25, gate_y - 0.25, contact_x + 0.25, gate_y + 0.25)
+    return {"sources": centres[0::2], "drains": centres[1::2], "gate": (contact_x, gate_y),
+            "right": x + active[2], "top": top}
+
+
+def draw_inverter(canvas, n_size, p_size):
+    """Bit inverter with its taps, n device left and p device right; returns its connection points."""
+    n_height, p_height = n_size["finger"], p_size["finger"]
+    ground_y = -2.2
+    n_drain_y = n_height + 0.6
+    p_drain_y = -1.2
+    supply_y = p_height + 1.2
+
+    # n device, sources down to ground, drains up; substrate tap on its left
+    tap_x, n_x = -3.0, 0.0
+    canvas.place(canvas.pcell("ptap1", {"w": "1.0u", "l": f"{max(n_height, 2.0):.3f}u"}), tap_x, 0.0)
+    canvas.box("Metal1", tap_x + 0.08, ground_y, tap_x + 0.92, 0.5)
+    n = inverter_device(canvas, "nmos", n_size, n_x, 0.0, ground_y, n_drain_y)
+    canvas.box("Metal1", tap_x + 0.08, ground_y - 0.3, n["sources"][-1] + 0.08, ground_y + 0.3)
+    n_drain_bar = (n["drains"][0] - 0.3, n["drains"][-1] + 0.3)
+    canvas.box("Metal1", n_drain_bar[0], n_drain_y - 0.2, n_drain_bar[1], n_drain_y + 0.2)
+
+    # p device, sources up to the supply bar, drains down; n-well tap on its right
+    bit_n_track = n["right"] + 0.9
+    bit_track = bit_n_track + 1.2
+    p_x = bit_track + 1.4
+    p = inverter_device(canvas, "pmos", p_size, p_x, 0.0, supply_y, p_drain_y)
+    p_drain_bar = (p["drains"][0] - 0.3, p["drains"][-1] + 0.3)
+    canvas.box("Metal1", p_drain_bar[0], p_drain_y - 0.2, p_drain_bar[1], p_drain_y + 0.2)
+    ntap_x = p["right"] + 1.0
+    ntap_height = max(min(p_height, 4.0), 2.0)
+    canvas.place(canvas.pcell("ntap1", {"w": "1.0u", "l": f"{ntap_height:.3f}u"}), ntap_x, p_height - ntap_height)
+    canvas.box("NWell", p_x - 0.31, -0.31, ntap_x + 1.0 + 0.31, p_height + 0.31)
+    canvas.box("Metal1", p["sources"][0] - 0.08, supply_y - 0.3, ntap_x + 0.92, supply_y + 0.3)
+    canvas.box("Metal1", ntap_x + 0.08, p_height - ntap_height + 0.5, ntap_x + 0.92, supply_y + 0.3)
+
+    # gates on Metal3 across the top of the gap, drains on Metal3 below it
+    n_drain_end = (n_drain_bar[1] - 0.25, n_drain_y)
+    p_drain_end = (p_drain_bar[0] + 0.25, p_drain_y)
+    for point in (n_drain_end, p_drain_end):
+        canvas.stack("Metal1", "Metal3", point[0] - 0.25, point[1] - 0.2, point[0] + 0.25, point[1] + 0.2)
+    canvas.route([n["gate"], (bit_track, n["gate"][1]), (bit_track, p["gate"][1]), p["gate"]])
+    canvas.route([n_drain_end, (bit_n_track, n_drain_y), (bit_n_track, p_drain_y), p_drain_end])
+
+    return {
+        "bit": n["gate"],
+        "bit_n": n_drain_end,
+        "ground": (tap_x + 0.08, ground_y),
+        "supply": (ntap_x + 0.5, supply_y),
+        "right": ntap_x + 1.0 + 0.31,
+        "top": max(supply_y + 0.3, n_drain_y + 0.2, p["gate"][1] + 0.25, n_height + 0.5),
+    }
+
+
 # CELL
 
 def draw_cell(cell):
@@ -394,67 +477,10 @@ def draw_cell(cell):
     canvas = Canvas(layout, top)
 
     # CONTROL BLOCK
-    # inverter with the n device on the left, gates joined below, drains above
-    n_variant = canvas.pcell("nmos", {"w": f"{inverter_n['finger'] * inverter_n['fingers']:.3f}u",
-                                      "l": f"{inverter_n['length']:.3f}u", "ng": str(inverter_n["fingers"])})
-    p_variant = canvas.pcell("pmos", {"w": f"{inverter_p['finger'] * inverter_p['fingers']:.3f}u",
-                                      "l": f"{inverter_p['length']:.3f}u", "ng": str(inverter_p["fingers"])})
-    if inverter_n["fingers"] != 1 or inverter_p["fingers"] != 1:
-        raise NetlistError(f"{cell}: the inverter is drawn with one finger per device")
-    n_rails, n_active = rails(canvas, n_variant)
-    p_rails, p_active = rails(canvas, p_variant)
-    n_gate = canvas.shapes_of(n_variant, "GatPoly")[0]
-    p_gate = canvas.shapes_of(p_variant, "GatPoly")[0]
-
-    tap_x = 0.0
-    n_x = tap_x + 1.0 + 1.0
-    p_x = n_x + n_active[2] + 1.6
-    base_y = 3.0
-    canvas.place(n_variant, n_x, base_y)
-    canvas.place(p_variant, p_x, base_y)
-    n_height, p_height = inverter_n["finger"], inverter_p["finger"]
-
-    # substrate tap beside the n device, n-well tap beside the p device
-    canvas.place(canvas.pcell("ptap1", {"w": "1.0u", "l": f"{max(n_height, 2.0):.3f}u"}), tap_x, base_y)
-    ntap_x = p_x + p_active[2] + 1.0
-    ntap_height = max(min(p_height, 4.0), 2.0)
-    canvas.place(canvas.pcell("ntap1", {"w": "1.0u", "l": f"{ntap_height:.3f}u"}), ntap_x, base_y + p_height - ntap_height)
-    canvas.box("NWell", p_x - 0.31, base_y - 0.31, ntap_x + 1.0 + 0.31, base_y + p_height + 0.31)
-
-    # gates joined on Metal1 below the devices
-    gate_y = base_y - 0.7
-    # the n contact sits to the right, clear of the source rail that runs down to ground
-    n_contact = n_x + n_gate[0] + 0.45
-    p_contact = p_x + (p_gate[0] + p_gate[2]) / 2
-    for contact, gate in ((n_contact, (n_x + n_gate[0], n_x + n_gate[2])),
-                          (p_contact, (p_x + p_gate[0], p_x + p_gate[2]))):
-        canvas.box("GatPoly", gate[0], gate_y - 0.2, gate[1], base_y)
-        canvas.box("GatPoly", min(gate[0], contact - 0.2), gate_y - 0.2, max(gate[1], contact + 0.2), gate_y + 0.2)
-        canvas.box("Cont", contact - 0.08, gate_y - 0.08, contact + 0.08, gate_y + 0.08)
-    canvas.box("Metal1", n_contact - 0.2, gate_y - 0.2, p_contact + 0.2, gate_y + 0.2)
-    bit_x = n_contact
-
-    # sources: n to the ground bar below, p to the supply bar above
-    n_source, n_drain = n_x + n_rails[0], n_x + n_rails[1]
-    p_drain, p_source = p_x + p_rails[0], p_x + p_rails[1]
-    ground_y = gate_y - 1.0
-    canvas.box("Metal1", n_source - RAIL / 2, ground_y, n_source + RAIL / 2, base_y + 0.5)
-    canvas.box("Metal1", tap_x + 0.08, ground_y - 0.3, n_source + RAIL / 2, ground_y + 0.3)
-    canvas.box("Metal1", tap_x + 0.08, ground_y, tap_x + 0.92, base_y + 0.5)
-
-    drain_y = base_y + max(n_height, p_height) + 0.7
-    supply_y = drain_y + 1.0
-    canvas.box("Metal1", n_drain - RAIL / 2, base_y + n_height - 0.5, n_drain + RAIL / 2, drain_y + 0.2)
-    canvas.box("Metal1", p_drain - RAIL / 2, base_y + p_height - 0.5, p_drain + RAIL / 2, drain_y + 0.2)
-    canvas.box("Metal1", n_drain - RAIL / 2, drain_y - 0.2, p_drain + RAIL / 2, drain_y + 0.2)
-    canvas.box("Metal1", p_source - RAIL / 2, base_y + p_height - 0.5, p_source + RAIL / 2, supply_y + 0.3)
-    canvas.box("Metal1", p_source - RAIL / 2, supply_y - 0.3, ntap_x + 0.92, supply_y + 0.3)
-    canvas.box("Metal1", ntap_x + 0.08, base_y + p_height - 0.5, ntap_x + 0.92, supply_y + 0.3)
-    bit_n_x = p_drain
-
-    canvas.stack("Metal1", "Metal2", bit_x - 0.2, gate_y - 0.2, bit_x + 0.2, gate_y + 0.2)
-    canvas.stack("Metal1", "Metal2", bit_n_x - 0.2, drain_y - 0.2, bit_n_x + 0.2, drain_y + 0.2)
-    control_right = ntap_x + 1.0 + 0.31
+    # drawn in its own cell and dropped below the gate resistors once they are placed
+    block = layout.create_cell(f"{cell}_driver")
+    driver = draw_inverter(Canvas(layout, block), inverter_n, inverter_p)
+    control_right = driver["right"]
 
     # RF COLUMN
     resistor_x = control_right + SPACE + 1.0
@@ -481,6 +507,12 @@ def draw_cell(cell):
     canvas.box("Metal5", tank_x - 0.5, upper[0], tank_x + 0.5, cap_bottom + 0.5)
     plate = canvas.shapes_of(cap_variant, "TopMetal1")[0]
     plate = (cap_x + plate[0], cap_y + plate[1], cap_x + plate[2], cap_y + plate[3])
+
+    # the PCell draws the top plate narrower than TopMetal1 allows below about 2.4 um
+    centre = ((plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
+    half = max(plate[2] - plate[0], 1.7) / 2
+    plate = (centre[0] - half, centre[1] - half, centre[0] + half, centre[1] + half)
+    canvas.box("TopMetal1", *plate)
     cap_top = cap_y + cap_box.top / 1000
 
     # bypass switch above the cap
@@ -499,11 +531,6 @@ def draw_cell(cell):
     # rings joined on Metal1 along their left sides
     canvas.box("Metal1", box[0] + 0.08, box[3] - 0.5, box[0] + RING - 0.08, ring_box[1] + 0.5)
 
-    # ground from the inverter to the shunt ring along the bottom
-    canvas.box("Metal1", tap_x + 0.08, ground_y - 0.3, box[0] + 0.5, ground_y + 0.3)
-    if ground_y - 0.3 < box[1]:
-        canvas.box("Metal1", box[0], ground_y - 0.3, box[0] + RING, box[1] + 0.5)
-
     # GATE RESISTORS
     # Each rppd sits right beside its switch, so that the long control wires
     # hang on the driver side and add no capacitance to the RF gate.
@@ -516,20 +543,37 @@ def draw_cell(cell):
     canvas.wire("Metal2", [(resistor_x, shunt_gate[1]), shunt_gate])
     canvas.wire("Metal2", [(resistor_x, bypass_gate[1]), bypass_gate])
 
+    # driver below both resistor ends, so its routes rise clear of its own wiring
+    offset = min(bit_end[1], bit_n_end[1]) - 1.5 - driver["top"]
+    top.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Point(0, dbu(offset)))))
+
+    def moved(point):
+        return (point[0], point[1] + offset)
+
+    # ground from the driver to the shunt ring, under the whole cell and clear of the resistor ends
+    ground_x, ground_y = driver["ground"][0], driver["ground"][1] + offset
+    link_y = min(ground_y, box[1]) - 1.0
+    canvas.box("Metal1", ground_x, link_y - 0.3, ground_x + 0.84, ground_y)
+    canvas.box("Metal1", ground_x, link_y - 0.3, box[0] + 0.5, link_y + 0.3)
+    canvas.box("Metal1", box[0] + 0.08, link_y - 0.3, box[0] + RING - 0.08, box[1] + 0.5)
+
     # CONTROL ROUTES
     if abs(bit_end[1] - bit_n_end[1]) < 1.0:
         raise RuntimeError(f"{cell}: bit and bit_n routes meet at y = {bit_end[1]:.2f}")
-    canvas.route([(bit_x, gate_y), (bit_x, bit_end[1]), bit_end])
-    canvas.route([(bit_n_x, drain_y), (bit_n_x, bit_n_end[1]), bit_n_end])
+    bit, bit_n = moved(driver["bit"]), moved(driver["bit_n"])
+    canvas.route([bit, (bit[0], bit_end[1]), bit_end])
+    canvas.route([bit_n, (bit_n[0], bit_n_end[1]), bit_n_end])
 
     # PINS
     canvas.pin("TopMetal1", "in", *in_pad)
     canvas.pin("TopMetal1", "out", *out_pad)
     canvas.pin("TopMetal1", "mid", *plate)
     canvas.pin("Metal5", "tank", tank_x - 0.5, box[3] - 0.5, tank_x + 0.5, box[3] + 0.5)
-    canvas.pin("Metal1", "bit", (n_contact + p_contact) / 2 - 0.2, gate_y - 0.2, (n_contact + p_contact) / 2 + 0.2, gate_y + 0.2)
-    canvas.pin("Metal1", "vdd", ntap_x + 0.1, supply_y - 0.3, ntap_x + 0.9, supply_y + 0.3)
-    canvas.pin("Metal1", "vss", tap_x + 0.1, ground_y - 0.3, tap_x + 0.9, ground_y + 0.3)
+    canvas.pin("Metal1", "bit", bit[0] - 0.2, bit[1] - 0.2, bit[0] + 0.2, bit[1] + 0.2)
+    supply = moved(driver["supply"])
+    canvas.pin("Metal1", "vdd", supply[0] - 0.4, supply[1] - 0.3, supply[0] + 0.4, supply[1] + 0.3)
+    ground = moved(driver["ground"])
+    canvas.pin("Metal1", "vss", ground[0] + 0.1, ground[1] - 0.3, ground[0] + 0.9, ground[1] + 0.3)
 
     OUTPUT.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT / f"{cell}.gds"))
