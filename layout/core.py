@@ -1,5 +1,3 @@
-import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -33,7 +31,6 @@ VIAS = (
 
 BUS = 1.8           # height of an RF pad on TopMetal1
 PAD = 2.0           # its length
-RAIL = 0.21         # Metal1 and Metal2 over a source or drain
 WIRE = 0.3          # control wires on Metal2 and Metal3
 POLY_BAR = 0.2
 COLLECTOR = 0.8     # Metal1 and Metal5 bars that join the rails of one net
@@ -160,8 +157,8 @@ class Canvas:
             self.pcells[key] = variant
         return self.pcells[key]
 
-    def place(self, variant, x, y, rotation=0):
-        transform = db.Trans(rotation, False, db.Point(dbu(x), dbu(y)))
+    def place(self, variant, x, y):
+        transform = db.Trans(db.Point(dbu(x), dbu(y)))
         self.cell.insert(db.CellInstArray(variant.cell_index(), transform))
 
     def shapes_of(self, variant, layer):
@@ -350,8 +347,6 @@ def draw_switch(canvas, x0, y0, size, symmetric, upper_net, lower_net, outer_net
         "upper_bar": upper_bar,
         "lower_bar": lower_bar,
         "gate": (gate_pad, gate_y),
-        "rails": rail_list,
-        "active": (active_y, active_top),
     }
 
 
@@ -418,7 +413,7 @@ def draw_inverter(canvas, n_size, p_size):
     supply_y = p_height + 1.2
 
     # n device, sources down to ground, drains up; substrate tap on its left
-    tap_x, n_x = -3.0, 0.0
+    tap_x, n_x = -2.2, 0.0
     canvas.place(canvas.pcell("ptap1", {"w": "1.0u", "l": f"{max(n_height, 2.0):.3f}u"}), tap_x, 0.0)
     canvas.box("Metal1", tap_x + 0.08, ground_y, tap_x + 0.92, 0.5)
     n = inverter_device(canvas, "nmos", n_size, n_x, 0.0, ground_y, n_drain_y)
@@ -440,7 +435,7 @@ def draw_inverter(canvas, n_size, p_size):
     canvas.box("Metal1", p["sources"][0] - 0.08, supply_y - 0.3, ntap_x + 0.92, supply_y + 0.3)
     canvas.box("Metal1", ntap_x + 0.08, p_height - ntap_height + 0.5, ntap_x + 0.92, supply_y + 0.3)
 
-    # gates on Metal3 across the top of the gap, drains on Metal3 below it
+    # gates and drains joined across the gap on their own Metal2 tracks
     n_drain_end = (n_drain_bar[1] - 0.25, n_drain_y)
     p_drain_end = (p_drain_bar[0] + 0.25, p_drain_y)
     for point in (n_drain_end, p_drain_end):
@@ -510,8 +505,9 @@ def draw_cell(cell):
 
     # the PCell draws the top plate narrower than TopMetal1 allows below about 2.4 um
     centre = ((plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
-    half = max(plate[2] - plate[0], 1.7) / 2
-    plate = (centre[0] - half, centre[1] - half, centre[0] + half, centre[1] + half)
+    half_x = max(plate[2] - plate[0], 1.7) / 2
+    half_y = max(plate[3] - plate[1], 1.7) / 2
+    plate = (centre[0] - half_x, centre[1] - half_y, centre[0] + half_x, centre[1] + half_y)
     canvas.box("TopMetal1", *plate)
     cap_top = cap_y + cap_box.top / 1000
 
