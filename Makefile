@@ -1,8 +1,17 @@
 CONFIG := signoff/mobius_vane.toml
 STATE ?= 00000
 CORNER ?= tt
-VIEW ?= schematic
+VIEW ?= extracted
 SIM := build/signoff/mobius_vane.sim.chain/spec/chain/$(CORNER)
+
+# the T stages come from their layout unless VIEW=schematic
+ifeq ($(VIEW),schematic)
+VIEW_FLAG := --schematic
+else ifeq ($(VIEW),extracted)
+VIEW_FLAG :=
+else
+$(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
+endif
 
 .PHONY: deps sparams phase-error stage test pytest signoff gds
 
@@ -10,19 +19,18 @@ deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # MAIN JOB
-sparams: deps
-	signoff sim $(CONFIG) chain --corner $(CORNER) --schematic --samples 0
+sparams: deps gds
+	signoff sim $(CONFIG) chain --corner $(CORNER) $(VIEW_FLAG) --samples 0
 	mkdir -p build/sparams
 	python3 -m mobius_vane.touchstone $(SIM) $(STATE) build/sparams/mobius_vane_$(STATE)_$(CORNER).s2p
 
-phase-error: deps
-	@test "$(VIEW)" = schematic || { echo "VIEW=$(VIEW): the core is not drawn yet, only VIEW=schematic exists" >&2; exit 1; }
-	signoff sim $(CONFIG) chain --corner $(CORNER) --schematic --samples 0
+phase-error: deps gds
+	signoff sim $(CONFIG) chain --corner $(CORNER) $(VIEW_FLAG) --samples 0
 	python3 -m mobius_vane.chain_report --table $(SIM)
 
 # one stage wrapper between 50 ohm ports, e.g. make stage STAGE=tee45
-stage: deps
-	signoff sim $(CONFIG) stage_$(STAGE) --corner $(CORNER) --schematic --samples 0
+stage: deps gds
+	signoff sim $(CONFIG) stage_$(STAGE) --corner $(CORNER) $(VIEW_FLAG) --samples 0
 
 # LAYOUT
 gds:
