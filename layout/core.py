@@ -1,10 +1,11 @@
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from mobius_vane.netlist import NetlistError, instances, spice_number  # noqa: E402
 CELLS = ("tee45", "tee11", "tee22")
 OUTPUT = ROOT / "build" / "gds"
 
@@ -51,48 +52,11 @@ def dbu(value):
 
 # NETLIST
 
-class NetlistError(Exception):
-    pass
-
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([+-]?[0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise NetlistError(f"cannot read {text!r} as a number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def read_leaf(cell):
     """Device lines of a leaf subcircuit, keyed by instance name."""
-    path = ROOT / "circuits" / f"{cell}.spice"
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].split(" $ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    devices, inside = {}, False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1] == cell
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("x"):
-            continue
-        nets = [word for word in words[1:] if "=" not in word]
-        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        devices[keyword] = {"nets": nets[:-1], "model": nets[-1], "parameters": parameters}
+    devices = instances(ROOT / "circuits" / f"{cell}.spice").get(cell)
+    if not devices:
+        raise NetlistError(f"circuits/{cell}.spice holds no subcircuit {cell}")
     return devices
 
 
