@@ -125,12 +125,14 @@ echo off_swing_state = $state_worst
 echo off_swing_ratio = $swing_worst
 echo state $state_worst >> sweep.txt
 echo ac_gain_db $gain_worst >> sweep.txt
-echo points 25 >> sweep.txt
+echo resolution_db 1 >> sweep.txt
 
 * POWER SWEEP
-* Each run is 48 periods and the report fits the last 24. The step is 1/160
-* period because at 1/40 the gear integration left the gain of a deep notch
-* state 2.4 dB away from its AC value.
+* Each run is 32 periods and the report fits the last 16. Runs of 96 periods
+* in state 11000 at tt showed that window within 0.08 dB of the settled gain
+* at 14 dBm, while a slow drift of the switch nodes cost 0.11 dB at 24
+* periods. The step is 1/160 period because at 1/40 the gear integration left
+* the gain of a deep notch state 2.4 dB away from its AC value.
 alter vb4 dc = $levels_worst[1]*$supply
 alter vb3 dc = $levels_worst[2]*$supply
 alter vb2 dc = $levels_worst[3]*$supply
@@ -138,23 +140,75 @@ alter vb1 dc = $levels_worst[4]*$supply
 alter vb0 dc = $levels_worst[5]*$supply
 save source_in rf_out
 let step = 1/60e9/160
-let stop = 48/60e9
+let stop = 32/60e9
 set step = "$&step"
 set stop = "$&stop"
-foreach power -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
- let amplitude = 2*sqrt(2*50*1e-3*10^($power/10))
- alter @vport_in[sin] = [ 0 $&amplitude 60g ]
- tran $step $stop 0 $step
 
- * A run that stops early is left out of the list, which the report then
- * finds short.
- let reached = time[length(time) - 1] ge 0.999*$stop
- if reached
-  set file = sweep_{$power}dbm.dat
-  wrdata $file v(source_in) v(rf_out)
-  echo point $power $file >> sweep.txt
+* The first pass steps 4 dB from -10 to 14 dBm and estimates the gain of each
+* point. The second pass fills the 4 dB interval in which the gain first
+* falls 1 dB below that of -10 dBm with 1 dB steps. The report measures every
+* point again from its waveform and refuses a 1 dB point between points more
+* than resolution_db apart. Loop state is kept in strings, because destroy all
+* also removes vectors.
+set powers = ( -10 -6 -2 2 6 10 14 )
+set runs = 0
+set pass = 0
+set more = 1
+set bracketed = 0
+set reference = 0
+set previous = 0
+set low = 0
+while $more
+ set more = 0
+ let count = $pass + 1
+ set pass = "$&count"
+ foreach power $powers
+  let count = $runs + 1
+  set runs = "$&count"
+  let amplitude = 2*sqrt(2*50*1e-3*10^($power/10))
+  alter @vport_in[sin] = [ 0 $&amplitude 60g ]
+  tran $step $stop 0 $step
+
+  * A run that stops early is left out of the list, which the report then
+  * finds short.
+  let reached = time[length(time) - 1] ge 0.999*$stop
+  if reached
+   set file = sweep_{$power}dbm.dat
+   wrdata $file v(source_in) v(rf_out)
+   echo point $power $file >> sweep.txt
+
+   * GAIN ESTIMATE
+   * fundamental of both waves over the last 16 periods of a uniform grid
+   linearize v(source_in) v(rf_out)
+   let omega = 2*pi*60e9
+   let window = (time ge ($stop/2 - $step/2))*(time lt ($stop - $step/2))
+   let share = mean(window)
+   let source_cos = mean(window*v(source_in)*cos(omega*time))/share
+   let source_sin = mean(window*v(source_in)*sin(omega*time))/share
+   let output_cos = mean(window*v(rf_out)*cos(omega*time))/share
+   let output_sin = mean(window*v(rf_out)*sin(omega*time))/share
+   let gain = 20*log10(2*sqrt(output_cos^2 + output_sin^2)/sqrt(source_cos^2 + source_sin^2))
+   if $runs = 1
+    set reference = "$&gain"
+   end
+   if ($pass = 1) & ($bracketed = 0) & ($runs > 1) & (gain le $reference - 1)
+    set bracketed = 1
+    set low = $previous
+   end
+  end
+  set previous = $power
+  destroy all
  end
- destroy all
+
+ if ($pass = 1) & ($bracketed = 1)
+  set powers = ( )
+  foreach offset 1 2 3
+   let value = $low + $offset
+   set powers = ( $powers $&value )
+  end
+  set more = 1
+ end
 end
+echo points $runs >> sweep.txt
 .endc
 .end

@@ -38,6 +38,8 @@ def read_sweep(folder):
                 sweep["state"] = int(words[1])
             elif key == "ac_gain_db" and len(words) == 2:
                 sweep["ac_gain_db"] = finite(float(words[1]))
+            elif key == "resolution_db" and len(words) == 2:
+                sweep["resolution_db"] = finite(float(words[1]))
             elif key == "points" and len(words) == 2:
                 sweep["expected_points"] = int(words[1])
             elif key == "point" and len(words) == 3:
@@ -47,17 +49,22 @@ def read_sweep(folder):
         except ValueError:
             raise ReportError(f"{path}:{number}: cannot read '{line}'") from None
 
-    for key in ("frequency_hz", "state", "ac_gain_db", "expected_points"):
+    for key in ("frequency_hz", "state", "ac_gain_db", "resolution_db", "expected_points"):
         if key not in sweep:
             raise ReportError(f"{path} has no {key} line")
     if sweep["frequency_hz"] <= 0:
         raise ReportError(f"{path} gives a frequency of {sweep['frequency_hz']} Hz")
+    if sweep["resolution_db"] <= 0:
+        raise ReportError(f"{path} gives a resolution of {sweep['resolution_db']} dB")
     count = len(sweep["points"])
     if count != sweep["expected_points"] or count < 2:
         raise ReportError(f"{path} lists {count} points of {sweep['expected_points']}")
+
+    # the deck lists its coarse points first and the refined ones after them
+    sweep["points"].sort()
     powers = [power for power, _ in sweep["points"]]
-    if any(later <= earlier for earlier, later in zip(powers, powers[1:])):
-        raise ReportError(f"{path} does not list the powers in rising order")
+    if any(later == earlier for earlier, later in zip(powers, powers[1:])):
+        raise ReportError(f"{path} lists a power twice")
     return sweep
 
 
@@ -153,11 +160,13 @@ def measure(folder, sweep):
 
 
 def input_p1db(input_dbm, gain_db):
+    """1 dB point and the spacing of the two points around it, or None."""
     target = gain_db[0] - COMPRESSION_DB
     for index in range(1, len(gain_db)):
         if gain_db[index] <= target:
             fraction = (gain_db[index - 1] - target) / (gain_db[index - 1] - gain_db[index])
-            return input_dbm[index - 1] + fraction * (input_dbm[index] - input_dbm[index - 1])
+            spacing = input_dbm[index] - input_dbm[index - 1]
+            return input_dbm[index - 1] + fraction * spacing, spacing
     return None
 
 
@@ -172,11 +181,16 @@ def report(folder):
     print(f"compression_state = {sweep['state']}")
     print(f"small_signal_gain_db = {small_signal:.4f}")
 
-    point = input_p1db(input_dbm, gain_db)
-    if point is None:
+    found = input_p1db(input_dbm, gain_db)
+    if found is None:
         raise ReportError(f"no 1 dB point up to {input_dbm[-1]:.2f} dBm, where the gain "
                           f"falls at most {small_signal - min(gain_db):.2f} dB and rises "
                           f"at most {max(gain_db) - small_signal:.2f} dB")
+    point, spacing = found
+    if spacing > sweep["resolution_db"] + POWER_TOLERANCE_DB:
+        raise ReportError(f"the 1 dB point near {point:.2f} dBm lies between points "
+                          f"{spacing:.2f} dB apart, wider than the {sweep['resolution_db']:g} dB "
+                          f"that the sweep refines to")
     print(f"input_p1db_dbm = {point:.4f}")
 
 

@@ -63,6 +63,19 @@ def test_uneven_time_steps_give_the_same_result(tanh_copy):
     assert figures["input_p1db_dbm"] == pytest.approx(expected["input_p1db_dbm"], abs=0.02)
 
 
+def test_point_order_does_not_matter(tanh_copy):
+    path = tanh_copy / "sweep.txt"
+    lines = path.read_text().splitlines()
+    points = [line for line in lines if line.startswith("point ")]
+    others = [line for line in lines if not line.startswith("point ")]
+    path.write_text("\n".join(others + points[::-1]) + "\n")
+    expected = read_expected(tanh_copy)
+    result, figures = run_report(tanh_copy)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["input_p1db_dbm"] == pytest.approx(expected["input_p1db_dbm"], abs=0.01)
+
+
 # SWEEPS THAT MUST NOT GIVE A P1DB
 
 def test_linear_sweep_reports_no_p1db():
@@ -71,6 +84,25 @@ def test_linear_sweep_reports_no_p1db():
     assert result.returncode != 0
     assert "input_p1db_dbm" not in figures
     assert "no 1 dB point" in result.stderr
+
+
+def test_unrefined_sweep_is_refused():
+    result, figures = run_report(CASES / "compression_unrefined")
+
+    assert result.returncode != 0
+    assert "input_p1db_dbm" not in figures
+    assert "4.00 dB apart" in result.stderr
+
+
+def test_coarser_resolution_admits_the_unrefined_sweep(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "compression_unrefined", folder)
+    path = folder / "sweep.txt"
+    path.write_text(path.read_text().replace("resolution_db 1", "resolution_db 4"))
+    result, figures = run_report(folder)
+
+    assert result.returncode == 0, result.stderr
+    assert 6 < figures["input_p1db_dbm"] < 10
 
 
 @pytest.mark.parametrize("case, reason", [
@@ -88,12 +120,12 @@ def test_factor_of_two_amplitude_error_is_caught(case, reason):
 # BROKEN RUN FOLDERS
 
 def test_missing_waveform_fails(tanh_copy):
-    (tanh_copy / "sweep_4dbm.dat").unlink()
+    (tanh_copy / "sweep_8dbm.dat").unlink()
     result, figures = run_report(tanh_copy)
 
     assert result.returncode != 0
     assert figures == {}
-    assert "sweep_4dbm.dat is missing" in result.stderr
+    assert "sweep_8dbm.dat is missing" in result.stderr
 
 
 def test_missing_sweep_list_fails(tanh_copy):
@@ -110,7 +142,28 @@ def test_short_sweep_list_fails(tanh_copy):
     result, figures = run_report(tanh_copy)
 
     assert result.returncode != 0
-    assert "12 points of 13" in result.stderr
+    assert "9 points of 10" in result.stderr
+
+
+def test_repeated_power_fails(tanh_copy):
+    path = tanh_copy / "sweep.txt"
+    text = path.read_text().replace("point 8 sweep_8dbm.dat", "point 7 sweep_8dbm.dat")
+    path.write_text(text)
+    result, figures = run_report(tanh_copy)
+
+    assert result.returncode != 0
+    assert figures == {}
+    assert "lists a power twice" in result.stderr
+
+
+@pytest.mark.parametrize("line", ["resolution_db 1", "points 10"])
+def test_missing_header_line_fails(tanh_copy, line):
+    path = tanh_copy / "sweep.txt"
+    path.write_text(path.read_text().replace(line + "\n", ""))
+    result, figures = run_report(tanh_copy)
+
+    assert result.returncode != 0
+    assert figures == {}
 
 
 def test_missing_folder_variable_fails():
@@ -155,7 +208,7 @@ def test_garbled_sweep_list_fails(tanh_copy):
 
 
 def test_too_few_periods_fails(tanh_copy):
-    path = tanh_copy / "sweep_0dbm.dat"
+    path = tanh_copy / "sweep_6dbm.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:60]) + "\n")
     result, figures = run_report(tanh_copy)

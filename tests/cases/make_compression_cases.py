@@ -14,6 +14,9 @@ GAIN_DB = -8.0
 LIMIT_VOLT = 0.9              # incident peak at which tanh starts to bend
 PHASE_DEG = -40.0
 OUTPUT_OFFSET = 2e-3
+COARSE_DBM = [-10, -6, -2, 2, 6, 10, 14]   # first pass of the deck
+REFINED_STEPS_DB = [1, 2, 3]
+RESOLUTION_DB = 1
 
 HERE = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
 
@@ -47,7 +50,17 @@ def analytic_p1db_dbm():
     return (low + high) / 2
 
 
+def deck_order(coarse):
+    """Powers in the order that the deck runs them, refined after the coarse pass."""
+    gains = [tanh_gain_db(power) for power in coarse]
+    for index in range(1, len(coarse)):
+        if gains[index] <= gains[0] - 1:
+            return coarse + [coarse[index - 1] + step for step in REFINED_STEPS_DB]
+    return list(coarse)
+
+
 def interpolated_p1db_dbm(powers):
+    powers = sorted(powers)
     gains = [tanh_gain_db(power) for power in powers]
     target = gains[0] - 1
     for index in range(1, len(gains)):
@@ -69,7 +82,7 @@ def write_case(name, powers, compress=True, source_scale=1.0, output_scale=1.0):
     omega = 2 * math.pi * FREQUENCY
     gain = 10 ** (GAIN_DB / 20)
     lines = [f"frequency_hz {FREQUENCY:g}", f"state {STATE}",
-             f"ac_gain_db {GAIN_DB:g}", f"points {len(powers)}"]
+             f"ac_gain_db {GAIN_DB:g}", f"resolution_db {RESOLUTION_DB:g}"]
     for power in powers:
         peak = incident_peak(power)
         source = 2 * peak * np.sin(omega * time) * source_scale
@@ -85,12 +98,13 @@ def write_case(name, powers, compress=True, source_scale=1.0, output_scale=1.0):
         rows += [f" {t:.9e}  {s:.9e}  {v:.9e}" for t, s, v in zip(time, source, output)]
         (folder / file_name).write_text("\n".join(rows) + "\n")
         lines.append(f"point {power:g} {file_name}")
+    lines.append(f"points {len(powers)}")
     (folder / "sweep.txt").write_text("\n".join(lines) + "\n")
     return folder
 
 
 def main():
-    sweep = list(range(-10, 15, 2))
+    sweep = deck_order(COARSE_DBM)
     folder = write_case("compression_tanh", sweep)
     expected = [
         f"compression_state {STATE}",
@@ -100,7 +114,10 @@ def main():
     ]
     (folder / "expected.txt").write_text("\n".join(expected) + "\n")
 
-    write_case("compression_linear", [-10, -4, 2, 8, 14], compress=False)
+    write_case("compression_linear", COARSE_DBM, compress=False)
+
+    # a deck that skipped its second pass
+    write_case("compression_unrefined", COARSE_DBM)
 
     # the deck's mistake of driving the incident amplitude as the open-circuit one
     write_case("compression_source_halved", [-10, 0, 10], source_scale=0.5)
