@@ -4,7 +4,7 @@ CORNER ?= tt
 VIEW ?= schematic
 SIM := build/signoff/mobius_vane.sim.chain/spec/chain/$(CORNER)
 
-.PHONY: deps sparams phase-error stage test pytest signoff
+.PHONY: deps sparams phase-error stage test pytest signoff crossings mc
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -23,6 +23,38 @@ phase-error: deps
 # one stage wrapper between 50 ohm ports, e.g. make stage STAGE=tee45
 stage: deps
 	signoff sim $(CONFIG) stage_$(STAGE) --corner $(CORNER) --schematic --samples 0
+
+# CORNER CROSSINGS
+# Run once outside CI. SIM_JOBS caps the ngspice runs at once, one thread each.
+SIM_JOBS ?= 3
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain
+
+crossings: deps
+	@mkdir -p build; \
+	command="signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(SIM_JOBS) --out build/crossings"; \
+	echo "$$command"; \
+	$$command > build/crossings.log 2>&1; status=$$?; \
+	cat build/crossings.log; \
+	python3 -m mobius_vane.crossings --config $(CROSSING_CONFIG) --log build/crossings.log \
+	  --status $$status --command "$$command" --benches "$(CROSSING_BENCHES)" \
+	  --corners $(CROSSING_CORNERS) --output doc/crossings.md
+
+# MISMATCH
+# 40 fixed-seed samples of the chain at the slow corner, e.g. make mc VDD=1.08 TEMP=-20
+VDD ?= 1.08
+TEMP ?= -20
+MC_SAMPLES := 40
+
+mc: deps
+	@mkdir -p build; \
+	command="signoff sim $(CONFIG) chain --corner ss --samples $(MC_SAMPLES) --at vdd=$(VDD) --at temp=$(TEMP) -j $(SIM_JOBS) --out build/mc"; \
+	echo "$$command"; \
+	$$command > build/mc.log 2>&1; status=$$?; \
+	cat build/mc.log; \
+	python3 -m mobius_vane.mismatch build/mc/spec/chain --samples $(MC_SAMPLES) --log build/mc.log || status=1; \
+	exit $$status
 
 # TESTS
 test: pytest signoff
