@@ -26,6 +26,8 @@ stage: deps
 
 # CORNER CROSSINGS
 # Run once outside CI. SIM_JOBS caps the ngspice runs at once, one thread each.
+# Rows of every limits file in signoff/ judge the benches that they name, so a
+# block's own row (tee_group's return loss) holds at the crossings too.
 SIM_JOBS ?= 3
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
@@ -39,7 +41,7 @@ crossings: deps
 	cat build/crossings.log; \
 	python3 -m mobius_vane.crossings --config $(CROSSING_CONFIG) --log build/crossings.log \
 	  --status $$status --command "$$command" --benches "$(CROSSING_BENCHES)" \
-	  --corners $(CROSSING_CORNERS) --output doc/crossings.md
+	  --corners $(CROSSING_CORNERS) --limits $(wildcard signoff/*.limits.toml) --output doc/crossings.md
 
 # MISMATCH
 # 40 fixed-seed samples of the chain at the slow corner, e.g. make mc VDD=1.08 TEMP=-20

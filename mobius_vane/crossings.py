@@ -41,10 +41,22 @@ def read_configuration(path, root):
     return corners, rows
 
 
+def read_rows(path):
+    """Rows of a limits file of another configuration, whose benches may also run here."""
+    if not path.is_file():
+        raise NoteError(f"{path} is missing")
+    with path.open("rb") as handle:
+        return tomllib.load(handle).get("spec", [])
+
+
 def limits_by_figure(rows):
     """Binding and stretch limits of each figure, and the corners that a row is kept to."""
     limits = {}
+    names = set()
     for row in rows:
+        if row.get("name") in names:
+            continue
+        names.add(row.get("name"))
         bench, _, figure = row.get("figure", "").partition(".")
         if not figure or "samples" in row:
             continue
@@ -256,6 +268,8 @@ def main(argv=None):
     parser.add_argument("--benches", required=True, help="benches, with spaces or commas between them")
     parser.add_argument("--corners", required=True, help="crossing corners, with commas between them")
     parser.add_argument("--output", required=True, help="note to write")
+    parser.add_argument("--limits", nargs="*", default=[],
+                        help="limits files of other configurations whose rows also judge these benches")
     arguments = parser.parse_args(argv)
 
     root = Path.cwd()
@@ -263,6 +277,8 @@ def main(argv=None):
     corners = [name for name in arguments.corners.split(",") if name]
     try:
         corner_table, rows = read_configuration(Path(arguments.config), root)
+        for name in arguments.limits:
+            rows += read_rows(Path(name))
         missing = [name for name in corners if name not in corner_table]
         if missing:
             raise NoteError(f"{arguments.config} has no corner {', '.join(missing)}")

@@ -198,6 +198,20 @@ def test_command_line_writes_the_note(tmp_path, configuration, monkeypatch):
     assert main(arguments(tmp_path)) == 1
 
 
+def test_rows_of_another_limits_file_judge_its_bench(tmp_path, configuration, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "run.log").write_text(GOOD_LOG.replace("idle hot: supply_current_na=80.5",
+                                                       "idle hot: supply_current_na=80.5, return_loss_db=7.9"))
+    (tmp_path / "core.limits.toml").write_text(
+        '[[spec]]\nname = "core_return_loss"\nfigure = "idle.return_loss_db"\nmin = 8\n')
+
+    assert main(arguments(tmp_path) + ["--limits", str(tmp_path / "core.limits.toml"),
+                                       str(tmp_path / "limits.toml")]) == 1
+    text = (tmp_path / "note.md").read_text()
+    assert "| return_loss_db | at least 8 | 7.9 **missed** | **failed** (not printed) |" in text
+    assert "| rms_phase_error_deg | at most 8 | 3.5 met | 4.25 met |" in text
+
+
 def test_missing_log_or_corner_is_refused(tmp_path, configuration, monkeypatch):
     monkeypatch.chdir(tmp_path)
 
