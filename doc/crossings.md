@@ -16,7 +16,7 @@ sign-off, or listed as open.
 
 ## Run
 
-This note was written by `make crossings` on revision 856d8ae, which ran
+This note was written by `make crossings` on revision aa9901c, which ran
 
     signoff sim crossings/crossings.toml stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/crossings
 
