@@ -104,3 +104,55 @@ the design itself are in the README, each with the run that made it.
      - Each wrapper holds its stage's inductors, its halves of the links and
        its interface loads. The top cell is only the cascade of wrappers.
      - Row ``model_agreement``, pending until the model exists (``model``).
+
+The first cut was then reviewed as built. Its findings follow, in the same
+form. The figures in their failing cases come from that review's runs of the
+first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R11
+     - high
+     - The tee11 tank (994 pH), the tee22 tank (664 pH) and pi90's
+       high-pass arms (1000 pH) would be spirals near their self-resonance at
+       60 GHz, which the lumped Q = 10 model cannot show.
+     - Every inductor is at most 500 pH. The T shunt switches were widened
+       (tee11 to 28 um, tee22 to 18 um) so that their tanks land near 445 pH,
+       pi90's arms went to 408 pH, and the chain was trimmed again.
+     - ``tests/test_netlist.py``, which reads every inductor of the wrappers
+       and rejects a 1 nH case of its own. Every chain row at every corner.
+   * - R12
+     - high
+     - A netlist extracted without ``rfmode=1`` would simulate the switches
+       on the quasi-static card, which lost 4.8 dB less in the worst state,
+       so the extracted core would look better than its schematic.
+     - The extraction keeps ``rfmode=1`` on every RF switch finger and leaves
+       it off the inverters, so no extra step is needed. The design notes
+       show the device lines and the three-T group on both cards.
+     - The device lines of an extracted run in the design notes. Bench
+       ``tee_group`` on both cards, recorded there. The README names the
+       card of every view.
+   * - R13
+     - medium
+     - The compression bench took 630 s on one core at tt, most of CI's
+       time, and the 32-state sweep would cost about 5.6 CPU hours.
+     - 32 periods a power instead of 48, and a 4 dB power grid refined to
+       1 dB around the 1 dB point: 3.75 times fewer time points. The check
+       against the AC gain stays.
+     - Row ``input_compression`` at tt. CI's time in the README, from a
+       fresh-clone run with its core count.
+   * - R14
+     - low
+     - The bit inverters (1 and 2 um) were commented as small beside the
+       gate resistors, but tee22's bypass gate fell as a ramp for about
+       1 ns at ss.
+     - Each inverter's nMOS is a twentieth of the gate width that it drives,
+       and its pMOS twice that.
+     - Row ``gate_settling``.

@@ -89,9 +89,124 @@ limit. Its output return loss fell to 4 dB and its RMS phase error rose to
   on both cards at every corner. On the RF card, the worst loss is 22.2 dB
   at ss_hot and the worst RMS phase error is 2.7 degrees at ff. On the
   quasi-static card they are 17.4 dB and 2.3 degrees (scratch runs of the
-  chain bench at all four corners). Inductors were held below 1 nH, so that
-  a spiral can resonate well above 60 GHz. That bound sets pi90's high-pass
-  arms.
-- Open: an extracted layout may come back without `rfmode=1`. Both cards meet
-  the rows, so the chain does not depend on which one the extracted T stages
-  get, but this must be checked again when the core is drawn.
+  chain bench at all four corners). Inductors were then held below 1 nH,
+  which was later found too large for a spiral (next entry).
+- The question of which card an extracted switch gets is answered in the
+  entry on the drawn core: the extraction keeps `rfmode=1`.
+
+## Tanks near a nanohenry
+
+The first cut held its inductors below 1 nH and called that well clear of
+self-resonance. A spiral of about 1 nH in this metal stack resonates with its
+own winding capacitance near 60 GHz, which the lumped Q = 10 model cannot
+show. The tee11 tank was 994 pH, the tee22 tank 664 pH and pi90's high-pass
+arms 1000 pH.
+
+- Cause: the T shunt switches were narrow (12.5 and 9.5 um), so their off
+  capacitance, about 7 and 10 fF, needed a large tank to resonate at 60 GHz.
+  The same tanks made the chain fragile. Dropping only the 2 fF wire estimate
+  from the T leaves moved the worst loss at tt from 19.4 to 21.1 dB and the
+  RMS phase error from 0.86 to 1.72 degrees, because each tank had drifted
+  off its resonance (scratch nodal cascade of ngspice leaf Y-parameters,
+  which matched the chain bench within 0.01 degree and 0.02 dB at tt).
+- Fix: every inductor is now at most 500 pH, and `tests/test_netlist.py`
+  fails the build on a larger one. The tee11 shunt switch went to 28 um and
+  the tee22 shunt switch to 18 um, so their tanks land at 446 and 445 pH.
+  pi90's high-pass arms are 408 pH. The inductors and the pi caps were
+  trimmed again in the cascade at all four corners, first on the schematic
+  and then against the extracted core (next entry).
+
+## The drawn core moved every T stage
+
+With the T stages drawn and extracted, the chain trimmed on the schematic gave
+8.6 degrees RMS phase error and 19.8 dB worst loss at tt, against 0.80 degree
+and 14.6 dB on the schematic. The three T stages alone between 50 ohm ports
+(`tee_group`, 8 states) fell to 3.6 dB return loss (scratch cascade, all four
+corners within 0.2 dB of each other).
+
+- Cause: two effects of about the same size. The extraction splits every
+  multi-finger switch into single-finger devices, each with its own RF
+  substrate network, which added about 2 dB of loss in the worst state. The
+  metal of the bypass switch's interleaved source and drain rails puts
+  5.8 fF (tee45), 14.2 fF (tee11) and 17.5 fF (tee22) across the switch, so
+  the phase state of each T is detuned. With the extracted devices but no
+  wire capacitance, the phase error at tt was 3.5 degrees; with both, 0.83
+  degree after the retrim below, so neither effect can be left out.
+- Fix: the T leaves were left as drawn and the wrapper inductors and the pi
+  caps were trimmed again on the extracted T stages at all four corners, with
+  the three-T group's own return loss held near 10 dB. The
+  link inductors came back (up to 59 pH for half a link) to tune out the
+  drawn rails. The chain now meets every row on the extracted core, and the
+  figures are in the README. The same values on the schematic T leaves are
+  9.3 to 12.4 degrees RMS off, so a schematic figure of the T stages is no longer a
+  design figure.
+
+## Extracted switches keep the RF card
+
+The kit's sg13_lv_nmos takes its RF card only from `rfmode=1`, and a netlist
+extracted from layout could come back without it, which would hide the
+substrate loss. The extraction that the sign-off simulates keeps the
+parameter on every RF switch finger and leaves it off the inverters, so no
+extra step is needed. Device lines of tee45 as simulated (`signoff extract
+signoff/tee_core.toml`):
+
+```
+X0 tank gate_shunt vss vss sg13_lv_nmos ad=1.0678p pd=6u as=1.9108p ps=11.92u w=5.62u l=0.13u pre_layout=0 rfmode=1
+X4 bit_n bit vdd vdd sg13_lv_pmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=0.13u pre_layout=0
+X5 in gate_bypass out vss sg13_lv_nmos ad=0.969p pd=5.48u as=0.969p ps=5.48u w=5.1u l=0.13u pre_layout=0 rfmode=1
+```
+
+All 14, 30 and 35 RF switch fingers of tee45, tee11 and tee22 carry
+`rfmode=1`. The three-T group on both cards (`tee_group`, least return loss
+of either port over 57 to 64 GHz and all 8 states):
+
+| view | card | tt | ss_hot |
+|---|---|---|---|
+| extracted | RF (`rfmode=1`) | 10.28 dB | 9.76 dB |
+| extracted | quasi-static (`rfmode` removed from a copy) | 9.56 dB | 9.38 dB |
+| schematic | RF | 6.82 dB | 6.75 dB |
+
+The extracted rows come from `signoff sim signoff/tee_core.toml tee_group` and
+the same bench on a scratch configuration whose extracted netlists had
+`rfmode=1` removed. The schematic row comes from the same bench with
+`--schematic`.
+
+## Layout traps of the T core
+
+- Four abutted `ptap1` PCells put contacts closer than 0.18 um at the ring
+  corners (Cnt.b). The substrate-tap rings are drawn by hand with their own
+  contact grid.
+- The via stacks on the rppd terminals were under the minimum Metal3 area.
+  The pads now grow away from the resistor body.
+- Below about 2.4 um the `cmim` PCell's top plate is narrower than the
+  TopMetal1 minimum, so the cell widens the plate's landing to 1.7 um.
+- The schematic widths leave some fingers off the 10 nm grid (tee45's shunt
+  finger is 5.625 um), where the PCell draws no contacts. The layout rounds
+  each finger to the grid, which stays inside LVS's 1% tolerance.
+- Metal2 along the bypass rails raised tee45's in-to-out capacitance from 6.0
+  to 15.2 fF, so the rails are bare Metal1 and TopMetal1 is used only at the
+  pads.
+
+## Bit inverters sized for their gates
+
+The first cut's bit inverters were 1 um and 2 um in every stage and were
+commented as small beside the gate resistors. tee22's bypass gate (163 um
+behind 1.9 kohm) fell as a ramp for about 1 ns at ss before its RC tail.
+
+- Fix: each inverter's nMOS is a twentieth of the gate width that it drives
+  (2.5 to 8 um) and its pMOS twice that. The bypass gates now settle in at
+  most 1.49 ns at ss, and the worst gate of the chain is pi180's low-pass
+  gate at 2.09 ns, driven from the bit pin (`signoff sim ... switching
+  --corner ss`, schematic).
+
+## Compression sweep cut to a third
+
+The compression bench ran 25 powers of 48 periods at 160 steps a period, most
+of CI's time. Runs of 96 periods in state 11000 at tt showed the last 16 of
+32 periods within 0.08 dB of the settled gain at 14 dBm (24 periods: 0.11 dB).
+The sweep now runs 32 periods per power, in 4 dB steps from -10 to 14 dBm and
+then in 1 dB steps inside the interval where the gain first falls 1 dB: 10
+runs instead of 25 and 3.75 times fewer time points. The step stays at 1/160
+period. On the schematic chain of that day, input P1dB at tt moved from 10.78
+to 10.82 dBm and the bench took 3 min 21 s instead of 12 min 57 s of wall
+time on a shared machine (`signoff sim ... compression --corner tt`).
