@@ -39,22 +39,27 @@ gds:
 
 # CORNER CROSSINGS
 # Run once outside CI. SIM_JOBS caps the ngspice runs at once, one thread each.
-# Rows of every limits file in signoff/ judge the benches that they name, so a
-# block's own row (tee_group's return loss) holds at the crossings too.
+# The drawn core's bench runs again on the core's own configuration, whose row
+# it carries. Each log holds its command, the console output and the exit status.
 SIM_JOBS ?= 3
-CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain
+CORE_CROSSING_BENCHES := tee_group
 
 crossings: deps gds
-	@mkdir -p build; \
-	command="signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(SIM_JOBS) --out build/crossings"; \
-	echo "$$command"; \
-	$$command > build/crossings.log 2>&1; status=$$?; \
-	cat build/crossings.log; \
-	python3 -m mobius_vane.crossings --config $(CROSSING_CONFIG) --log build/crossings.log \
-	  --status $$status --command "$$command" --benches "$(CROSSING_BENCHES)" \
-	  --corners $(CROSSING_CORNERS) --limits $(wildcard signoff/*.limits.toml) --output doc/crossings.md
+	@mkdir -p build/crossings; \
+	crossing() { \
+	  log=build/crossings/$$1.log; shift; \
+	  echo "$$*"; echo "\$$ $$*" > $$log; \
+	  "$$@" >> $$log 2>&1; echo "exit status $$?" >> $$log; \
+	  tail -n +2 $$log; \
+	}; \
+	crossing mobius_vane signoff sim crossings/mobius_vane.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j $(SIM_JOBS) --out build/crossings/mobius_vane; \
+	crossing tee_core signoff sim crossings/tee_core.toml $(CORE_CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j $(SIM_JOBS) --out build/crossings/tee_core; \
+	python3 -m mobius_vane.crossings build/crossings/mobius_vane.log build/crossings/tee_core.log \
+	  --output doc/crossings.md
 
 # MISMATCH
 # 40 fixed-seed samples of the chain at the slow corner, e.g. make mc VDD=1.08 TEMP=-20
