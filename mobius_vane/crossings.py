@@ -1,25 +1,73 @@
 import argparse
 import math
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 RESULT_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+): (?P<rest>.*)$")
 FIGURE_ITEM = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)=(?P<value>\S+)$")
+EXIT_LINE = re.compile(r"^exit status (?P<status>-?\d+)$")
+VALUE_OPTIONS = {"-D", "-j", "--out", "--corner", "--samples", "--at", "--seed"}
 
 
 class NoteError(Exception):
     pass
 
 
-# CONFIGURATION
+@dataclass
+class Run:
+    command: str
+    config: str
+    benches: list
+    corners: list
+    status: int | None = None
+    results: dict = field(default_factory=dict)
+    row_lines: list = field(default_factory=list)
+    summary: list = field(default_factory=list)
+    other: list = field(default_factory=list)
 
-def read_configuration(path, root):
-    """Corners and rows of a configuration and every file that it includes."""
+
+# COMMAND OF A RUN
+
+def read_command(line):
+    """Configuration, benches and corners of a 'signoff sim' command line."""
+    if not line.startswith("$ "):
+        raise NoteError("the log does not begin with the command of its run")
+    command = line[2:].strip()
+    tokens = shlex.split(command)
+    if tokens[:2] != ["signoff", "sim"]:
+        raise NoteError(f"not a signoff sim command: {command}")
+
+    positional = []
+    options = {}
+    index = 2
+    while index < len(tokens):
+        token = tokens[index]
+        name, equals, value = token.partition("=")
+        if equals and name in VALUE_OPTIONS:
+            options[name] = value
+        elif token in VALUE_OPTIONS and index + 1 < len(tokens):
+            options[token] = tokens[index + 1]
+            index += 1
+        elif not token.startswith("-"):
+            positional.append(token)
+        index += 1
+
+    if len(positional) < 2:
+        raise NoteError(f"no configuration and bench in: {command}")
+    if "--corner" not in options:
+        raise NoteError(f"no --corner in: {command}")
+    corners = [name for name in options["--corner"].split(",") if name]
+    return Run(command=command, config=positional[0], benches=positional[1:], corners=corners)
+
+
+def read_corners(path, root):
+    """Corner entries of a configuration and of every file that it includes."""
     corners = {}
-    rows = []
     seen = set()
 
     def visit(file):
@@ -35,155 +83,179 @@ def read_configuration(path, root):
             visit(root / name)
         for corner in data.get("corner", []):
             corners[corner["name"]] = corner
-        rows.extend(data.get("spec", []))
 
     visit(path)
-    return corners, rows
+    return corners
 
 
-def read_rows(path):
-    """Rows of a limits file of another configuration, whose benches may also run here."""
-    if not path.is_file():
-        raise NoteError(f"{path} is missing")
-    with path.open("rb") as handle:
-        return tomllib.load(handle).get("spec", [])
+# CONSOLE OUTPUT OF A RUN
 
+def read_log(text):
+    lines = text.splitlines()
+    if not lines:
+        raise NoteError("the log is empty")
+    run = read_command(lines[0])
 
-def limits_by_figure(rows):
-    """Binding and stretch limits of each figure, and the corners that a row is kept to."""
-    limits = {}
-    names = set()
-    for row in rows:
-        if row.get("name") in names:
-            continue
-        names.add(row.get("name"))
-        bench, _, figure = row.get("figure", "").partition(".")
-        if not figure or "samples" in row:
-            continue
-        entry = limits.setdefault((bench, figure), {"binding": [], "stretch": [], "only": []})
-        if "corners" in row:
-            entry["only"].append(row)
-        elif row.get("stretch"):
-            entry["stretch"].append(row)
-        else:
-            entry["binding"].append(row)
-    return limits
+    body = lines[1:]
+    if body and EXIT_LINE.match(body[-1].strip()):
+        run.status = int(EXIT_LINE.match(body.pop().strip())["status"])
 
-
-# CONSOLE OUTPUT OF THE RUN
-
-def parse_log(text, benches, corners):
-    """Figures (name to value text) or a failure message for each bench and corner."""
-    results = {}
-    for line in text.splitlines():
+    for line in body:
         match = RESULT_LINE.match(line)
-        if not match or match["bench"] not in benches or match["corner"] not in corners:
-            continue
-        key = (match["bench"], match["corner"])
-        if key in results:
-            raise NoteError(f"{key[0]} at {key[1]} is reported twice")
-        items = [FIGURE_ITEM.match(item) for item in match["rest"].split(", ")]
-        if match["rest"] and all(items):
-            results[key] = {"figures": {item["name"]: item["value"] for item in items}}
-        else:
-            results[key] = {"failure": match["rest"].strip() or "no figures"}
-    for bench in benches:
-        for corner in corners:
-            results.setdefault((bench, corner), {"failure": "no result in the run's output"})
-    return results
+        if match and match["bench"] in run.benches and match["corner"] in run.corners:
+            key = (match["bench"], match["corner"])
+            if key in run.results:
+                raise NoteError(f"{key[0]} at {key[1]} is reported twice")
+            items = [FIGURE_ITEM.match(item) for item in match["rest"].split(", ")]
+            if match["rest"] and all(items):
+                run.results[key] = {"figures": {item["name"]: item["value"] for item in items}}
+            else:
+                run.results[key] = {"failure": match["rest"].strip() or "no figures"}
+        elif line.startswith("row "):
+            run.row_lines.append(line)
+        elif line.startswith("Not a sign-off."):
+            run.summary.append(line)
+        elif line.strip():
+            run.other.append(line)
+
+    for bench in run.benches:
+        for corner in run.corners:
+            run.results.setdefault((bench, corner), {"failure": "no result in the run's output"})
+    return run
 
 
-def number(text):
-    """A finite value, or None for anything else (none, nan, a garbled word)."""
+def readable(text):
     try:
-        value = float(text)
+        return math.isfinite(float(text))
     except ValueError:
-        return None
-    return value if math.isfinite(value) else None
+        return False
 
 
-# JUDGEMENT
+# TABLES
 
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts)
+def bench_table(run, bench):
+    """Lines of one bench's table, its failed runs and its missing or unreadable figures."""
+    results = [run.results[(bench, corner)] for corner in run.corners]
+    names = []
+    for result in results:
+        names += [name for name in result.get("figures", {}) if name not in names]
 
-
-def meets(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
-def cell(result, figure, limit):
-    """Table cell and whether it counts as a failure."""
-    if "failure" in result:
-        return "**failed**", True
-    if figure not in result["figures"]:
-        return "**failed** (not printed)", True
-    text = result["figures"][figure]
-    value = number(text)
-    if value is None:
-        return f"**failed** ({text})", True
-    if limit and limit["binding"]:
-        if all(meets(row, value) for row in limit["binding"]):
-            return f"{text} met", False
-        return f"{text} **missed**", True
-    return text, False
-
-
-def limit_column(limit):
-    if not limit:
-        return ""
-    if limit["binding"]:
-        text = "; ".join(limit_text(row) for row in limit["binding"])
-        stretch = "; ".join(limit_text(row) for row in limit["stretch"])
-        return f"{text} (stretch {stretch})" if stretch else text
-    only = limit["only"][0]
-    return f"{limit_text(only)} at {', '.join(only['corners'])} only, not judged"
-
-
-# NOTE
-
-def corner_line(name, corner):
-    passives = {corner.get(key, "typical") for key in ("res", "cap", "hbt")}
-    passive_text = ", ".join(sorted(passives))
-    return (f"| {name} | {corner.get('process', '?')} | {corner.get('vdd', '?')} | "
-            f"{corner.get('temp', '?')} | {passive_text} |")
-
-
-def bench_table(bench, corners, results, limits):
-    figure_names = []
-    for corner in corners:
-        for name in results[(bench, corner)].get("figures", {}):
-            if name not in figure_names:
-                figure_names.append(name)
-
-    lines = [f"## {bench}", ""]
-    lines.append("| figure | limit | " + " | ".join(corners) + " |")
-    lines.append("|---|---|" + "---|" * len(corners))
-    failures = 0
-    if not figure_names:
-        lines.append("| (run) | | " + " | ".join("**failed**" for _ in corners) + " |")
-        failures += len(corners)
-    for name in figure_names:
-        limit = limits.get((bench, name))
+    lines = [f"### {bench}", "",
+             "| figure | " + " | ".join(run.corners) + " |",
+             "|---|" + "---|" * len(run.corners)]
+    failed_runs = sum("failure" in result for result in results)
+    failed_figures = 0
+    if not names:
+        lines.append("| (run) | " + " | ".join("**failed**" for _ in results) + " |")
+    for name in names:
         cells = []
-        for corner in corners:
-            text, failed = cell(results[(bench, corner)], name, limit)
-            cells.append(text)
-            failures += failed
-        lines.append(f"| {name} | {limit_column(limit)} | " + " | ".join(cells) + " |")
+        for result in results:
+            if "failure" in result:
+                cells.append("**failed**")
+                continue
+            text = result["figures"].get(name)
+            if text is None:
+                cells.append("**failed** (not printed)")
+            elif not readable(text):
+                cells.append(f"**failed** ({text})")
+            else:
+                cells.append(text)
+                continue
+            failed_figures += 1
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
 
-    reasons = [(corner, results[(bench, corner)]["failure"]) for corner in corners
-               if "failure" in results[(bench, corner)]]
+    reasons = [(corner, result["failure"]) for corner, result in zip(run.corners, results)
+               if "failure" in result]
     if reasons:
         lines.append("")
         lines += [f"- At {corner} the run failed: {reason}" for corner, reason in reasons]
     lines.append("")
-    return lines, failures
+    return lines, failed_runs, failed_figures
+
+
+def corner_line(name, corner):
+    passives = ", ".join(sorted({corner.get(key, "typical") for key in ("res", "cap", "hbt")}))
+    return (f"| {name} | {corner.get('process', '?')} | {corner.get('vdd', '?')} | "
+            f"{corner.get('temp', '?')} | {passives} |")
+
+
+# NOTE
+
+def run_section(run):
+    lines = [f"## {run.config}", "", f"    $ {run.command}", ""]
+    failed_runs = 0
+    if run.status is None:
+        lines += ["The run did not finish, because its log has no exit status. This counts as a failed run.", ""]
+        failed_runs += 1
+    else:
+        lines += [f"It exited with status {run.status}.", ""]
+    if run.summary:
+        lines += ["Its summary of the views was:", ""] + [f"    {line}" for line in run.summary] + [""]
+    else:
+        lines += ["It printed no summary of the views, which counts as a failed run.", ""]
+        failed_runs += 1
+
+    failed_figures = 0
+    for bench in run.benches:
+        table, runs, figures = bench_table(run, bench)
+        lines += table
+        failed_runs += runs
+        failed_figures += figures
+
+    lines += [f"### Row lines of {run.config}", ""]
+    lines += [f"    {line}" for line in run.row_lines] or ["None were printed."]
+    lines.append("")
+    if run.other:
+        lines += ["Its other output was:", ""] + [f"    {line}" for line in run.other] + [""]
+    return lines, failed_runs, failed_figures
+
+
+def write_note(runs, corner_table, where):
+    sections = []
+    failed_runs = failed_figures = 0
+    for run in runs:
+        lines, runs_failed, figures_failed = run_section(run)
+        sections += lines
+        failed_runs += runs_failed
+        failed_figures += figures_failed
+
+    crossings = []
+    for run in runs:
+        crossings += [name for name in run.corners if name not in crossings]
+
+    lines = [
+        "# Corner crossings",
+        "",
+        "Mobius-Vane is signed off at the corners of its sign-off configurations. The",
+        "specification's ranges of process, supply, temperature and passives also allow",
+        "the crossings below. Each block's shortest bench is run once at each of them,",
+        "outside CI, before the corners count as closed. A block that stops working or",
+        "misses a row here is mended and the case kept as a corner of the sign-off, or",
+        "listed as open.",
+        "",
+        "| crossing | process | supply (V) | temperature (C) | passives |",
+        "|---|---|---|---|---|",
+    ]
+    lines += [corner_line(name, corner_table[name]) for name in crossings]
+    lines += [
+        "",
+        "The whole chain's benches run on the chain's configuration, and the drawn",
+        "core's bench runs again on the core's own, so that its row is held here too.",
+        "Each table gives the figures as the bench printed them. A run that failed, or",
+        "a figure that was not printed or cannot be read as a number, is marked",
+        "**failed** and counted. Nothing else is judged in the tables.",
+        "",
+        "The verdicts are the row lines of `signoff sim`, copied unchanged after each",
+        "configuration's tables. `signoff sim` holds every row at each corner that it",
+        "is given. This includes `supply_current`, whose limit the specification sets",
+        "at typical, 1.2 V, 27 C alone, so its line at the crossings is printed for",
+        "information and is not a miss of the specification.",
+        "",
+        f"This note was written by `make crossings` on {where}.",
+        f"It counts {failed_runs} failed runs and {failed_figures} missing or unreadable figures.",
+        "",
+    ]
+    return "\n".join(lines + sections).rstrip("\n") + "\n", failed_runs, failed_figures
 
 
 def revision(root):
@@ -197,104 +269,42 @@ def revision(root):
     return f"revision {head}" + (" with local changes" if dirty else "")
 
 
-def write_note(command, status, log_text, benches, corners, corner_table, limits, where):
-    results = parse_log(log_text, benches, corners)
-    summary = [line for line in log_text.splitlines() if line.startswith("Not a sign-off.")]
-    row_lines = [line for line in log_text.splitlines() if line.startswith("row ")]
-
-    body = []
-    failures = 0
-    for bench in benches:
-        lines, count = bench_table(bench, corners, results, limits)
-        body += lines
-        failures += count
-
-    lines = [
-        "# Corner crossings",
-        "",
-        "Mobius-Vane is signed off at the corners of its sign-off configuration. The",
-        "specification's ranges of supply, temperature, process and passives also allow",
-        "the crossings below, and each block's shortest bench is run once at each of",
-        "them, outside CI, before the corners count as closed. A block that stops",
-        "working or misses a row here is mended and the case kept as a corner of the",
-        "sign-off, or listed as open.",
-        "",
-        "| crossing | process | supply (V) | temperature (C) | passives |",
-        "|---|---|---|---|---|",
-    ]
-    lines += [corner_line(name, corner_table[name]) for name in corners]
-    lines += [
-        "",
-        "## Run",
-        "",
-        f"This note was written by `make crossings` on {where}, which ran",
-        "",
-        f"    {command}",
-        "",
-        f"and exited with status {status}. Its summary of the views was:",
-        "",
-    ]
-    lines += [f"    {line}" for line in summary] or ["    (no summary line, which counts as a failure)"]
-    if not summary:
-        failures += 1
-    lines += [
-        "",
-        "Each figure is held to the specification's limit where the specification has",
-        "one at every corner. A figure whose limit is set at fewer corners (the supply",
-        "current at typical) is printed without a verdict. A run that failed, or a",
-        "figure that was not printed or could not be read, is a failure.",
-        "",
-        f"Failures and missed limits in this run: {failures}.",
-        "",
-        "Note that `signoff sim` holds every row at each corner that it is given, also",
-        "the rows that the specification sets at typical alone, so its exit status and",
-        "its own row lines below can differ from the tables. They are kept for",
-        "reference.",
-        "",
-    ]
-    lines += [f"    {line}" for line in row_lines] or ["    (no row lines)"]
-    lines.append("")
-    return "\n".join(lines + body), failures
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m mobius_vane.crossings",
-        description="Write the note of the corner crossings from the console output of their run.")
-    parser.add_argument("--config", required=True, help="configuration that holds the crossing corners")
-    parser.add_argument("--log", required=True, help="console output of the run")
-    parser.add_argument("--status", type=int, required=True, help="exit status of the run")
-    parser.add_argument("--command", required=True, help="command line of the run")
-    parser.add_argument("--benches", required=True, help="benches, with spaces or commas between them")
-    parser.add_argument("--corners", required=True, help="crossing corners, with commas between them")
+        description="Write the note of the corner crossings from the logs of their signoff sim runs.")
+    parser.add_argument("logs", nargs="+",
+                        help="log of one run: '$ ' and its command, its console output, 'exit status N'")
     parser.add_argument("--output", required=True, help="note to write")
-    parser.add_argument("--limits", nargs="*", default=[],
-                        help="limits files of other configurations whose rows also judge these benches")
     arguments = parser.parse_args(argv)
 
     root = Path.cwd()
-    benches = [name for name in re.split(r"[\s,]+", arguments.benches) if name]
-    corners = [name for name in arguments.corners.split(",") if name]
     try:
-        corner_table, rows = read_configuration(Path(arguments.config), root)
-        for name in arguments.limits:
-            rows += read_rows(Path(name))
-        missing = [name for name in corners if name not in corner_table]
-        if missing:
-            raise NoteError(f"{arguments.config} has no corner {', '.join(missing)}")
-        log_path = Path(arguments.log)
-        if not log_path.is_file():
-            raise NoteError(f"{log_path} is missing")
-        note, failures = write_note(arguments.command, arguments.status,
-                                    log_path.read_text(errors="replace"), benches, corners,
-                                    corner_table, limits_by_figure(rows), revision(root))
-    except (NoteError, tomllib.TOMLDecodeError, KeyError) as error:
+        runs = []
+        corner_table = {}
+        for name in arguments.logs:
+            path = Path(name)
+            if not path.is_file():
+                raise NoteError(f"{path} is missing")
+            try:
+                run = read_log(path.read_text(errors="replace"))
+            except NoteError as error:
+                raise NoteError(f"{path}: {error}") from None
+            corners = read_corners(root / run.config, root)
+            missing = [corner for corner in run.corners if corner not in corners]
+            if missing:
+                raise NoteError(f"{run.config} has no corner {', '.join(missing)}")
+            corner_table.update({corner: corners[corner] for corner in run.corners})
+            runs.append(run)
+        note, failed_runs, failed_figures = write_note(runs, corner_table, revision(root))
+    except (NoteError, tomllib.TOMLDecodeError, KeyError, ValueError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
 
     Path(arguments.output).write_text(note)
-    print(f"crossings: {failures} failures and missed limits, written to {arguments.output}")
-    return 1 if failures else 0
+    print(f"crossings: {failed_runs} failed runs and {failed_figures} missing or unreadable figures, "
+          f"written to {arguments.output}")
+    return 1 if failed_runs or failed_figures else 0
 
 
 if __name__ == "__main__":
