@@ -1,52 +1,8 @@
 import pytest
 
-from mobius_vane.crossings import NoteError, limits_by_figure, main, parse_log, read_configuration, write_note
+from mobius_vane.crossings import NoteError, main, read_corners, read_log, write_note
 
-BENCHES = ["chain", "idle"]
-CORNERS = ["hot", "cold"]
-
-LIMITS = '''
-kind = "models"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.2
-temp = 27
-
-[[spec]]
-name = "rms_phase_error"
-figure = "chain.rms_phase_error_deg"
-max = 8
-
-[[spec]]
-name = "input_return_loss"
-figure = "chain.input_return_loss_db"
-min = 8
-
-[[spec]]
-name = "input_return_loss_stretch"
-figure = "chain.input_return_loss_db"
-min = 10
-stretch = true
-
-[[spec]]
-name = "mismatch_yield"
-figure = "chain.rms_phase_within_8deg"
-min = 0.9
-samples = 40
-corners = ["tt"]
-
-[[spec]]
-name = "supply_current"
-figure = "idle.supply_current_na"
-max = 50
-corners = ["tt"]
-'''
-
-CROSSINGS = '''
-include = "limits.toml"
-
+CORNERS = '''
 [[corner]]
 name = "hot"
 process = "ff"
@@ -61,162 +17,198 @@ name = "cold"
 process = "ss"
 vdd = 1.08
 temp = -20
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
 '''
 
-GOOD_LOG = """chain hot: rms_phase_error_deg=3.5, input_return_loss_db=12.1
+CHAIN_CONFIG = 'include = ["signoff.toml", "corners.toml"]\n'
+CORE_CONFIG = 'include = ["core_signoff.toml", "corners.toml"]\n'
+SIGNOFF = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n'
+
+CHAIN_LOG = """$ signoff sim chain.toml chain idle --corner hot,cold --samples 0 -j 2 --out build/chain
+chain hot: rms_phase_error_deg=3.5, input_return_loss_db=12.1
 chain cold: rms_phase_error_deg=4.25, input_return_loss_db=9.0
 idle hot: supply_current_na=80.5
 idle cold: supply_current_na=2.1
-Not a sign-off. Schematic of pi180; runs in build/crossings/spec
+row rms_phase_error, met on the schematic: 4.25 deg (at most 8) at cold; 2 values from 3.5 to 4.25
+row supply_current, missed on the schematic: 80.5 nA (at most 50) at hot; 2 values from 2.1 to 80.5, 1 outside
+Not a sign-off. Schematic of pi180; runs in build/chain/spec
+exit status 1
+"""
+
+CORE_LOG = """$ signoff sim core.toml group --corner hot,cold --samples 0 -j 2 --out build/core
+group hot: return_loss_db=7.5
+group cold: return_loss_db=10.25
+row core_return_loss, missed: 7.5 dB (at least 8) at hot; 2 values from 7.5 to 10.25, 1 outside
+Not a sign-off. Extracted netlists; runs in build/core/spec
+exit status 1
 """
 
 
-@pytest.fixture
-def configuration(tmp_path):
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    (tmp_path / "crossings.toml").write_text(CROSSINGS)
-    return read_configuration(tmp_path / "crossings.toml", tmp_path)
+def note(*logs):
+    runs = [read_log(log) for log in logs]
+    table = {"hot": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+             "cold": {"process": "ss", "vdd": 1.08, "temp": -20, "res": "wcs", "cap": "wcs", "hbt": "wcs"}}
+    return write_note(runs, table, "revision test")
 
 
-def note(configuration, log, status=0):
-    corners, rows = configuration
-    return write_note("signoff sim x", status, log, BENCHES, CORNERS, corners, limits_by_figure(rows), "revision test")
+# READING A LOG
+
+def test_command_figures_and_lines_are_read():
+    run = read_log(CHAIN_LOG)
+
+    assert run.config == "chain.toml"
+    assert run.benches == ["chain", "idle"]
+    assert run.corners == ["hot", "cold"]
+    assert run.status == 1
+    assert run.results[("chain", "cold")] == {"figures": {"rms_phase_error_deg": "4.25", "input_return_loss_db": "9.0"}}
+    assert len(run.row_lines) == 2
+    assert run.summary == ["Not a sign-off. Schematic of pi180; runs in build/chain/spec"]
+    assert run.other == []
 
 
-# PARSING
+def test_corner_option_may_be_joined_by_an_equals_sign():
+    run = read_log(CHAIN_LOG.replace("--corner hot,cold", "--corner=cold"))
 
-def test_figures_and_failures_are_parsed():
-    log = GOOD_LOG.replace("idle cold: supply_current_na=2.1",
-                           "idle cold: the post of bench idle exited with 1: x=1, y; see run.log")
-    results = parse_log(log, BENCHES, CORNERS)
-
-    assert results[("chain", "cold")] == {"figures": {"rms_phase_error_deg": "4.25", "input_return_loss_db": "9.0"}}
-    assert results[("idle", "cold")]["failure"].startswith("the post of bench idle exited with 1")
+    assert run.corners == ["cold"]
 
 
-def test_missing_result_is_a_failure():
-    log = GOOD_LOG.replace("chain cold: rms_phase_error_deg=4.25, input_return_loss_db=9.0\n", "")
-    results = parse_log(log, BENCHES, CORNERS)
-
-    assert results[("chain", "cold")] == {"failure": "no result in the run's output"}
+@pytest.mark.parametrize("first_line", [
+    "signoff sim chain.toml chain idle --corner hot,cold",
+    "$ signoff run chain.toml",
+    "$ signoff sim chain.toml --corner hot,cold",
+    "$ signoff sim chain.toml chain idle --samples 0",
+])
+def test_log_without_a_usable_command_is_refused(first_line):
+    lines = CHAIN_LOG.splitlines()
+    with pytest.raises(NoteError):
+        read_log("\n".join([first_line] + lines[1:]))
 
 
 def test_result_reported_twice_is_refused():
     with pytest.raises(NoteError):
-        parse_log(GOOD_LOG + "idle hot: supply_current_na=3.0\n", BENCHES, CORNERS)
+        read_log(CHAIN_LOG.replace("idle cold: supply_current_na=2.1", "idle hot: supply_current_na=3.0"))
 
 
-def test_limits_follow_includes(configuration):
-    corners, rows = configuration
-    limits = limits_by_figure(rows)
+def test_corners_follow_includes(tmp_path):
+    (tmp_path / "signoff.toml").write_text(SIGNOFF)
+    (tmp_path / "corners.toml").write_text(CORNERS)
+    (tmp_path / "chain.toml").write_text(CHAIN_CONFIG)
 
-    assert sorted(corners) == ["cold", "hot", "tt"]
-    assert [row["name"] for row in limits[("chain", "input_return_loss_db")]["binding"]] == ["input_return_loss"]
-    assert [row["name"] for row in limits[("chain", "input_return_loss_db")]["stretch"]] == ["input_return_loss_stretch"]
-    assert [row["name"] for row in limits[("idle", "supply_current_na")]["only"]] == ["supply_current"]
-    assert ("chain", "rms_phase_within_8deg") not in limits
+    corners = read_corners(tmp_path / "chain.toml", tmp_path)
 
-
-# JUDGEMENT
-
-def test_clean_run_meets_and_leaves_the_supply_current_unjudged(configuration):
-    text, failures = note(configuration, GOOD_LOG)
-
-    assert failures == 0
-    assert "| rms_phase_error_deg | at most 8 | 3.5 met | 4.25 met |" in text
-    assert "| input_return_loss_db | at least 8 (stretch at least 10) | 12.1 met | 9.0 met |" in text
-    assert "| supply_current_na | at most 50 at tt only, not judged | 80.5 | 2.1 |" in text
+    assert list(corners) == ["tt", "hot", "cold"]
+    assert corners["cold"]["res"] == "wcs"
 
 
-@pytest.mark.parametrize("old, new, cell", [
-    ("rms_phase_error_deg=4.25", "rms_phase_error_deg=8.5", "8.5 **missed**"),
-    ("input_return_loss_db=9.0", "input_return_loss_db=4.5", "4.5 **missed**"),
-    ("rms_phase_error_deg=4.25", "rms_phase_error_deg=none", "**failed** (none)"),
-    ("rms_phase_error_deg=4.25", "rms_phase_error_deg=4.2.5", "**failed** (4.2.5)"),
-    ("rms_phase_error_deg=4.25", "rms_phase_error_deg=nan", "**failed** (nan)"),
-    ("rms_phase_error_deg=4.25, ", "", "**failed** (not printed)"),
-])
-def test_missed_or_garbled_figure_fails(configuration, old, new, cell):
-    text, failures = note(configuration, GOOD_LOG.replace(old, new))
+# COLLECTED FIGURES
 
-    assert failures == 1
-    assert cell in text
+def test_clean_run_carries_figures_and_row_lines_over_unchanged():
+    text, failed_runs, failed_figures = note(CHAIN_LOG, CORE_LOG)
 
-
-def test_limit_is_inclusive(configuration):
-    text, failures = note(configuration, GOOD_LOG.replace("rms_phase_error_deg=4.25", "rms_phase_error_deg=8"))
-
-    assert failures == 0
-    assert "| 8 met |" in text
+    assert (failed_runs, failed_figures) == (0, 0)
+    assert "| rms_phase_error_deg | 3.5 | 4.25 |" in text
+    assert "| supply_current_na | 80.5 | 2.1 |" in text
+    assert "| return_loss_db | 7.5 | 10.25 |" in text
+    for line in CHAIN_LOG.splitlines() + CORE_LOG.splitlines():
+        if line.startswith(("row ", "Not a sign-off.")):
+            assert f"    {line}\n" in text
+    assert "It exited with status 1." in text
+    assert "| hot | ff | 1.08 | 85 | bcs |" in text
+    assert "| cold | ss | 1.08 | -20 | wcs |" in text
 
 
-def test_failed_run_fails_every_figure_of_its_corner(configuration):
-    log = GOOD_LOG.replace("chain hot: rms_phase_error_deg=3.5, input_return_loss_db=12.1",
-                           "chain hot: ngspice stopped: timestep too small")
-    text, failures = note(configuration, log)
+def test_nothing_is_judged():
+    # A figure far outside every limit and a row line that says missed are both
+    # carried over without a verdict of the note's own.
+    log = CHAIN_LOG.replace("rms_phase_error_deg=4.25", "rms_phase_error_deg=400")
+    text, failed_runs, failed_figures = note(log, CORE_LOG)
 
-    assert failures == 2
-    assert "| rms_phase_error_deg | at most 8 | **failed** | 4.25 met |" in text
+    assert (failed_runs, failed_figures) == (0, 0)
+    assert "| rms_phase_error_deg | 3.5 | 400 |" in text
+    assert "met |" not in text and "missed |" not in text
+
+
+def test_failed_run_fails_and_is_counted():
+    log = CHAIN_LOG.replace("chain hot: rms_phase_error_deg=3.5, input_return_loss_db=12.1",
+                            "chain hot: ngspice stopped: timestep too small")
+    text, failed_runs, failed_figures = note(log)
+
+    assert (failed_runs, failed_figures) == (1, 0)
+    assert "| rms_phase_error_deg | **failed** | 4.25 |" in text
     assert "- At hot the run failed: ngspice stopped: timestep too small" in text
 
 
-def test_bench_that_never_ran_is_a_failed_row(configuration):
-    log = "\n".join(line for line in GOOD_LOG.splitlines() if not line.startswith("idle"))
-    text, failures = note(configuration, log)
+def test_bench_that_never_ran_fails_at_every_corner():
+    log = "\n".join(line for line in CHAIN_LOG.splitlines() if not line.startswith("idle "))
+    text, failed_runs, failed_figures = note(log)
 
-    assert failures == 2
-    assert "| (run) | | **failed** | **failed** |" in text
+    assert failed_runs == 2
+    assert "| (run) | **failed** | **failed** |" in text
+    assert "- At cold the run failed: no result in the run's output" in text
 
 
-def test_missing_summary_line_fails(configuration):
-    text, failures = note(configuration, GOOD_LOG.replace("Not a sign-off.", "Something else."))
+def test_missing_figure_fails():
+    text, failed_runs, failed_figures = note(CHAIN_LOG.replace("rms_phase_error_deg=4.25, ", ""))
 
-    assert failures == 1
+    assert (failed_runs, failed_figures) == (0, 1)
+    assert "| rms_phase_error_deg | 3.5 | **failed** (not printed) |" in text
+
+
+@pytest.mark.parametrize("garbled", ["4.2.5", "none", "nan", "inf", "4,25"])
+def test_garbled_figure_fails(garbled):
+    log = CHAIN_LOG.replace("input_return_loss_db=9.0", f"input_return_loss_db={garbled}")
+    text, failed_runs, failed_figures = note(log)
+
+    assert (failed_runs, failed_figures) == (0, 1)
+    assert f"| input_return_loss_db | 12.1 | **failed** ({garbled}) |" in text
+
+
+def test_unfinished_run_and_missing_summary_fail():
+    text, failed_runs, _ = note(CHAIN_LOG.replace("exit status 1\n", ""))
+    assert failed_runs == 1
+    assert "has no exit status" in text
+
+    text, failed_runs, _ = note(CHAIN_LOG.replace("Not a sign-off.", "Something else."))
+    assert failed_runs == 1
+    assert "    Something else." in text
 
 
 # COMMAND LINE
 
-def arguments(tmp_path, status=0):
-    return ["--config", str(tmp_path / "crossings.toml"), "--log", str(tmp_path / "run.log"),
-            "--status", str(status), "--command", "signoff sim x", "--benches", " ".join(BENCHES),
-            "--corners", ",".join(CORNERS), "--output", str(tmp_path / "note.md")]
-
-
-def test_command_line_writes_the_note(tmp_path, configuration, monkeypatch):
+@pytest.fixture
+def project(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    (tmp_path / "run.log").write_text(GOOD_LOG)
-
-    assert main(arguments(tmp_path)) == 0
-    assert (tmp_path / "note.md").read_text().startswith("# Corner crossings")
-    assert main(arguments(tmp_path, status=1)) == 0
-    assert "exited with status 1" in (tmp_path / "note.md").read_text()
-
-    (tmp_path / "run.log").write_text(GOOD_LOG.replace("idle hot: supply_current_na=80.5\n", ""))
-    assert main(arguments(tmp_path)) == 1
-
-
-def test_rows_of_another_limits_file_judge_its_bench(tmp_path, configuration, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    (tmp_path / "run.log").write_text(GOOD_LOG.replace("idle hot: supply_current_na=80.5",
-                                                       "idle hot: supply_current_na=80.5, return_loss_db=7.9"))
-    (tmp_path / "core.limits.toml").write_text(
-        '[[spec]]\nname = "core_return_loss"\nfigure = "idle.return_loss_db"\nmin = 8\n')
-
-    assert main(arguments(tmp_path) + ["--limits", str(tmp_path / "core.limits.toml"),
-                                       str(tmp_path / "limits.toml")]) == 1
-    text = (tmp_path / "note.md").read_text()
-    assert "| return_loss_db | at least 8 | 7.9 **missed** | **failed** (not printed) |" in text
-    assert "| rms_phase_error_deg | at most 8 | 3.5 met | 4.25 met |" in text
+    (tmp_path / "signoff.toml").write_text(SIGNOFF)
+    (tmp_path / "core_signoff.toml").write_text(SIGNOFF)
+    (tmp_path / "corners.toml").write_text(CORNERS)
+    (tmp_path / "chain.toml").write_text(CHAIN_CONFIG)
+    (tmp_path / "core.toml").write_text(CORE_CONFIG)
+    (tmp_path / "chain.log").write_text(CHAIN_LOG)
+    (tmp_path / "core.log").write_text(CORE_LOG)
+    return tmp_path
 
 
-def test_missing_log_or_corner_is_refused(tmp_path, configuration, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+def test_command_line_writes_one_note_for_both_runs(project):
+    assert main(["chain.log", "core.log", "--output", "note.md"]) == 0
 
-    assert main(arguments(tmp_path)) == 2
-    (tmp_path / "run.log").write_text(GOOD_LOG)
-    (tmp_path / "crossings.toml").write_text(CROSSINGS.replace('name = "cold"', 'name = "frozen"'))
-    assert main(arguments(tmp_path)) == 2
-    assert not (tmp_path / "note.md").exists()
+    text = (project / "note.md").read_text()
+    assert text.startswith("# Corner crossings")
+    assert text.index("## chain.toml") < text.index("## core.toml")
+    assert "    row core_return_loss, missed: 7.5 dB (at least 8) at hot; 2 values from 7.5 to 10.25, 1 outside\n" in text
+
+
+def test_command_line_fails_on_a_failed_figure(project):
+    (project / "core.log").write_text(CORE_LOG.replace("return_loss_db=10.25", "return_loss_db=10.2.5"))
+
+    assert main(["chain.log", "core.log", "--output", "note.md"]) == 1
+    assert "| return_loss_db | 7.5 | **failed** (10.2.5) |" in (project / "note.md").read_text()
+
+
+def test_missing_log_or_corner_is_refused(project):
+    assert main(["chain.log", "absent.log", "--output", "note.md"]) == 2
+
+    (project / "corners.toml").write_text(CORNERS.replace('name = "cold"', 'name = "frozen"'))
+    assert main(["chain.log", "--output", "note.md"]) == 2
+    assert not (project / "note.md").exists()
