@@ -21,11 +21,15 @@ stages into an artificial 50 ohm line. Switches are sg13_lv_nmos with rppd
 gate resistors, each bit has its own CMOS inverter, and the inductors are
 lumped models with a Q of 10 at 60 GHz.
 
+The drawn core is the three T stages with their switches, gate resistors,
+shunt caps and bit inverters. It is drawn by a klayout.db script from the
+kit's PCells, and every bench of the sign-off simulates it from its extracted
+layout. The pi stages and the inductors stay schematic.
+
 Every RF switch is simulated with the kit's RF card (`rfmode=1`), which puts
-the source and drain junctions behind the substrate resistance. With the body
-on `vss`, that resistance sets most of the loss. The chain was also trimmed to
-meet every RF row on the quasi-static card, which an extracted layout may
-fall back to.
+the source and drain junctions behind the substrate resistance. The
+extraction keeps that parameter on every switch finger, so the schematic and
+the extracted view use the same card.
 
 ## Pins
 
@@ -48,45 +52,82 @@ State 10110 is 180 + 45 + 22.5 = 247.5 degrees behind state 00000.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in
-`signoff run signoff/mobius_vane.toml` of 2026-12-20 on this revision. No part
-is drawn yet, so nothing here is extracted, although the specification holds
-the RF rows on the extracted core. The wire estimate is 2 fF on every RF net
-of a leaf cell and 2.5 fF at each wrapper port (5 fF for each interface
-between stages).
+The figures below come from `signoff run signoff/mobius_vane.toml` of
+2026-12-20 on the revision that added this table, with the T stages simulated
+from their extracted layout (capacitance only, RF card) and the pi stages,
+the inductors and the bit buffers of the benches from their schematics. The
+sign-off's own table says "met on the schematic" for every row, although its
+summary line names only the pi stages and the buffers as schematic, so this
+table names the view instead.
 
 | row | limit | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| RMS phase error at 60 GHz (deg) | at most 8 | 0.84 | 1.69 | 1.71 | 2.66 |
-| RMS gain error at 60 GHz (dB) | at most 2.5 | 0.65 | 0.70 | 0.80 | 0.70 |
-| worst insertion loss at 60 GHz (dB) | at most 27 | 19.3 | 20.7 | 22.2 | 19.6 |
-| input return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 15.1 | 13.5 | 14.2 | 13.3 |
-| output return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 13.6 | 14.0 | 13.6 | 12.6 |
+| RMS phase error at 60 GHz (deg) | at most 8 | 0.85 | 0.80 | 1.06 | 0.95 |
+| RMS gain error at 60 GHz (dB) | at most 2.5 | 0.31 | 0.32 | 0.34 | 0.38 |
+| worst insertion loss at 60 GHz (dB) | at most 27 | 19.0 | 20.2 | 22.0 | 19.1 |
+| input return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 15.0 | 15.1 | 15.6 | 14.8 |
+| output return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 14.9 | 15.9 | 16.5 | 15.0 |
 | ordered phase steps | 32 | 32 | 32 | 32 | 32 |
-| gate settling to 10% (ns) | at most 5 | 1.72 | 2.02 | 2.08 | 1.51 |
-| supply current, worst of 32 states (nA) | at most 50 | 18.1 | | | |
-| input P1dB, worst state (dBm) | stretch, at least 5 | 11.3 | | | |
+| gate settling to 10% (ns) | at most 5 | 1.72 | 2.09 | 2.15 | 1.47 |
+| supply current, worst of 32 states (nA) | at most 50 | 19.4 | | | |
+| input P1dB, worst state (dBm) | stretch, at least 5 | 10.5 | | | |
 
-In the same run, all 40 fixed-seed mismatch samples at ss stayed within 8
-degrees RMS phase error (the worst was 1.79 degrees), against a limit of 36
-of 40. The row that compares the model with the whole chain is open, because
-the model is not written yet. The worst loss is above the plan's 18 dB
-budget, because the RF card loses more in each switch junction than the plan
-assumed.
+In the same run all 40 fixed-seed mismatch samples at ss were within 8
+degrees RMS phase error, against a limit of 36 of 40. `make mc VDD=1.08
+TEMP=-20` on the same revision gave 40 of 40 with the worst sample at 0.86
+degree. The stretch row on compression names the schematic at typical, and
+the figure above is the extracted core's, because the configuration
+simulates every bench with the drawn T stages. The row that compares the
+model with the whole chain is open, because the model is not written yet.
+The drawn core's own row, the least return loss of the three T stages in
+cascade over 57 to 64 GHz and all 8 of their states, is 10.28, 10.12, 9.76
+and 10.40 dB at tt, ss, ss_hot and ff against at least 8 dB
+(`signoff run signoff/tee_core.toml`, same day).
 
-Each stage on its own 50 ohm bench at tt (`make stage STAGE=NAME`, schematic):
+The same chain with the schematic T stages (`make phase-error VIEW=schematic`,
+RF card, no wire estimate in the T leaves):
+
+| row | tt | ss | ss_hot | ff |
+|---|---|---|---|---|
+| RMS phase error at 60 GHz (deg) | 9.99 | 11.78 | 12.45 | 9.39 |
+| RMS gain error at 60 GHz (dB) | 0.59 | 0.61 | 0.63 | 0.63 |
+| worst insertion loss at 60 GHz (dB) | 17.1 | 18.3 | 19.4 | 17.2 |
+| least return loss, either port (dB) | 13.4 | 13.9 | 14.5 | 13.5 |
+| ordered phase steps | 29 | 28 | 30 | 30 |
+
+The inductors and pi caps are trimmed against the extracted T stages. The
+extraction splits each switch into single-finger devices and adds 6 to 18 fF
+across each bypass switch, which moves every T stage, so the schematic view
+of the T stages misses the phase rows and is kept only for comparison.
+
+Each stage on its own 50 ohm bench at tt (`make stage STAGE=NAME`, T stages
+extracted, same day):
 
 | stage | step (deg) | loss, state 0 / 1 (dB) | least return loss (dB) |
 |---|---|---|---|
-| pi180 | 179.50 | 4.81 / 4.44 | 16.6 |
-| tee45 | 45.44 | 2.29 / 1.99 | 14.9 |
-| tee11 | 11.66 | 1.38 / 1.22 | 15.2 |
-| tee22 | 26.12 | 1.54 / 1.85 | 11.6 |
-| pi90 | 86.94 | 7.11 / 8.12 | 6.7 |
+| pi180 | 179.28 | 4.40 / 4.43 | 20.3 |
+| tee45 | 43.80 | 2.54 / 2.45 | 15.6 |
+| tee11 | 9.28 | 3.66 / 3.15 | 7.3 |
+| tee22 | 19.98 | 4.46 / 4.22 | 6.8 |
+| pi90 | 89.36 | 5.28 / 5.41 | 13.9 |
 
-The stages were trimmed in the cascade with their real neighbours, not on a
-bare 50 ohm bench. tee22 reads long there, and pi90 matches its neighbours
-rather than 50 ohm, so its input return loss on its own bench is low.
+The stages are trimmed in the cascade with their real neighbours, not on a
+bare 50 ohm bench, so the small T stages read short and poorly matched there.
+The corner crossings are recorded in `doc/crossings.md`.
+
+## Layout
+
+Each T stage is its own cell, drawn by `make gds` into `build/gds/`. The device
+sizes are read from the leaf's SPICE file. Every switch sits in its own
+substrate-tap ring, the bypass switch is symmetric from `in` to `out`, and the
+RF rails are bare Metal1 with TopMetal1 pads. DRC has zero errors and LVS
+matches (`signoff run signoff/tee_core.toml`).
+
+| cell | area (um2) |
+|---|---|
+| tee45 | 1126.5 |
+| tee11 | 1434.0 |
+| tee22 | 1565.0 |
 
 ## Use
 
@@ -102,9 +143,15 @@ make test
 | target | what it does |
 |---|---|
 | `make sparams STATE=10110 CORNER=ss` | Touchstone file of that state in `build/sparams/`, S21 at 60 GHz printed |
-| `make phase-error VIEW=schematic CORNER=tt` | 32-state table of phase and gain error at a corner |
+| `make phase-error VIEW=extracted CORNER=tt` | 32-state table of phase and gain error at a corner (`VIEW=schematic` for the schematic T stages) |
 | `make stage STAGE=tee45 CORNER=tt` | one stage wrapper between 50 ohm ports, both states |
-| `make test` | pytest on the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make gds` | the three T cells in `build/gds/` |
+| `make mc VDD=1.08 TEMP=-20` | the chain's 40 fixed-seed mismatch samples at ss and that supply and temperature; prints how many are within 8 degrees RMS phase error and the worst |
+| `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, outside CI; writes `doc/crossings.md` |
+| `make test` | pytest, then `signoff run` on every configuration in `signoff/` |
+
+`make sparams`, `make phase-error` and `make stage` take `VIEW=extracted` by
+default.
 
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `make test` took
@@ -115,20 +162,25 @@ Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 The project needs the `signoff` tool on the PATH. It runs the benches at every
 corner and with mismatch, holds each figure to the specification's limit and
 plants the faults listed in the configuration. Only a last line of
-SIGNOFF PASS is signed off. Today the last line is SIGNOFF OPEN, because the
-items in `signoff/pending` are not built yet. CI prints that list.
+SIGNOFF PASS is signed off. Today `signoff/tee_core.toml`, the drawn core
+with its DRC, LVS, return-loss row and planted layout fault, ends SIGNOFF
+PASS. `signoff/mobius_vane.toml` ends SIGNOFF OPEN, because the model and the
+other items in `signoff/pending` are not built yet. CI prints that list.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: the five leaf stages, the lumped inductor, and the stage wrappers with the top cell |
+| `layout/` | the klayout.db script that draws the T core |
+| `crossings/` | the crossing corners and the two configurations that include them |
 | `benches/` | ngspice testbenches: chain, switching, idle, compression, one deck per stage and the three-T group |
-| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression |
+| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the crossing note and the netlist reader |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `tests/` | pytest tests, generated cases and planted faults |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and the corner crossings |
 
 Python packages are pinned in `requirements.txt` (scikit-rf, numpy, scipy,
-pandas, matplotlib, pytest). ngspice 45, the SG13G2 kit under `$PDK_ROOT` and
-`signoff` must already be installed.
+pandas, matplotlib, pytest). ngspice 45, KLayout with its Python module,
+Magic, Netgen, the SG13G2 kit under `$PDK_ROOT` and `signoff` must already be
+installed.
