@@ -175,20 +175,26 @@ def _same_grid(first, second):
     return first.shape == second.shape and np.all(np.abs(first - second) <= FREQUENCY_TOLERANCE)
 
 
-def read_chain(folder, drive=DRIVE):
-    """Read the 32 state files of a chain run, returning frequencies and networks in state order."""
+def _read_states(folder, words, drive):
+    """Read one state file per word from a run folder, on the chain's grid, in the order given."""
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasurementError(f"{folder}: run folder not found")
-    paths = [folder / f"state_{state_word(index)}.dat" for index in range(STATE_COUNT)]
+    paths = [folder / f"state_{word}.dat" for word in words]
     missing = [path.name for path in paths if not path.is_file()]
     if missing:
-        raise MeasurementError(f"{folder}: {len(missing)} of 32 state files missing: {' '.join(missing)}")
+        raise MeasurementError(
+            f"{folder}: {len(missing)} of {len(paths)} state files missing: {' '.join(missing)}")
 
     networks = [read_network(path, drive) for path in paths]
     for path, network in zip(paths, networks):
         check_chain_grid(network.f, path)
     return networks[0].f, networks
+
+
+def read_chain(folder, drive=DRIVE):
+    """Read the 32 state files of a chain run, returning frequencies and networks in state order."""
+    return _read_states(folder, [state_word(index) for index in range(STATE_COUNT)], drive)
 
 
 def group_word(index):
@@ -197,19 +203,7 @@ def group_word(index):
 
 def read_group(folder, drive=DRIVE):
     """Read the 8 state files of a tee group run (bit2, bit1, bit0), returning frequencies and networks."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasurementError(f"{folder}: run folder not found")
-    paths = [folder / f"state_{group_word(index)}.dat" for index in range(GROUP_STATE_COUNT)]
-    missing = [path.name for path in paths if not path.is_file()]
-    if missing:
-        raise MeasurementError(
-            f"{folder}: {len(missing)} of {GROUP_STATE_COUNT} state files missing: {' '.join(missing)}")
-
-    networks = [read_network(path, drive) for path in paths]
-    for path, network in zip(paths, networks):
-        check_chain_grid(network.f, path)
-    return networks[0].f, networks
+    return _read_states(folder, [group_word(index) for index in range(GROUP_STATE_COUNT)], drive)
 
 
 def read_stage(folder, drive=DRIVE):
