@@ -117,12 +117,12 @@ The corner crossings are recorded in `doc/crossings.md`.
 
 ## Layout
 
-Each T stage is its own cell, drawn by `make gds` into `build/gds/`. The device
-sizes are read from the leaf's SPICE file. Every switch sits in its own
+Each T stage is its own cell, drawn by `make gds` into `build/gds/`. The
+device sizes are read from the leaf's SPICE file. Every switch sits in its own
 substrate-tap ring, the bypass switch is symmetric from `in` to `out` apart
-from its single gate contact, and the
-RF rails are bare Metal1 with TopMetal1 pads. DRC has zero errors and LVS
-matches (`signoff run signoff/tee_core.toml`).
+from its single gate contact, and the RF rails are bare Metal1 with TopMetal1
+pads. DRC has zero errors and LVS matches (`signoff run
+signoff/tee_core.toml`).
 
 | cell | area (um2) |
 |---|---|
