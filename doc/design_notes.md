@@ -210,3 +210,10 @@ runs instead of 25 and 3.75 times fewer time points. The step stays at 1/160
 period. On the schematic chain of that day, input P1dB at tt moved from 10.78
 to 10.82 dBm and the bench took 3 min 21 s instead of 12 min 57 s of wall
 time on a shared machine (`signoff sim ... compression --corner tt`).
+
+With the T stages extracted, every switch finger is its own RF device, and
+each power point of the compression sweep takes about 1.4 minutes of one
+core. The bench then takes about 14 minutes at tt and is the longest run of
+the sign-off (full `signoff run signoff/mobius_vane.toml` of 2026-12-20, whose
+spec group took 1093 s on 8 cores). Its figure on the extracted core is
+10.45 dBm.
