@@ -155,8 +155,10 @@ make test
 default.
 
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
-(1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `make test` took
-3 minutes 16 seconds on 8 cores, in a run of `.ci/run` on a fresh clone.
+(1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `.ci/run` took
+20 minutes 17 seconds on 8 cores (62 CPU minutes), on a fresh clone with an
+empty HOME on 2026-12-20. The compression bench on the extracted core is most
+of it.
 
 ## Sign-off
 
