@@ -129,17 +129,18 @@ corners within 0.2 dB of each other).
   substrate network, which added about 2 dB of loss in the worst state. The
   metal of the bypass switch's interleaved source and drain rails puts
   5.8 fF (tee45), 14.2 fF (tee11) and 17.5 fF (tee22) across the switch, so
-  the phase state of each T is detuned. With the extracted devices but no
-  wire capacitance, the phase error at tt was 3.5 degrees; with both, 0.83
-  degree after the retrim below, so neither effect can be left out.
+  the phase state of each T is detuned. With the retrimmed inductors below,
+  the extracted devices without their wire capacitance give 3.5 degrees RMS
+  phase error at tt and with it 0.83 degree, so neither effect can be left
+  out (scratch cascade at tt).
 - Fix: the T leaves were left as drawn and the wrapper inductors and the pi
   caps were trimmed again on the extracted T stages at all four corners, with
-  the three-T group's own return loss held near 10 dB. The
-  link inductors came back (up to 59 pH for half a link) to tune out the
-  drawn rails. The chain now meets every row on the extracted core, and the
-  figures are in the README. The same values on the schematic T leaves are
-  9.3 to 12.4 degrees RMS off, so a schematic figure of the T stages is no longer a
-  design figure.
+  the three-T group's own return loss held near 10 dB. The link inductors
+  came back (up to 59 pH for half a link) to tune out the drawn rails. The
+  chain now meets every row on the extracted core, and the figures are in the
+  README. The same values on the schematic T leaves give 9.4 to 12.5 degrees
+  RMS phase error (`make phase-error VIEW=schematic` at each corner), so a
+  schematic figure of the T stages is no longer a design figure.
 
 ## Extracted switches keep the RF card
 
