@@ -1,12 +1,11 @@
-import argparse
-import os
 import sys
 
 import numpy as np
 
 from .figures import (chain_figures, format_figures, frequency_index, gain_errors, magnitude_db,
                       phase_errors, relative_phase)
-from .sparams import DRIVE, STATE_COUNT, MeasurementError, read_chain, state_word
+from .report_cli import folder_parser, run_report
+from .sparams import STATE_COUNT, read_chain, state_word
 
 
 def chain_table(frequency, s):
@@ -25,32 +24,18 @@ def chain_table(frequency, s):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m mobius_vane.chain_report",
-        description="Chain figures of the 32 states at 60 GHz from a run folder.")
-    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    parser = folder_parser("python3 -m mobius_vane.chain_report",
+                           "Chain figures of the 32 states at 60 GHz from a run folder.")
     parser.add_argument("--table", action="store_true", help="also print a table of the 32 states")
-    parser.add_argument("--drive", type=float, default=DRIVE,
-                        help="open-circuit source amplitude of the benches in V (default: 2)")
     arguments = parser.parse_args(argv)
 
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("chain_report: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
+    def lines(folder):
         frequency, networks = read_chain(folder, arguments.drive)
         s = np.stack([network.s for network in networks])
-        lines = format_figures(chain_figures(frequency, s))
-        if arguments.table:
-            lines += chain_table(frequency, s)
-    except MeasurementError as error:
-        print(f"chain_report: {error}", file=sys.stderr)
-        return 1
+        text = format_figures(chain_figures(frequency, s))
+        return text + chain_table(frequency, s) if arguments.table else text
 
-    print("\n".join(lines))
-    return 0
+    return run_report("chain_report", arguments.folder, lines)
 
 
 if __name__ == "__main__":
