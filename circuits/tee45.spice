@@ -10,7 +10,7 @@ xcap mid tank cap_cmim w=5.07u l=5.07u                                      ; 39
 
 * GATE DRIVE
 xr_bypass gate_bypass bit_n vss rppd w=0.5u l=10u                           ; 5.3 kohm, sized with its gate for settling
-xr_shunt gate_shunt bit vss rppd w=0.5u l=10u                               ; 5.3 kohm
+xr_shunt gate_shunt bit vss rppd w=0.5u l=10u                               ; 5.3 kohm, sized with its gate for settling
 xinv_n bit_n bit vss vss sg13_lv_nmos w=2.5u l=0.13u                        ; a twentieth of the bypass width it drives
 xinv_p bit_n bit vdd vdd sg13_lv_pmos w=5u l=0.13u                          ; twice the nmos for even edges
 .ends tee45

@@ -120,7 +120,8 @@ arms 1000 pH.
 
 With the T stages drawn and extracted, the chain trimmed on the schematic gave
 8.6 degrees RMS phase error and 19.8 dB worst loss at tt, against 0.80 degree
-and 14.6 dB on the schematic. The three T stages alone between 50 ohm ports
+and 14.6 dB on the schematic (`signoff sim ... chain --corner tt` with and
+without `--schematic`, every switch on the RF card in both views). The three T stages alone between 50 ohm ports
 (`tee_group`, 8 states) fell to 3.6 dB return loss (scratch cascade, all four
 corners within 0.2 dB of each other).
 
@@ -216,5 +217,5 @@ With the T stages extracted, every switch finger is its own RF device, and
 each power point of the compression sweep takes about 1.4 minutes of one
 core. The bench then takes about 14 minutes at tt and is the longest run of
 the sign-off (full `signoff run signoff/mobius_vane.toml` of 2026-12-20, whose
-spec group took 1093 s on 8 cores). Its figure on the extracted core is
-10.45 dBm.
+spec group took 1093 s on 8 cores). Its figure on the extracted core, with
+the switches on the RF card, is 10.45 dBm.
