@@ -20,18 +20,22 @@ Each table gives the figures as the bench printed them. A run that failed, or
 a figure that was not printed or cannot be read as a number, is marked
 **failed** and counted. Nothing else is judged in the tables.
 
+The summary line of each run names the cells simulated from their
+schematic. Every other cell comes from its extracted layout, and every RF
+switch of either view runs on the kit's RF card (`rfmode=1`).
+
 The verdicts are the row lines of `signoff sim`, copied unchanged after each
 configuration's tables. `signoff sim` holds every row at each corner that it
 is given. This includes `supply_current`, whose limit the specification sets
 at typical, 1.2 V, 27 C alone, so its line at the crossings is printed for
 information and is not a miss of the specification.
 
-This note was written by `make crossings` on revision 88b5261.
+This note was written by `make crossings` on revision 9ea9ed4.
 It counts 0 failed runs and 0 missing or unreadable figures.
 
 ## crossings/mobius_vane.toml
 
-    $ signoff sim crossings/mobius_vane.toml stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/crossings/mobius_vane
+    $ signoff sim crossings/mobius_vane.toml stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 6 --out build/crossings/mobius_vane
 
 It exited with status 1.
 
@@ -189,7 +193,7 @@ Its summary of the views was:
 
 ## crossings/tee_core.toml
 
-    $ signoff sim crossings/tee_core.toml tee_group --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/crossings/tee_core
+    $ signoff sim crossings/tee_core.toml tee_group --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 6 --out build/crossings/tee_core
 
 It exited with status 0.
 
