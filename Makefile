@@ -13,7 +13,7 @@ else
 $(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
 endif
 
-.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc
+.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc model-check
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -76,8 +76,35 @@ mc: deps gds
 	python3 -m mobius_vane.mismatch build/mc/spec/chain --samples $(MC_SAMPLES) --log build/mc.log || status=1; \
 	exit $$status
 
+# MODEL
+# The testbench checks known answers on two parameter files, then every damaged
+# file must stop the model with its own message.
+MODEL_SOURCES := model/mobius_vane.sv
+MODEL_CASES := tests/cases/model
+LINT := verilator --lint-only -Wall --timing --no-sched-zero-delay
+
+model-check:
+	@mkdir -p build/model
+	$(LINT) $(MODEL_SOURCES)
+	$(LINT) $(MODEL_SOURCES) model/mobius_vane_tb.sv --top-module mobius_vane_tb
+	$(LINT) $(MODEL_SOURCES) model/mobius_vane_sweep.sv --top-module mobius_vane_sweep
+	iverilog -g2012 -Wall -o build/model/tb.vvp $(MODEL_SOURCES) model/mobius_vane_tb.sv
+	vvp -n build/model/tb.vvp +params=$(MODEL_CASES)/lines.txt +case=lines
+	vvp -n build/model/tb.vvp +params=$(MODEL_CASES)/pair.txt +case=pair
+	@status=0; \
+	for file in $(MODEL_CASES)/bad_*.txt $(MODEL_CASES)/absent.txt; do \
+	  vvp -n build/model/tb.vvp +params=$$file +case=bad > build/model/bad.log 2>&1; code=$$?; \
+	  message=$$(grep -m1 -o 'mobius_vane: .*' build/model/bad.log); \
+	  if [ $$code -ne 0 ] && [ -n "$$message" ]; then \
+	    echo "refused $$file: $$message"; \
+	  else \
+	    echo "FAILED: the model did not stop on $$file (exit $$code)"; cat build/model/bad.log; status=1; \
+	  fi; \
+	done; \
+	exit $$status
+
 # TESTS
-test: pytest signoff
+test: pytest model-check signoff
 
 pytest: deps
 	python3 -m pytest -q tests
