@@ -25,8 +25,8 @@ class MeasurementError(Exception):
 
 # WRDATA READER
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file into a dict of vectors keyed by name."""
+def read_wrdata(path, scale="frequency"):
+    """Read an ngspice wrdata file into a dict of vectors keyed by name; the scale must increase."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
@@ -58,16 +58,16 @@ def read_wrdata(path):
         else:
             vectors[name] = table[:, first] + 1j * table[:, first + 1]
 
-    if "frequency" not in vectors:
-        raise MeasurementError(f"{path}: no frequency column")
-    frequency = vectors["frequency"]
-    if np.iscomplexobj(frequency):
-        if np.any(frequency.imag != 0):
-            raise MeasurementError(f"{path}: frequency has a nonzero imaginary part")
-        frequency = frequency.real
-        vectors["frequency"] = frequency
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError(f"{path}: frequency does not increase strictly")
+    if scale not in vectors:
+        raise MeasurementError(f"{path}: no {scale} column")
+    values = vectors[scale]
+    if np.iscomplexobj(values):
+        if np.any(values.imag != 0):
+            raise MeasurementError(f"{path}: {scale} has a nonzero imaginary part")
+        values = values.real
+        vectors[scale] = values
+    if np.any(np.diff(values) <= 0):
+        raise MeasurementError(f"{path}: {scale} does not increase strictly")
     return vectors
 
 
@@ -221,3 +221,50 @@ def read_stage(folder, drive=DRIVE):
     if not _same_grid(networks[1].f, frequency):
         raise MeasurementError(f"{paths[1]}: frequency grid differs from {paths[0].name}")
     return frequency, networks
+
+
+# MODEL OUTPUT
+
+MODEL_HEADER = "state frequency_hz s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im"
+
+
+def read_model_sparams(path):
+    """Read the model's 32-state S-parameters, returning frequencies and S shaped (32, points, 2, 2)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read as text ({error})") from error
+    if not lines or lines[0].split() != MODEL_HEADER.split():
+        raise MeasurementError(f"{path}: first line is not the header '{MODEL_HEADER}'")
+
+    rows = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 10:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, 10 are needed")
+        index = state_index(fields[0])
+        values = [_parse_number(path, number, field) for field in fields[1:]]
+        key = (index, values[0])
+        if key in rows:
+            raise MeasurementError(f"{path}:{number}: state {fields[0]} at {values[0]:g} Hz appears twice")
+        rows[key] = values[1:]
+
+    grids = [sorted(frequency for state, frequency in rows if state == index) for index in range(STATE_COUNT)]
+    frequency = np.array(grids[0], dtype=float)
+    if frequency.size < 2:
+        raise MeasurementError(f"{path}: state {state_word(0)} has {frequency.size} points, at least 2 are needed")
+    for index, grid in enumerate(grids):
+        if len(grid) != frequency.size or not _same_grid(np.array(grid, dtype=float), frequency):
+            raise MeasurementError(f"{path}: state {state_word(index)} is not on the grid of state {state_word(0)}")
+
+    s = np.empty((STATE_COUNT, frequency.size, 2, 2), dtype=complex)
+    for (index, value), fields in rows.items():
+        point = int(np.flatnonzero(frequency == value)[0])
+        s11, s21, s12, s22 = (complex(fields[2 * k], fields[2 * k + 1]) for k in range(4))
+        s[index, point] = [[s11, s12], [s21, s22]]
+    return frequency, s

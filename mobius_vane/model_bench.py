@@ -1,0 +1,298 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .figures import (frequency_index, least_return_loss, phase_errors, relative_phase, rms, stage_figures,
+                      wrap_180)
+from .sparams import MeasurementError, read_chain, read_model_sparams, read_stage, read_wrdata
+
+# STAGES IN SIGNAL ORDER
+# name, bit, nominal step in degrees
+STAGES = [
+    ("pi180", 4, 180.0),
+    ("tee45", 2, 45.0),
+    ("tee11", 0, 11.25),
+    ("tee22", 1, 22.5),
+    ("pi90", 3, 90.0),
+]
+MODEL_SOURCES = ["model/mobius_vane.sv", "model/mobius_vane_sweep.sv"]
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+SIMULATOR_FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|line, ignored", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    """A run of the model bench that failed or gave no figure."""
+
+
+# DECKS
+# Each block run is the sign-off's own bench deck, with the corner's header and
+# cells put in front and its relative includes made absolute.
+
+def bench_deck(root, bench, header, netlist, corner):
+    source = root / "benches" / f"{bench}.sp"
+    if not source.is_file():
+        raise BenchError(f"{source}: bench deck not found")
+    lines = [f"Mobius-Vane model bench, {bench} at {corner}", f'.include "{header}"', f'.include "{netlist}"']
+    for line in source.read_text().splitlines()[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            path = Path(os.path.expandvars(match.group(1)))
+            if "$" in str(path):
+                raise BenchError(f"{source}: cannot expand {match.group(1)}")
+            line = f'.include "{path if path.is_absolute() else root / path}"'
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, deck, what):
+    log = folder / "run.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{what}: ngspice exited with status {result.returncode}, see {log}")
+    failures = [line for line in text.splitlines() if SIMULATOR_FAILURE.search(line)]
+    if failures:
+        raise BenchError(f"{what}: ngspice reported '{failures[0].strip()}', see {log}")
+
+
+def run_deck(root, run_folder, bench, header, netlist, corner):
+    folder = run_folder / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.dat"):
+        old.unlink()
+    deck = folder / "run.sp"
+    deck.write_text(bench_deck(root, bench, header, netlist, corner))
+    run_ngspice(folder, deck, bench)
+    return folder
+
+
+# SWITCHING DELAY
+# Each stage wrapper alone takes its bit through a buffer, rising at 2 ns and
+# falling at 22 ns. The bit's delay is the longest time that any gate of the
+# stage takes to settle within 10% of the supply from its final level after
+# the drive's midpoint, on either edge, as the sign-off's switching row counts it.
+EDGES_NS = {"rise": 2.025, "fall": 22.025}
+WINDOW_NS = 19.9
+BAND = 0.1
+
+SWITCHING_DECK = """Mobius-Vane model bench, {stage} switching at {corner}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/circuits/mobius_vane.spice"
+.include "{cells}"
+
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vbit bit_drive 0 pwl(0 0 2n 0 2.05n {{vdd}} 22n {{vdd}} 22.05n 0)
+xbuf bit bit_drive vdd vss sg13g2_buf_1
+rport_in rf_in 0 50
+rport_out rf_out 0 50
+xdut rf_in rf_out bit vdd vss {stage}_stage
+
+.control
+save v(vdd) {probes}
+tran 10p 42n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata gates.dat v(vdd) {probes}
+.endc
+.end
+"""
+
+
+def stage_gates(name):
+    if name.startswith("pi"):
+        return ["gate_hp_in", "gate_hp_out", "gate_lp_in", "gate_lp_out"]
+    return ["gate_bypass", "gate_shunt"]
+
+
+def switching_deck(root, name, header, netlist, corner):
+    cells = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"))
+    if "$" in str(cells):
+        raise BenchError("PDK_ROOT is not set")
+    probes = " ".join(f"v(xdut.xcore.{gate})" for gate in stage_gates(name))
+    return SWITCHING_DECK.format(stage=name, corner=corner, header=header, netlist=netlist, root=root,
+                                 cells=cells, probes=probes)
+
+
+def settling_time(time, voltage, start, stop, supply):
+    """Time from start until the voltage last leaves the 10% band around the rail that it ends on."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise BenchError(f"fewer than 2 points from {start:g} to {stop:g} s")
+    t = time[window]
+    v = voltage[window]
+    rail = supply if abs(v[-1] - supply) < abs(v[-1]) else 0.0
+    band = BAND * supply
+    if abs(v[-1] - rail) > band:
+        raise BenchError(f"ends at {v[-1]:.3f} V, not within {band:.3f} V of a rail")
+    outside = np.flatnonzero(np.abs(v - rail) > band)
+    if outside.size == 0:
+        raise BenchError("did not move on its edge")
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise BenchError("did not settle in its window")
+
+    # crossing of the band edge between the last point outside and the next
+    edge = rail + band if v[last] > rail else rail - band
+    share = (v[last] - edge) / (v[last] - v[last + 1])
+    return t[last] + share * (t[last + 1] - t[last]) - start
+
+
+def stage_delay_ps(vectors, name):
+    supply = float(np.median(vectors["v(vdd)"]))
+    if not np.isfinite(supply) or supply <= 0:
+        raise BenchError(f"{name}: supply of {supply} V")
+    time = vectors["time"]
+    worst = 0.0
+    for gate in stage_gates(name):
+        probe = f"v(xdut.xcore.{gate})"
+        if probe not in vectors:
+            raise BenchError(f"{name}: {probe} is missing from the switching run")
+        for edge, start_ns in EDGES_NS.items():
+            try:
+                settle = settling_time(time, vectors[probe], start_ns * 1e-9, (start_ns + WINDOW_NS) * 1e-9, supply)
+            except BenchError as error:
+                raise BenchError(f"{name}: {gate} on the {edge} edge {error}") from None
+            worst = max(worst, settle)
+    return 1e12 * worst
+
+
+def run_switching(root, run_folder, name, header, netlist, corner):
+    folder = run_folder / f"switching_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.dat"):
+        old.unlink()
+    deck = folder / "run.sp"
+    deck.write_text(switching_deck(root, name, header, netlist, corner))
+    run_ngspice(folder, deck, f"switching_{name}")
+    try:
+        vectors = read_wrdata(folder / "gates.dat", scale="time")
+    except MeasurementError as error:
+        raise BenchError(f"switching_{name}: {error}") from None
+    return stage_delay_ps(vectors, name)
+
+
+# PARAMETER FILE
+
+def parameter_text(corner, frequency, stage_networks, delays_ps):
+    lines = [f"# Mobius-Vane model parameters at {corner}, written by the model bench",
+             f"points {len(frequency)}"]
+    lines += [f"frequency {point} {value:.9e}" for point, value in enumerate(frequency)]
+    lines += [f"delay {bit} {delays_ps[bit]:.3f}" for bit in range(5)]
+    for name, _, _ in STAGES:
+        for state, network in enumerate(stage_networks[name]):
+            for point in range(len(frequency)):
+                s = network.s[point]
+                values = [s[0, 0], s[1, 0], s[0, 1], s[1, 1]]
+                fields = " ".join(f"{value.real:.12e} {value.imag:.12e}" for value in values)
+                lines.append(f"stage {name} {state} {point} {fields}")
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+# MODEL RUN
+
+def run_model(root, run_folder, parameters):
+    compiled = run_folder / "model.vvp"
+    output = run_folder / "model_sparams.txt"
+    if output.exists():
+        output.unlink()
+    log = run_folder / "model.log"
+    sources = [str(root / source) for source in MODEL_SOURCES]
+    with log.open("w") as stream:
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *sources],
+                               stdout=stream, stderr=subprocess.STDOUT)
+        if build.returncode != 0:
+            raise BenchError(f"iverilog exited with status {build.returncode}, see {log}")
+        run = subprocess.run(["vvp", "-n", str(compiled), f"+params={parameters}", f"+out={output}"],
+                             stdout=stream, stderr=subprocess.STDOUT)
+    if run.returncode != 0:
+        raise BenchError(f"the model stopped with status {run.returncode}, see {log}")
+    return output
+
+
+# FIGURES
+
+def model_figures(frequency, chain_s, model_s, stage_networks, delays_ps):
+    center = frequency_index(frequency)
+    chain_s21 = chain_s[:, center, 1, 0]
+    model_s21 = model_s[:, center, 1, 0]
+    difference = wrap_180(np.degrees(np.angle(model_s21 * np.conj(chain_s21))))
+
+    figures = {
+        "rms_phase_difference_deg": rms(difference),
+        "peak_phase_difference_deg": float(np.max(np.abs(difference))),
+        "model_rms_phase_error_deg": rms(phase_errors(relative_phase(model_s21))),
+        "chain_rms_phase_error_deg": rms(phase_errors(relative_phase(chain_s21))),
+        "cascade_input_return_loss_db": least_return_loss(frequency, model_s[:, :, 0, 0])[0],
+        "cascade_output_return_loss_db": least_return_loss(frequency, model_s[:, :, 1, 1])[0],
+    }
+    for name, _, nominal in STAGES:
+        state0, state1 = stage_networks[name]
+        step = stage_figures(frequency, state0.s, state1.s, nominal)
+        figures[f"stage_step_error_{name}_deg"] = step["phase_step_error_deg"]
+    for bit in sorted(delays_ps, reverse=True):
+        figures[f"delay_bit{bit}_ps"] = delays_ps[bit]
+    return figures
+
+
+def check_same_grid(frequency, other, what):
+    if other.shape != frequency.shape or np.any(np.abs(other - frequency) > 1.0):
+        raise BenchError(f"{what}: frequency grid differs from the chain's")
+
+
+# BENCH
+
+def run_bench(root, run_folder, header, netlist, corner):
+    stage_networks = {}
+    delays_ps = {}
+    for name, bit, _ in STAGES:
+        folder = run_deck(root, run_folder, f"stage_{name}", header, netlist, corner)
+        _, networks = read_stage(folder)
+        stage_networks[name] = networks
+        delays_ps[bit] = run_switching(root, run_folder, name, header, netlist, corner)
+
+    folder = run_deck(root, run_folder, "chain", header, netlist, corner)
+    frequency, chain_networks = read_chain(folder)
+    chain_s = np.stack([network.s for network in chain_networks])
+    for name, networks in stage_networks.items():
+        check_same_grid(frequency, networks[0].f, f"stage_{name}")
+
+    parameters = run_folder / "model_params.txt"
+    parameters.write_text(parameter_text(corner, frequency, stage_networks, delays_ps))
+    model_frequency, model_s = read_model_sparams(run_model(root, run_folder, parameters))
+    check_same_grid(frequency, model_frequency, "model_sparams.txt")
+    return model_figures(frequency, chain_s, model_s, stage_networks, delays_ps)
+
+
+def main():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"model_bench: {' '.join(missing)} not set; run it as a sign-off command bench", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    run_folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    try:
+        figures = run_bench(root, run_folder, Path(os.environ["SIGNOFF_HEADER"]),
+                            Path(os.environ["SIGNOFF_NETLIST"]), corner)
+    except (BenchError, MeasurementError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"model_bench: figure {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
