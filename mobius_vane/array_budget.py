@@ -6,13 +6,10 @@ from statistics import NormalDist
 
 import numpy as np
 
-from .figures import (CENTER_FREQUENCY, LSB_DEG, STATE_COUNT, _check_states, format_figures, gain_errors,
+from .figures import (LSB_DEG, STATE_COUNT, _check_states, format_figures, frequency_index, gain_errors,
                       phase_errors, relative_phase, rms, wrap_360)
-from .sparams import (FREQUENCY_TOLERANCE, MeasurementError, _parse_number, check_chain_grid, state_index,
-                      state_word)
+from .sparams import MeasurementError, check_chain_grid, read_model_sparams, state_word
 
-HEADER = ("state", "frequency_hz", "s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im")
-S21_COLUMNS = (HEADER.index("s21_re"), HEADER.index("s21_im"))
 ELEMENT_COUNT = 16
 SCAN_LIMIT_DEG = 60.0
 SCAN_STEP_DEG = 0.1
@@ -29,51 +26,13 @@ LIMIT_INSERTION_LOSS_DB = 20.0
 
 def read_gains(path):
     """S21 of the 32 states at 60 GHz from a model_sparams.txt file, in state order."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read as text ({error})") from error
-    if not lines or tuple(lines[0].split()) != HEADER:
-        raise MeasurementError(f"{path}: first line is not the header '{' '.join(HEADER)}'")
-
-    center = {}
-    frequencies = {}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(HEADER):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields where the header has {len(HEADER)}")
-        try:
-            index = state_index(fields[0])
-        except MeasurementError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from error
-        values = [_parse_number(path, number, field) for field in fields[1:]]
-        frequency = values[0]
-        frequencies.setdefault(index, []).append(frequency)
-
-        if abs(frequency - CENTER_FREQUENCY) <= FREQUENCY_TOLERANCE:
-            if index in center:
-                raise MeasurementError(
-                    f"{path}:{number}: state {fields[0]} repeated at 60 GHz (first on line {center[index][0]})")
-            s21 = complex(values[S21_COLUMNS[0] - 1], values[S21_COLUMNS[1] - 1])
-            if s21 == 0:
-                raise MeasurementError(f"{path}:{number}: S21 of state {fields[0]} is zero, its phase is undefined")
-            center[index] = (number, s21)
-
-    if not center:
-        raise MeasurementError(f"{path}: no point at 60 GHz")
-    missing = [state_word(index) for index in range(STATE_COUNT) if index not in center]
-    if missing:
-        raise MeasurementError(f"{path}: {len(missing)} states missing at 60 GHz: {' '.join(missing)}")
-
-    # Every state must carry the whole grid, because a short or doubled grid means a damaged run.
-    for index in range(STATE_COUNT):
-        check_chain_grid(np.sort(frequencies[index]), f"{path}: state {state_word(index)}")
-    return np.array([center[index][1] for index in range(STATE_COUNT)])
+    frequency, s = read_model_sparams(path)
+    check_chain_grid(frequency, path)
+    gains = s[:, frequency_index(frequency), 1, 0]
+    zero = np.flatnonzero(gains == 0)
+    if zero.size:
+        raise MeasurementError(f"{path}: S21 of state {state_word(int(zero[0]))} is zero, its phase is undefined")
+    return gains
 
 
 # BEAM STEERING

@@ -246,7 +246,7 @@ def read_model_sparams(path):
         if not fields:
             continue
         if len(fields) != 10:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, 10 are needed")
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields where the header has 10")
         index = state_index(fields[0])
         values = [_parse_number(path, number, field) for field in fields[1:]]
         key = (index, values[0])
@@ -264,7 +264,7 @@ def read_model_sparams(path):
 
     s = np.empty((STATE_COUNT, frequency.size, 2, 2), dtype=complex)
     for (index, value), fields in rows.items():
-        point = int(np.flatnonzero(frequency == value)[0])
+        point = int(np.argmin(np.abs(frequency - value)))
         s11, s21, s12, s22 = (complex(fields[2 * k], fields[2 * k + 1]) for k in range(4))
         s[index, point] = [[s11, s12], [s21, s22]]
     return frequency, s

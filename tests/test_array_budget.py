@@ -9,9 +9,9 @@ import numpy as np
 import pytest
 
 from mobius_vane import array_budget
-from mobius_vane.array_budget import (HEADER, SCAN_ANGLES_DEG, budget_figures, gains_from_errors, limit_errors,
-                                      limit_gains, read_gains, scan_loss, state_use, steering_states)
-from mobius_vane.sparams import MeasurementError, state_word
+from mobius_vane.array_budget import (SCAN_ANGLES_DEG, budget_figures, gains_from_errors, limit_errors, limit_gains,
+                                      read_gains, scan_loss, state_use, steering_states)
+from mobius_vane.sparams import MODEL_HEADER, MeasurementError, state_word
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = 57e9 + 0.5e9 * np.arange(15)
@@ -255,7 +255,7 @@ def model_lines(gains, seed=3):
             if frequency == 60e9:
                 values[2], values[3] = gains[index].real, gains[index].imag
             rows.append(" ".join([state_word(index), f"{frequency:.17g}"] + [f"{value:.17g}" for value in values]))
-    return [" ".join(HEADER)] + [rows[number] for number in generator.permutation(len(rows))]
+    return [MODEL_HEADER] + [rows[number] for number in generator.permutation(len(rows))]
 
 
 def write(path, lines):
@@ -332,12 +332,12 @@ DAMAGES = {
     "inf in s11": (replace_field("01101", 2, "-inf"), "not finite"),
     "four-bit word": (replace_field("01101", 0, "1101"), "not a 5-bit word"),
     "non-binary word": (replace_field("01101", 0, "01201"), "not a 5-bit word"),
-    "missing state": (drop_center("10110"), "1 states missing at 60 GHz: 10110"),
-    "repeated state": (repeat_center("00011"), "state 00011 repeated at 60 GHz"),
-    "no 60 GHz point": (drop_every_center, "no point at 60 GHz"),
+    "missing state": (drop_center("10110"), "state 10110 is not on the grid of state 00000"),
+    "repeated state": (repeat_center("00011"), "state 00011 at 6e\\+10 Hz appears twice"),
+    "no 60 GHz point": (drop_every_center, "frequency grid is not 57 to 64 GHz"),
     "zero s21": (lambda lines: replace_field("11111", 5, "0.0")(replace_field("11111", 4, "0")(lines)),
                  "S21 of state 11111 is zero"),
-    "short grid": (drop_other_point, "state 00111: frequency grid"),
+    "short grid": (drop_other_point, "state 00111 is not on the grid of state 00000"),
 }
 
 
