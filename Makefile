@@ -13,7 +13,7 @@ else
 $(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
 endif
 
-.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc model-check
+.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc model-check budget
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -102,6 +102,18 @@ model-check:
 	  fi; \
 	done; \
 	exit $$status
+
+# ARRAY BUDGET
+# The model bench at one corner, then the scan loss of the model's 32 gains and
+# of the specification's limits, e.g. make budget CORNER=ss
+MODEL_RUN := build/signoff/mobius_vane.sim.model/spec/model/$(CORNER)
+
+budget: deps gds
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+	@echo "Scan loss of the model at $(CORNER), from $(MODEL_RUN)/model_sparams.txt:"
+	@python3 -m mobius_vane.array_budget $(MODEL_RUN)/model_sparams.txt
+	@echo "Scan loss at the specification's limits (8 deg and 2.5 dB RMS):"
+	@python3 -m mobius_vane.array_budget --limits
 
 # TESTS
 test: pytest model-check signoff
