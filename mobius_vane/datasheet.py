@@ -1,0 +1,1093 @@
+import argparse
+import csv
+import importlib
+import json
+import math
+import re
+import shlex
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+from .crossings import NoteError, read_log, revision
+from .figures import (BIT_NOMINALS_DEG, LSB_DEG, STATE_COUNT, frequency_index, magnitude_db,
+                      phase_errors, relative_phase)
+from .mismatch import CountError, count
+from .netlist import NetlistError, instances
+from .sparams import MeasurementError, read_chain, state_word
+
+CONFIGS = ("mobius_vane", "tee_core")
+DRAWN_CELLS = ("tee45", "tee11", "tee22")
+TOP_CELL = "mobius_vane"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+VERDICTS = ("PASS", "OPEN", "FAIL")
+STARTED = re.compile(r"^started (?P<date>\d{4}-\d\d-\d\d \d\d:\d\d UTC)$")
+ROW_LINE = re.compile(r"^row (?P<name>\S+), (?P<verdict>met|missed)\b")
+STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\S+), (?P<verdict>met|missed)\b")
+PRINTED = re.compile(r"^\s*(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?P<value>\S+)\s*$")
+PLOT_WIDTH_PX = 800
+PLOT_LIMIT_BYTES = 150_000
+
+MODEL_BENCH = "model"
+MODEL_HEADER = "state frequency_hz s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im"
+MODEL_STAGES = ("pi180", "tee45", "tee11", "tee22", "pi90")
+MODEL_FIGURES = (
+    ["rms_phase_difference_deg", "model_rms_phase_error_deg", "chain_rms_phase_error_deg",
+     "cascade_input_return_loss_db", "cascade_output_return_loss_db"]
+    + [f"stage_step_error_{stage}_deg" for stage in MODEL_STAGES]
+    + [f"delay_bit{bit}_ps" for bit in range(5)]
+)
+BUDGET_FIGURES = ("scan_loss_db", "worst_scan_loss_db", "worst_scan_angle_deg")
+
+# benches whose rows get no schematic line, with the reason printed in their place
+NO_SCHEMATIC = {MODEL_BENCH: "the model is held against the extracted chain"}
+NO_SCHEMATIC_SAMPLES = "the datasheet's schematic runs draw no samples"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# CONFIGURATION
+
+def read_config(path, root):
+    """Corners, rows and benches of a configuration and every file that it includes, in order."""
+    config = {"corners": [], "rows": [], "benches": {}, "parasitics": []}
+    seen = set()
+
+    def visit(file):
+        if file in seen:
+            raise DatasheetError(f"{file} is included twice")
+        seen.add(file)
+        if not file.is_file():
+            raise DatasheetError(f"{file} is missing")
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{file}: {error}") from None
+        includes = data.get("include", [])
+        for name in [includes] if isinstance(includes, str) else includes:
+            visit(root / name)
+        config["corners"] += data.get("corner", [])
+        config["rows"] += data.get("spec", [])
+        config["benches"].update({bench["name"]: bench for bench in data.get("bench", [])})
+        config["parasitics"] += [cell["parasitics"] for cell in data.get("cell", []) if "parasitics" in cell]
+        if "parasitics" in data.get("library", {}):
+            config["parasitics"].append(data["library"]["parasitics"])
+
+    visit(Path(path))
+    names = [corner["name"] for corner in config["corners"]]
+    for row in config["rows"]:
+        row["corners"] = row.get("corners", names)
+        row["bench"] = row["figure"].split(".")[0]
+        unknown = [corner for corner in row["corners"] if corner not in names]
+        if unknown:
+            raise DatasheetError(f"{path}: row {row['name']} names unknown corners {unknown}")
+    return config
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    text = " and ".join(parts)
+    if "samples" in row:
+        text += f" of {row['samples']} samples"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+# SIGN-OFF RUN
+
+def run_date(path):
+    stamp = datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc)
+    return stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def read_report(path):
+    """report.json of a whole signoff run, with its verdict and its spec items."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: not readable as JSON ({error})") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: not a report object")
+    if report.get("verdict") not in VERDICTS:
+        raise DatasheetError(f"{path}: verdict {report.get('verdict')!r} is not one of {', '.join(VERDICTS)}, "
+                             "so the run was partial or could not read its configuration")
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"{path}: no spec check with items")
+    return report
+
+
+def row_statuses(report, rows, path="report.json"):
+    """Status of every row: pass or fail, the check's text and any pending reason."""
+    found = {}
+    for item in report["checks"]["spec"]["items"]:
+        if item.get("status") not in ("pass", "fail"):
+            continue
+        found[item["name"]] = {"status": item["status"], "text": item.get("text", ""),
+                               "pending": item.get("pending")}
+    for note in report["checks"]["spec"].get("notes", []):
+        match = STRETCH_NOTE.match(note)
+        if match:
+            found[match["name"]] = {"status": "pass" if match["verdict"] == "met" else "fail",
+                                    "text": note.split(": ", 1)[-1], "pending": None}
+    statuses = {}
+    for row in rows:
+        if row["name"] not in found:
+            raise DatasheetError(f"{path}: no status for row {row['name']}")
+        statuses[row["name"]] = found[row["name"]]
+    return statuses
+
+
+def read_values(path):
+    """values.csv of a run, keyed by row and corner; the rest of 'where' is kept as a detail."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        table = list(csv.reader(handle))
+    if not table or table[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(table[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(line)} fields, {len(VALUES_HEADER)} expected")
+        row, where, text, unit, netlist = line
+        value = parse_finite(text, f"{path}:{number}")
+        corner, _, detail = where.partition(", ")
+        key = (row, corner)
+        if key in values:
+            raise DatasheetError(f"{path}:{number}: {row} at {corner} appears twice")
+        values[key] = {"value": value, "unit": unit, "netlist": netlist, "detail": detail}
+    return values
+
+
+def parse_finite(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: cannot read {text!r} as a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text} is not finite")
+    return value
+
+
+def changed_inputs(report, root):
+    """Source files that the run hashed and that differ in this tree; build outputs are left out."""
+    import hashlib
+    changed = []
+    for name, digest in sorted(report.get("inputs", {}).items()):
+        if name.startswith("build/"):
+            continue
+        path = root / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    return changed
+
+
+@dataclass
+class SignoffRun:
+    name: str
+    folder: Path
+    report: dict
+    config: dict
+    statuses: dict
+    values: dict
+    date: str
+    changed: list
+
+    @property
+    def command(self):
+        return f"signoff run signoff/{self.name}.toml"
+
+
+def read_signoff(folder, name, root):
+    folder = Path(folder) / name
+    report_path = folder / "report.json"
+    report = read_report(report_path)
+    config = read_config(root / "signoff" / f"{name}.toml", root)
+    return SignoffRun(name=name, folder=folder, report=report, config=config,
+                      statuses=row_statuses(report, config["rows"], report_path),
+                      values=read_values(folder / "spec" / "values.csv"),
+                      date=run_date(report_path), changed=changed_inputs(report, root))
+
+
+# OWN RUNS
+
+@dataclass
+class SimRun:
+    path: Path
+    command: str
+    config: str
+    benches: list
+    corners: list
+    started: str
+    status: int
+    results: dict
+    verdicts: dict
+    summary: str
+    folder: Path
+    values: dict = field(default_factory=dict)
+
+
+def command_option(command, option):
+    tokens = shlex.split(command)
+    for index, token in enumerate(tokens):
+        if token == option and index + 1 < len(tokens):
+            return tokens[index + 1]
+        if token.startswith(option + "="):
+            return token.split("=", 1)[1]
+    return None
+
+
+def read_sim_log(path, root):
+    """A signoff sim log written by make datasheet: every bench must have run at every corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    try:
+        run = read_log(text)
+    except NoteError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    lines = text.splitlines()
+    started = STARTED.match(lines[1]) if len(lines) > 1 else None
+    if not started:
+        raise DatasheetError(f"{path}: second line is not 'started YYYY-MM-DD HH:MM UTC'")
+
+    output = "; ".join(line for line in run.other if not STARTED.match(line))
+    if run.status is None:
+        raise DatasheetError(f"{path}: the run did not finish, the log has no exit status")
+    if run.status not in (0, 1):
+        raise DatasheetError(f"{path}: {run.command} exited with status {run.status}: {output}")
+    failures = [f"{bench} at {corner}: {result['failure']}" for (bench, corner), result in run.results.items()
+                if "failure" in result]
+    if failures:
+        raise DatasheetError(f"{path}: failed runs: {'; '.join(failures)}")
+    if not run.summary:
+        raise DatasheetError(f"{path}: no summary line of the views")
+
+    out = command_option(run.command, "--out")
+    if not out:
+        raise DatasheetError(f"{path}: the command gives no --out folder")
+    verdicts = {}
+    for line in run.row_lines:
+        match = ROW_LINE.match(line)
+        if not match:
+            raise DatasheetError(f"{path}: cannot read the row line {line!r}")
+        verdicts[match["name"]] = match["verdict"]
+    sim = SimRun(path=path, command=run.command, config=run.config, benches=run.benches, corners=run.corners,
+                 started=started["date"], status=run.status, results=run.results, verdicts=verdicts,
+                 summary=run.summary[0], folder=root / out)
+    sim.values = read_values(sim.folder / "spec" / "values.csv")
+    return sim
+
+
+def printed_figure(sim, bench, corner, name):
+    text = sim.results[(bench, corner)]["figures"].get(name)
+    if text is None:
+        raise DatasheetError(f"{sim.path}: {bench} at {corner} did not print {name}")
+    return parse_finite(text, f"{sim.path}: {bench} at {corner}, {name}")
+
+
+# FORMATTING
+
+def number(value, unit=""):
+    if not unit and float(value).is_integer():
+        return str(int(value))
+    return f"{value:.2f}"
+
+
+def table(header, lines):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return text
+
+
+# FIGURE TABLE
+
+def signoff_cells(signoff, row, corners):
+    status = signoff.statuses[row["name"]]
+    cells = []
+    for corner in corners:
+        entry = signoff.values.get((row["name"], corner))
+        if corner not in row["corners"]:
+            cells.append("not held")
+        elif entry is not None:
+            cells.append(number(entry["value"], row.get("unit", "")))
+        elif status["status"] == "fail":
+            cells.append("not measured" if status["pending"] else "failed")
+        else:
+            raise DatasheetError(f"{signoff.folder}: row {row['name']} passed but values.csv "
+                                 f"has no figure at {corner}")
+    if status["status"] == "pass":
+        result = "met"
+    elif status["pending"]:
+        result = "open"
+    else:
+        result = "missed" if any(signoff.values.get((row["name"], corner)) for corner in row["corners"]) \
+            else "failed"
+    return cells, result
+
+
+def schematic_run(row, config_name, runs):
+    """The schematic run of this configuration that holds the row's bench at exactly its corners."""
+    for run in runs:
+        if (Path(run.config).stem == config_name and "--schematic" in run.command
+                and row["bench"] in run.benches and run.corners == row["corners"]):
+            return run
+    return None
+
+
+def schematic_cells(row, config_name, runs, corners):
+    if row["bench"] in NO_SCHEMATIC:
+        return None, NO_SCHEMATIC[row["bench"]]
+    if "samples" in row:
+        return None, NO_SCHEMATIC_SAMPLES
+    run = schematic_run(row, config_name, runs)
+    if run is None:
+        raise DatasheetError(f"no schematic run holds row {row['name']} at {', '.join(row['corners'])}")
+    cells = []
+    for corner in corners:
+        if corner not in row["corners"]:
+            cells.append("not held")
+            continue
+        entry = run.values.get((row["name"], corner))
+        if entry is None:
+            raise DatasheetError(f"{run.path}: values.csv has no {row['name']} at {corner}")
+        cells.append(number(entry["value"], row.get("unit", "")))
+    if row["name"] not in run.verdicts:
+        raise DatasheetError(f"{run.path}: no row line for {row['name']}")
+    return (cells, run.verdicts[row["name"]], run), None
+
+
+def figure_table(signoffs, runs, corners, sources):
+    lines = []
+    notes = []
+    for signoff in signoffs:
+        for row in signoff.config["rows"]:
+            cells, result = signoff_cells(signoff, row, corners)
+            source = sources[(signoff.name, row["bench"])]
+            lines.append([f"`{row['name']}`", limit_text(row), source] + cells + [result])
+            status = signoff.statuses[row["name"]]
+            if status["status"] == "fail":
+                reason = status["pending"] or status["text"]
+                notes.append(f"`{row['name']}` is {result} in the sign-off run: {reason}.")
+
+            schematic, reason = schematic_cells(row, signoff.name, runs, corners)
+            if schematic is None:
+                lines.append([f"`{row['name']}`", limit_text(row), "schematic"]
+                             + ["not run"] * len(corners) + [f"not run, because {reason}"])
+            else:
+                cells, verdict, run = schematic
+                lines.append([f"`{row['name']}`", limit_text(row), f"schematic ({run.path.stem})"]
+                             + cells + [verdict])
+    header = ["row", "limit", "source"] + corners + ["result"]
+    return table(header, lines), notes
+
+
+def corner_table(config):
+    lines = []
+    for corner in config["corners"]:
+        passives = sorted({corner.get(key, "typical") for key in ("res", "cap", "hbt")})
+        lines.append([corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                      ", ".join(passives)])
+    return table(["corner", "process", "vdd (V)", "temperature (C)", "passives"], lines)
+
+
+# EXTRACTED CORE
+
+def switch_cards(netlists):
+    """Switch fingers (nMOS not gated by bit) and those on the RF card, per drawn cell."""
+    cards = {}
+    for cell in DRAWN_CELLS:
+        path = Path(netlists) / f"{cell}.spice"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        switches = rf = 0
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != "sg13_lv_nmos":
+                continue
+            if words[2] == "bit":
+                continue
+            switches += 1
+            rf += "rfmode=1" in words[6:]
+        if switches == 0:
+            raise DatasheetError(f"{path}: no switch finger found")
+        cards[cell] = (rf, switches)
+    return cards
+
+
+def cell_areas(gds):
+    import klayout.db as db
+    areas = {}
+    for cell in DRAWN_CELLS:
+        path = Path(gds) / f"{cell}.gds"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing, run make gds")
+        layout = db.Layout()
+        layout.read(str(path))
+        if not layout.has_cell(cell):
+            raise DatasheetError(f"{path} holds no cell {cell}")
+        box = layout.cell(cell).dbbox()
+        if box.empty() or box.area() <= 0:
+            raise DatasheetError(f"{path}: cell {cell} is empty")
+        areas[cell] = (box.width(), box.height(), box.area())
+    return areas
+
+
+# PINS
+
+def top_pins(path):
+    """Pins of the top cell and, for each bit, the wrapper that it drives."""
+    pins = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == TOP_CELL:
+            pins = words[2:]
+    if pins is None:
+        raise DatasheetError(f"{path}: no subcircuit {TOP_CELL}")
+    try:
+        members = instances(path).get(TOP_CELL, {})
+    except NetlistError as error:
+        raise DatasheetError(str(error)) from None
+    stages = {}
+    for entry in members.values():
+        for net in entry["nets"]:
+            if re.fullmatch(r"bit\d", net):
+                stages[int(net[3:])] = entry["model"].removesuffix("_stage")
+    bits = sorted(int(pin[3:]) for pin in pins if re.fullmatch(r"bit\d", pin))
+    if bits != sorted(BIT_NOMINALS_DEG) or sorted(stages) != bits:
+        raise DatasheetError(f"{path}: bit pins {bits} and their stages {stages} do not match bit4 to bit0")
+    return pins, stages
+
+
+# MISMATCH
+
+def mismatch_counts(bench_folder, samples, log=None):
+    try:
+        return count(Path(bench_folder), samples, Path(log) if log else None)
+    except CountError as error:
+        raise DatasheetError(f"{bench_folder}: {error}") from None
+
+
+# MODEL AND BUDGET
+
+def read_printed(path, names):
+    """Figures printed once each as 'name = number'."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if match and match["name"] in names:
+            if match["name"] in found:
+                raise DatasheetError(f"{path}: {match['name']} is printed twice")
+            found[match["name"]] = parse_finite(match["value"], f"{path}: {match['name']}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path}: not printed: {', '.join(missing)}")
+    return found
+
+
+def check_model_sparams(path):
+    """The model's S-parameter file: exact header, ten fields a line, all 32 states."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].strip() != MODEL_HEADER:
+        raise DatasheetError(f"{path}: first line is not '{MODEL_HEADER}'")
+    states = set()
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 10 or not re.fullmatch(r"[01]{5}", fields[0]):
+            raise DatasheetError(f"{path}:{number}: not a state word and nine numbers")
+        for text in fields[1:]:
+            parse_finite(text, f"{path}:{number}")
+        states.add(fields[0])
+    if len(states) != STATE_COUNT:
+        raise DatasheetError(f"{path}: {len(states)} states, {STATE_COUNT} are needed")
+
+
+def budget_module():
+    try:
+        module = importlib.import_module("mobius_vane.array_budget")
+    except ModuleNotFoundError as error:
+        raise DatasheetError(f"the array budget is missing: cannot import mobius_vane.array_budget ({error})") \
+            from None
+    for name in ("read_gains", "scan_loss", "limit_gains"):
+        if not callable(getattr(module, name, None)):
+            raise DatasheetError(f"mobius_vane.array_budget has no function {name}")
+    return module
+
+
+def scan_figures(module, gains, what):
+    try:
+        result = module.scan_loss(gains)
+    except Exception as error:
+        raise DatasheetError(f"scan_loss failed on {what}: {error}") from None
+    figures = {}
+    for name in BUDGET_FIGURES:
+        if name not in result:
+            raise DatasheetError(f"scan_loss of {what} gives no {name}")
+        figures[name] = parse_finite(result[name], f"scan_loss of {what}, {name}")
+    return figures
+
+
+def model_section_data(signoff, runs_folder, corners, root):
+    """Model figures and scan loss at every corner, from the sign-off run or the datasheet's own model run."""
+    folder = signoff.folder / "spec" / MODEL_BENCH
+    if folder.is_dir():
+        source = {"command": signoff.command, "date": signoff.date, "own": False}
+    else:
+        log = Path(runs_folder) / "model.log"
+        if not log.is_file():
+            raise DatasheetError(f"no model run: {folder} and {log} are both missing; the bench "
+                                 f"'{MODEL_BENCH}' of signoff/mobius_vane.toml must run first")
+        try:
+            run = read_sim_log(log, root)
+        except DatasheetError as error:
+            raise DatasheetError(f"the model run failed: {error}") from None
+        folder = run.folder / "spec" / MODEL_BENCH
+        source = {"command": run.command, "date": run.started, "own": True, "status": run.status,
+                  "summary": run.summary}
+    module = budget_module()
+
+    per_corner = {}
+    for corner in corners:
+        corner_folder = folder / corner
+        figures = read_printed(corner_folder / "command.log", MODEL_FIGURES)
+        sparams = corner_folder / "model_sparams.txt"
+        check_model_sparams(sparams)
+        try:
+            gains = module.read_gains(sparams)
+        except Exception as error:
+            raise DatasheetError(f"read_gains failed on {sparams}: {error}") from None
+        figures.update(scan_figures(module, gains, sparams))
+        per_corner[corner] = figures
+    try:
+        limit = scan_figures(module, module.limit_gains(), "the specification's limits")
+    except DatasheetError:
+        raise
+    except Exception as error:
+        raise DatasheetError(f"limit_gains failed: {error}") from None
+    return {"source": source, "corners": per_corner, "limit": limit}
+
+
+# PLOTS
+
+def chain_networks(signoff, corners):
+    chains = {}
+    for corner in corners:
+        try:
+            frequency, networks = read_chain(signoff.folder / "spec" / "chain" / corner)
+        except MeasurementError as error:
+            raise DatasheetError(str(error)) from None
+        chains[corner] = (frequency, np.stack([network.s for network in networks]))
+    return chains
+
+
+def _figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(2, 1, figsize=(PLOT_WIDTH_PX / 100, 5.6), dpi=100, sharex=True,
+                                layout="constrained")
+    return plt, figure, axes
+
+
+def _state_colours(plt, figure, axes):
+    bar = figure.colorbar(plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, STATE_COUNT - 1)),
+                          ax=axes, pad=0.01)
+    bar.set_label("state", fontsize=8)
+    return plt.get_cmap("viridis")(np.linspace(0, 1, STATE_COUNT))
+
+
+def _save(plt, figure, path, caption):
+    figure.suptitle(caption, fontsize=8, color="0.3")
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    size = Path(path).stat().st_size
+    if size > PLOT_LIMIT_BYTES:
+        raise DatasheetError(f"{path} is {size} bytes, more than {PLOT_LIMIT_BYTES}")
+
+
+def plot_states(chains, path, caption):
+    plt, figure, (phase_axis, loss_axis) = _figure()
+    states = np.arange(STATE_COUNT)
+    phase_axis.plot(states, LSB_DEG * states, color="0.6", linestyle="--", linewidth=0.8, label="ideal")
+    for corner, (frequency, s) in chains.items():
+        s21 = s[:, frequency_index(frequency), 1, 0]
+        phase_axis.plot(states, relative_phase(s21), marker=".", linewidth=0.8, label=corner)
+        loss_axis.plot(states, -magnitude_db(s21), marker=".", linewidth=0.8, label=corner)
+    phase_axis.set_ylabel("relative phase at 60 GHz (deg)")
+    phase_axis.legend(fontsize=8, ncol=5)
+    loss_axis.set_ylabel("insertion loss at 60 GHz (dB)")
+    loss_axis.set_xlabel("state")
+    loss_axis.set_xticks(states[::4])
+    loss_axis.set_xticklabels([state_word(index) for index in states[::4]], fontsize=8)
+    for axis in (phase_axis, loss_axis):
+        axis.grid(alpha=0.3)
+    _save(plt, figure, path, caption)
+
+
+def plot_frequency(frequency, s, path, caption):
+    plt, figure, (error_axis, loss_axis) = _figure()
+    colours = _state_colours(plt, figure, [error_axis, loss_axis])
+    s21 = s[:, :, 1, 0]
+    errors = np.array([phase_errors(relative_phase(s21[:, point])) for point in range(frequency.size)]).T
+    for index in range(STATE_COUNT):
+        error_axis.plot(frequency / 1e9, errors[index], color=colours[index], linewidth=0.7)
+        loss_axis.plot(frequency / 1e9, -magnitude_db(s21[index]), color=colours[index], linewidth=0.7)
+    error_axis.set_ylabel("phase error (deg)")
+    loss_axis.set_ylabel("insertion loss (dB)")
+    loss_axis.set_xlabel("frequency (GHz)")
+    for axis in (error_axis, loss_axis):
+        axis.grid(alpha=0.3)
+    _save(plt, figure, path, caption)
+
+
+def plot_return_loss(frequency, s, limits, path, caption):
+    plt, figure, (input_axis, output_axis) = _figure()
+    colours = _state_colours(plt, figure, [input_axis, output_axis])
+    for axis, (port, label) in zip((input_axis, output_axis), ((0, "input"), (1, "output"))):
+        for index in range(STATE_COUNT):
+            axis.plot(frequency / 1e9, -magnitude_db(s[index, :, port, port]), color=colours[index],
+                      linewidth=0.7)
+        for value, style in limits:
+            axis.axhline(value, color="0.3", linestyle=style, linewidth=0.8)
+        axis.set_ylabel(f"{label} return loss (dB)")
+        axis.grid(alpha=0.3)
+    output_axis.set_xlabel("frequency (GHz)")
+    _save(plt, figure, path, caption)
+
+
+# DOCUMENT
+
+PIN_TEXT = {
+    "rf_in": ("RF", "50 ohm input, at 0 V DC"),
+    "rf_out": ("RF", "50 ohm output, at 0 V DC"),
+    "vss": ("ground", "substrate and RF ground"),
+}
+
+
+def description(config):
+    vdd = [corner["vdd"] for corner in config["corners"]]
+    temp = [corner["temp"] for corner in config["corners"]]
+    return [
+        "Mobius-Vane is a 5-bit passive switch-type phase shifter for one receive channel of a 60 GHz",
+        "phased-array radar chip on IHP SG13G2. It sits between the LNA and the VGA, takes 50 ohm in and",
+        f"out, and sets the insertion phase in steps of {LSB_DEG:g} degrees from five static CMOS control",
+        "bits. It draws no DC current beyond the leakage of its bit drivers. The control supply runs from",
+        f"{min(vdd):g} to {max(vdd):g} V over {min(temp):g} to {max(temp):g} C.",
+        "",
+        "```",
+        "rf_in ──[ pi180 ]─Lk─[ tee45 ]─Lk─[ tee11 ]─Lk─[ tee22 ]─Lk─[ pi90 ]── rf_out",
+        "            │              │            │            │           │",
+        "          bit4           bit2         bit0         bit1        bit3",
+        "```",
+        "",
+        "The 180 and 90 degree stages switch between a high-pass and a low-pass pi network through series",
+        "switches. The three T stages switch between a bypass and a low-pass T. In the bypass state the",
+        "off shunt switch resonates with a tank inductor, so the shunt branch is open. The small stages sit",
+        "between the large ones, and series link inductors (Lk) make the bypassed T stages an artificial",
+        "50 ohm line. Switches are sg13_lv_nmos with rppd gate resistors, and each bit has its own CMOS",
+        "inverter for the complementary drive. The inductors are lumped models with a Q of 10 at 60 GHz.",
+        "",
+        "The drawn core is the three T stages with their switches, gate resistors, shunt caps and bit",
+        "inverters. The pi stages and the inductors stay schematic.",
+    ]
+
+
+def pin_section(pins, stages, config):
+    vdd = [corner["vdd"] for corner in config["corners"]]
+    lines = []
+    for pin in pins:
+        if pin in PIN_TEXT:
+            lines.append([f"`{pin}`", *PIN_TEXT[pin]])
+        elif pin == "vdd":
+            lines.append([f"`{pin}`", "supply", f"control supply, {min(vdd):g} to {max(vdd):g} V"])
+        elif re.fullmatch(r"bit\d", pin):
+            bit = int(pin[3:])
+            lines.append([f"`{pin}`", "input",
+                          f"`{stages[bit]}` stage, {BIT_NOMINALS_DEG[bit]:g} deg step; 1 selects its lagging state"])
+        else:
+            raise DatasheetError(f"pin {pin} of {TOP_CELL} has no description")
+    return ["## Pins", "",
+            f"The pins are those of the top cell `{TOP_CELL}` in `circuits/mobius_vane.spice`.", ""] \
+        + table(["pin", "direction", "function"], lines)
+
+
+def state_section(chains, signoff, corner):
+    frequency, s = chains[corner]
+    s21 = s[:, frequency_index(frequency), 1, 0]
+    relative = relative_phase(s21)
+    errors = phase_errors(relative)
+    loss = -magnitude_db(s21)
+    lines = [[index, f"`{state_word(index)}`", f"{LSB_DEG * index:.2f}", f"{relative[index]:.2f}",
+              f"{errors[index]:.2f}", f"{loss[index]:.2f}"] for index in range(STATE_COUNT)]
+    return [
+        "## State coding", "",
+        "The state word is written bit4 first. A bit at 1 selects the lagging state of its stage, so",
+        f"state k ideally lags state 00000 by k times {LSB_DEG:g} degrees. The relative phase of a state",
+        "is the phase of S21 in state 00000 less its own, and its phase error is that less the ideal",
+        "phase, with neither trimmed. The measured columns are at 60 GHz and at "
+        f"{corner}, from the chain bench of the sign-off run (`{signoff.command}`, {signoff.date}).", "",
+    ] + table(["k", "state", "ideal (deg)", "relative phase (deg)", "phase error (deg)",
+               "insertion loss (dB)"], lines)
+
+
+def run_table(signoffs, runs, model):
+    lines = []
+    for signoff in signoffs:
+        lines.append([f"`{signoff.command}`", signoff.date, f"verdict {signoff.report['verdict']}",
+                      "report.json and spec/values.csv"])
+    for run in runs:
+        lines.append([f"`{run.command}`", run.started, f"exit status {run.status}", run.summary])
+    if model and model["source"]["own"]:
+        source = model["source"]
+        lines.append([f"`{source['command']}`", source["date"], f"exit status {source['status']}",
+                      source["summary"]])
+    return table(["command", "date", "outcome", "read"], lines)
+
+
+def build(arguments, root, draft):
+    signoffs = [read_signoff(arguments.signoff, name, root) for name in CONFIGS]
+    for signoff in signoffs:
+        print(f"datasheet: {signoff.folder}/report.json of {signoff.date}, verdict {signoff.report['verdict']}")
+        if signoff.changed:
+            print(f"datasheet: note: {', '.join(signoff.changed)} changed since {signoff.command} ran",
+                  file=sys.stderr)
+    chain_signoff = signoffs[0]
+    corners = [corner["name"] for corner in chain_signoff.config["corners"]]
+    runs_folder = Path(arguments.runs)
+    runs = {name: read_sim_log(runs_folder / f"{name}.log", root)
+            for name in ("schematic", "schematic_typical", "tee_core_schematic", "idle")}
+    pins, stages = top_pins(root / "circuits" / "mobius_vane.spice")
+    cards = switch_cards(chain_signoff.folder / "netlists")
+    areas = cell_areas(arguments.gds)
+    chains = chain_networks(chain_signoff, corners)
+
+    try:
+        model = model_section_data(chain_signoff, runs_folder, corners, root)
+        model_error = None
+    except DatasheetError as error:
+        if not draft:
+            raise
+        model, model_error = None, str(error)
+
+    # mismatch
+    mismatch_row = next(row for row in chain_signoff.config["rows"] if "samples" in row)
+    samples = mismatch_row["samples"]
+    signoff_counts = mismatch_counts(chain_signoff.folder / "spec" / "chain", samples)
+    mc_log = Path(arguments.mc) / "mc.log"
+    mc_folder = Path(arguments.mc) / "mc" / "spec" / "chain"
+    if mc_log.is_file() != mc_folder.is_dir():
+        raise DatasheetError(f"make mc left only one of {mc_log} and {mc_folder}")
+    mc_counts = mismatch_counts(mc_folder, samples, mc_log) if mc_log.is_file() else None
+
+    # plots
+    plots = Path(arguments.plots)
+    plots.mkdir(parents=True, exist_ok=True)
+    signoff_caption = f"{chain_signoff.command}, {chain_signoff.date}, extracted T core"
+    typical = corners[0]
+    return_limits = sorted({(row["min"], "--" if row.get("stretch") else "-")
+                            for row in chain_signoff.config["rows"]
+                            if row["figure"] in ("chain.input_return_loss_db", "chain.output_return_loss_db")})
+    plot_states(chains, plots / "states.png", f"chain bench of {signoff_caption}, every corner")
+    plot_frequency(*chains[typical], plots / "frequency.png", f"chain bench of {signoff_caption}, {typical}")
+    plot_return_loss(*chains[typical], return_limits, plots / "return_loss.png",
+                     f"chain bench of {signoff_caption}, {typical}")
+    picture = plots / "tee_core.png"
+    if not picture.is_file():
+        raise DatasheetError(f"{picture} is missing, made by layout/core_picture.py")
+
+    context = dict(arguments=arguments, root=root, signoffs=signoffs, corners=corners, runs=runs,
+                   pins=pins, stages=stages, cards=cards, areas=areas, chains=chains, model=model,
+                   model_error=model_error, samples=samples, signoff_counts=signoff_counts,
+                   mc_counts=mc_counts, mc_log=mc_log, plots=plots, typical=typical,
+                   return_limits=return_limits, draft=draft)
+    return write_document(context)
+
+
+MODEL_LABELS = {
+    "rms_phase_difference_deg": "RMS phase difference, model against chain (deg)",
+    "model_rms_phase_error_deg": "RMS phase error of the model (deg)",
+    "chain_rms_phase_error_deg": "RMS phase error of the chain (deg)",
+    "cascade_input_return_loss_db": "input return loss of the cascade (dB)",
+    "cascade_output_return_loss_db": "output return loss of the cascade (dB)",
+    **{f"stage_step_error_{stage}_deg": f"step error of {stage} in the cascade (deg)" for stage in MODEL_STAGES},
+    **{f"delay_bit{bit}_ps": f"switching delay of bit{bit} (ps)" for bit in range(5)},
+    "scan_loss_db": "extra scan loss of the array (dB)",
+    "worst_scan_loss_db": "worst extra scan loss over the scan (dB)",
+    "worst_scan_angle_deg": "scan angle of the worst (deg)",
+}
+
+
+def extraction_text(signoff, cards):
+    kinds = set(signoff.config["parasitics"])
+    extraction = "capacitance only" if kinds == {"c"} else f"parasitics {', '.join(sorted(kinds))}"
+    fingers = ", ".join(f"{rf} of {total} in {cell}" for cell, (rf, total) in cards.items())
+    schematic = [note for note in signoff.report["checks"]["spec"].get("notes", [])
+                 if "simulated from the SPICE netlist" in note]
+    return extraction, fingers, schematic
+
+
+def electrical_section(context):
+    signoffs, corners, runs = context["signoffs"], context["corners"], list(context["runs"].values())
+    chain_signoff = signoffs[0]
+    sources = {}
+    for signoff in signoffs:
+        for row in signoff.config["rows"]:
+            where = "sign-off" if signoff.name == CONFIGS[0] else "core sign-off"
+            sources[(signoff.name, row["bench"])] = f"{where}, {'model' if row['bench'] == MODEL_BENCH else 'extracted'}"
+    rows, notes = figure_table(signoffs, [run for name, run in context["runs"].items() if name != "idle"],
+                               corners, sources)
+    extraction, fingers, schematic = extraction_text(chain_signoff, context["cards"])
+
+    lines = ["## Electrical characteristics", "",
+             "Every row of the two sign-off configurations is given below with its limit and its figure at",
+             "each corner. The first line of a row is the sign-off run and the second the same row with the",
+             "T stages simulated from their schematic. Its result is the sign-off's own status of the row,",
+             "or the row line that `signoff sim` printed for the schematic run. A corner at which the",
+             "specification does not hold a row is marked not held.", "",
+             "The sources are:", "",
+             f"- sign-off, extracted: `{chain_signoff.command}` of {chain_signoff.date}. The T stages are "
+             f"simulated from their extracted layout ({extraction}), with the switch fingers on the kit's "
+             f"RF card (`rfmode=1` on {fingers} of the extracted netlists). "
+             + " ".join(f"The run notes: {note}." for note in schematic),
+             f"- core sign-off, extracted: `{signoffs[1].command}` of {signoffs[1].date}, the three T stages in "
+             "cascade with their inductors, after DRC and LVS.",
+             f"- sign-off, model: the bench `{MODEL_BENCH}` of the sign-off run, which holds the real-number "
+             "SystemVerilog model against the extracted chain.",
+             ]
+    for name, run in context["runs"].items():
+        if name != "idle":
+            lines.append(f"- schematic ({name}): `{run.command}`, started {run.started}. {run.summary}")
+    lines += ["", *rows, ""]
+    if notes:
+        lines += ["Rows that are not met in the sign-off run:", ""] + [f"- {note}" for note in notes] + [""]
+    lines += ["The rows are defined as follows.", ""]
+    for signoff in signoffs:
+        lines += [f"- `{row['name']}`: {row.get('about', row['figure'])}." for row in signoff.config["rows"]]
+    lines += ["",
+              "The inductors and pi caps are trimmed against the extracted T stages, so the schematic lines",
+              "are given for comparison only. The sign-off's values.csv gives the netlist of every row of",
+              "`signoff/mobius_vane.toml` as schematic, although its T stages are simulated from their",
+              "extraction, so the view is named here from the run's netlists and notes.", ""]
+
+    typical = context["typical"]
+    limits = ", ".join(f"{value:g} dB ({'dashed' if style == '--' else 'solid'})"
+                       for value, style in context["return_limits"])
+    lines += [
+        "![Relative phase and insertion loss of the 32 states at 60 GHz](datasheet/states.png)", "",
+        f"Figure 1. Relative phase and insertion loss of the 32 states at 60 GHz at every corner, from the "
+        f"chain bench of `{chain_signoff.command}` ({chain_signoff.date}), extracted T core.", "",
+        "![Phase error and insertion loss against frequency](datasheet/frequency.png)", "",
+        f"Figure 2. Phase error and insertion loss of every state over 57 to 64 GHz at {typical}, from the "
+        f"same run.", "",
+        "![Return loss of the 32 states against frequency](datasheet/return_loss.png)", "",
+        f"Figure 3. Input and output return loss of the 32 states over 57 to 64 GHz at {typical}, from the "
+        f"same run. The lines mark the limits of the return-loss rows: {limits}.", "",
+    ]
+    return lines
+
+
+def supply_section(context):
+    run = context["runs"]["idle"]
+    config = context["signoffs"][0].config
+    row = next(row for row in config["rows"] if row["bench"] == "idle")
+    lines = []
+    for corner in config["corners"]:
+        name = corner["name"]
+        entry = run.values.get((row["name"], name))
+        if entry is None:
+            raise DatasheetError(f"{run.path}: values.csv has no {row['name']} at {name}")
+        state = int(printed_figure(run, "idle", name, "supply_current_state"))
+        bit = printed_figure(run, "idle", name, "bit_current_na")
+        bit_state = int(printed_figure(run, "idle", name, "bit_current_state"))
+        lines.append([name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                      f"{entry['value']:.2f}", f"`{state_word(state)}`", f"{bit:.2f}", f"`{state_word(bit_state)}`"])
+    return ["## Supply current", "",
+            "The supply current is the current into `vdd` with the bits static, the worst of the 32 states,",
+            "taken from a transient (bench `idle`). The bit-pin current is the sum of the currents into the",
+            f"five bit pins in its own worst state. The specification's limit, {limit_text(row)}, holds at",
+            f"{', '.join(row['corners'])} alone, because {row.get('reason', 'the row names no other corner')}. "
+            "The sign-off holds it there, and the table below comes from the same bench on the extracted",
+            f"T core at every corner (`{run.command}`, started {run.started}).", "",
+            ] + table(["corner", "process", "vdd (V)", "temperature (C)", "supply current (nA)", "state",
+                       "bit-pin current (nA)", "state"], lines) + [""]
+
+
+def mismatch_section(context):
+    signoff = context["signoffs"][0]
+    row = next(row for row in signoff.config["rows"] if "samples" in row)
+    corner = next(corner for corner in signoff.config["corners"] if corner["name"] == row["corners"][0])
+    entry = signoff.values.get((row["name"], corner["name"]))
+    status = signoff.statuses[row["name"]]
+    counted = context["signoff_counts"]
+    lines = ["## Mismatch", "",
+             f"The mismatch row draws {row['samples']} fixed-seed samples of the chain on the extracted core at "
+             f"{corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C). Its limit is {limit_text(row)} "
+             f"within {counted['limit']:g} deg RMS phase error."]
+    if entry is None:
+        lines.append(f"The sign-off run gives no figure for it: {status['pending'] or status['text']}.")
+    else:
+        lines.append(f"In `{signoff.command}` ({signoff.date}) the share was {entry['value']:.2f}, "
+                     f"{'met' if status['status'] == 'pass' else 'missed'}.")
+    lines.append(count_sentence(counted, "the sign-off run's sample folders"))
+    lines.append("")
+    mc = context["mc_counts"]
+    if mc is None:
+        lines += [f"`make mc` has not been run in this tree ({context['mc_log']} is missing), so its figures "
+                  "are not given.", ""]
+    else:
+        lines += [f"`make mc` (log of {run_date(context['mc_log'])}, condition {mc['where']}): "
+                  + count_sentence(mc, "its sample folders"), ""]
+    return lines
+
+
+def count_sentence(counted, where):
+    results = counted["results"]
+    text = (f"Read from {where}, {len(counted['within'])} of {counted['samples']} samples are within "
+            f"{counted['limit']:g} deg")
+    if results:
+        worst = max(sorted(results), key=lambda number: results[number])
+        text += f", and the worst is sample {worst} at {results[worst]:.2f} deg."
+    else:
+        text += ", and no sample gave a figure."
+    if counted["failures"]:
+        text += " Failed samples: " + "; ".join(f"{number} ({reason})"
+                                               for number, reason in sorted(counted["failures"].items())) + "."
+    return text
+
+
+def model_section(context):
+    lines = ["## Model and array budget", ""]
+    model = context["model"]
+    if model is None:
+        return lines + ["This section is not generated yet. The generator stopped on the model with:", "",
+                        f"    {context['model_error']}", ""]
+    corners = context["corners"]
+    rows = []
+    for name in list(MODEL_FIGURES) + list(BUDGET_FIGURES):
+        rows.append([MODEL_LABELS[name]] + [f"{model['corners'][corner][name]:.2f}" for corner in corners])
+    limit = model["limit"]
+    return lines + [
+        "The real-number SystemVerilog model cascades the two-port S-parameters of each stage wrapper per",
+        "state, taken from block runs at the same corner, and gives complex gain and a switching delay per",
+        f"bit. The figures below come from the bench `{MODEL_BENCH}` (`{model['source']['command']}`, "
+        f"{model['source']['date']}). The array budget",
+        "(`mobius_vane.array_budget`) takes the model's 32 gains at 60 GHz and gives the extra scan loss of a",
+        "16-element lambda/2 uniform array from quantisation and these errors.", "",
+    ] + table(["figure"] + corners, rows) + [
+        "",
+        f"Gains at the specification's limits give {limit['scan_loss_db']:.2f} dB extra scan loss, and "
+        f"{limit['worst_scan_loss_db']:.2f} dB at {limit['worst_scan_angle_deg']:.1f} deg at worst.", ""]
+
+
+def layout_section(context):
+    areas = context["areas"]
+    lines = [[f"`{cell}`", f"{width:.2f}", f"{height:.2f}", f"{area:.1f}"]
+             for cell, (width, height, area) in areas.items()]
+    total = sum(area for _, _, area in areas.values())
+    gds = Path(context["arguments"].gds)
+    dates = sorted({run_date(gds / f"{cell}.gds") for cell in areas})
+    picture = context["plots"] / "tee_core.png"
+    rf, switches = (sum(values) for values in zip(*context["cards"].values()))
+    return ["## Layout", "",
+            "Each T stage is its own cell, drawn by `make gds` with `layout/core.py` from the kit's PCells.",
+            "The area is the bounding box of the cell in its GDS file.", ""] \
+        + table(["cell", "width (um)", "height (um)", "area (um2)"], lines) + [
+            "",
+            f"The three cells take {total:.1f} um2 in all (`{gds}/`, written {', '.join(dates)}). In the "
+            f"sign-off run's extracted netlists, {rf} of {switches} switch fingers carry `rfmode=1`.", "",
+            "![The drawn T core](datasheet/tee_core.png)", "",
+            f"Figure 4. The cells {', '.join(areas)} from left to right, from the same GDS files, pictured by "
+            f"`layout/core_picture.py` under `klayout -zz` with the kit's layer properties "
+            f"({run_date(picture)}).", ""]
+
+
+def runs_section(context):
+    signoffs = context["signoffs"]
+    lines = ["## Runs", "",
+             "Every figure above comes from one of these runs. The sign-off runs are reused when their",
+             "report.json exists, and the other runs are made by `make datasheet` itself.", ""]
+    lines += run_table(signoffs, context["runs"].values(), context["model"]) + [""]
+    for signoff in signoffs:
+        if signoff.changed:
+            lines.append(f"Since `{signoff.command}` ran, these of its source files have changed in this tree: "
+                         + ", ".join(f"`{name}`" for name in signoff.changed) + ".")
+        else:
+            lines.append(f"Every source file that `{signoff.command}` hashed is unchanged in this tree.")
+    return lines + [""]
+
+
+def write_document(context):
+    signoffs = context["signoffs"]
+    config = signoffs[0].config
+    where = revision(context["root"])
+    if context["draft"]:
+        head = [f"This is a draft of the datasheet, written by `python3 -m mobius_vane.datasheet --draft` on {where}.",
+                "It is not the datasheet, because sections that wait for other work are not generated."]
+    else:
+        head = [f"This datasheet is generated by `make datasheet` (module `mobius_vane.datasheet`) on {where},",
+                "from the runs listed at its end. Edits by hand are lost when it is generated again."]
+    lines = ["# Mobius-Vane datasheet", "", *head, "", *description(config), ""]
+    lines += pin_section(context["pins"], context["stages"], config) + [""]
+    lines += state_section(context["chains"], signoffs[0], context["typical"]) + [""]
+    lines += ["## Corners", "",
+              "Every row is held at the corners below unless it names fewer.", ""] + corner_table(config) + [""]
+    lines += electrical_section(context)
+    lines += supply_section(context)
+    lines += mismatch_section(context)
+    lines += model_section(context)
+    lines += layout_section(context)
+    lines += runs_section(context)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mobius_vane.datasheet",
+                                     description="Write the datasheet from the sign-off run and the datasheet's own runs.")
+    parser.add_argument("--signoff", default="build/signoff", help="folder of the sign-off runs")
+    parser.add_argument("--runs", default="build/datasheet", help="folder of the datasheet's run logs")
+    parser.add_argument("--mc", default="build", help="folder that holds mc.log and mc/ of make mc")
+    parser.add_argument("--gds", default="build/gds", help="folder of the drawn cells")
+    parser.add_argument("--plots", default="doc/datasheet", help="folder for the plots")
+    parser.add_argument("--output", default="doc/datasheet.md", help="datasheet to write")
+    parser.add_argument("--draft", action="store_true",
+                        help="write a draft without the sections whose inputs are missing")
+    arguments = parser.parse_args(argv)
+
+    root = Path.cwd()
+    try:
+        document = build(arguments, root, arguments.draft)
+    except (DatasheetError, MeasurementError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text(document)
+    print(f"datasheet: written to {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

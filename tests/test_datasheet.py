@@ -1,0 +1,340 @@
+import json
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from mobius_vane import datasheet
+from mobius_vane.datasheet import DatasheetError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LIMITS = '''
+kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = -20
+
+[[spec]]
+name = "rms_phase_error"
+figure = "chain.rms_phase_error_deg"
+max = 8
+unit = "deg"
+
+[[spec]]
+name = "supply_current"
+figure = "idle.supply_current_na"
+max = 50
+unit = "nA"
+corners = ["tt"]
+
+[[spec]]
+name = "model_agreement"
+figure = "model.rms_phase_difference_deg"
+max = 2
+unit = "deg"
+
+[[spec]]
+name = "return_loss_stretch"
+figure = "chain.input_return_loss_db"
+min = 10
+unit = "dB"
+stretch = true
+'''
+
+VALUES = """row,where,value,unit,netlist
+rms_phase_error,tt,0.85,deg,schematic
+rms_phase_error,ss,0.80,deg,schematic
+supply_current,tt,19.4,nA,schematic
+return_loss_stretch,tt,15.0,dB,schematic
+return_loss_stretch,ss,15.1,dB,schematic
+"""
+
+REPORT = {
+    "verdict": "OPEN",
+    "inputs": {},
+    "checks": {"spec": {
+        "items": [
+            {"name": "rms_phase_error", "status": "pass", "text": "0.85 deg (at most 8) at tt"},
+            {"name": "supply_current", "status": "pass", "text": "19.4 nA (at most 50) at tt"},
+            {"name": "model_agreement", "status": "fail", "text": "there is no [[bench]] named model yet",
+             "pending": "no figure yet"},
+        ],
+        "notes": ["stretch row return_loss_stretch, met on the schematic: 15.0 dB (at least 10) at tt"],
+    }},
+}
+
+SIM_LOG = """$ signoff sim signoff/x.toml idle --corner tt,ss --samples 0 -j 2 --out build/datasheet/idle
+started 2026-12-20 21:15 UTC
+idle tt: supply_current_na=19.4, supply_current_state=0
+idle ss: supply_current_na=1.7, supply_current_state=31
+row supply_current, missed on the schematic: 19.4 nA (at most 10) at tt; 2 values
+Not a sign-off. Schematic of pi180; runs in build/datasheet/idle/spec
+exit status 1
+"""
+
+
+@pytest.fixture
+def signoff_run(tmp_path):
+    """A sign-off folder and a project root with one configuration."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "x.limits.toml").write_text(LIMITS)
+    (tmp_path / "signoff" / "x.toml").write_text('include = "signoff/x.limits.toml"\n')
+    folder = tmp_path / "build" / "signoff" / "x"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(REPORT))
+    (folder / "spec" / "values.csv").write_text(VALUES)
+    return tmp_path
+
+
+# SIGN-OFF FILES
+
+def test_rows_read_with_status_and_corner_cells(signoff_run):
+    run = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+    rows = {row["name"]: row for row in run.config["rows"]}
+
+    assert datasheet.signoff_cells(run, rows["rms_phase_error"], ["tt", "ss"]) == (["0.85", "0.80"], "met")
+    assert datasheet.signoff_cells(run, rows["supply_current"], ["tt", "ss"]) == (["19.40", "not held"], "met")
+    assert datasheet.signoff_cells(run, rows["model_agreement"], ["tt", "ss"]) == (
+        ["not measured", "not measured"], "open")
+    assert run.statuses["return_loss_stretch"]["status"] == "pass"
+    assert datasheet.limit_text(rows["return_loss_stretch"]) == "at least 10 dB (stretch)"
+
+
+def test_passed_row_without_a_figure_fails(signoff_run):
+    values = signoff_run / "build" / "signoff" / "x" / "spec" / "values.csv"
+    values.write_text(VALUES.replace("rms_phase_error,ss,0.80,deg,schematic\n", ""))
+    run = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+
+    with pytest.raises(DatasheetError, match="no figure at ss"):
+        datasheet.signoff_cells(run, run.config["rows"][0], ["tt", "ss"])
+
+
+def test_failed_row_with_figures_is_missed(signoff_run):
+    report = json.loads(json.dumps(REPORT))
+    report["checks"]["spec"]["items"][0] = {"name": "rms_phase_error", "status": "fail", "text": "9 deg at ss"}
+    (signoff_run / "build" / "signoff" / "x" / "report.json").write_text(json.dumps(report))
+    run = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+
+    assert datasheet.signoff_cells(run, run.config["rows"][0], ["tt", "ss"])[1] == "missed"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "not readable as JSON"),
+    (json.dumps({**REPORT, "verdict": "PARTIAL"}), "verdict 'PARTIAL'"),
+    (json.dumps({"verdict": "PASS", "checks": {}}), "no spec check"),
+])
+def test_garbled_report_fails(signoff_run, text, message):
+    (signoff_run / "build" / "signoff" / "x" / "report.json").write_text(text)
+
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+
+
+def test_row_missing_from_report_fails(signoff_run):
+    report = json.loads(json.dumps(REPORT))
+    del report["checks"]["spec"]["items"][1]
+    (signoff_run / "build" / "signoff" / "x" / "report.json").write_text(json.dumps(report))
+
+    with pytest.raises(DatasheetError, match="no status for row supply_current"):
+        datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+
+
+def test_missing_report_fails(signoff_run):
+    (signoff_run / "build" / "signoff" / "x" / "report.json").unlink()
+
+    with pytest.raises(DatasheetError, match="report.json is missing"):
+        datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("rms_phase_error,ss,0.8x,deg,schematic", "cannot read '0.8x'"),
+    ("rms_phase_error,ss,nan,deg,schematic", "not finite"),
+    ("rms_phase_error,ss,0.8,deg", "4 fields"),
+    ("rms_phase_error,tt,0.9,deg,schematic", "appears twice"),
+])
+def test_garbled_values_fail(tmp_path, line, message):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nrms_phase_error,tt,0.85,deg,schematic\n" + line + "\n")
+
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_values_header_and_sample_detail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\nmismatch_yield,"ss, mean of 40 samples",1.0,,schematic\n')
+    assert datasheet.read_values(path)[("mismatch_yield", "ss")]["detail"] == "mean of 40 samples"
+
+    path.write_text("row,corner,value\nrms_phase_error,tt,0.85\n")
+    with pytest.raises(DatasheetError, match="header"):
+        datasheet.read_values(path)
+
+
+# OWN RUNS
+
+def write_sim(tmp_path, log=SIM_LOG):
+    folder = tmp_path / "build" / "datasheet" / "idle" / "spec"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "values.csv").write_text(
+        "row,where,value,unit,netlist\nsupply_current,tt,19.4,nA,schematic\nsupply_current,ss,1.7,nA,schematic\n")
+    path = tmp_path / "idle.log"
+    path.write_text(log)
+    return path
+
+
+def test_sim_log_with_a_missed_row_is_read(tmp_path):
+    run = datasheet.read_sim_log(write_sim(tmp_path), tmp_path)
+
+    assert run.started == "2026-12-20 21:15 UTC"
+    assert run.verdicts == {"supply_current": "missed"}
+    assert run.values[("supply_current", "ss")]["value"] == 1.7
+    assert datasheet.printed_figure(run, "idle", "ss", "supply_current_state") == 31
+
+
+@pytest.mark.parametrize("change, message", [
+    (("exit status 1\n", ""), "no exit status"),
+    (("exit status 1", "exit status 2"), "status 2"),
+    (("idle ss: supply_current_na=1.7, supply_current_state=31\n", ""), "idle at ss: no result"),
+    (("idle ss: supply_current_na=1.7, supply_current_state=31", "idle ss: failed: ngspice stopped"),
+     "idle at ss"),
+    (("started 2026-12-20 21:15 UTC\n", ""), "second line"),
+    (("Not a sign-off.", "Not signed."), "no summary line"),
+])
+def test_broken_sim_log_fails(tmp_path, change, message):
+    path = write_sim(tmp_path, SIM_LOG.replace(*change))
+
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_sim_log(path, tmp_path)
+
+
+def test_missing_sim_log_and_figure_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="is missing"):
+        datasheet.read_sim_log(tmp_path / "schematic.log", tmp_path)
+
+    run = datasheet.read_sim_log(write_sim(tmp_path), tmp_path)
+    with pytest.raises(DatasheetError, match="did not print bit_current_na"):
+        datasheet.printed_figure(run, "idle", "tt", "bit_current_na")
+
+
+# EXTRACTED NETLISTS AND PINS
+
+def test_switch_fingers_on_the_rf_card_are_counted(tmp_path):
+    lines = ["X0 tank gate_shunt vss vss sg13_lv_nmos w=5u l=0.13u rfmode=1",
+             "X1 in gate_bypass out vss sg13_lv_nmos w=5u l=0.13u",
+             "X2 bit_n bit vss vss sg13_lv_nmos w=5u l=0.13u",
+             "X3 gate_bypass bit_n vss rppd l=10u w=0.5u b=0"]
+    for cell in datasheet.DRAWN_CELLS:
+        (tmp_path / f"{cell}.spice").write_text("\n".join(lines) + "\n")
+
+    assert datasheet.switch_cards(tmp_path)["tee45"] == (1, 2)
+
+
+def test_pins_and_bit_stages_follow_the_top_cell():
+    pins, stages = datasheet.top_pins(ROOT / "circuits" / "mobius_vane.spice")
+
+    assert pins == ["rf_in", "rf_out", "bit4", "bit3", "bit2", "bit1", "bit0", "vdd", "vss"]
+    assert stages == {4: "pi180", 3: "pi90", 2: "tee45", 1: "tee22", 0: "tee11"}
+
+
+# MODEL AND BUDGET
+
+def model_figures():
+    return "\n".join(f"{name} = {0.5 + index}" for index, name in enumerate(datasheet.MODEL_FIGURES)) + "\n"
+
+
+def model_sparams(states=32):
+    lines = [datasheet.MODEL_HEADER]
+    for index in range(states):
+        lines.append(f"{index:05b} 6e10 0.1 0 0.5 -0.2 0.5 -0.2 0.1 0")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def model_run(signoff_run, monkeypatch):
+    """The sign-off folder with a model bench at tt and ss, and a stand-in for the array budget."""
+    run = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+    for corner in ("tt", "ss"):
+        folder = run.folder / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(model_figures())
+        (folder / "model_sparams.txt").write_text(model_sparams())
+
+    budget = types.ModuleType("mobius_vane.array_budget")
+    budget.read_gains = lambda path: [complex(0.5, -0.2)] * 32
+    budget.scan_loss = lambda gains: {"scan_loss_db": 0.25 if len(gains) == 32 else 0.44,
+                                      "worst_scan_loss_db": 0.3, "worst_scan_angle_deg": 48.6}
+    budget.limit_gains = lambda: [1.0] * 31
+    monkeypatch.setitem(sys.modules, "mobius_vane.array_budget", budget)
+    return run
+
+
+def test_model_and_budget_figures_are_read(model_run, tmp_path):
+    data = datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+
+    assert data["source"]["command"] == "signoff run signoff/x.toml"
+    assert data["corners"]["ss"]["rms_phase_difference_deg"] == 0.5
+    assert data["corners"]["tt"]["delay_bit4_ps"] == 0.5 + len(datasheet.MODEL_FIGURES) - 1
+    assert data["corners"]["tt"]["scan_loss_db"] == 0.25
+    assert data["limit"]["scan_loss_db"] == 0.44
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("model_sparams.txt", model_sparams(31), "31 states"),
+    ("model_sparams.txt", model_sparams().replace("state frequency_hz", "state freq"), "first line"),
+    ("model_sparams.txt", model_sparams().replace("0.5 -0.2 0.5", "0.5 x 0.5", 1), "cannot read 'x'"),
+    ("command.log", model_figures().replace("rms_phase_difference_deg = 0.5", ""), "not printed"),
+    ("command.log", model_figures() + "delay_bit0_ps = 3\n", "printed twice"),
+    ("command.log", model_figures().replace("= 0.5", "= nan"), "not finite"),
+])
+def test_garbled_model_files_fail(model_run, tmp_path, name, text, message):
+    (model_run.folder / "spec" / "model" / "ss" / name).write_text(text)
+
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+
+
+def test_missing_budget_fails(model_run, tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "mobius_vane.array_budget", None)
+
+    with pytest.raises(DatasheetError, match="array budget is missing"):
+        datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+
+
+def test_missing_model_file_fails(model_run, tmp_path):
+    (model_run.folder / "spec" / "model" / "ss" / "model_sparams.txt").unlink()
+
+    with pytest.raises(DatasheetError, match="model_sparams.txt is missing"):
+        datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+
+
+def test_missing_model_run_fails(signoff_run, tmp_path):
+    run = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+
+    with pytest.raises(DatasheetError, match="no model run"):
+        datasheet.model_section_data(run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "runs" / "model.log").write_text(
+        "$ signoff sim signoff/x.toml model --corner tt,ss --samples 0 --out build/datasheet/model\n"
+        "started 2026-12-20 21:15 UTC\nsignoff: there is no [[bench]] named model\nexit status 2\n")
+    with pytest.raises(DatasheetError, match="the model run failed: .* status 2"):
+        datasheet.model_section_data(run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+
+
+def test_budget_without_a_figure_fails(model_run, tmp_path):
+    sys.modules["mobius_vane.array_budget"].scan_loss = lambda gains: {"scan_loss_db": 0.25}
+
+    with pytest.raises(DatasheetError, match="gives no worst_scan_loss_db"):
+        datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
