@@ -13,7 +13,7 @@ else
 $(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
 endif
 
-.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc
+.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc datasheet datasheet-runs
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -75,6 +75,64 @@ mc: deps gds
 	cat build/mc.log; \
 	python3 -m mobius_vane.mismatch build/mc/spec/chain --samples $(MC_SAMPLES) --log build/mc.log || status=1; \
 	exit $$status
+
+# DATASHEET
+# The sign-off runs are made only when their report.json is missing, so an
+# existing run is reused. SIGNOFF_BUILD may point at another tree's build
+# folder. Each schematic run covers exactly the corners of the rows that it
+# serves. A run log holds its command, start time, console output and exit
+# status. signoff sim exits with 1 when a row misses, which the schematic view
+# does, so the generator judges each log rather than make.
+SIGNOFF_BUILD ?= build/signoff
+MC_BUILD ?= build
+DATASHEET_BUILD := build/datasheet
+DATASHEET_JOBS ?= 2
+DATASHEET_CORNERS := tt,ss,ss_hot,ff
+DATASHEET_SOURCES := $(wildcard circuits/*.spice benches/*.sp model/*) layout/core.py $(wildcard signoff/*.toml)
+SIGNOFF_REPORTS := $(SIGNOFF_BUILD)/mobius_vane/report.json $(SIGNOFF_BUILD)/tee_core/report.json
+DATASHEET_LOGS := $(addprefix $(DATASHEET_BUILD)/,idle.log schematic.log schematic_typical.log tee_core_schematic.log)
+
+# the model bench runs apart only when an existing sign-off run lacks it
+ifneq ($(wildcard $(SIGNOFF_BUILD)/mobius_vane/report.json),)
+ifeq ($(wildcard $(SIGNOFF_BUILD)/mobius_vane/spec/model),)
+DATASHEET_LOGS += $(DATASHEET_BUILD)/model.log
+endif
+endif
+
+define datasheet_run
+	@mkdir -p $(DATASHEET_BUILD); \
+	echo "$(1)"; \
+	{ echo "\$$ $(1)"; echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $@.part; \
+	$(1) >> $@.part 2>&1; echo "exit status $$?" >> $@.part; \
+	tail -n +3 $@.part; mv $@.part $@
+endef
+
+$(SIGNOFF_BUILD)/%/report.json: | deps gds
+	signoff run signoff/$*.toml -j $(DATASHEET_JOBS) --out $(SIGNOFF_BUILD)/$* || true
+	@test -s $@ || { echo "datasheet: signoff run signoff/$*.toml left no $@" >&2; exit 1; }
+
+$(DATASHEET_BUILD)/idle.log: $(DATASHEET_SOURCES) | deps gds
+	$(call datasheet_run,signoff sim signoff/mobius_vane.toml idle --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/idle)
+
+$(DATASHEET_BUILD)/schematic.log: $(DATASHEET_SOURCES) | deps gds
+	$(call datasheet_run,signoff sim signoff/mobius_vane.toml chain switching --corner $(DATASHEET_CORNERS) --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/schematic)
+
+$(DATASHEET_BUILD)/schematic_typical.log: $(DATASHEET_SOURCES) | deps gds
+	$(call datasheet_run,signoff sim signoff/mobius_vane.toml chain idle compression --corner tt --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/schematic_typical)
+
+$(DATASHEET_BUILD)/tee_core_schematic.log: $(DATASHEET_SOURCES) | deps gds
+	$(call datasheet_run,signoff sim signoff/tee_core.toml tee_group --corner $(DATASHEET_CORNERS) --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/tee_core_schematic)
+
+$(DATASHEET_BUILD)/model.log: $(DATASHEET_SOURCES) | deps gds
+	$(call datasheet_run,signoff sim signoff/mobius_vane.toml model --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/model)
+
+datasheet-runs: $(SIGNOFF_REPORTS) $(DATASHEET_LOGS)
+
+datasheet: datasheet-runs
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core_picture.py \
+	  -rd output=doc/datasheet/tee_core.png
+	python3 -m mobius_vane.datasheet --signoff $(SIGNOFF_BUILD) --runs $(DATASHEET_BUILD) --mc $(MC_BUILD) \
+	  --output doc/datasheet.md --plots doc/datasheet
 
 # TESTS
 test: pytest signoff
