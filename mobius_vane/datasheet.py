@@ -1,6 +1,8 @@
 import argparse
 import csv
+import hashlib
 import importlib
+import io
 import json
 import math
 import re
@@ -46,6 +48,11 @@ BUDGET_FIGURES = ("scan_loss_db", "worst_scan_loss_db", "worst_scan_angle_deg")
 # benches whose rows get no schematic line, with the reason printed in their place
 NO_SCHEMATIC = {MODEL_BENCH: "the model is held against the extracted chain"}
 NO_SCHEMATIC_SAMPLES = "the datasheet's schematic runs draw no samples"
+SCHEMATIC_RUNS = {                       # log name: label in the figure table
+    "schematic": "schematic",
+    "schematic_typical": "schematic, tt run",
+    "tee_core_schematic": "core schematic",
+}
 
 
 class DatasheetError(Exception):
@@ -186,7 +193,6 @@ def parse_finite(text, where):
 
 def changed_inputs(report, root):
     """Source files that the run hashed and that differ in this tree; build outputs are left out."""
-    import hashlib
     changed = []
     for name, digest in sorted(report.get("inputs", {}).items()):
         if name.startswith("build/"):
@@ -304,8 +310,9 @@ def printed_figure(sim, bench, corner, name):
 
 # FORMATTING
 
-def number(value, unit=""):
-    if not unit and float(value).is_integer():
+def number(value, row):
+    """Counts as integers, everything else to two decimals."""
+    if not row.get("unit") and "samples" not in row and float(value).is_integer():
         return str(int(value))
     return f"{value:.2f}"
 
@@ -326,7 +333,7 @@ def signoff_cells(signoff, row, corners):
         if corner not in row["corners"]:
             cells.append("not held")
         elif entry is not None:
-            cells.append(number(entry["value"], row.get("unit", "")))
+            cells.append(number(entry["value"], row))
         elif status["status"] == "fail":
             cells.append("not measured" if status["pending"] else "failed")
         else:
@@ -367,7 +374,7 @@ def schematic_cells(row, config_name, runs, corners):
         entry = run.values.get((row["name"], corner))
         if entry is None:
             raise DatasheetError(f"{run.path}: values.csv has no {row['name']} at {corner}")
-        cells.append(number(entry["value"], row.get("unit", "")))
+        cells.append(number(entry["value"], row))
     if row["name"] not in run.verdicts:
         raise DatasheetError(f"{run.path}: no row line for {row['name']}")
     return (cells, run.verdicts[row["name"]], run), None
@@ -392,7 +399,7 @@ def figure_table(signoffs, runs, corners, sources):
                              + ["not run"] * len(corners) + [f"not run, because {reason}"])
             else:
                 cells, verdict, run = schematic
-                lines.append([f"`{row['name']}`", limit_text(row), f"schematic ({run.path.stem})"]
+                lines.append([f"`{row['name']}`", limit_text(row), SCHEMATIC_RUNS[run.path.stem]]
                              + cells + [verdict])
     header = ["row", "limit", "source"] + corners + ["result"]
     return table(header, lines), notes
@@ -604,11 +611,11 @@ def chain_networks(signoff, corners):
     return chains
 
 
-def _figure():
+def _figure(rows=2):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(2, 1, figsize=(PLOT_WIDTH_PX / 100, 5.6), dpi=100, sharex=True,
+    figure, axes = plt.subplots(rows, 1, figsize=(PLOT_WIDTH_PX / 100, 2.8 * rows), dpi=100, sharex=True,
                                 layout="constrained")
     return plt, figure, axes
 
@@ -621,29 +628,40 @@ def _state_colours(plt, figure, axes):
 
 
 def _save(plt, figure, path, caption):
+    from PIL import Image
+
     figure.suptitle(caption, fontsize=8, color="0.3")
-    figure.savefig(path, dpi=100)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
     plt.close(figure)
+
+    # A palette of 128 colours keeps 32 anti-aliased traces under the size limit.
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(colors=128)
+    image.save(path, optimize=True)
     size = Path(path).stat().st_size
     if size > PLOT_LIMIT_BYTES:
         raise DatasheetError(f"{path} is {size} bytes, more than {PLOT_LIMIT_BYTES}")
 
 
 def plot_states(chains, path, caption):
-    plt, figure, (phase_axis, loss_axis) = _figure()
+    plt, figure, (phase_axis, error_axis, loss_axis) = _figure(3)
     states = np.arange(STATE_COUNT)
     phase_axis.plot(states, LSB_DEG * states, color="0.6", linestyle="--", linewidth=0.8, label="ideal")
     for corner, (frequency, s) in chains.items():
         s21 = s[:, frequency_index(frequency), 1, 0]
-        phase_axis.plot(states, relative_phase(s21), marker=".", linewidth=0.8, label=corner)
+        relative = relative_phase(s21)
+        phase_axis.plot(states, relative, marker=".", linewidth=0.8, label=corner)
+        error_axis.plot(states, phase_errors(relative), marker=".", linewidth=0.8, label=corner)
         loss_axis.plot(states, -magnitude_db(s21), marker=".", linewidth=0.8, label=corner)
-    phase_axis.set_ylabel("relative phase at 60 GHz (deg)")
+    phase_axis.set_ylabel("relative phase (deg)")
     phase_axis.legend(fontsize=8, ncol=5)
-    loss_axis.set_ylabel("insertion loss at 60 GHz (dB)")
-    loss_axis.set_xlabel("state")
+    error_axis.set_ylabel("phase error (deg)")
+    loss_axis.set_ylabel("insertion loss (dB)")
+    loss_axis.set_xlabel("state at 60 GHz")
     loss_axis.set_xticks(states[::4])
     loss_axis.set_xticklabels([state_word(index) for index in states[::4]], fontsize=8)
-    for axis in (phase_axis, loss_axis):
+    for axis in (phase_axis, error_axis, loss_axis):
         axis.grid(alpha=0.3)
     _save(plt, figure, path, caption)
 
@@ -779,7 +797,7 @@ def build(arguments, root, draft):
     corners = [corner["name"] for corner in chain_signoff.config["corners"]]
     runs_folder = Path(arguments.runs)
     runs = {name: read_sim_log(runs_folder / f"{name}.log", root)
-            for name in ("schematic", "schematic_typical", "tee_core_schematic", "idle")}
+            for name in [*SCHEMATIC_RUNS, "idle"]}
     pins, stages = top_pins(root / "circuits" / "mobius_vane.spice")
     cards = switch_cards(chain_signoff.folder / "netlists")
     areas = cell_areas(arguments.gds)
@@ -844,9 +862,11 @@ MODEL_LABELS = {
 def extraction_text(signoff, cards):
     kinds = set(signoff.config["parasitics"])
     extraction = "capacitance only" if kinds == {"c"} else f"parasitics {', '.join(sorted(kinds))}"
-    fingers = ", ".join(f"{rf} of {total} in {cell}" for cell, (rf, total) in cards.items())
-    schematic = [note for note in signoff.report["checks"]["spec"].get("notes", [])
-                 if "simulated from the SPICE netlist" in note]
+    counts = [f"{rf} of {total} ({cell})" for cell, (rf, total) in cards.items()]
+    fingers = ", ".join(counts[:-1]) + " and " + counts[-1]
+    schematic = [note.split(": simulated from the SPICE netlist")[0]
+                 for note in signoff.report["checks"]["spec"].get("notes", [])
+                 if ": simulated from the SPICE netlist" in note]
     return extraction, fingers, schematic
 
 
@@ -858,8 +878,7 @@ def electrical_section(context):
         for row in signoff.config["rows"]:
             where = "sign-off" if signoff.name == CONFIGS[0] else "core sign-off"
             sources[(signoff.name, row["bench"])] = f"{where}, {'model' if row['bench'] == MODEL_BENCH else 'extracted'}"
-    rows, notes = figure_table(signoffs, [run for name, run in context["runs"].items() if name != "idle"],
-                               corners, sources)
+    rows, notes = figure_table(signoffs, [context["runs"][name] for name in SCHEMATIC_RUNS], corners, sources)
     extraction, fingers, schematic = extraction_text(chain_signoff, context["cards"])
 
     lines = ["## Electrical characteristics", "",
@@ -870,17 +889,18 @@ def electrical_section(context):
              "specification does not hold a row is marked not held.", "",
              "The sources are:", "",
              f"- sign-off, extracted: `{chain_signoff.command}` of {chain_signoff.date}. The T stages are "
-             f"simulated from their extracted layout ({extraction}), with the switch fingers on the kit's "
-             f"RF card (`rfmode=1` on {fingers} of the extracted netlists). "
-             + " ".join(f"The run notes: {note}." for note in schematic),
+             f"simulated from their extracted layout ({extraction}), and `rfmode=1` puts {fingers} switch "
+             "fingers on the kit's RF card. "
+             + " ".join(f"The run simulates {cells} from their schematic netlists." for cells in schematic),
              f"- core sign-off, extracted: `{signoffs[1].command}` of {signoffs[1].date}, the three T stages in "
              "cascade with their inductors, after DRC and LVS.",
              f"- sign-off, model: the bench `{MODEL_BENCH}` of the sign-off run, which holds the real-number "
              "SystemVerilog model against the extracted chain.",
              ]
-    for name, run in context["runs"].items():
-        if name != "idle":
-            lines.append(f"- schematic ({name}): `{run.command}`, started {run.started}. {run.summary}")
+    for name, label in SCHEMATIC_RUNS.items():
+        run = context["runs"][name]
+        lines.append(f"- {label}: `{run.command}`, started {run.started}, whose summary reads "
+                     f"\"{run.summary}\"")
     lines += ["", *rows, ""]
     if notes:
         lines += ["Rows that are not met in the sign-off run:", ""] + [f"- {note}" for note in notes] + [""]
@@ -898,7 +918,7 @@ def electrical_section(context):
                        for value, style in context["return_limits"])
     lines += [
         "![Relative phase and insertion loss of the 32 states at 60 GHz](datasheet/states.png)", "",
-        f"Figure 1. Relative phase and insertion loss of the 32 states at 60 GHz at every corner, from the "
+        f"Figure 1. Relative phase, phase error and insertion loss of the 32 states at 60 GHz at every corner, from the "
         f"chain bench of `{chain_signoff.command}` ({chain_signoff.date}), extracted T core.", "",
         "![Phase error and insertion loss against frequency](datasheet/frequency.png)", "",
         f"Figure 2. Phase error and insertion loss of every state over 57 to 64 GHz at {typical}, from the "
@@ -932,8 +952,8 @@ def supply_section(context):
             f"{', '.join(row['corners'])} alone, because {row.get('reason', 'the row names no other corner')}. "
             "The sign-off holds it there, and the table below comes from the same bench on the extracted",
             f"T core at every corner (`{run.command}`, started {run.started}).", "",
-            ] + table(["corner", "process", "vdd (V)", "temperature (C)", "supply current (nA)", "state",
-                       "bit-pin current (nA)", "state"], lines) + [""]
+            ] + table(["corner", "process", "vdd (V)", "temperature (C)", "supply current (nA)", "worst state",
+                       "bit-pin current (nA)", "worst state"], lines) + [""]
 
 
 def mismatch_section(context):
@@ -1033,8 +1053,8 @@ def runs_section(context):
     lines += run_table(signoffs, context["runs"].values(), context["model"]) + [""]
     for signoff in signoffs:
         if signoff.changed:
-            lines.append(f"Since `{signoff.command}` ran, these of its source files have changed in this tree: "
-                         + ", ".join(f"`{name}`" for name in signoff.changed) + ".")
+            lines.append("In this tree " + ", ".join(f"`{name}`" for name in signoff.changed)
+                         + f" differ from the files that `{signoff.command}` read.")
         else:
             lines.append(f"Every source file that `{signoff.command}` hashed is unchanged in this tree.")
     return lines + [""]

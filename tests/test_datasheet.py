@@ -338,3 +338,19 @@ def test_budget_without_a_figure_fails(model_run, tmp_path):
 
     with pytest.raises(DatasheetError, match="gives no worst_scan_loss_db"):
         datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+
+
+# SCHEMATIC LINES
+
+def test_schematic_line_comes_from_the_run_at_the_rows_corners(signoff_run, tmp_path):
+    config = datasheet.read_config(signoff_run / "signoff" / "x.toml", signoff_run)
+    row = next(row for row in config["rows"] if row["name"] == "supply_current")
+    every_corner = datasheet.read_sim_log(write_sim(tmp_path), tmp_path)
+    every_corner.command += " --schematic"
+
+    with pytest.raises(DatasheetError, match="no schematic run holds row supply_current at tt"):
+        datasheet.schematic_cells(row, "x", [every_corner], ["tt", "ss"])
+
+    row["corners"] = ["tt", "ss"]
+    (cells, verdict, run), _ = datasheet.schematic_cells(row, "x", [every_corner], ["tt", "ss"])
+    assert (cells, verdict) == (["19.40", "1.70"], "missed")
