@@ -1,7 +1,6 @@
 import argparse
 import csv
 import hashlib
-import importlib
 import io
 import json
 import math
@@ -15,12 +14,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .array_budget import limit_gains, read_gains, scan_loss
 from .crossings import NoteError, read_log, revision
 from .figures import (BIT_NOMINALS_DEG, LSB_DEG, STATE_COUNT, frequency_index, magnitude_db,
                       phase_errors, relative_phase)
 from .mismatch import CountError, count
 from .netlist import NetlistError, instances
-from .sparams import MeasurementError, read_chain, state_word
+from .sparams import MODEL_HEADER, MeasurementError, read_chain, state_word
 
 CONFIGS = ("mobius_vane", "tee_core")
 DRAWN_CELLS = ("tee45", "tee11", "tee22")
@@ -35,7 +35,6 @@ PLOT_WIDTH_PX = 800
 PLOT_LIMIT_BYTES = 150_000
 
 MODEL_BENCH = "model"
-MODEL_HEADER = "state frequency_hz s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im"
 MODEL_STAGES = ("pi180", "tee45", "tee11", "tee22", "pi90")
 MODEL_FIGURES = (
     ["rms_phase_difference_deg", "model_rms_phase_error_deg", "chain_rms_phase_error_deg",
@@ -511,51 +510,12 @@ def read_printed(path, names):
     return found
 
 
-def check_model_sparams(path):
-    """The model's S-parameter file: exact header, ten fields a line, all 32 states."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or lines[0].strip() != MODEL_HEADER:
-        raise DatasheetError(f"{path}: first line is not '{MODEL_HEADER}'")
-    states = set()
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 10 or not re.fullmatch(r"[01]{5}", fields[0]):
-            raise DatasheetError(f"{path}:{number}: not a state word and nine numbers")
-        for text in fields[1:]:
-            parse_finite(text, f"{path}:{number}")
-        states.add(fields[0])
-    if len(states) != STATE_COUNT:
-        raise DatasheetError(f"{path}: {len(states)} states, {STATE_COUNT} are needed")
-
-
-def budget_module():
+def scan_figures(gains, what):
     try:
-        module = importlib.import_module("mobius_vane.array_budget")
-    except ModuleNotFoundError as error:
-        raise DatasheetError(f"the array budget is missing: cannot import mobius_vane.array_budget ({error})") \
-            from None
-    for name in ("read_gains", "scan_loss", "limit_gains"):
-        if not callable(getattr(module, name, None)):
-            raise DatasheetError(f"mobius_vane.array_budget has no function {name}")
-    return module
-
-
-def scan_figures(module, gains, what):
-    try:
-        result = module.scan_loss(gains)
-    except Exception as error:
-        raise DatasheetError(f"scan_loss failed on {what}: {error}") from None
-    figures = {}
-    for name in BUDGET_FIGURES:
-        if name not in result:
-            raise DatasheetError(f"scan_loss of {what} gives no {name}")
-        figures[name] = parse_finite(result[name], f"scan_loss of {what}, {name}")
-    return figures
+        result = scan_loss(gains)
+    except MeasurementError as error:
+        raise DatasheetError(f"scan loss of {what}: {error}") from None
+    return {name: parse_finite(result[name], f"scan loss of {what}, {name}") for name in BUDGET_FIGURES}
 
 
 def model_section_data(signoff, runs_folder, corners, root):
@@ -575,26 +535,18 @@ def model_section_data(signoff, runs_folder, corners, root):
         folder = run.folder / "spec" / MODEL_BENCH
         source = {"command": run.command, "date": run.started, "own": True, "status": run.status,
                   "summary": run.summary}
-    module = budget_module()
-
     per_corner = {}
     for corner in corners:
         corner_folder = folder / corner
         figures = read_printed(corner_folder / "command.log", MODEL_FIGURES)
         sparams = corner_folder / "model_sparams.txt"
-        check_model_sparams(sparams)
         try:
-            gains = module.read_gains(sparams)
-        except Exception as error:
-            raise DatasheetError(f"read_gains failed on {sparams}: {error}") from None
-        figures.update(scan_figures(module, gains, sparams))
+            gains = read_gains(sparams)
+        except MeasurementError as error:
+            raise DatasheetError(str(error)) from None
+        figures.update(scan_figures(gains, sparams))
         per_corner[corner] = figures
-    try:
-        limit = scan_figures(module, module.limit_gains(), "the specification's limits")
-    except DatasheetError:
-        raise
-    except Exception as error:
-        raise DatasheetError(f"limit_gains failed: {error}") from None
+    limit = scan_figures(limit_gains(), "the specification's limits")
     return {"source": source, "corners": per_corner, "limit": limit}
 
 

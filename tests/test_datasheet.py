@@ -1,12 +1,13 @@
 import json
-import sys
-import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from mobius_vane import datasheet
+from mobius_vane.array_budget import limit_gains, scan_loss
 from mobius_vane.datasheet import DatasheetError
+from mobius_vane.sparams import CHAIN_FREQUENCIES
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -255,45 +256,43 @@ def model_figures():
 
 
 def model_sparams(states=32):
+    """Ideal 5-bit steps at every point of the chain's grid."""
     lines = [datasheet.MODEL_HEADER]
     for index in range(states):
-        lines.append(f"{index:05b} 6e10 0.1 0 0.5 -0.2 0.5 -0.2 0.1 0")
+        gain = 0.1 * np.exp(-1j * np.radians(11.25 * index))
+        for frequency in CHAIN_FREQUENCIES:
+            lines.append(f"{index:05b} {frequency:.6e} 0.1 0 {gain.real:.12e} {gain.imag:.12e} "
+                         f"{gain.real:.12e} {gain.imag:.12e} 0.1 0")
     return "\n".join(lines) + "\n"
 
 
 @pytest.fixture
-def model_run(signoff_run, monkeypatch):
-    """The sign-off folder with a model bench at tt and ss, and a stand-in for the array budget."""
+def model_run(signoff_run):
+    """The sign-off folder with a model bench at tt and ss."""
     run = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
     for corner in ("tt", "ss"):
         folder = run.folder / "spec" / "model" / corner
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(model_figures())
         (folder / "model_sparams.txt").write_text(model_sparams())
-
-    budget = types.ModuleType("mobius_vane.array_budget")
-    budget.read_gains = lambda path: [complex(0.5, -0.2)] * 32
-    budget.scan_loss = lambda gains: {"scan_loss_db": 0.25 if len(gains) == 32 else 0.44,
-                                      "worst_scan_loss_db": 0.3, "worst_scan_angle_deg": 48.6}
-    budget.limit_gains = lambda: [1.0] * 31
-    monkeypatch.setitem(sys.modules, "mobius_vane.array_budget", budget)
     return run
 
 
 def test_model_and_budget_figures_are_read(model_run, tmp_path):
     data = datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
 
+    ideal = scan_loss(0.1 * np.exp(-1j * np.radians(11.25 * np.arange(32))))
     assert data["source"]["command"] == "signoff run signoff/x.toml"
     assert data["corners"]["ss"]["rms_phase_difference_deg"] == 0.5
     assert data["corners"]["tt"]["delay_bit4_ps"] == 0.5 + len(datasheet.MODEL_FIGURES) - 1
-    assert data["corners"]["tt"]["scan_loss_db"] == 0.25
-    assert data["limit"]["scan_loss_db"] == 0.44
+    assert data["corners"]["tt"]["scan_loss_db"] == pytest.approx(ideal["scan_loss_db"], abs=1e-9)
+    assert data["limit"]["scan_loss_db"] == pytest.approx(scan_loss(limit_gains())["scan_loss_db"], abs=1e-12)
 
 
 @pytest.mark.parametrize("name, text, message", [
-    ("model_sparams.txt", model_sparams(31), "31 states"),
+    ("model_sparams.txt", model_sparams(31), "state 11111 is not on the grid"),
     ("model_sparams.txt", model_sparams().replace("state frequency_hz", "state freq"), "first line"),
-    ("model_sparams.txt", model_sparams().replace("0.5 -0.2 0.5", "0.5 x 0.5", 1), "cannot read 'x'"),
+    ("model_sparams.txt", model_sparams().replace(" 0.1 0 ", " 0.1 x ", 1), "cannot parse 'x'"),
     ("command.log", model_figures().replace("rms_phase_difference_deg = 0.5", ""), "not printed"),
     ("command.log", model_figures() + "delay_bit0_ps = 3\n", "printed twice"),
     ("command.log", model_figures().replace("= 0.5", "= nan"), "not finite"),
@@ -305,17 +304,10 @@ def test_garbled_model_files_fail(model_run, tmp_path, name, text, message):
         datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
 
 
-def test_missing_budget_fails(model_run, tmp_path, monkeypatch):
-    monkeypatch.setitem(sys.modules, "mobius_vane.array_budget", None)
-
-    with pytest.raises(DatasheetError, match="array budget is missing"):
-        datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
-
-
 def test_missing_model_file_fails(model_run, tmp_path):
     (model_run.folder / "spec" / "model" / "ss" / "model_sparams.txt").unlink()
 
-    with pytest.raises(DatasheetError, match="model_sparams.txt is missing"):
+    with pytest.raises(DatasheetError, match="model_sparams.txt: file not found"):
         datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
 
 
@@ -331,13 +323,6 @@ def test_missing_model_run_fails(signoff_run, tmp_path):
         "started 2026-12-20 21:15 UTC\nsignoff: there is no [[bench]] named model\nexit status 2\n")
     with pytest.raises(DatasheetError, match="the model run failed: .* status 2"):
         datasheet.model_section_data(run, tmp_path / "runs", ["tt", "ss"], tmp_path)
-
-
-def test_budget_without_a_figure_fails(model_run, tmp_path):
-    sys.modules["mobius_vane.array_budget"].scan_loss = lambda gains: {"scan_loss_db": 0.25}
-
-    with pytest.raises(DatasheetError, match="gives no worst_scan_loss_db"):
-        datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
 
 
 # SCHEMATIC LINES
