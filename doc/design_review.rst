@@ -4,8 +4,7 @@ Design review findings
 The architecture was reviewed before any design work by reviewers who had only
 the requirements and the plan. Each finding below was shown with a failing
 case. The table keeps what we did about it and which bench, row or test covers
-it in this repository. A cover that is not built yet is named by its key in
-``signoff/pending``. The figures in the failing cases are the reviewers'
+it in this repository. The figures in the failing cases are the reviewers'
 hand calculations on the plan, not simulations of this design. Figures of
 the design itself are in the README, each with the run that made it.
 
@@ -44,8 +43,8 @@ the design itself are in the README, each with the run that made it.
        from the cascade of all 32 states must be at least 9.5 dB at every
        corner before layout.
      - Rows ``input_return_loss`` and ``output_return_loss`` on the whole
-       chain. The cascade figure from the model bench is pending
-       (``model_bench``).
+       chain. Model bench figures ``cascade_input_return_loss_db`` and
+       ``cascade_output_return_loss_db`` at every corner.
    * - R4
      - medium
      - Stages tuned alone to 0.4 degree give 3 degrees RMS and a -7.2 degree
@@ -54,7 +53,9 @@ the design itself are in the README, each with the run that made it.
      - Stages are trimmed in the cascade with their real neighbours. The
        chain bench prints the signed step error of every bit.
      - Row ``rms_phase_error`` at every corner. Chain figures
-       ``step_error_bit4_deg`` to ``step_error_bit0_deg``.
+       ``step_error_bit4_deg`` to ``step_error_bit0_deg``. Model bench figures
+       ``stage_step_error_pi180_deg`` to ``stage_step_error_pi90_deg``, each
+       stage alone.
    * - R5
      - medium
      - With every step 2.5 degrees late the RMS passes at 6.85 degrees but
@@ -80,16 +81,16 @@ the design itself are in the README, each with the run that made it.
        overruns its 30 minute aim.
      - The compression bench sweeps power only on the state with the largest
        off-switch swing. The chain bench takes about one CPU second.
-     - Bench ``compression``. The recorded full sweep is pending
-       (``compression_sweep``). CI duration in the README.
+     - Bench ``compression``. The full sweep, ``make compression-sweep``,
+       recorded in ``doc/compression_records.md``. CI duration in the README.
    * - R8
      - medium
      - The off input switch of pi180 sees about 0.63 of the port swing, which
        reaches threshold near 5 dBm, so 8 dBm cannot hold.
      - The aim is 5 dBm at typical. The pi180 series positions are to be
        stacked if the first cut misses.
-     - Stretch row ``input_compression``. The recorded run at ff is pending
-       (``compression_sweep``).
+     - Stretch row ``input_compression``. The run at ff,
+       ``make compression-ff``, recorded in ``doc/compression_records.md``.
    * - R9
      - low
      - At ss and 85 C the pi90 low-pass path loses about 5.7 dB, above a
@@ -103,7 +104,9 @@ the design itself are in the README, each with the run that made it.
        cascade and move the chain 0.5 to 1.1 degree away from the model.
      - Each wrapper holds its stage's inductors, its halves of the links and
        its interface loads. The top cell is only the cascade of wrappers.
-     - Row ``model_agreement``, pending until the model exists (``model``).
+     - Row ``model_agreement`` at every corner. Planted fault
+       ``crossed_bits`` (bit0 and bit1 crossed in the top cell), which that
+       row catches.
 
 The first cut was then reviewed as built. Its findings follow, in the same
 form. The figures in their failing cases come from that review's runs of the

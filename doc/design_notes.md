@@ -219,3 +219,35 @@ core. The bench then takes about 14 minutes at tt and is the longest run of
 the sign-off (full `signoff run signoff/mobius_vane.toml` of 2026-12-20, whose
 spec group took 1093 s on 8 cores). Its figure on the extracted core, with
 the switches on the RF card, is 10.45 dBm.
+
+## Model bench stopped on a crossed bit
+
+The first model bench took each bit's switching delay from the chain's own
+switching deck. With bit0 and bit1 crossed in the top cell, that deck found
+the tee11 gates still at the edge of bit0, so the bench stopped with an error
+and printed no figure. A planted fault that only crashes the bench is no
+catch.
+
+- Cause: the model's delays came from a whole-chain run, which the top cell
+  can break, while its S-parameters came from the stage wrappers.
+- Fix: each stage wrapper now takes its own bit through a buffer in a 42 ns
+  transient, and the delay is the slowest gate of that stage to settle within
+  10% of the supply. All of the model's parameters come from the wrappers,
+  and the chain is only compared. At tt the delays agree with the chain's
+  switching deck within 4 ps (1059.7 against 1058.5 ps for bit2), and the
+  bench dropped from 4 min 15 s to 1 min 25 s (`signoff sim
+  signoff/mobius_vane.toml model --corner tt`, 2026-12-20). With the bits
+  crossed the bench now prints an RMS phase difference of 8.04 to 8.36
+  degrees over the four corners, which the row catches.
+
+## Model parser took the wrong keyword
+
+In Icarus Verilog 13 a `case` statement on a `string` compiled without a
+warning and then matched the wrong item, so the model read a `frequency` line
+as a `points` line and the testbench ran the wrong case.
+
+- Cause: Icarus does not support `case` on strings, although it compiles it.
+- Fix: the parameter reader and the testbench compare strings in `if` chains.
+  Unpacked structs and whole-array copies of `real` arrays are also missing in
+  Icarus, so the model keeps real and imaginary parts apart and copies the
+  2 by 2 matrices element by element.
