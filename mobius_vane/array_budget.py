@@ -1,7 +1,6 @@
 import argparse
 import random
 import sys
-from pathlib import Path
 from statistics import NormalDist
 
 import numpy as np

@@ -65,9 +65,9 @@ def read_command(line):
     return Run(command=command, config=positional[0], benches=positional[1:], corners=corners)
 
 
-def read_corners(path, root):
-    """Corner entries of a configuration and of every file that it includes."""
-    corners = {}
+def config_files(path, root):
+    """A configuration and every file that it includes, parsed, each include ahead of its includer."""
+    files = []
     seen = set()
 
     def visit(file):
@@ -76,16 +76,22 @@ def read_corners(path, root):
         seen.add(file)
         if not file.is_file():
             raise NoteError(f"{file} is missing")
-        with file.open("rb") as handle:
-            data = tomllib.load(handle)
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise NoteError(f"{file}: {error}") from None
         includes = data.get("include", [])
         for name in [includes] if isinstance(includes, str) else includes:
             visit(root / name)
-        for corner in data.get("corner", []):
-            corners[corner["name"]] = corner
+        files.append(data)
 
-    visit(path)
-    return corners
+    visit(Path(path))
+    return files
+
+
+def read_corners(path, root):
+    """Corner entries of a configuration and of every file that it includes."""
+    return {corner["name"]: corner for data in config_files(path, root) for corner in data.get("corner", [])}
 
 
 # CONSOLE OUTPUT OF A RUN

@@ -7,7 +7,6 @@ import math
 import re
 import shlex
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
@@ -15,12 +14,12 @@ from pathlib import Path
 import numpy as np
 
 from .array_budget import limit_gains, read_gains, scan_loss
-from .crossings import NoteError, read_log, revision
+from .crossings import NoteError, config_files, read_log, revision
 from .figures import (BIT_NOMINALS_DEG, LSB_DEG, STATE_COUNT, frequency_index, magnitude_db,
                       phase_errors, relative_phase)
 from .mismatch import CountError, count
 from .netlist import NetlistError, instances
-from .sparams import MODEL_HEADER, MeasurementError, read_chain, state_word
+from .sparams import MeasurementError, read_chain, state_word
 
 CONFIGS = ("mobius_vane", "tee_core")
 DRAWN_CELLS = ("tee45", "tee11", "tee22")
@@ -63,21 +62,11 @@ class DatasheetError(Exception):
 def read_config(path, root):
     """Corners, rows and benches of a configuration and every file that it includes, in order."""
     config = {"corners": [], "rows": [], "benches": {}, "parasitics": []}
-    seen = set()
-
-    def visit(file):
-        if file in seen:
-            raise DatasheetError(f"{file} is included twice")
-        seen.add(file)
-        if not file.is_file():
-            raise DatasheetError(f"{file} is missing")
-        try:
-            data = tomllib.loads(file.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{file}: {error}") from None
-        includes = data.get("include", [])
-        for name in [includes] if isinstance(includes, str) else includes:
-            visit(root / name)
+    try:
+        files = config_files(path, root)
+    except NoteError as error:
+        raise DatasheetError(str(error)) from None
+    for data in files:
         config["corners"] += data.get("corner", [])
         config["rows"] += data.get("spec", [])
         config["benches"].update({bench["name"]: bench for bench in data.get("bench", [])})
@@ -85,7 +74,6 @@ def read_config(path, root):
         if "parasitics" in data.get("library", {}):
             config["parasitics"].append(data["library"]["parasitics"])
 
-    visit(Path(path))
     names = [corner["name"] for corner in config["corners"]]
     for row in config["rows"]:
         row["corners"] = row.get("corners", names)

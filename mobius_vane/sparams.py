@@ -25,15 +25,19 @@ class MeasurementError(Exception):
 
 # WRDATA READER
 
-def read_wrdata(path, scale="frequency"):
-    """Read an ngspice wrdata file into a dict of vectors keyed by name; the scale must increase."""
-    path = Path(path)
+def _read_lines(path):
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot read as text ({error})") from error
+
+
+def read_wrdata(path, scale="frequency"):
+    """Read an ngspice wrdata file into a dict of vectors keyed by name; the scale must increase."""
+    path = Path(path)
+    lines = _read_lines(path)
 
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
@@ -231,12 +235,7 @@ MODEL_HEADER = "state frequency_hz s11_re s11_im s21_re s21_im s12_re s12_im s22
 def read_model_sparams(path):
     """Read the model's 32-state S-parameters, returning frequencies and S shaped (32, points, 2, 2)."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read as text ({error})") from error
+    lines = _read_lines(path)
     if not lines or lines[0].split() != MODEL_HEADER.split():
         raise MeasurementError(f"{path}: first line is not the header '{MODEL_HEADER}'")
 

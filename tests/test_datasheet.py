@@ -7,7 +7,7 @@ import pytest
 from mobius_vane import datasheet
 from mobius_vane.array_budget import limit_gains, scan_loss
 from mobius_vane.datasheet import DatasheetError
-from mobius_vane.sparams import CHAIN_FREQUENCIES
+from mobius_vane.sparams import CHAIN_FREQUENCIES, MODEL_HEADER
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -257,7 +257,7 @@ def model_figures():
 
 def model_sparams(states=32):
     """Ideal 5-bit steps at every point of the chain's grid."""
-    lines = [datasheet.MODEL_HEADER]
+    lines = [MODEL_HEADER]
     for index in range(states):
         gain = 0.1 * np.exp(-1j * np.radians(11.25 * index))
         for frequency in CHAIN_FREQUENCIES:
