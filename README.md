@@ -31,6 +31,11 @@ the source and drain junctions behind the substrate resistance. The
 extraction keeps that parameter on every switch finger, so the schematic and
 the extracted view use the same card.
 
+A real-number SystemVerilog model gives the chain's complex S-parameters for
+any state and each bit's switching delay, from block runs of the five stage
+wrappers at the same corner. The datasheet, `doc/datasheet.md`, is generated
+from the sign-off run by `make datasheet`.
+
 ## Pins
 
 | pin | direction | function |
@@ -77,9 +82,7 @@ degrees RMS phase error, against a limit of 36 of 40. `make mc VDD=1.08
 TEMP=-20` on the same revision gave 40 of 40 with the worst sample at 0.86
 degree. The stretch row on compression names the schematic at typical, and
 the figure above is the extracted core's, because the configuration
-simulates every bench with the drawn T stages. The row that compares the
-model with the whole chain is open, because the model is not written yet.
-The drawn core's own row, the least return loss of the three T stages in
+simulates every bench with the drawn T stages. The drawn core's own row, the least return loss of the three T stages in
 cascade over 57 to 64 GHz and all 8 of their states, is 10.28, 10.12, 9.76
 and 10.40 dB at tt, ss, ss_hot and ff against at least 8 dB
 (`signoff run signoff/tee_core.toml`, same day).
@@ -115,6 +118,74 @@ The stages are trimmed in the cascade with their real neighbours, not on a
 bare 50 ohm bench, so the small T stages read short and poorly matched there.
 The corner crossings are recorded in `doc/crossings.md`.
 
+## Model
+
+`model/mobius_vane.sv` is a real-number model of the whole chain. For the
+state on its bit pins and a frequency point of its parameter file it gives the
+chain's four S-parameters. Each stage's two-port S-parameters in its state
+are turned into a transfer matrix, the five are multiplied in signal order,
+and the product is turned back into S. A bit change reaches the cascade after
+that bit's switching delay, as a transport delay.
+
+| port | direction | function |
+|---|---|---|
+| `bits[4:0]` | input | state word, bit4 the 180 degree stage |
+| `point` | input | frequency point of the parameter file |
+| `frequency_hz` | output | frequency of that point |
+| `s11_re` .. `s22_im` | output | real and imaginary parts of S11, S21, S12 and S22 |
+| `valid` | output | 1 once the file is read, every bit has arrived and the point exists; the reals are NaN otherwise |
+
+The parameter file is plain text, one item a line, and the model stops with a
+message on any line that it cannot read or any item that is missing or given
+twice.
+
+| line | meaning |
+|---|---|
+| `points N` | number of frequency points |
+| `frequency K F` | point K is at F Hz, increasing with K |
+| `delay B T` | bit B switches after T ps, more than 0 |
+| `stage NAME STATE K ...` | S11, S21, S12 and S22 of a stage wrapper in a state at point K, real then imaginary |
+| `end` | the file is complete |
+
+The model bench (`model` in `signoff/mobius_vane.toml`) runs at every corner.
+It simulates each stage wrapper in both states on its stage bench, takes each
+bit's delay from a 42 ns transient of its own wrapper (the slowest gate of
+the stage to settle within 10% of the supply), and simulates the whole chain
+on the chain bench. It then writes the parameter file, runs the model in
+Icarus Verilog for the 32 states, and compares the two at 60 GHz. The row
+`model_agreement` holds the RMS over the 32 states of the wrapped phase
+difference between model and chain to at most 2 degrees. The top cell is only
+the cascade of the wrappers, so the two agree to rounding.
+
+`make model-check` lints the model and its testbenches with Verilator and runs
+the self-checking testbench on two parameter files with known answers:
+matched lines whose phases and losses must add, with every bit's delay seen to
+the picosecond, and mismatched pairs whose cascade is worked out by hand in the
+testbench. Seventeen damaged files and a missing one must each stop the model
+with its own message. The model bench's own test compares the model with a
+scikit-rf cascade of reflective, lossy and one-way stages.
+
+## Array budget
+
+`python3 -m mobius_vane.array_budget FILE` reads S21 of the 32 states at
+60 GHz from a model run's `model_sparams.txt` and gives the extra scan loss of
+a 16-element lambda/2 uniform linear array. For each scan angle, element n
+takes the state whose ideal phase k x 11.25 degrees is nearest its lag of
+180 n sin(theta) degrees, modulo 360, and a lag halfway between two states
+takes the smaller. The loss at an angle is -10 log10(|AF|^2 / (N sum |w|^2)),
+so the common insertion loss does not count and an ideal shifter shows only
+its quantisation loss. The scan runs from -60 to +60 degrees in 0.1 degree
+steps, and `scan_loss_db` is the mean loss over it.
+
+With `--limits` the same is done for a fixed-seed set of 32 gains at the
+specification's limits, 8 degrees RMS phase error and 2.5 dB RMS gain error,
+made independent of each other and of how often each state is used over the
+scan. That set gives 0.38 dB against the 0.5 dB goal, and an ideal 5-bit
+shifter gives 0.012 dB. The Gaussian estimate of about 0.44 to 0.46 dB is
+higher because it leaves out the power that random errors still add to the
+beam (a 1/N term with 16 elements) and the first element, which always sits
+on state 00000.
+
 ## Layout
 
 Each T stage is its own cell, drawn by `make gds` into `build/gds/`. The
@@ -149,7 +220,10 @@ make test
 | `make gds` | the three T cells in `build/gds/` |
 | `make mc VDD=1.08 TEMP=-20` | the chain's 40 fixed-seed mismatch samples at ss and that supply and temperature; prints how many are within 8 degrees RMS phase error and the worst |
 | `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, outside CI; writes `doc/crossings.md` |
-| `make test` | pytest, then `signoff run` on every configuration in `signoff/` |
+| `make model-check` | Verilator lint, then the model's self-checking testbench on its known answers and damaged files |
+| `make budget CORNER=ss` | the model bench at that corner, then the scan loss of its 32 gains and of the specification's limits |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs (reused when their report.json exists) and its own schematic, idle and model runs |
+| `make test` | pytest, `make model-check`, then `signoff run` on every configuration in `signoff/` |
 
 `make sparams`, `make phase-error` and `make stage` take `VIEW=extracted` by
 default.
@@ -175,15 +249,17 @@ other items in `signoff/pending` are not built yet. CI prints that list.
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: the five leaf stages, the lumped inductor, and the stage wrappers with the top cell |
-| `layout/` | the klayout.db script that draws the T core |
+| `layout/` | the klayout.db script that draws the T core, and its picture for the datasheet |
+| `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
 | `benches/` | ngspice testbenches: chain, switching, idle, compression, one deck per stage and the three-T group |
-| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the crossing note and the netlist reader |
+| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet and the netlist reader |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `tests/` | pytest tests, generated cases and planted faults |
-| `doc/` | design notes, the design review table and the corner crossings |
+| `doc/` | the datasheet with its plots, design notes, the design review table and the corner crossings |
 
 Python packages are pinned in `requirements.txt` (scikit-rf, numpy, scipy,
 pandas, matplotlib, pytest). ngspice 45, KLayout with its Python module,
 Magic, Netgen, the SG13G2 kit under `$PDK_ROOT` and `signoff` must already be
-installed.
+installed. Icarus Verilog and Verilator are taken from apt by `.ci/run` when
+they are missing.
