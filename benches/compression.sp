@@ -26,11 +26,19 @@ rport_out rf_out 0 50
 
 xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 vdd vss mobius_vane
 
+* STATE CHOICE
+* A sweep_state of 0 to 31 skips the search and sweeps that state. The
+* recorded sweep runs a copy of this deck without the default below, because
+* the last .param of a name wins over the one that signoff puts in the header.
+.param sweep_state = -1
+.csparam forced_state = {sweep_state}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo frequency_hz 60e9 > sweep.txt
+set forced = "$&forced_state"
 
 save vdd
 op
@@ -77,44 +85,46 @@ foreach b4 0 1
   foreach b2 0 1
    foreach b1 0 1
     foreach b0 0 1
-     alter vb4 dc = $b4*$supply
-     alter vb3 dc = $b3*$supply
-     alter vb2 dc = $b2*$supply
-     alter vb1 dc = $b1*$supply
-     alter vb0 dc = $b0*$supply
-     ac lin 1 60g 60g
+     if ($forced lt 0) | ((16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0) eq $forced)
+      alter vb4 dc = $b4*$supply
+      alter vb3 dc = $b3*$supply
+      alter vb2 dc = $b2*$supply
+      alter vb1 dc = $b1*$supply
+      alter vb0 dc = $b0*$supply
+      ac lin 1 60g 60g
 
-     set levels = ( $b0 $b1 $b2 $b3 $b4 )
-     let swing = 0
-     let index = 0
-     repeat $#gates
-      let index = index + 1
-      set gate = $gates[$&index]
-      set drain = $drains[$&index]
-      set source = $sources[$&index]
-      let position = $bits[$&index] + 1
-      set level = $levels[$&position]
-      if $level ne $on_levels[$&index]
-       let gate_drain = mag(v($gate) - v($drain))
-       let gate_source = mag(v($gate) - v($source))
-       if gate_drain gt swing
-        let swing = gate_drain
-       end
-       if gate_source gt swing
-        let swing = gate_source
+      set levels = ( $b0 $b1 $b2 $b3 $b4 )
+      let swing = 0
+      let index = 0
+      repeat $#gates
+       let index = index + 1
+       set gate = $gates[$&index]
+       set drain = $drains[$&index]
+       set source = $sources[$&index]
+       let position = $bits[$&index] + 1
+       set level = $levels[$&position]
+       if $level ne $on_levels[$&index]
+        let gate_drain = mag(v($gate) - v($drain))
+        let gate_source = mag(v($gate) - v($source))
+        if gate_drain gt swing
+         let swing = gate_drain
+        end
+        if gate_source gt swing
+         let swing = gate_source
+        end
        end
       end
-     end
 
-     if swing gt $swing_worst
-      let state = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
-      let gain_db = db(v(rf_out))
-      set swing_worst = "$&swing"
-      set state_worst = "$&state"
-      set gain_worst = "$&gain_db"
-      set levels_worst = ( $b4 $b3 $b2 $b1 $b0 )
+      if swing gt $swing_worst
+       let state = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
+       let gain_db = db(v(rf_out))
+       set swing_worst = "$&swing"
+       set state_worst = "$&state"
+       set gain_worst = "$&gain_db"
+       set levels_worst = ( $b4 $b3 $b2 $b1 $b0 )
+      end
+      destroy all
      end
-     destroy all
     end
    end
   end
@@ -123,6 +133,7 @@ end
 
 echo off_swing_state = $state_worst
 echo off_swing_ratio = $swing_worst
+echo ac_gain_db = $gain_worst
 echo state $state_worst >> sweep.txt
 echo ac_gain_db $gain_worst >> sweep.txt
 echo resolution_db 1 >> sweep.txt
