@@ -13,7 +13,7 @@ else
 $(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
 endif
 
-.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc
+.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc compression-sweep compression-ff
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -60,6 +60,55 @@ crossings: deps gds
 	  --samples 0 -j $(SIM_JOBS) --out build/crossings/tee_core; \
 	python3 -m mobius_vane.crossings build/crossings/mobius_vane.log build/crossings/tee_core.log \
 	  --output doc/crossings.md
+
+# RECORDED COMPRESSION
+# Run outside CI. The sweep forces every state in turn through sweep_state, on
+# a copy of the compression deck without its default line, because that line
+# would win over the value that --at puts in the header. The ff run is the CI
+# bench with its own state search. Each target keeps its log (command,
+# revision, times, console output, exit status) and rewrites the record from
+# both logs, so a record that is missing or failed shows there.
+SWEEP_JOBS ?= 8
+SWEEP_STATES ?= $(shell seq -s, 0 31)
+RECORDS_CONFIG := records/compression.toml
+RECORDS := doc/compression_records.md
+STATE_DEFAULT := .param sweep_state = -1
+
+define record_run
+record() { \
+  log=$$1; shift; \
+  echo "$$*"; \
+  { echo "\$$ $$*"; \
+    echo "revision $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"; \
+    date -u +"started %FT%TZ"; } > $$log; \
+  "$$@" >> $$log 2>&1; status=$$?; \
+  { date -u +"finished %FT%TZ"; echo "exit status $$status"; } >> $$log; \
+  tail -n +4 $$log; \
+}
+endef
+
+compression-sweep: deps gds
+	@mkdir -p build/compression; \
+	test "$$(grep -cxF '$(STATE_DEFAULT)' benches/compression.sp)" = 1 || \
+	  { echo "benches/compression.sp must hold exactly one line '$(STATE_DEFAULT)'"; exit 1; }; \
+	grep -vxF '$(STATE_DEFAULT)' benches/compression.sp > build/compression/sweep.sp; \
+	$(record_run); \
+	record build/compression/sweep.log signoff sim $(RECORDS_CONFIG) compression_sweep --corner tt $(VIEW_FLAG) \
+	  --samples 0 --at sweep_state=$(SWEEP_STATES) -j $(SWEEP_JOBS) --out build/compression/sweep; \
+	status=$$(tail -n 1 build/compression/sweep.log | cut -d' ' -f3); \
+	python3 -m mobius_vane.compression_records --sweep build/compression/sweep.log \
+	  --ff build/compression/ff.log --output $(RECORDS) || status=1; \
+	exit $$status
+
+compression-ff: deps gds
+	@mkdir -p build/compression; \
+	$(record_run); \
+	record build/compression/ff.log signoff sim $(RECORDS_CONFIG) compression --corner ff $(VIEW_FLAG) \
+	  --samples 0 -j 1 --out build/compression/ff; \
+	status=$$(tail -n 1 build/compression/ff.log | cut -d' ' -f3); \
+	python3 -m mobius_vane.compression_records --sweep build/compression/sweep.log \
+	  --ff build/compression/ff.log --output $(RECORDS) || status=1; \
+	exit $$status
 
 # MISMATCH
 # 40 fixed-seed samples of the chain at the slow corner, e.g. make mc VDD=1.08 TEMP=-20
