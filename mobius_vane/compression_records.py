@@ -1,0 +1,401 @@
+import argparse
+import math
+import re
+import shlex
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+STATES = 32
+STRETCH_P1DB_DBM = 5.0
+SWEEP_BENCH = "compression_sweep"
+CORNER_BENCH = "compression"
+RESULT_LINE = re.compile(r"^(?P<bench>\S+) (?P<label>[^:]+): (?P<rest>.*)$")
+FIGURE_ITEM = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)=(?P<value>\S+)$")
+EXIT_LINE = re.compile(r"^exit status (?P<status>-?\d+)$")
+VALUE_OPTIONS = {"-D", "-j", "--out", "--corner", "--samples", "--at", "--seed"}
+
+
+class RecordError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    command: str
+    config: str
+    benches: list
+    corners: list
+    sweep: dict = field(default_factory=dict)
+    schematic: bool = False
+    revision: str | None = None
+    started: str | None = None
+    finished: str | None = None
+    status: int | None = None
+    results: dict = field(default_factory=dict)
+    row_lines: list = field(default_factory=list)
+    summary: list = field(default_factory=list)
+    other: list = field(default_factory=list)
+
+
+# COMMAND OF A RUN
+
+def read_command(line):
+    if not line.startswith("$ "):
+        raise RecordError("the log does not begin with the command of its run")
+    command = line[2:].strip()
+    tokens = shlex.split(command)
+    if tokens[:2] != ["signoff", "sim"]:
+        raise RecordError(f"not a signoff sim command: {command}")
+
+    positional = []
+    options = {}
+    sweep = {}
+    schematic = False
+    index = 2
+    while index < len(tokens):
+        token = tokens[index]
+        name, equals, value = token.partition("=")
+        if not equals or name not in VALUE_OPTIONS:
+            name = token
+            if token in VALUE_OPTIONS:
+                if index + 1 >= len(tokens):
+                    raise RecordError(f"{token} has no value in: {command}")
+                value = tokens[index + 1]
+                index += 1
+        if name == "--at":
+            parameter, _, values = value.partition("=")
+            sweep[parameter] = [word for word in values.split(",") if word]
+        elif name in VALUE_OPTIONS:
+            options[name] = value
+        elif token == "--schematic":
+            schematic = True
+        elif not token.startswith("-"):
+            positional.append(token)
+        index += 1
+
+    if len(positional) < 2:
+        raise RecordError(f"no configuration and bench in: {command}")
+    if "--corner" not in options:
+        raise RecordError(f"no --corner in: {command}")
+    corners = [name for name in options["--corner"].split(",") if name]
+    return Run(command=command, config=positional[0], benches=positional[1:], corners=corners,
+               sweep=sweep, schematic=schematic)
+
+
+def state_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"sweep_state {text} is not a number") from None
+    if not value.is_integer() or not 0 <= value < STATES:
+        raise RecordError(f"sweep_state {text} is not a state from 0 to {STATES - 1}")
+    return int(value)
+
+
+# CONSOLE OUTPUT OF A RUN
+
+def read_log(text):
+    lines = text.splitlines()
+    if not lines:
+        raise RecordError("the log is empty")
+    run = read_command(lines[0])
+
+    body = lines[1:]
+    if body and EXIT_LINE.match(body[-1].strip()):
+        run.status = int(EXIT_LINE.match(body.pop().strip())["status"])
+
+    for line in body:
+        match = RESULT_LINE.match(line)
+        if line.startswith("revision ") and run.revision is None:
+            run.revision = line
+        elif line.startswith("started ") and run.started is None:
+            run.started = line.split(" ", 1)[1]
+        elif line.startswith("finished ") and run.finished is None:
+            run.finished = line.split(" ", 1)[1]
+        elif line.startswith("row "):
+            run.row_lines.append(line)
+        elif line.startswith("Not a sign-off."):
+            run.summary.append(line)
+        elif match and match["bench"] in run.benches:
+            key = (match["bench"], match["label"].strip())
+            if key in run.results:
+                raise RecordError(f"{key[0]} {key[1]} is reported twice")
+            items = [FIGURE_ITEM.match(item) for item in match["rest"].split(", ")]
+            if match["rest"] and all(items):
+                run.results[key] = {"figures": {item["name"]: item["value"] for item in items}}
+            else:
+                run.results[key] = {"failure": match["rest"].strip() or "no figures"}
+        elif line.strip():
+            run.other.append(line)
+    return run
+
+
+def sweep_results(run):
+    """Result of each forced state, keyed by state number."""
+    results = {}
+    for (bench, label), result in run.results.items():
+        if bench != SWEEP_BENCH:
+            continue
+        corner, _, parameter = label.partition(" ")
+        name, equals, value = parameter.partition("=")
+        if corner != "tt" or name != "sweep_state" or not equals:
+            raise RecordError(f"{bench} {label} is not a run of one forced state at tt")
+        state = state_number(value)
+        if state in results:
+            raise RecordError(f"state {state} is reported twice")
+        results[state] = result
+    return results
+
+
+def figure(result, name):
+    """Number printed under name, or the reason that there is none."""
+    if "failure" in result:
+        return None, result["failure"]
+    text = result["figures"].get(name)
+    if text is None:
+        return None, f"{name} was not printed"
+    try:
+        value = float(text)
+    except ValueError:
+        return None, f"{name} reads '{text}'"
+    if not math.isfinite(value):
+        return None, f"{name} reads '{text}'"
+    return value, None
+
+
+def state_result(result, state):
+    """P1dB, AC gain and off swing of one forced state, or the reason of its failure."""
+    if result is None:
+        return {"failure": "no result in the run's output"}
+    values = {}
+    for name in ("off_swing_state", "input_p1db_dbm", "ac_gain_db", "off_swing_ratio"):
+        value, reason = figure(result, name)
+        if reason:
+            return {"failure": reason}
+        values[name] = value
+    if values["off_swing_state"] != state:
+        return {"failure": f"the run swept state {values['off_swing_state']:g} instead"}
+    return values
+
+
+# SWEEP SECTION
+
+def bits(state):
+    return format(state, "05b")
+
+
+def run_lines(run, name):
+    lines = [f"    $ {run.command}", ""]
+    facts = []
+    if run.revision:
+        facts.append(f"It ran on {run.revision}")
+    if run.schematic:
+        lines += ["This run forced the schematic view (`--schematic`), so its figures are not "
+                  "those of the extracted T core.", ""]
+    if run.started and run.finished:
+        facts.append(f"from {run.started} to {run.finished}")
+    elif run.started:
+        facts.append(f"from {run.started}")
+    lines.append(", ".join(facts) + "." if facts else "The log gives no revision or time.")
+    lines.append("")
+    failed = 0
+    if run.status is None:
+        lines += [f"The {name} did not finish, because its log has no exit status. "
+                  "This counts as a failure.", ""]
+        failed += 1
+    else:
+        lines += [f"signoff exited with status {run.status}.", ""]
+    if run.summary:
+        lines += ["Its summary of the views was:", ""] + [f"    {line}" for line in run.summary] + [""]
+    else:
+        lines += ["It printed no summary of the views, which counts as a failure.", ""]
+        failed += 1
+    return lines, failed
+
+
+def sweep_section(run):
+    lines = ["## All 32 states at tt", ""]
+    lines_run, failed = run_lines(run, "sweep")
+    lines += lines_run
+
+    if run.benches != [SWEEP_BENCH] or run.corners != ["tt"] or "sweep_state" not in run.sweep:
+        raise RecordError(f"not a sweep of {SWEEP_BENCH} over sweep_state at tt: {run.command}")
+    asked = [state_number(text) for text in run.sweep["sweep_state"]]
+    if len(set(asked)) < len(asked):
+        raise RecordError(f"a state is asked twice in: {run.command}")
+
+    results = sweep_results(run)
+    rows = {}
+    for state in range(STATES):
+        if state not in asked:
+            rows[state] = {"failure": "not in this sweep"}
+        else:
+            rows[state] = state_result(results.get(state), state)
+
+    lines += ["| state | bits | input P1dB (dBm) | AC gain (dB) | off-swing ratio |",
+              "|---|---|---|---|---|"]
+    for state, row in rows.items():
+        if "failure" in row:
+            lines.append(f"| {state} | {bits(state)} | **failed** | | |")
+        else:
+            lines.append(f"| {state} | {bits(state)} | {row['input_p1db_dbm']:.2f} | "
+                         f"{row['ac_gain_db']:.2f} | {row['off_swing_ratio']:.3f} |")
+    lines.append("")
+
+    failures = [(state, row["failure"]) for state, row in rows.items() if "failure" in row]
+    if failures:
+        lines += ["These states have no figure:", ""]
+        lines += [f"- {state} ({bits(state)}): {reason}" for state, reason in failures]
+        lines.append("")
+    failed += len(failures)
+
+    measured = [(row["input_p1db_dbm"], state) for state, row in rows.items() if "failure" not in row]
+    if measured:
+        p1db, worst = min(measured)
+        verdict = "meets" if p1db >= STRETCH_P1DB_DBM else "misses"
+        if failures:
+            lines.append(f"Of the {len(measured)} states with a figure, the worst is state {worst} "
+                         f"({bits(worst)}) at {p1db:.2f} dBm. Because {len(failures)} states have "
+                         f"none, the worst of all 32 states is not known.")
+        else:
+            swing = max(rows, key=lambda state: rows[state]["off_swing_ratio"])
+            lines.append(f"The worst state is {worst} ({bits(worst)}) at {p1db:.2f} dBm, which "
+                         f"{verdict} the stretch row of at least {STRETCH_P1DB_DBM:g} dBm. The "
+                         f"largest off-swing ratio, which the CI search goes by, is that of "
+                         f"state {swing} ({bits(swing)}) at {rows[swing]['input_p1db_dbm']:.2f} dBm.")
+    else:
+        lines.append("No state has a figure, so there is no worst state.")
+    lines.append("")
+    return lines, failed
+
+
+# CORNER SECTION
+
+def corner_section(run, corner_table):
+    lines = ["## Own state search at ff", ""]
+    if run.benches != [CORNER_BENCH] or run.corners != ["ff"] or run.sweep:
+        raise RecordError(f"not a run of the {CORNER_BENCH} bench alone at ff: {run.command}")
+    corner = corner_table.get("ff")
+    if corner is None:
+        raise RecordError(f"{run.config} has no corner ff")
+    passives = ", ".join(sorted({corner.get(key, "typical") for key in ("res", "cap", "hbt")}))
+    lines += [f"The ff corner is the {corner.get('process')} process at {corner.get('vdd')} V "
+              f"and {corner.get('temp')} C with {passives} passives.", ""]
+    lines_run, failed = run_lines(run, "run")
+    lines += lines_run
+
+    result = run.results.get((CORNER_BENCH, "ff"))
+    lines += ["| figure | ff |", "|---|---|"]
+    reasons = []
+    for name, label in (("off_swing_state", "state picked by the search"),
+                        ("off_swing_ratio", "off-swing ratio"),
+                        ("ac_gain_db", "AC gain (dB)"),
+                        ("small_signal_gain_db", "gain at -10 dBm (dB)"),
+                        ("input_p1db_dbm", "input P1dB (dBm)")):
+        value, reason = figure(result, name) if result else (None, "no result in the run's output")
+        if reason:
+            lines.append(f"| {label} | **failed** |")
+            if reason not in reasons:
+                reasons.append(reason)
+        else:
+            lines.append(f"| {label} | {value:g} |")
+    lines.append("")
+    if reasons:
+        lines += ["The run has no figure for every line:", ""] + [f"- {reason}" for reason in reasons] + [""]
+        failed += 1
+
+    lines += ["signoff's own row lines of the run, unchanged:", ""]
+    lines += [f"    {line}" for line in run.row_lines] or ["None were printed."]
+    lines.append("")
+    return lines, failed
+
+
+def read_corners(path, root):
+    corners = {}
+    seen = set()
+
+    def visit(file):
+        if file in seen:
+            raise RecordError(f"{file} is included twice")
+        seen.add(file)
+        if not file.is_file():
+            raise RecordError(f"{file} is missing")
+        with file.open("rb") as handle:
+            data = tomllib.load(handle)
+        includes = data.get("include", [])
+        for name in [includes] if isinstance(includes, str) else includes:
+            visit(root / name)
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = corner
+
+    visit(path)
+    return corners
+
+
+# DOCUMENT
+
+def section(path, title, build, root):
+    """Lines of one record and its count of failures; a log that cannot be used is one failure."""
+    if not path.is_file():
+        return [title, "", f"There is no record, because `{path}` is missing. This counts as a failure.", ""], 1
+    try:
+        run = read_log(path.read_text(errors="replace"))
+        return build(run, root)
+    except (RecordError, tomllib.TOMLDecodeError, KeyError) as error:
+        return [title, "", f"The log `{path}` cannot be used ({error}). This counts as a failure.", ""], 1
+
+
+def write_records(sweep_log, corner_log, root):
+    sweep_lines, sweep_failed = section(sweep_log, "## All 32 states at tt",
+                                        lambda run, _: sweep_section(run), root)
+    corner_lines, corner_failed = section(
+        corner_log, "## Own state search at ff",
+        lambda run, base: corner_section(run, read_corners(base / run.config, base)), root)
+    failed = sweep_failed + corner_failed
+
+    lines = [
+        "# Compression records",
+        "",
+        "The compression testbench drives the phase shifter at 60 GHz from 50 ohm and",
+        "steps the input power in 4 dB steps from -10 to 14 dBm, then in 1 dB steps",
+        "where the gain first falls 1 dB. In CI it sweeps only the state with the",
+        "largest off-switch gate swing from a small-signal search. The runs below are",
+        "too long for CI and are kept here instead, failures included.",
+        "",
+        "- The sweep forces each of the 32 states in turn through `sweep_state`, on a",
+        "  copy of the compression deck without its default, at tt.",
+        "- The ff run is the CI testbench with its own state search.",
+        "",
+        "The T stages are simulated from their extracted layout unless a summary line",
+        "below names them as schematic. The off-swing ratio is the largest gate-to-source",
+        "or gate-to-drain swing of an off switch per volt of incident wave, from the AC",
+        "pass. The AC gain is S21 of the state at 60 GHz. A state or run without a",
+        "readable figure is marked **failed** with its reason.",
+        "",
+        f"This file is generated by `python3 -m mobius_vane.compression_records` from the",
+        f"logs `{sweep_log}` (`make compression-sweep`) and `{corner_log}`",
+        f"(`make compression-ff`). It counts {failed} failures.",
+        "",
+    ]
+    return "\n".join(lines + sweep_lines + corner_lines).rstrip("\n") + "\n", failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mobius_vane.compression_records",
+        description="Write the compression records from the logs of their signoff sim runs.")
+    parser.add_argument("--sweep", required=True, help="log of the 32-state sweep at tt")
+    parser.add_argument("--ff", required=True, help="log of the compression bench at ff")
+    parser.add_argument("--output", required=True, help="record document to write")
+    arguments = parser.parse_args(argv)
+
+    text, failed = write_records(Path(arguments.sweep), Path(arguments.ff), Path.cwd())
+    Path(arguments.output).write_text(text)
+    print(f"compression_records: {failed} failures, written to {arguments.output}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
