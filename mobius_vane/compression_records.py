@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from mobius_vane.crossings import NoteError, read_corners
+
 STATES = 32
 STRETCH_P1DB_DBM = 5.0
 SWEEP_BENCH = "compression_sweep"
@@ -180,7 +182,7 @@ def state_result(result, state):
     return values
 
 
-# SWEEP SECTION
+# LINES OF A RUN
 
 def bits(state):
     return format(state, "05b")
@@ -205,8 +207,11 @@ def run_lines(run, name):
         lines += [f"The {name} did not finish, because its log has no exit status. "
                   "This counts as a failure.", ""]
         failed += 1
+    elif run.status:
+        lines += [f"signoff exited with status {run.status}, which counts as a failure.", ""]
+        failed += 1
     else:
-        lines += [f"signoff exited with status {run.status}.", ""]
+        lines += ["signoff exited with status 0.", ""]
     if run.summary:
         lines += ["Its summary of the views was:", ""] + [f"    {line}" for line in run.summary] + [""]
     else:
@@ -214,6 +219,8 @@ def run_lines(run, name):
         failed += 1
     return lines, failed
 
+
+# SWEEP SECTION
 
 def sweep_section(run):
     lines = ["## All 32 states at tt", ""]
@@ -274,7 +281,7 @@ def sweep_section(run):
 # CORNER SECTION
 
 def corner_section(run, corner_table):
-    lines = ["## Own state search at ff", ""]
+    lines = ["## CI testbench at ff", ""]
     if run.benches != [CORNER_BENCH] or run.corners != ["ff"] or run.sweep:
         raise RecordError(f"not a run of the {CORNER_BENCH} bench alone at ff: {run.command}")
     corner = corner_table.get("ff")
@@ -303,7 +310,7 @@ def corner_section(run, corner_table):
             lines.append(f"| {label} | {value:g} |")
     lines.append("")
     if reasons:
-        lines += ["The run has no figure for every line:", ""] + [f"- {reason}" for reason in reasons] + [""]
+        lines += ["Figures are missing for these reasons:", ""] + [f"- {reason}" for reason in reasons] + [""]
         failed += 1
 
     lines += ["signoff's own row lines of the run, unchanged:", ""]
@@ -312,26 +319,11 @@ def corner_section(run, corner_table):
     return lines, failed
 
 
-def read_corners(path, root):
-    corners = {}
-    seen = set()
-
-    def visit(file):
-        if file in seen:
-            raise RecordError(f"{file} is included twice")
-        seen.add(file)
-        if not file.is_file():
-            raise RecordError(f"{file} is missing")
-        with file.open("rb") as handle:
-            data = tomllib.load(handle)
-        includes = data.get("include", [])
-        for name in [includes] if isinstance(includes, str) else includes:
-            visit(root / name)
-        for corner in data.get("corner", []):
-            corners[corner["name"]] = corner
-
-    visit(path)
-    return corners
+def corners_of(run, root):
+    try:
+        return read_corners(root / run.config, root)
+    except NoteError as error:
+        raise RecordError(str(error)) from None
 
 
 # DOCUMENT
@@ -351,32 +343,36 @@ def write_records(sweep_log, corner_log, root):
     sweep_lines, sweep_failed = section(sweep_log, "## All 32 states at tt",
                                         lambda run, _: sweep_section(run), root)
     corner_lines, corner_failed = section(
-        corner_log, "## Own state search at ff",
-        lambda run, base: corner_section(run, read_corners(base / run.config, base)), root)
+        corner_log, "## CI testbench at ff",
+        lambda run, base: corner_section(run, corners_of(run, base)), root)
     failed = sweep_failed + corner_failed
 
     lines = [
         "# Compression records",
         "",
         "The compression testbench drives the phase shifter at 60 GHz from 50 ohm and",
-        "steps the input power in 4 dB steps from -10 to 14 dBm, then in 1 dB steps",
+        "steps the input power from -10 to 14 dBm in 4 dB steps, then in 1 dB steps",
         "where the gain first falls 1 dB. In CI it sweeps only the state with the",
-        "largest off-switch gate swing from a small-signal search. The runs below are",
-        "too long for CI and are kept here instead, failures included.",
+        "largest off-switch gate swing, found by a small-signal search. We keep the",
+        "runs that are too long for CI here, failures included:",
         "",
-        "- The sweep forces each of the 32 states in turn through `sweep_state`, on a",
-        "  copy of the compression deck without its default, at tt.",
-        "- The ff run is the CI testbench with its own state search.",
+        "- every one of the 32 states at tt, each forced through `sweep_state` on a",
+        "  copy of the compression deck without its default line,",
+        "- the CI testbench with its own state search at ff.",
         "",
-        "The T stages are simulated from their extracted layout unless a summary line",
-        "below names them as schematic. The off-swing ratio is the largest gate-to-source",
-        "or gate-to-drain swing of an off switch per volt of incident wave, from the AC",
-        "pass. The AC gain is S21 of the state at 60 GHz. A state or run without a",
-        "readable figure is marked **failed** with its reason.",
+        "Both run on the views of the sign-off. The T stages come from their extracted",
+        "layout and every RF switch runs on the kit's RF card, unless a run below says",
+        "otherwise or its summary line names the T stages as schematic. The stretch row",
+        "names the schematic at typical, which is a different view.",
+        "",
+        "The off-swing ratio is the largest gate-to-source or gate-to-drain swing of an",
+        "off switch per volt of incident wave, from the AC pass. The AC gain is S21 of",
+        "the state at 60 GHz. A state or run without a readable figure is marked",
+        "**failed** with its reason and counted.",
         "",
         f"This file is generated by `python3 -m mobius_vane.compression_records` from the",
         f"logs `{sweep_log}` (`make compression-sweep`) and `{corner_log}`",
-        f"(`make compression-ff`). It counts {failed} failures.",
+        f"(`make compression-ff`). It counts {failed} failure{'' if failed == 1 else 's'}.",
         "",
     ]
     return "\n".join(lines + sweep_lines + corner_lines).rstrip("\n") + "\n", failed

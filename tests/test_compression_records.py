@@ -171,6 +171,14 @@ def test_unfinished_sweep_fails(project):
     assert "has no exit status" in text
 
 
+def test_nonzero_exit_status_fails(project):
+    (project / "ff.log").write_text(FF_LOG.replace("exit status 0", "exit status 1"))
+    text, failed = records(project)
+
+    assert failed == 1
+    assert "signoff exited with status 1, which counts as a failure." in text
+
+
 def test_failed_ff_run_fails(project):
     (project / "ff.log").write_text(FF_LOG.replace(
         "compression ff: off_swing_state=24, off_swing_ratio=0.61, ac_gain_db=-16.5, compression_state=24, "
@@ -197,7 +205,7 @@ def test_unusable_log_fails_and_the_document_is_still_written(project, log):
 
     assert main(["--sweep", "sweep.log", "--ff", "ff.log", "--output", "records.md"]) == 1
     text = (project / "records.md").read_text()
-    assert "It counts 1 failures." in text
+    assert "It counts 1 failure." in text
     assert "| 31 | 11111 | 8.90 |" in text
 
 
