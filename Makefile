@@ -63,8 +63,8 @@ crossings: deps gds
 
 # RECORDED COMPRESSION
 # Run outside CI. The sweep forces every state in turn through sweep_state, on
-# a copy of the compression deck without its default line, because that line
-# would win over the value that --at puts in the header. The ff run is the CI
+# a copy of the compression deck without its default line, because a default
+# placed after the value from --at would win over it. The ff run is the CI
 # bench with its own state search. Each target keeps its log (command,
 # revision, times, console output, exit status) and rewrites the record from
 # both logs, so a record that is missing or failed shows there.

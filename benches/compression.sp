@@ -28,8 +28,9 @@ xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 vdd vss mobius_vane
 
 * STATE CHOICE
 * A sweep_state of 0 to 31 skips the search and sweeps that state. The
-* recorded sweep runs a copy of this deck without the default below, because
-* the last .param of a name wins over the one that signoff puts in the header.
+* recorded sweep runs a copy of this deck without the default below, so that
+* the value from --at is the only one wherever signoff places it, because the
+* last .param of a name wins.
 .param sweep_state = -1
 .csparam forced_state = {sweep_state}
 
