@@ -1,89 +1,18 @@
 import argparse
 import math
-import re
-import shlex
 import sys
-import tomllib
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from mobius_vane.crossings import NoteError, read_corners
+from .crossings import NoteError, read_corners, read_log
 
 STATES = 32
 STRETCH_P1DB_DBM = 5.0
 SWEEP_BENCH = "compression_sweep"
 CORNER_BENCH = "compression"
-RESULT_LINE = re.compile(r"^(?P<bench>\S+) (?P<label>[^:]+): (?P<rest>.*)$")
-FIGURE_ITEM = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)=(?P<value>\S+)$")
-EXIT_LINE = re.compile(r"^exit status (?P<status>-?\d+)$")
-VALUE_OPTIONS = {"-D", "-j", "--out", "--corner", "--samples", "--at", "--seed"}
 
 
 class RecordError(Exception):
     pass
-
-
-@dataclass
-class Run:
-    command: str
-    config: str
-    benches: list
-    corners: list
-    sweep: dict = field(default_factory=dict)
-    schematic: bool = False
-    revision: str | None = None
-    started: str | None = None
-    finished: str | None = None
-    status: int | None = None
-    results: dict = field(default_factory=dict)
-    row_lines: list = field(default_factory=list)
-    summary: list = field(default_factory=list)
-    other: list = field(default_factory=list)
-
-
-# COMMAND OF A RUN
-
-def read_command(line):
-    if not line.startswith("$ "):
-        raise RecordError("the log does not begin with the command of its run")
-    command = line[2:].strip()
-    tokens = shlex.split(command)
-    if tokens[:2] != ["signoff", "sim"]:
-        raise RecordError(f"not a signoff sim command: {command}")
-
-    positional = []
-    options = {}
-    sweep = {}
-    schematic = False
-    index = 2
-    while index < len(tokens):
-        token = tokens[index]
-        name, equals, value = token.partition("=")
-        if not equals or name not in VALUE_OPTIONS:
-            name = token
-            if token in VALUE_OPTIONS:
-                if index + 1 >= len(tokens):
-                    raise RecordError(f"{token} has no value in: {command}")
-                value = tokens[index + 1]
-                index += 1
-        if name == "--at":
-            parameter, _, values = value.partition("=")
-            sweep[parameter] = [word for word in values.split(",") if word]
-        elif name in VALUE_OPTIONS:
-            options[name] = value
-        elif token == "--schematic":
-            schematic = True
-        elif not token.startswith("-"):
-            positional.append(token)
-        index += 1
-
-    if len(positional) < 2:
-        raise RecordError(f"no configuration and bench in: {command}")
-    if "--corner" not in options:
-        raise RecordError(f"no --corner in: {command}")
-    corners = [name for name in options["--corner"].split(",") if name]
-    return Run(command=command, config=positional[0], benches=positional[1:], corners=corners,
-               sweep=sweep, schematic=schematic)
 
 
 def state_number(text):
@@ -94,44 +23,6 @@ def state_number(text):
     if not value.is_integer() or not 0 <= value < STATES:
         raise RecordError(f"sweep_state {text} is not a state from 0 to {STATES - 1}")
     return int(value)
-
-
-# CONSOLE OUTPUT OF A RUN
-
-def read_log(text):
-    lines = text.splitlines()
-    if not lines:
-        raise RecordError("the log is empty")
-    run = read_command(lines[0])
-
-    body = lines[1:]
-    if body and EXIT_LINE.match(body[-1].strip()):
-        run.status = int(EXIT_LINE.match(body.pop().strip())["status"])
-
-    for line in body:
-        match = RESULT_LINE.match(line)
-        if line.startswith("revision ") and run.revision is None:
-            run.revision = line
-        elif line.startswith("started ") and run.started is None:
-            run.started = line.split(" ", 1)[1]
-        elif line.startswith("finished ") and run.finished is None:
-            run.finished = line.split(" ", 1)[1]
-        elif line.startswith("row "):
-            run.row_lines.append(line)
-        elif line.startswith("Not a sign-off."):
-            run.summary.append(line)
-        elif match and match["bench"] in run.benches:
-            key = (match["bench"], match["label"].strip())
-            if key in run.results:
-                raise RecordError(f"{key[0]} {key[1]} is reported twice")
-            items = [FIGURE_ITEM.match(item) for item in match["rest"].split(", ")]
-            if match["rest"] and all(items):
-                run.results[key] = {"figures": {item["name"]: item["value"] for item in items}}
-            else:
-                run.results[key] = {"failure": match["rest"].strip() or "no figures"}
-        elif line.strip():
-            run.other.append(line)
-    return run
 
 
 def sweep_results(run):
@@ -320,10 +211,7 @@ def corner_section(run, corner_table):
 
 
 def corners_of(run, root):
-    try:
-        return read_corners(root / run.config, root)
-    except NoteError as error:
-        raise RecordError(str(error)) from None
+    return read_corners(root / run.config, root)
 
 
 # DOCUMENT
@@ -335,7 +223,7 @@ def section(path, title, build, root):
     try:
         run = read_log(path.read_text(errors="replace"))
         return build(run, root)
-    except (RecordError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (RecordError, NoteError, KeyError) as error:
         return [title, "", f"The log `{path}` cannot be used ({error}). This counts as a failure.", ""], 1
 
 

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-RESULT_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+): (?P<rest>.*)$")
+RESULT_LINE = re.compile(r"^(?P<bench>\S+) (?P<label>(?P<corner>[^\s:]+)[^:]*): (?P<rest>.*)$")
 FIGURE_ITEM = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)=(?P<value>\S+)$")
 EXIT_LINE = re.compile(r"^exit status (?P<status>-?\d+)$")
 VALUE_OPTIONS = {"-D", "-j", "--out", "--corner", "--samples", "--at", "--seed"}
@@ -24,6 +24,11 @@ class Run:
     config: str
     benches: list
     corners: list
+    sweep: dict = field(default_factory=dict)    # --at values by parameter
+    schematic: bool = False
+    revision: str | None = None
+    started: str | None = None
+    finished: str | None = None
     status: int | None = None
     results: dict = field(default_factory=dict)
     row_lines: list = field(default_factory=list)
@@ -44,15 +49,26 @@ def read_command(line):
 
     positional = []
     options = {}
+    sweep = {}
+    schematic = False
     index = 2
     while index < len(tokens):
         token = tokens[index]
         name, equals, value = token.partition("=")
-        if equals and name in VALUE_OPTIONS:
+        if not equals or name not in VALUE_OPTIONS:
+            name = token
+            if token in VALUE_OPTIONS:
+                if index + 1 >= len(tokens):
+                    raise NoteError(f"{token} has no value in: {command}")
+                value = tokens[index + 1]
+                index += 1
+        if name == "--at":
+            parameter, _, values = value.partition("=")
+            sweep[parameter] = [word for word in values.split(",") if word]
+        elif name in VALUE_OPTIONS:
             options[name] = value
-        elif token in VALUE_OPTIONS and index + 1 < len(tokens):
-            options[token] = tokens[index + 1]
-            index += 1
+        elif token == "--schematic":
+            schematic = True
         elif not token.startswith("-"):
             positional.append(token)
         index += 1
@@ -62,7 +78,8 @@ def read_command(line):
     if "--corner" not in options:
         raise NoteError(f"no --corner in: {command}")
     corners = [name for name in options["--corner"].split(",") if name]
-    return Run(command=command, config=positional[0], benches=positional[1:], corners=corners)
+    return Run(command=command, config=positional[0], benches=positional[1:], corners=corners,
+               sweep=sweep, schematic=schematic)
 
 
 def config_files(path, root):
@@ -106,12 +123,19 @@ def read_log(text):
     if body and EXIT_LINE.match(body[-1].strip()):
         run.status = int(EXIT_LINE.match(body.pop().strip())["status"])
 
+    # A result is keyed by its bench and label, the corner alone unless --at adds its values.
     for line in body:
         match = RESULT_LINE.match(line)
-        if match and match["bench"] in run.benches and match["corner"] in run.corners:
-            key = (match["bench"], match["corner"])
+        if line.startswith("revision ") and run.revision is None:
+            run.revision = line
+        elif line.startswith("started ") and run.started is None:
+            run.started = line.split(" ", 1)[1]
+        elif line.startswith("finished ") and run.finished is None:
+            run.finished = line.split(" ", 1)[1]
+        elif match and match["bench"] in run.benches and match["corner"] in run.corners:
+            key = (match["bench"], match["label"].strip())
             if key in run.results:
-                raise NoteError(f"{key[0]} at {key[1]} is reported twice")
+                raise NoteError(f"{key[0]} {key[1]} is reported twice")
             items = [FIGURE_ITEM.match(item) for item in match["rest"].split(", ")]
             if match["rest"] and all(items):
                 run.results[key] = {"figures": {item["name"]: item["value"] for item in items}}
@@ -124,9 +148,10 @@ def read_log(text):
         elif line.strip():
             run.other.append(line)
 
-    for bench in run.benches:
-        for corner in run.corners:
-            run.results.setdefault((bench, corner), {"failure": "no result in the run's output"})
+    if not run.sweep:
+        for bench in run.benches:
+            for corner in run.corners:
+                run.results.setdefault((bench, corner), {"failure": "no result in the run's output"})
     return run
 
 
