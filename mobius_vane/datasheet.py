@@ -798,9 +798,11 @@ def extraction_text(signoff, cards):
     extraction = "capacitance only" if kinds == {"c"} else f"parasitics {', '.join(sorted(kinds))}"
     counts = [f"{rf} of {total} ({cell})" for cell, (rf, total) in cards.items()]
     fingers = ", ".join(counts[:-1]) + " and " + counts[-1]
-    schematic = [note.split(": simulated from the SPICE netlist")[0]
-                 for note in signoff.report["checks"]["spec"].get("notes", [])
-                 if ": simulated from the SPICE netlist" in note]
+    schematic = []
+    for note in signoff.report["checks"]["spec"].get("notes", []):
+        if ": simulated from the SPICE netlist" in note:
+            cells = note.split(": simulated from the SPICE netlist")[0].split(", ")
+            schematic += [cell for cell in cells if cell not in schematic]
     return extraction, fingers, schematic
 
 
@@ -825,7 +827,7 @@ def electrical_section(context):
              f"- sign-off, extracted: `{chain_signoff.command}` of {chain_signoff.date}. The T stages are "
              f"simulated from their extracted layout ({extraction}), and `rfmode=1` puts {fingers} switch "
              "fingers on the kit's RF card. "
-             + " ".join(f"The run simulates {cells} from their schematic netlists." for cells in schematic),
+             + (f"The run simulates {', '.join(schematic)} from their schematic netlists." if schematic else ""),
              f"- core sign-off, extracted: `{signoffs[1].command}` of {signoffs[1].date}, the three T stages in "
              "cascade with their inductors, after DRC and LVS.",
              f"- sign-off, model: the bench `{MODEL_BENCH}` of the sign-off run, which holds the real-number "
@@ -842,6 +844,10 @@ def electrical_section(context):
     for signoff in signoffs:
         lines += [f"- `{row['name']}`: {row.get('about', row['figure'])}." for row in signoff.config["rows"]]
     lines += ["",
+              "The compression row sweeps power in the one state that a small-signal search finds with the",
+              "largest off-switch gate swing, which need not be the state that compresses first. Every state",
+              "at tt and the searched state at ff are kept in the compression records, made outside CI by",
+              "`make compression-sweep` and `make compression-ff`.", "",
               "The inductors and pi caps are trimmed against the extracted T stages, so the schematic lines",
               "are given for comparison only. The sign-off's values.csv gives the netlist of every row of",
               "`signoff/mobius_vane.toml` as schematic, although its T stages are simulated from their",

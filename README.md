@@ -58,7 +58,7 @@ State 10110 is 180 + 45 + 22.5 = 247.5 degrees behind state 00000.
 ## Results
 
 The figures below come from `signoff run signoff/mobius_vane.toml` of
-2026-12-20 on the revision that added this table, with the T stages simulated
+2026-12-20 22:39 UTC on revision a81d4d7, with the T stages simulated
 from their extracted layout (capacitance only, RF card) and the pi stages,
 the inductors and the bit buffers of the benches from their schematics. The
 sign-off's own table says "met on the schematic" for every row, although its
@@ -75,17 +75,24 @@ table names the view instead.
 | ordered phase steps | 32 | 32 | 32 | 32 | 32 |
 | gate settling to 10% (ns) | at most 5 | 1.72 | 2.09 | 2.15 | 1.47 |
 | supply current, worst of 32 states (nA) | at most 50 | 19.4 | | | |
-| input P1dB, worst state (dBm) | stretch, at least 5 | 10.5 | | | |
+| input P1dB, searched state (dBm) | stretch, at least 5 | 10.5 | | | |
+| model against chain, RMS phase difference (deg) | at most 2 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 In the same run all 40 fixed-seed mismatch samples at ss were within 8
 degrees RMS phase error, against a limit of 36 of 40. `make mc VDD=1.08
 TEMP=-20` on the same revision gave 40 of 40 with the worst sample at 0.86
 degree. The stretch row on compression names the schematic at typical, and
 the figure above is the extracted core's, because the configuration
-simulates every bench with the drawn T stages. The drawn core's own row, the least return loss of the three T stages in
+simulates every bench with the drawn T stages. The compression bench sweeps
+power only in the state that its small-signal search finds with the largest
+off-switch gate swing (10000). The recorded sweep of all 32 states at tt
+(`make compression-sweep`, 2026-12-20, revision 3f01380) found state 11111
+worst at 10.19 dBm, 0.27 dB below the searched state, and the searched state
+at ff gave 8.85 dBm (`make compression-ff`). Both are in
+`doc/compression_records.md`. The drawn core's own row, the least return loss of the three T stages in
 cascade over 57 to 64 GHz and all 8 of their states, is 10.28, 10.12, 9.76
 and 10.40 dB at tt, ss, ss_hot and ff against at least 8 dB
-(`signoff run signoff/tee_core.toml`, same day).
+(`signoff run signoff/tee_core.toml`, 22:44 UTC the same day).
 
 The same chain with the schematic T stages (`make phase-error VIEW=schematic`,
 RF card, no wire estimate in the T leaves):
@@ -222,6 +229,8 @@ make test
 | `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, outside CI; writes `doc/crossings.md` |
 | `make model-check` | Verilator lint, then the model's self-checking testbench on its known answers and damaged files |
 | `make budget CORNER=ss` | the model bench at that corner, then the scan loss of its 32 gains and of the specification's limits |
+| `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI; rewrites `doc/compression_records.md` |
+| `make compression-ff` | the compression bench with its own state search at ff, outside CI; rewrites `doc/compression_records.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs (reused when their report.json exists) and its own schematic, idle and model runs |
 | `make test` | pytest, `make model-check`, then `signoff run` on every configuration in `signoff/` |
 
@@ -239,10 +248,14 @@ of it.
 The project needs the `signoff` tool on the PATH. It runs the benches at every
 corner and with mismatch, holds each figure to the specification's limit and
 plants the faults listed in the configuration. Only a last line of
-SIGNOFF PASS is signed off. Today `signoff/tee_core.toml`, the drawn core
-with its DRC, LVS, return-loss row and planted layout fault, ends SIGNOFF
-PASS. `signoff/mobius_vane.toml` ends SIGNOFF OPEN, because the model and the
-other items in `signoff/pending` are not built yet. CI prints that list.
+SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS
+(2026-12-20): `signoff/mobius_vane.toml`, every row of the specification with
+the model bench and two planted circuit faults (a shared gate net in pi180,
+caught by `function_typical`, and bit0 and bit1 crossed in the top cell,
+caught by `model_agreement`), and `signoff/tee_core.toml`, the drawn core with
+its DRC, LVS, return-loss row and planted layout fault. CI prints
+`signoff/pending`, which holds one `tool:` item on how signoff labels the
+view of its rows.
 
 ## Repository
 
@@ -252,11 +265,12 @@ other items in `signoff/pending` are not built yet. CI prints that list.
 | `layout/` | the klayout.db script that draws the T core, and its picture for the datasheet |
 | `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
+| `records/` | the configuration of the recorded compression runs |
 | `benches/` | ngspice testbenches: chain, switching, idle, compression, one deck per stage and the three-T group |
 | `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet and the netlist reader |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `tests/` | pytest tests, generated cases and planted faults |
-| `doc/` | the datasheet with its plots, design notes, the design review table and the corner crossings |
+| `doc/` | the datasheet with its plots, design notes, the design review table, the corner crossings and the compression records |
 
 Python packages are pinned in `requirements.txt` (scikit-rf, numpy, scipy,
 pandas, matplotlib, pytest). ngspice 45, KLayout with its Python module,

@@ -251,3 +251,19 @@ as a `points` line and the testbench ran the wrong case.
   Unpacked structs and whole-array copies of `real` arrays are also missing in
   Icarus, so the model keeps real and imaginary parts apart and copies the
   2 by 2 matrices element by element.
+
+## Compression search missed the worst state
+
+The compression bench of the sign-off sweeps power only in the state whose
+off switches see the largest gate swing in a small-signal pass, which is
+10000 (ratio 0.692). The recorded sweep of all 32 states at tt
+(`make compression-sweep`, 2026-12-20) found 11111 worst at 10.19 dBm, against
+10.45 dBm in 10000. Every state with bit4 set lies between 10.19 and
+10.61 dBm, and within those the states with bit2 set compress first although
+their swing ratios are smaller (0.656 to 0.678).
+
+- Cause: the swing ratio ranks the states by their off switches alone. What
+  makes the states with bit2 set compress first has not been run down.
+- No fix in CI: the row is a stretch row with 5.2 dB of margin on the
+  recorded worst state, and the full sweep costs 487 CPU minutes. The README
+  quotes the searched state as such and gives the sweep's worst beside it.
