@@ -164,6 +164,7 @@ budget: deps gds
 	@python3 -m mobius_vane.array_budget $(MODEL_RUN)/model_sparams.txt
 	@echo "Scan loss at the specification's limits (8 deg and 2.5 dB RMS):"
 	@python3 -m mobius_vane.array_budget --limits
+
 # DATASHEET
 # The sign-off runs are made only when their report.json is missing, so an
 # existing run is reused. SIGNOFF_BUILD may point at another tree's build
@@ -179,13 +180,6 @@ DATASHEET_CORNERS := tt,ss,ss_hot,ff
 DATASHEET_SOURCES := $(wildcard circuits/*.spice benches/*.sp model/*) layout/core.py $(wildcard signoff/*.toml)
 SIGNOFF_REPORTS := $(SIGNOFF_BUILD)/mobius_vane/report.json $(SIGNOFF_BUILD)/tee_core/report.json
 DATASHEET_LOGS := $(addprefix $(DATASHEET_BUILD)/,idle.log schematic.log schematic_typical.log tee_core_schematic.log)
-
-# the model bench runs apart only when an existing sign-off run lacks it
-ifneq ($(wildcard $(SIGNOFF_BUILD)/mobius_vane/report.json),)
-ifeq ($(wildcard $(SIGNOFF_BUILD)/mobius_vane/spec/model),)
-DATASHEET_LOGS += $(DATASHEET_BUILD)/model.log
-endif
-endif
 
 define datasheet_run
 	@mkdir -p $(DATASHEET_BUILD); \
@@ -210,9 +204,6 @@ $(DATASHEET_BUILD)/schematic_typical.log: $(DATASHEET_SOURCES) | deps gds
 
 $(DATASHEET_BUILD)/tee_core_schematic.log: $(DATASHEET_SOURCES) | deps gds
 	$(call datasheet_run,signoff sim signoff/tee_core.toml tee_group --corner $(DATASHEET_CORNERS) --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/tee_core_schematic)
-
-$(DATASHEET_BUILD)/model.log: $(DATASHEET_SOURCES) | deps gds
-	$(call datasheet_run,signoff sim signoff/mobius_vane.toml model --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/model)
 
 datasheet-runs: $(SIGNOFF_REPORTS) $(DATASHEET_LOGS)
 

@@ -506,23 +506,12 @@ def scan_figures(gains, what):
     return {name: parse_finite(result[name], f"scan loss of {what}, {name}") for name in BUDGET_FIGURES}
 
 
-def model_section_data(signoff, runs_folder, corners, root):
-    """Model figures and scan loss at every corner, from the sign-off run or the datasheet's own model run."""
+def model_section_data(signoff, corners):
+    """Model figures and scan loss at every corner, from the model bench of the sign-off run."""
     folder = signoff.folder / "spec" / MODEL_BENCH
-    if folder.is_dir():
-        source = {"command": signoff.command, "date": signoff.date, "own": False}
-    else:
-        log = Path(runs_folder) / "model.log"
-        if not log.is_file():
-            raise DatasheetError(f"no model run: {folder} and {log} are both missing; the bench "
-                                 f"'{MODEL_BENCH}' of signoff/mobius_vane.toml must run first")
-        try:
-            run = read_sim_log(log, root)
-        except DatasheetError as error:
-            raise DatasheetError(f"the model run failed: {error}") from None
-        folder = run.folder / "spec" / MODEL_BENCH
-        source = {"command": run.command, "date": run.started, "own": True, "status": run.status,
-                  "summary": run.summary}
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} is missing: the sign-off run holds no run of the bench '{MODEL_BENCH}'")
+    source = {"command": signoff.command, "date": signoff.date}
     per_corner = {}
     for corner in corners:
         corner_folder = folder / corner
@@ -712,17 +701,13 @@ def state_section(chains, signoff, corner):
                "insertion loss (dB)"], lines)
 
 
-def run_table(signoffs, runs, model):
+def run_table(signoffs, runs):
     lines = []
     for signoff in signoffs:
         lines.append([f"`{signoff.command}`", signoff.date, f"verdict {signoff.report['verdict']}",
                       "report.json and spec/values.csv"])
     for run in runs:
         lines.append([f"`{run.command}`", run.started, f"exit status {run.status}", run.summary])
-    if model and model["source"]["own"]:
-        source = model["source"]
-        lines.append([f"`{source['command']}`", source["date"], f"exit status {source['status']}",
-                      source["summary"]])
     return table(["command", "date", "outcome", "read"], lines)
 
 
@@ -743,7 +728,7 @@ def build(arguments, root):
     areas = cell_areas(arguments.gds)
     chains = chain_networks(chain_signoff, corners)
 
-    model = model_section_data(chain_signoff, runs_folder, corners, root)
+    model = model_section_data(chain_signoff, corners)
 
     # mismatch
     mismatch_row = next(row for row in chain_signoff.config["rows"] if "samples" in row)
@@ -994,7 +979,7 @@ def runs_section(context):
     lines = ["## Runs", "",
              "Every figure above comes from one of these runs. The sign-off runs are reused when their",
              "report.json exists, and the other runs are made by `make datasheet` itself.", ""]
-    lines += run_table(signoffs, context["runs"].values(), context["model"]) + [""]
+    lines += run_table(signoffs, context["runs"].values()) + [""]
     for signoff in signoffs:
         if signoff.changed:
             lines.append("In this tree " + ", ".join(f"`{name}`" for name in signoff.changed)

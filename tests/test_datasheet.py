@@ -279,7 +279,7 @@ def model_run(signoff_run):
 
 
 def test_model_and_budget_figures_are_read(model_run, tmp_path):
-    data = datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+    data = datasheet.model_section_data(model_run, ["tt", "ss"])
 
     ideal = scan_loss(0.1 * np.exp(-1j * np.radians(11.25 * np.arange(32))))
     assert data["source"]["command"] == "signoff run signoff/x.toml"
@@ -301,28 +301,21 @@ def test_garbled_model_files_fail(model_run, tmp_path, name, text, message):
     (model_run.folder / "spec" / "model" / "ss" / name).write_text(text)
 
     with pytest.raises(DatasheetError, match=message):
-        datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+        datasheet.model_section_data(model_run, ["tt", "ss"])
 
 
 def test_missing_model_file_fails(model_run, tmp_path):
     (model_run.folder / "spec" / "model" / "ss" / "model_sparams.txt").unlink()
 
     with pytest.raises(DatasheetError, match="model_sparams.txt: file not found"):
-        datasheet.model_section_data(model_run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+        datasheet.model_section_data(model_run, ["tt", "ss"])
 
 
-def test_missing_model_run_fails(signoff_run, tmp_path):
+def test_missing_model_run_fails(signoff_run):
     run = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
 
-    with pytest.raises(DatasheetError, match="no model run"):
-        datasheet.model_section_data(run, tmp_path / "runs", ["tt", "ss"], tmp_path)
-
-    (tmp_path / "runs").mkdir()
-    (tmp_path / "runs" / "model.log").write_text(
-        "$ signoff sim signoff/x.toml model --corner tt,ss --samples 0 --out build/datasheet/model\n"
-        "started 2026-12-20 21:15 UTC\nsignoff: there is no [[bench]] named model\nexit status 2\n")
-    with pytest.raises(DatasheetError, match="the model run failed: .* status 2"):
-        datasheet.model_section_data(run, tmp_path / "runs", ["tt", "ss"], tmp_path)
+    with pytest.raises(DatasheetError, match="holds no run of the bench 'model'"):
+        datasheet.model_section_data(run, ["tt", "ss"])
 
 
 # SCHEMATIC LINES

@@ -231,7 +231,7 @@ make test
 | `make budget CORNER=ss` | the model bench at that corner, then the scan loss of its 32 gains and of the specification's limits |
 | `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI; rewrites `doc/compression_records.md` |
 | `make compression-ff` | the compression bench with its own state search at ff, outside CI; rewrites `doc/compression_records.md` |
-| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs (reused when their report.json exists) and its own schematic, idle and model runs |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs (reused when their report.json exists) and its own schematic and idle runs |
 | `make test` | pytest, `make model-check`, then `signoff run` on every configuration in `signoff/` |
 
 `make sparams`, `make phase-error` and `make stage` take `VIEW=extracted` by
