@@ -82,7 +82,7 @@ the design itself are in the README, each with the run that made it.
      - The compression bench sweeps power only on the state with the largest
        off-switch swing. The chain bench takes about one CPU second.
      - Bench ``compression``. The full sweep, ``make compression-sweep``,
-       recorded in ``doc/compression_records.md``. CI duration in the README.
+       recorded in the compression records. CI duration in the README.
    * - R8
      - medium
      - The off input switch of pi180 sees about 0.63 of the port swing, which
@@ -90,7 +90,7 @@ the design itself are in the README, each with the run that made it.
      - The aim is 5 dBm at typical. The pi180 series positions are to be
        stacked if the first cut misses.
      - Stretch row ``input_compression``. The run at ff,
-       ``make compression-ff``, recorded in ``doc/compression_records.md``.
+       ``make compression-ff``, recorded in the compression records.
    * - R9
      - low
      - At ss and 85 C the pi90 low-pass path loses about 5.7 dB, above a

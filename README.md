@@ -88,11 +88,11 @@ power only in the state that its small-signal search finds with the largest
 off-switch gate swing (10000). The recorded sweep of all 32 states at tt
 (`make compression-sweep`, 2026-12-20, revision 3f01380) found state 11111
 worst at 10.19 dBm, 0.27 dB below the searched state, and the searched state
-at ff gave 8.85 dBm (`make compression-ff`). Both are in
-`doc/compression_records.md`. The drawn core's own row, the least return loss of the three T stages in
-cascade over 57 to 64 GHz and all 8 of their states, is 10.28, 10.12, 9.76
-and 10.40 dB at tt, ss, ss_hot and ff against at least 8 dB
-(`signoff run signoff/tee_core.toml`, 22:44 UTC the same day).
+at ff gave 8.85 dBm (`make compression-ff`). Both are kept in the
+compression records. The drawn core's own row, the least return loss of the
+three T stages in cascade over 57 to 64 GHz and all 8 of their states, is
+10.28, 10.12, 9.76 and 10.40 dB at tt, ss, ss_hot and ff against at least
+8 dB (`signoff run signoff/tee_core.toml`, 22:44 UTC the same day).
 
 The same chain with the schematic T stages (`make phase-error VIEW=schematic`,
 RF card, no wire estimate in the T leaves):
