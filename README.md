@@ -189,7 +189,7 @@ specification's limits, 8 degrees RMS phase error and 2.5 dB RMS gain error,
 made independent of each other and of how often each state is used over the
 scan. That set gives 0.38 dB against the 0.5 dB goal
 (`python3 -m mobius_vane.array_budget --limits`), and an ideal 5-bit shifter
-gives 0.012 dB (the budget's test file of ideal steps). The model of the
+gives 0.012 dB (`scan_loss` on exact 11.25 degree steps). The model of the
 extracted chain at ss gives 0.019 dB, 0.037 dB at worst near broadside
 (`make budget CORNER=ss`, 2026-12-20). The Gaussian estimate of about 0.44 to 0.46 dB is
 higher because it leaves out the power that random errors still add to the
