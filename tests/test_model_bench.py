@@ -24,7 +24,7 @@ def network(s):
 
 
 def stage_networks(seed=3):
-    """Two states of every stage: reflective, lossy, not reciprocal, with a slope over frequency."""
+    """Two states of every stage: reflective, lossy, non-reciprocal, with a slope over frequency."""
     generator = np.random.default_rng(seed)
     slope = np.linspace(-1, 1, CHAIN_FREQUENCIES.size)
     networks = {}

@@ -170,7 +170,7 @@ matched lines whose phases and losses must add, with every bit's delay seen to
 the picosecond, and mismatched pairs whose cascade is worked out by hand in the
 testbench. Seventeen damaged files and a missing one must each stop the model
 with its own message. The model bench's own test compares the model with a
-scikit-rf cascade of reflective, lossy and one-way stages.
+scikit-rf cascade of reflective, lossy and non-reciprocal stages.
 
 ## Array budget
 
