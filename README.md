@@ -242,9 +242,10 @@ default.
 
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `.ci/run` took
-20 minutes 17 seconds on 8 cores (62 CPU minutes), on a fresh clone with an
-empty HOME on 2026-12-20. The compression bench on the extracted core is most
-of it.
+20 minutes 43 seconds on 8 cores (68 CPU minutes), on a fresh clone of
+revision f9e9785 with an empty HOME on 2026-12-20. The compression bench on
+the extracted core is most of it, and the model bench takes about a minute and
+a half of one core at each corner.
 
 ## Sign-off
 
