@@ -243,8 +243,9 @@ catch.
 ## Model parser took the wrong keyword
 
 In Icarus Verilog 13 a `case` statement on a `string` compiled without a
-warning and then matched the wrong item, so the model read a `frequency` line
-as a `points` line and the testbench ran the wrong case.
+warning. At run time vvp printed operand-width errors and matched the wrong
+item, so the model read a `frequency` line as a `points` line and the
+testbench ran the wrong case.
 
 - Cause: Icarus does not support `case` on strings, although it compiles it.
 - Fix: the parameter reader and the testbench compare strings in `if` chains.
