@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from .crossings import NoteError, read_corners, read_log
+from .crossings import NoteError, passives, read_corners, read_log
 
 STATES = 32
 STRETCH_P1DB_DBM = 5.0
@@ -178,9 +178,8 @@ def corner_section(run, corner_table):
     corner = corner_table.get("ff")
     if corner is None:
         raise RecordError(f"{run.config} has no corner ff")
-    passives = ", ".join(sorted({corner.get(key, "typical") for key in ("res", "cap", "hbt")}))
     lines += [f"The ff corner is the {corner.get('process')} process at {corner.get('vdd')} V "
-              f"and {corner.get('temp')} C with {passives} passives.", ""]
+              f"and {corner.get('temp')} C with {passives(corner)} passives.", ""]
     lines_run, failed = run_lines(run, "run")
     lines += lines_run
 
@@ -210,10 +209,6 @@ def corner_section(run, corner_table):
     return lines, failed
 
 
-def corners_of(run, root):
-    return read_corners(root / run.config, root)
-
-
 # DOCUMENT
 
 def section(path, title, build, root):
@@ -232,7 +227,7 @@ def write_records(sweep_log, corner_log, root):
                                         lambda run, _: sweep_section(run), root)
     corner_lines, corner_failed = section(
         corner_log, "## CI testbench at ff",
-        lambda run, base: corner_section(run, corners_of(run, base)), root)
+        lambda run, base: corner_section(run, read_corners(base / run.config, base)), root)
     failed = sweep_failed + corner_failed
 
     lines = [

@@ -204,10 +204,14 @@ def bench_table(run, bench):
     return lines, failed_runs, failed_figures
 
 
+def passives(corner):
+    """Corners of the resistors, capacitors and bipolars, each named once."""
+    return ", ".join(sorted({corner.get(key, "typical") for key in ("res", "cap", "hbt")}))
+
+
 def corner_line(name, corner):
-    passives = ", ".join(sorted({corner.get(key, "typical") for key in ("res", "cap", "hbt")}))
     return (f"| {name} | {corner.get('process', '?')} | {corner.get('vdd', '?')} | "
-            f"{corner.get('temp', '?')} | {passives} |")
+            f"{corner.get('temp', '?')} | {passives(corner)} |")
 
 
 # NOTE

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from .array_budget import limit_gains, read_gains, scan_loss
-from .crossings import NoteError, config_files, read_log, revision
+from .crossings import NoteError, config_files, passives, read_log, revision
 from .figures import (BIT_NOMINALS_DEG, LSB_DEG, STATE_COUNT, frequency_index, magnitude_db,
                       phase_errors, relative_phase)
 from .mismatch import CountError, count
@@ -395,9 +395,8 @@ def figure_table(signoffs, runs, corners, sources):
 def corner_table(config):
     lines = []
     for corner in config["corners"]:
-        passives = sorted({corner.get(key, "typical") for key in ("res", "cap", "hbt")})
         lines.append([corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
-                      ", ".join(passives)])
+                      passives(corner)])
     return table(["corner", "process", "vdd (V)", "temperature (C)", "passives"], lines)
 
 

@@ -1,6 +1,7 @@
 import pytest
 
-from mobius_vane.compression_records import main, read_log, write_records
+from mobius_vane.compression_records import main, write_records
+from mobius_vane.crossings import read_log
 
 SIGNOFF = '''
 [[corner]]
