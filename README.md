@@ -85,8 +85,9 @@ degree. The stretch row on compression names the schematic at typical, and
 the figure above is the extracted core's, because the configuration
 simulates every bench with the drawn T stages. The compression bench sweeps
 power only in the state that its small-signal search finds with the largest
-off-switch gate swing (10000). The recorded sweep of all 32 states at tt
-(`make compression-sweep`, 2026-12-20, revision 3f01380) found state 11111
+off-switch gate swing (10000). The recorded sweep of all 32 states at tt on
+the extracted core, RF card (`make compression-sweep`, 2026-12-20, revision
+3f01380) found state 11111
 worst at 10.19 dBm, 0.27 dB below the searched state, and the searched state
 at ff gave 8.85 dBm (`make compression-ff`). Both are kept in the
 compression records. The drawn core's own row, the least return loss of the
@@ -190,7 +191,8 @@ made independent of each other and of how often each state is used over the
 scan. That set gives 0.38 dB against the 0.5 dB goal
 (`python3 -m mobius_vane.array_budget --limits`), and an ideal 5-bit shifter
 gives 0.012 dB (`scan_loss` on exact 11.25 degree steps). The model of the
-extracted chain at ss gives 0.019 dB, 0.037 dB at worst near broadside
+extracted chain at ss (T stages on the RF card) gives 0.019 dB, 0.037 dB at
+worst near broadside
 (`make budget CORNER=ss`, 2026-12-20). The Gaussian estimate of about 0.44 to 0.46 dB is
 higher because it leaves out the power that random errors still add to the
 beam (a 1/N term with 16 elements) and the first element, which always sits
@@ -277,7 +279,7 @@ view of its rows.
 | `doc/` | the datasheet with its plots, design notes, the design review table, the corner crossings and the compression records |
 
 Python packages are pinned in `requirements.txt` (scikit-rf, numpy, scipy,
-pandas, matplotlib, pytest). ngspice 45, KLayout with its Python module,
+pandas, matplotlib, Pillow for the datasheet's plots, pytest). ngspice 45, KLayout with its Python module,
 Magic, Netgen, the SG13G2 kit under `$PDK_ROOT` and `signoff` must already be
 installed. Icarus Verilog and Verilator are taken from apt by `.ci/run` when
 they are missing.

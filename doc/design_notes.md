@@ -233,7 +233,8 @@ catch.
 - Fix: each stage wrapper now takes its own bit through a buffer in a 42 ns
   transient, and the delay is the slowest gate of that stage to settle within
   10% of the supply. All of the model's parameters come from the wrappers,
-  and the chain is only compared. At tt the delays agree with the chain's
+  and the chain is only compared. At tt, with the T stages extracted and on
+  the RF card, the delays agree with the chain's
   switching deck within 4 ps (1059.7 against 1058.5 ps for bit2), and the
   bench dropped from 4 min 15 s to 1 min 25 s (`signoff sim
   signoff/mobius_vane.toml model --corner tt`, 2026-12-20). With the bits
@@ -257,11 +258,11 @@ testbench ran the wrong case.
 
 The compression bench of the sign-off sweeps power only in the state whose
 off switches see the largest gate swing in a small-signal pass, which is
-10000 (ratio 0.692). The recorded sweep of all 32 states at tt
-(`make compression-sweep`, 2026-12-20) found 11111 worst at 10.19 dBm, against
-10.45 dBm in 10000. Every state with bit4 set lies between 10.19 and
-10.61 dBm, and within those the states with bit2 set compress first although
-their swing ratios are smaller (0.656 to 0.678).
+10000 (ratio 0.692). The recorded sweep of all 32 states at tt, extracted core
+on the RF card (`make compression-sweep`, 2026-12-20), found 11111 worst at
+10.19 dBm, against 10.45 dBm in 10000. Every state with bit4 set lies between
+10.19 and 10.61 dBm, and within those the states with bit2 set compress first
+although their swing ratios are smaller (0.656 to 0.678).
 
 - Cause: the swing ratio ranks the states by their off switches alone. What
   makes the states with bit2 set compress first has not been run down.
