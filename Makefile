@@ -13,8 +13,8 @@ else
 $(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
 endif
 
-.PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc compression-sweep compression-ff \
-	model-check budget datasheet datasheet-runs
+.PHONY: deps sparams phase-error stage test pytest signoff gds merged trim crossings mc compression-sweep \
+	compression-ff model-check budget datasheet datasheet-runs
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -37,6 +37,36 @@ stage: deps gds
 gds:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# MERGED VIEW
+# signoff's extraction of every drawn cell with the parallel fingers of each
+# switch merged into one device, for signoff/mobius_vane_merged.toml
+DRAWN_CELLS := $(shell sed -n 's|^extracted = "build/merged/\(.*\)\.spice"|\1|p' signoff/mobius_vane_merged.toml)
+
+merged: deps gds
+	signoff extract signoff/mobius_vane_merged.toml $(DRAWN_CELLS)
+	python3 -m mobius_vane.merge_fingers $(DRAWN_CELLS:%=build/extracted/%.spice) --output build/merged
+
+# TRIM
+# Run outside CI. Each round draws and extracts the cells, simulates the leaf
+# admittances in both views at every corner, and writes the centred inductors
+# and caps into circuits/. The chain bench then runs in both views.
+TRIM_ROUNDS ?= 2
+TRIM_CORNERS := tt,ss,ss_hot,ff
+
+trim: deps
+	@set -e; for round in $$(seq $(TRIM_ROUNDS)); do \
+	  echo "trim round $$round of $(TRIM_ROUNDS)"; \
+	  $(MAKE) --no-print-directory merged; \
+	  signoff sim trim/split.toml leaf_ports --corner $(TRIM_CORNERS) --samples 0 -j $(SIM_JOBS) --out build/trim/split; \
+	  signoff sim trim/merged.toml leaf_ports --corner $(TRIM_CORNERS) --samples 0 -j $(SIM_JOBS) --out build/trim/merged; \
+	  python3 -m mobius_vane.trim --split build/trim/split --merged build/trim/merged --write \
+	    --summary build/trim/round$$round.json; \
+	done
+	$(MAKE) --no-print-directory merged
+	signoff sim $(CONFIG) chain --corner $(TRIM_CORNERS) --samples 0 -j $(SIM_JOBS) --out build/trim/chain_split
+	signoff sim signoff/mobius_vane_merged.toml chain --corner $(TRIM_CORNERS) --samples 0 -j $(SIM_JOBS) \
+	  --out build/trim/chain_merged
 
 # CORNER CROSSINGS
 # Run once outside CI. SIM_JOBS caps the ngspice runs at once, one thread each.
@@ -219,7 +249,7 @@ test: pytest model-check signoff
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps gds
+signoff: deps gds merged
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

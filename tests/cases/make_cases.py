@@ -267,6 +267,27 @@ def netlist_cases(root):
         ".ends tee22_stage\n")
 
 
+def merge_cases(root):
+    # three fingers of a bypass switch, the middle one turned, two of a shunt
+    # switch, an inverter device and the extracted capacitances
+    (root / "merge_fingers.spice").write_text(
+        "* test, extracted\n"
+        ".subckt test in out tank gate bit vdd vss\n"
+        "X0 in gate out vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=0.13u pre_layout=0 rfmode=1\n"
+        "X1 out gate in vss sg13_lv_nmos ad=10p pd=20u as=30p ps=40u w=5u l=0.13u pre_layout=0 rfmode=1\n"
+        "X2 tank gate vss vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=7u l=0.13u pre_layout=0 rfmode=1\n"
+        "X3 bit_n bit vdd vdd sg13_lv_pmos ad=4p pd=26u as=4p ps=26u w=13u l=0.13u pre_layout=0\n"
+        "X4 in gate out vss sg13_lv_nmos ad=100p pd=200u as=300p ps=400u w=5u l=0.13u pre_layout=0 rfmode=1\n"
+        "X5 vss gate tank vss sg13_lv_nmos ad=2p pd=2u as=1p ps=1u w=7u l=0.13u pre_layout=0 rfmode=1\n"
+        "Cw0 in out 1.4e-14\n"
+        "Cw1 tank vss 4.5e-15\n"
+        ".ends test\n")
+    (root / "merge_garbled.spice").write_text(
+        ".subckt test in out gate vss\n"
+        "X0 in gate out vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5x l=0.13u rfmode=1\n"
+        ".ends test\n")
+
+
 def main():
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     for folder in root.glob("chain_*"):
@@ -282,6 +303,7 @@ def main():
     known_networks(root)
     damaged_files(root)
     netlist_cases(root)
+    merge_cases(root)
 
 
 if __name__ == "__main__":
