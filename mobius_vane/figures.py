@@ -145,6 +145,13 @@ def bit_step_errors(errors):
     return {bit: float(errors[1 << bit]) for bit in sorted(BIT_NOMINALS_DEG, reverse=True)}
 
 
+def band_rms_phase_errors(frequency, s21):
+    """RMS phase error at each point of the band, each point against its own state 00000; with the points."""
+    points = band_indices(frequency)
+    errors = [rms(phase_errors(relative_phase(np.asarray(s21)[:, point]))) for point in points]
+    return np.asarray(errors), np.asarray(frequency, dtype=float)[points]
+
+
 def chain_figures(frequency, s):
     """Every chain figure from S-parameters shaped (32, points, 2, 2)."""
     s = np.asarray(s)
@@ -173,6 +180,11 @@ def chain_figures(frequency, s):
     }
     for bit, error in bit_step_errors(errors).items():
         figures[f"step_error_bit{bit}_deg"] = error
+
+    band_errors, band_points = band_rms_phase_errors(frequency, s[:, :, 1, 0])
+    worst = int(np.argmax(band_errors))
+    figures["band_rms_phase_error_deg"] = float(band_errors[worst])
+    figures["band_worst_frequency_ghz"] = float(band_points[worst] / 1e9)
     return figures
 
 

@@ -233,6 +233,30 @@ def test_chain_figures_use_60ghz():
         [1.0, -0.5, 2.0, 0.3, -1.2], abs=1e-9)
 
 
+def band_s(grid, late_at):
+    """Ideal steps at every point, with bit2 late by the given degrees at some points."""
+    s = np.full((32, grid.size, 2, 2), 0.05 + 0j)
+    for point in range(grid.size):
+        late = late_at.get(point, 0.0)
+        s[:, point, 1, 0] = s21_from(lags(NOMINALS | {2: 45.0 + late}))
+    return s
+
+
+def test_band_phase_error_takes_the_worst_point():
+    # bit2 late by e in 8 of 32 states gives sqrt((e^2 + e^2) / 4)
+    figures = chain_figures(GRID, band_s(GRID, {14: 4.0, 2: 2.0}))
+    assert figures["band_rms_phase_error_deg"] == pytest.approx(np.sqrt(32 / 4), abs=1e-9)
+    assert figures["band_worst_frequency_ghz"] == pytest.approx(64.0)
+    assert figures["rms_phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_band_phase_error_stays_in_band():
+    wide = 57e9 + 0.5e9 * np.arange(29)
+    figures = chain_figures(wide, band_s(wide, {15: 20.0, 0: 3.0}))
+    assert figures["band_rms_phase_error_deg"] == pytest.approx(np.sqrt(18 / 4), abs=1e-9)
+    assert figures["band_worst_frequency_ghz"] == pytest.approx(57.0)
+
+
 @pytest.mark.parametrize("scale, within", [(0.999, 1), (1.001, 0)])
 def test_phase_limit_boundary(scale, within):
     error = 8.0 * np.sqrt(2) * scale
