@@ -3,10 +3,10 @@
 
 * SWITCHES
 xbypass in gate_bypass out vss sg13_lv_nmos w=130u l=0.13u ng=26 rfmode=1   ; 5 ohm on, bypass loss against junction at the links
-xshunt tank gate_shunt vss vss sg13_lv_nmos w=28u l=0.13u ng=4 rfmode=1     ; off capacitance opens the 446 pH tank
+xshunt tank gate_shunt vss vss sg13_lv_nmos w=28u l=0.13u ng=4 rfmode=1     ; off capacitance opens the tank at 60 GHz
 
 * SHUNT CAP
-xcap mid tank cap_cmim w=2.96u l=2.96u                                      ; 14 fF, makes up the bypass lag
+xcap mid tank cap_cmim w=2.14u l=2.14u                                      ; 7 fF, makes up the bypass lag
 
 * GATE DRIVE
 xr_bypass gate_bypass bit_n vss rppd w=0.5u l=4.5u                          ; 2.5 kohm, sized with its gate for settling
