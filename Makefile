@@ -44,7 +44,7 @@ gds:
 DRAWN_CELLS := $(shell sed -n 's|^extracted = "build/merged/\(.*\)\.spice"|\1|p' signoff/mobius_vane_merged.toml)
 
 merged: deps gds
-	signoff extract signoff/mobius_vane_merged.toml $(DRAWN_CELLS)
+	signoff extract $(CONFIG) $(DRAWN_CELLS)
 	python3 -m mobius_vane.merge_fingers $(DRAWN_CELLS:%=build/extracted/%.spice) --output build/merged
 
 # TRIM
