@@ -6,7 +6,8 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from mobius_vane.netlist import NetlistError, instances, spice_number  # noqa: E402
-CELLS = ("tee45", "tee11", "tee22")
+TEE_CELLS = ("tee45", "tee11", "tee22")
+PI_CELLS = ("pi180", "pi90")
 OUTPUT = ROOT / "build" / "gds"
 
 GRID = 0.005    # um
@@ -40,6 +41,7 @@ POST_PITCH = 1.0
 RING = 1.0          # width of a substrate-tap ring
 RING_GAP = 1.0      # clear space inside a ring
 SPACE = 2.0         # between blocks
+ROW_SPACE = 1.0     # between the tap rings of two stacked switches
 
 
 def snap(value):
@@ -419,26 +421,50 @@ def draw_inverter(canvas, n_size, p_size):
 
 # CELL
 
-def draw_cell(cell):
+def start_cell(cell):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(cell)
+    return layout, top, Canvas(layout, top)
+
+
+def new_driver(layout, cell, devices):
+    """Bit inverter drawn in its own cell, to be dropped in place once the gate resistors are placed."""
+    inverter_n = mos_size(device(devices, "xinv_n", "sg13_lv_nmos", cell))
+    inverter_p = mos_size(device(devices, "xinv_p", "sg13_lv_pmos", cell))
+    block = layout.create_cell(f"{cell}_driver")
+    return block, draw_inverter(Canvas(layout, block), inverter_n, inverter_p)
+
+
+def drop_driver(canvas, block, driver, offset):
+    """Place the driver cell moved down by offset and label bit, vdd and vss on it."""
+    canvas.cell.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Point(0, dbu(offset)))))
+    bit = (driver["bit"][0], driver["bit"][1] + offset)
+    bit_n = (driver["bit_n"][0], driver["bit_n"][1] + offset)
+    supply = (driver["supply"][0], driver["supply"][1] + offset)
+    ground = (driver["ground"][0], driver["ground"][1] + offset)
+    canvas.pin("Metal1", "bit", bit[0] - 0.2, bit[1] - 0.2, bit[0] + 0.2, bit[1] + 0.2)
+    canvas.pin("Metal1", "vdd", supply[0] - 0.4, supply[1] - 0.3, supply[0] + 0.4, supply[1] + 0.3)
+    canvas.pin("Metal1", "vss", ground[0] + 0.1, ground[1] - 0.3, ground[0] + 0.9, ground[1] + 0.3)
+    return {"bit": bit, "bit_n": bit_n, "ground": ground}
+
+
+def finish_cell(layout, top, cell):
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT / f"{cell}.gds"))
+    return top.bbox()
+
+
+def draw_tee(cell):
     devices = read_leaf(cell)
     bypass = mos_size(device(devices, "xbypass", "sg13_lv_nmos", cell))
     shunt = mos_size(device(devices, "xshunt", "sg13_lv_nmos", cell))
     cap = square_size(device(devices, "xcap", "cap_cmim", cell))
     r_bypass = square_size(device(devices, "xr_bypass", "rppd", cell))
     r_shunt = square_size(device(devices, "xr_shunt", "rppd", cell))
-    inverter_n = mos_size(device(devices, "xinv_n", "sg13_lv_nmos", cell))
-    inverter_p = mos_size(device(devices, "xinv_p", "sg13_lv_pmos", cell))
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell(cell)
-    canvas = Canvas(layout, top)
-
-    # CONTROL BLOCK
-    # drawn in its own cell and dropped below the gate resistors once they are placed
-    block = layout.create_cell(f"{cell}_driver")
-    driver = draw_inverter(Canvas(layout, block), inverter_n, inverter_p)
+    layout, top, canvas = start_cell(cell)
+    block, driver = new_driver(layout, cell, devices)
     control_right = driver["right"]
 
     # RF COLUMN
@@ -505,10 +531,7 @@ def draw_cell(cell):
 
     # driver below both resistor ends, so its routes rise clear of its own wiring
     offset = min(bit_end[1], bit_n_end[1]) - 1.5 - driver["top"]
-    top.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Point(0, dbu(offset)))))
-
-    def moved(point):
-        return (point[0], point[1] + offset)
+    placed = drop_driver(canvas, block, driver, offset)
 
     # ground from the driver to the shunt ring, under the whole cell and clear of the resistor ends
     ground_x, ground_y = driver["ground"][0], driver["ground"][1] + offset
@@ -520,7 +543,7 @@ def draw_cell(cell):
     # CONTROL ROUTES
     if abs(bit_end[1] - bit_n_end[1]) < 1.0:
         raise RuntimeError(f"{cell}: bit and bit_n routes meet at y = {bit_end[1]:.2f}")
-    bit, bit_n = moved(driver["bit"]), moved(driver["bit_n"])
+    bit, bit_n = placed["bit"], placed["bit_n"]
     canvas.route([bit, (bit[0], bit_end[1]), bit_end])
     canvas.route([bit_n, (bit_n[0], bit_n_end[1]), bit_n_end])
 
@@ -529,20 +552,234 @@ def draw_cell(cell):
     canvas.pin("TopMetal1", "out", *out_pad)
     canvas.pin("TopMetal1", "mid", *plate)
     canvas.pin("Metal5", "tank", tank_x - 0.5, box[3] - 0.5, tank_x + 0.5, box[3] + 0.5)
-    canvas.pin("Metal1", "bit", bit[0] - 0.2, bit[1] - 0.2, bit[0] + 0.2, bit[1] + 0.2)
-    supply = moved(driver["supply"])
-    canvas.pin("Metal1", "vdd", supply[0] - 0.4, supply[1] - 0.3, supply[0] + 0.4, supply[1] + 0.3)
-    ground = moved(driver["ground"])
-    canvas.pin("Metal1", "vss", ground[0] + 0.1, ground[1] - 0.3, ground[0] + 0.9, ground[1] + 0.3)
+    return finish_cell(layout, top, cell)
 
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT / f"{cell}.gds"))
-    return top.bbox()
+
+def place_switch(canvas, name, size, x_edge, y0, upper_net, lower_net, mirrored):
+    """A symmetric switch drawn in its own cell and placed with its ring's outer edge at x_edge.
+
+    A mirrored switch lies to the left of x_edge with its gate contact on the
+    right, an unmirrored one to the right with its gate on the left. Returns
+    the switch geometry in the parent's coordinates.
+    """
+    cell = canvas.layout.create_cell(name)
+    own = Canvas(canvas.layout, cell)
+    own.pcells = canvas.pcells
+    shape = draw_switch(own, 0.0, y0, size, True, upper_net, lower_net, upper_net)
+    if mirrored:
+        transform = db.Trans(db.Trans.M90, dbu(x_edge), 0)
+
+        def x(value):
+            return x_edge - value
+    else:
+        transform = db.Trans(db.Trans.R0, dbu(x_edge), 0)
+
+        def x(value):
+            return x_edge + value
+    canvas.cell.insert(db.CellInstArray(cell.cell_index(), transform))
+
+    def across(pair):
+        return tuple(sorted((x(pair[0]), x(pair[1]))))
+
+    left, right = across((shape["box"][0], shape["box"][2]))
+    return {
+        "box": (left, shape["box"][1], right, shape["box"][3]),
+        "span": across(shape["span"]),
+        "upper_bar": shape["upper_bar"],
+        "lower_bar": shape["lower_bar"],
+        "gate": (x(shape["gate"][0]), shape["gate"][1]),
+    }
+
+
+def draw_pi(cell):
+    devices = read_leaf(cell)
+    sizes = {name: mos_size(device(devices, name, "sg13_lv_nmos", cell))
+             for name in ("xhp_in", "xhp_out", "xlp_in", "xlp_out")}
+    hp_cap = square_size(device(devices, "xhp_cap", "cap_cmim", cell))
+    lp_caps = [square_size(device(devices, name, "cap_cmim", cell)) for name in ("xlp_cap_a", "xlp_cap_b")]
+    bleeds = [square_size(device(devices, name, "rppd", cell)) for name in ("xbleed_a", "xbleed_b")]
+    gate_resistors = {name: square_size(device(devices, f"xr_{name}", "rppd", cell))
+                      for name in ("hp_in", "hp_out", "lp_in", "lp_out")}
+    layout, top, canvas = start_cell(cell)
+    block, driver = new_driver(layout, cell, devices)
+
+    # SWITCHES
+    # The input switches (column a) are mirrored and the output switches
+    # (column b) are not, so that all four gates face the gap between the
+    # columns, where the gate resistors and the control routes stay.
+    lp_height = RING + RING_GAP + BUS + 0.5 + max(sizes["xlp_in"]["finger"], sizes["xlp_out"]["finger"]) \
+        + 0.18 + POLY_BAR + 0.5 + BUS + RING_GAP + RING
+    hp_y = snap(lp_height + ROW_SPACE)
+    gap = 9.8
+    column_a = 0.0
+    hp_in = place_switch(canvas, f"{cell}_hp_in", sizes["xhp_in"], column_a, hp_y, "hp_a", "in", True)
+    lp_in = place_switch(canvas, f"{cell}_lp_in", sizes["xlp_in"], column_a, 0.0, "in", "lp_a", True)
+    column_b = column_a + gap
+    hp_out = place_switch(canvas, f"{cell}_hp_out", sizes["xhp_out"], column_b, hp_y, "hp_b", "out", False)
+    lp_out = place_switch(canvas, f"{cell}_lp_out", sizes["xlp_out"], column_b, 0.0, "out", "lp_b", False)
+    outer_a = min(hp_in["box"][0], lp_in["box"][0])
+    outer_b = max(hp_out["box"][2], lp_out["box"][2])
+
+    # RF PADS
+    # in and out each join the facing collectors of their two switches with
+    # one TopMetal1 strip at the outer end, so the junction stays short.
+    layer, size, space, below, above = VIAS[METALS.index("Metal5")]
+
+    def strip(switch_high, switch_low, outer_left):
+        low, high = switch_low["upper_bar"][0] - above, switch_high["lower_bar"][1] + above
+        if outer_left:
+            x1 = min(switch_high["span"][0], switch_low["span"][0])
+            return (x1, low, x1 + PAD, high)
+        x2 = max(switch_high["span"][1], switch_low["span"][1])
+        return (x2 - PAD, low, x2, high)
+
+    in_pad = strip(hp_in, lp_in, True)
+    out_pad = strip(hp_out, lp_out, False)
+    canvas.collector(*hp_in["span"], hp_in["lower_bar"], in_pad)
+    canvas.collector(*lp_in["span"], lp_in["upper_bar"], in_pad)
+    canvas.collector(*hp_out["span"], hp_out["lower_bar"], out_pad)
+    canvas.collector(*lp_out["span"], lp_out["upper_bar"], out_pad)
+
+    # HIGH-PASS CAP
+    # above the gap, top plate (hp_a) on TopMetal1 from the inner end of the
+    # input switch's collector, bottom plate (hp_b) on Metal5 from the output's.
+    # The pads of both sit at those inner ends.
+    cap_variant = canvas.pcell("cmim", {"w": f"{hp_cap['w']:.3f}u", "l": f"{hp_cap['l']:.3f}u"})
+    cap_box = cap_variant.bbox()
+    ring_top = max(hp_in["box"][3], hp_out["box"][3])
+    centre_x = (hp_in["box"][2] + hp_out["box"][0]) / 2
+    cap_x = snap(centre_x - (cap_box.left + cap_box.right) / 2000)
+    cap_y = snap(ring_top + SPACE - cap_box.bottom / 1000)
+    canvas.place(cap_variant, cap_x, cap_y)
+    plate = canvas.shapes_of(cap_variant, "TopMetal1")[0]
+    plate = (cap_x + plate[0], cap_y + plate[1], cap_x + plate[2], cap_y + plate[3])
+    bottom_plate = (cap_x + cap_box.left / 1000, cap_y + cap_box.bottom / 1000,
+                    cap_x + cap_box.right / 1000, cap_y + cap_box.top / 1000)
+    inner_a = hp_in["span"][1]
+    hp_a_pad = (inner_a - PAD, hp_in["upper_bar"][0] - above, inner_a, hp_in["upper_bar"][1] + above)
+    canvas.collector(*hp_in["span"], hp_in["upper_bar"], hp_a_pad)
+    canvas.box("TopMetal1", inner_a - PAD, hp_a_pad[1], inner_a, plate[1] + PAD)
+    canvas.box("TopMetal1", inner_a - PAD, plate[1], plate[0] + 0.5, plate[1] + PAD)
+    inner_b = hp_out["span"][0]
+    hp_b_pad = (inner_b, hp_out["upper_bar"][0] - above, inner_b + PAD, hp_out["upper_bar"][1] + above)
+    canvas.collector(*hp_out["span"], hp_out["upper_bar"], hp_b_pad)
+    canvas.box("Metal5", inner_b, hp_out["upper_bar"][0], inner_b + 1.0, bottom_plate[1] + 1.0)
+    canvas.box("Metal5", bottom_plate[2] - 0.5, bottom_plate[1], inner_b + 1.0, bottom_plate[1] + 1.0)
+
+    # LOW-PASS CAPS AND BLEEDS
+    # Each shunt cap sits below its switch with its top plate on the collector's
+    # TopMetal1 strap. The bleed runs up beside the outer side of its column,
+    # lp_a end low, and its vss end lands on the upper ring of the column.
+    vss_bus = None
+    lp_plates, cap_bottoms = [], []
+    for switch, size, bleed, outer in ((lp_in, lp_caps[0], bleeds[0], "left"), (lp_out, lp_caps[1], bleeds[1], "right")):
+        variant = canvas.pcell("cmim", {"w": f"{size['w']:.3f}u", "l": f"{size['l']:.3f}u"})
+        box = variant.bbox()
+        centre = (switch["span"][0] + switch["span"][1]) / 2
+        x = snap(centre - (box.left + box.right) / 2000)
+        y = snap(switch["box"][1] - SPACE - box.top / 1000)
+        canvas.place(variant, x, y)
+        top_plate = canvas.shapes_of(variant, "TopMetal1")[0]
+        top_plate = (x + top_plate[0], y + top_plate[1], x + top_plate[2], y + top_plate[3])
+        middle = ((top_plate[0] + top_plate[2]) / 2, (top_plate[1] + top_plate[3]) / 2)
+        half_x = max(top_plate[2] - top_plate[0], 1.7) / 2
+        half_y = max(top_plate[3] - top_plate[1], 1.7) / 2
+        top_plate = (middle[0] - half_x, middle[1] - half_y, middle[0] + half_x, middle[1] + half_y)
+        canvas.box("TopMetal1", *top_plate)
+        lp_plates.append(top_plate)
+        strap = (centre - PAD / 2, top_plate[3] - 0.5, centre + PAD / 2, switch["lower_bar"][1] + above)
+        canvas.collector(*switch["span"], switch["lower_bar"], strap)
+        plate_bottom = y + box.bottom / 1000
+        cap_bottoms.append((x + box.left / 1000, plate_bottom, x + box.right / 1000))
+
+        bar_y = (switch["lower_bar"][0] + switch["lower_bar"][1]) / 2
+        if outer == "left":
+            bleed_x = switch["box"][0] - 0.7 - SPACE / 2
+            post = switch["span"][0] + POST
+        else:
+            bleed_x = switch["box"][2] + 0.7 + SPACE / 2
+            post = switch["span"][1] - POST
+        far = place_resistor(canvas, bleed, bleed_x, bar_y, up=True)
+        canvas.wire("Metal2", [(bleed_x, bar_y), (post, bar_y)])
+        canvas.box("Metal2", post - POST / 2 - 0.25, switch["lower_bar"][0], post + POST / 2 + 0.25, switch["lower_bar"][1])
+        upper = hp_in if outer == "left" else hp_out
+        if not upper["box"][1] + 0.5 < far[1] < upper["box"][3] - 0.5:
+            raise RuntimeError(f"{cell}: bleed end at y = {far[1]:.2f} misses the upper ring")
+        ring_x = upper["box"][0] + 0.5 if outer == "left" else upper["box"][2] - 0.5
+        canvas.box("Metal1", min(bleed_x, ring_x), far[1] - 0.3, max(bleed_x, ring_x), far[1] + 0.3)
+
+    # rings of one column joined on Metal1 at their outer sides
+    for upper, lower, side in ((hp_in, lp_in, 0), (hp_out, lp_out, 2)):
+        x = upper["box"][side]
+        inward = 1 if side == 0 else -1
+        canvas.box("Metal1", x + inward * 0.08, lower["box"][3] - 0.5, x + inward * (RING - 0.08), upper["box"][1] + 0.5)
+
+    # GATE RESISTORS
+    # in two columns in the gap, each beside its own gate and running down
+    resistor_a = snap(hp_in["box"][2] + 0.7 + SPACE)
+    resistor_b = snap(hp_out["box"][0] - 0.7 - SPACE)
+    ends = {}
+    for name, switch, x in (("hp_in", hp_in, resistor_a), ("lp_in", lp_in, resistor_a),
+                            ("hp_out", hp_out, resistor_b), ("lp_out", lp_out, resistor_b)):
+        gate = switch["gate"]
+        ends[name] = place_resistor(canvas, gate_resistors[name], x, gate[1], up=False)
+        canvas.wire("Metal2", [(x, gate[1]), gate])
+    if ends["hp_in"][1] - 1.5 < lp_in["gate"][1] + 0.5:
+        raise RuntimeError(f"{cell}: the high-pass gate resistors reach the low-pass gates")
+
+    # DRIVER AND GROUND
+    # the driver sits under the gap, below the low-pass resistor ends and caps
+    drop = min(ends["lp_in"][1], ends["lp_out"][1]) - 1.5
+    for left, bottom, right in cap_bottoms:
+        if left < centre_x + 5.0 and right > centre_x - 5.0:
+            drop = min(drop, bottom - SPACE)
+    # the driver's bit and bit_n points become the two trunks, centred in the gap
+    shift_x = snap(centre_x - (driver["bit"][0] + driver["bit_n"][0]) / 2)
+    offset = drop - driver["top"]
+    driven = layout.create_cell(f"{cell}_driver_placed")
+    driven.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Point(dbu(shift_x), 0))))
+    moved = {key: ((value[0] + shift_x, value[1]) if isinstance(value, tuple) else value)
+             for key, value in driver.items()}
+    placed = drop_driver(canvas, driven, moved, offset)
+
+    # vss bus under the whole cell joins the driver, both columns and the low-pass caps
+    ground_x, ground_y = placed["ground"]
+    bus_y = min(ground_y, min(bottom for _, bottom, _ in cap_bottoms)) - 1.5
+    canvas.box("Metal1", outer_a + 0.08, bus_y - 0.4, outer_b - 0.08, bus_y + 0.4)
+    canvas.box("Metal1", ground_x, bus_y, ground_x + 0.84, ground_y)
+    for x in (outer_a + 0.08, outer_b - RING + 0.08):
+        canvas.box("Metal1", x, bus_y, x + RING - 0.16, lp_in["box"][1] + 0.5)
+    for left, bottom, right in cap_bottoms:
+        middle = (left + right) / 2
+        canvas.box("Metal5", middle - 0.5, bus_y - 0.4, middle + 0.5, bottom + 0.6)
+        canvas.stack("Metal1", "Metal5", middle - 0.5, bus_y - 0.4, middle + 0.5, bus_y + 0.4)
+
+    # CONTROL ROUTES
+    # bit_n feeds the high-pass resistors and bit the low-pass ones, each
+    # straight up from the driver and then across the gap on Metal3
+    for point, names in ((placed["bit"], ("lp_in", "lp_out")), (placed["bit_n"], ("hp_in", "hp_out"))):
+        level = ends[names[0]][1]
+        if abs(ends[names[1]][1] - level) > 1e-6:
+            raise RuntimeError(f"{cell}: the ends of {names[0]} and {names[1]} are not level")
+        if not resistor_a + 0.6 < point[0] < resistor_b - 0.6:
+            raise RuntimeError(f"{cell}: the {names[0][:2]} trunk at x = {point[0]:.2f} meets a gate resistor")
+        canvas.wire("Metal2", [point, (point[0], level)])
+        canvas.stack("Metal2", "Metal3", point[0] - 0.25, level - 0.25, point[0] + 0.25, level + 0.25)
+        canvas.wire("Metal3", [ends[names[0]], ends[names[1]]])
+
+    # PINS
+    canvas.pin("TopMetal1", "in", *in_pad)
+    canvas.pin("TopMetal1", "out", *out_pad)
+    canvas.pin("TopMetal1", "hp_a", *hp_a_pad)
+    canvas.pin("TopMetal1", "hp_b", *hp_b_pad)
+    canvas.pin("TopMetal1", "lp_a", *lp_plates[0])
+    canvas.pin("TopMetal1", "lp_b", *lp_plates[1])
+    return finish_cell(layout, top, cell)
 
 
 def main():
-    for cell in CELLS:
-        bbox = draw_cell(cell)
+    for cell, draw in [(cell, draw_tee) for cell in TEE_CELLS] + [(cell, draw_pi) for cell in PI_CELLS]:
+        bbox = draw(cell)
         print(f"{cell}: {bbox.width() / 1000:.2f} x {bbox.height() / 1000:.2f} um -> build/gds/{cell}.gds")
 
 
