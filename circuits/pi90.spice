@@ -27,11 +27,4 @@ xr_lp_out gate_lp_out bit vss rppd w=0.5u l=10u
 xinv_n bit_n bit vss vss sg13_lv_nmos w=3u l=0.13u                          ; a twentieth of the two high-pass gates it drives
 xinv_p bit_n bit vdd vdd sg13_lv_pmos w=6u l=0.13u                          ; twice the nmos for even edges
 
-* WIRE LOAD ESTIMATE
-cw_in in vss 2f
-cw_out out vss 2f
-cw_hp_a hp_a vss 2f
-cw_hp_b hp_b vss 2f
-cw_lp_a lp_a vss 2f
-cw_lp_b lp_b vss 2f
 .ends pi90
