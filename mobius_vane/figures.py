@@ -218,14 +218,17 @@ def stage_figures(frequency, s_state0, s_state1, nominal):
 
     step = float(wrap_180(np.degrees(np.angle(s21[0] * np.conj(s21[1])))))
     loss = -magnitude_db(s21)
+    input_loss = least_return_loss(frequency, states[:, :, 0, 0])[0]
+    output_loss = least_return_loss(frequency, states[:, :, 1, 1])[0]
     return {
         "phase_step_deg": step,
         "phase_step_error_deg": float(wrap_180(step - nominal)),
         "loss_state0_db": float(loss[0]),
         "loss_state1_db": float(loss[1]),
         "loss_difference_db": float(abs(loss[1] - loss[0])),
-        "input_return_loss_db": least_return_loss(frequency, states[:, :, 0, 0])[0],
-        "output_return_loss_db": least_return_loss(frequency, states[:, :, 1, 1])[0],
+        "input_return_loss_db": input_loss,
+        "output_return_loss_db": output_loss,
+        "return_loss_db": min(input_loss, output_loss),
     }
 
 

@@ -279,6 +279,63 @@ def test_stage_losses_both_orders(losses):
     assert figures["input_return_loss_db"] == pytest.approx(-20 * np.log10(0.05), abs=1e-12)
 
 
+# The bench's grid is 57 to 64 GHz; this one reaches half a step past each edge.
+WIDE_GRID = 56.5e9 + 0.5e9 * np.arange(17)
+
+
+def reflecting_stage(grid, worst):
+    """Both states at 26 dB return loss, except the points in worst: (state, port, GHz, |S|)."""
+    s = stage_s(90.0, (4.0, 4.5), grid)
+    for state, port, frequency, magnitude in worst:
+        point = frequency_index(grid, frequency * 1e9)
+        s[state, point, port, port] = magnitude * np.exp(0.7j)
+    return s
+
+
+@pytest.mark.parametrize("state, port", [(0, 0), (1, 0), (0, 1), (1, 1)])
+def test_stage_return_loss_takes_either_port_and_state(state, port):
+    s = reflecting_stage(GRID, [(state, port, 60.5, 0.2)])
+    figures = stage_figures(GRID, s[0], s[1], 90.0)
+    assert figures["return_loss_db"] == pytest.approx(-20 * np.log10(0.2), abs=1e-9)
+    other = "output_return_loss_db" if port == 0 else "input_return_loss_db"
+    assert figures[other] == pytest.approx(-20 * np.log10(0.05), abs=1e-9)
+
+
+def test_stage_return_loss_ignores_transmission():
+    s = reflecting_stage(GRID, [])
+    s[:, :, 0, 1] = 0.9
+    s[:, :, 1, 0] = 0.9
+    figures = stage_figures(GRID, s[0], s[1], 90.0)
+    assert figures["return_loss_db"] == pytest.approx(-20 * np.log10(0.05), abs=1e-9)
+
+
+@pytest.mark.parametrize("edge", [57.0, 64.0])
+def test_stage_return_loss_counts_both_band_edges(edge):
+    s = reflecting_stage(WIDE_GRID, [(1, 1, edge, 0.3)])
+    figures = stage_figures(WIDE_GRID, s[0], s[1], 90.0)
+    assert figures["return_loss_db"] == pytest.approx(-20 * np.log10(0.3), abs=1e-9)
+
+
+def test_stage_return_loss_leaves_out_points_past_the_band():
+    s = reflecting_stage(WIDE_GRID, [(0, 0, 56.5, 0.9), (1, 1, 64.5, 0.9), (0, 1, 63.5, 0.25)])
+    figures = stage_figures(WIDE_GRID, s[0], s[1], 90.0)
+    assert figures["return_loss_db"] == pytest.approx(-20 * np.log10(0.25), abs=1e-9)
+
+
+def test_stage_return_loss_needs_the_upper_edge():
+    grid = GRID[:-1]
+    s = stage_s(90.0, (4.0, 4.5), grid)
+    with pytest.raises(MeasurementError, match="6.4e\\+10"):
+        stage_figures(grid, s[0], s[1], 90.0)
+
+
+def test_stage_return_loss_fails_on_nan():
+    s = reflecting_stage(GRID, [])
+    s[1, 3, 1, 1] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        stage_figures(GRID, s[0], s[1], 90.0)
+
+
 def test_stage_shapes_must_match():
     s = stage_s(45.0, (1.0, 1.5))
     with pytest.raises(MeasurementError, match="shape"):

@@ -23,7 +23,7 @@ CHAIN_NAMES = [
 ]
 STAGE_NAMES = [
     "phase_step_deg", "phase_step_error_deg", "loss_state0_db", "loss_state1_db", "loss_difference_db",
-    "input_return_loss_db", "output_return_loss_db",
+    "input_return_loss_db", "output_return_loss_db", "return_loss_db",
 ]
 
 
@@ -206,9 +206,9 @@ def test_chain_report_on_stage_folder_fails(capsys):
 # STAGE REPORT
 
 STAGE_EXPECTED = {
-    "stage_bit2": (45.0, [46.5, 1.5, 1.2, 1.9, 0.7, 11.0, 10.5]),
-    "stage_bit4": (180.0, [-179.0, 1.0, 2.6, 2.1, 0.5, 9.5, 9.0]),
-    "stage_bit0_leading": (11.25, [-11.25, -22.5, 0.9, 1.0, 0.1, 14.0, 15.0]),
+    "stage_bit2": (45.0, [46.5, 1.5, 1.2, 1.9, 0.7, 11.0, 10.5, 10.5]),
+    "stage_bit4": (180.0, [-179.0, 1.0, 2.6, 2.1, 0.5, 9.5, 9.0, 9.0]),
+    "stage_bit0_leading": (11.25, [-11.25, -22.5, 0.9, 1.0, 0.1, 14.0, 15.0, 14.0]),
 }
 
 
