@@ -21,10 +21,10 @@ stages into an artificial 50 ohm line. Switches are sg13_lv_nmos with rppd
 gate resistors, each bit has its own CMOS inverter, and the inductors are
 lumped models with a Q of 10 at 60 GHz.
 
-The drawn core is the three T stages with their switches, gate resistors,
-shunt caps and bit inverters. It is drawn by a klayout.db script from the
-kit's PCells, and every bench of the sign-off simulates it from its extracted
-layout. The pi stages and the inductors stay schematic.
+Every stage is drawn, with its switches, gate resistors, caps, bleeds and
+bit inverter, by a klayout.db script from the kit's PCells, and every bench of
+the sign-off simulates the five leaves from their extracted layout. The
+inductors stay lumped models outside the drawn cells.
 
 Every RF switch is simulated with the kit's RF card (`rfmode=1`), which puts
 the source and drain junctions behind the substrate resistance. The
@@ -56,6 +56,15 @@ State 10110 is 180 + 45 + 22.5 = 247.5 degrees behind state 00000.
 | bit0 | tee11 | bypass | low-pass T |
 
 ## Results
+
+The pi stages are now drawn as well, and the element values have not yet been
+trimmed against them. The fully drawn chain at tt gives 14.60 degrees RMS
+phase error, 0.37 dB RMS gain error, 22.72 dB worst loss, 8.51 and 9.62 dB
+input and output return loss and 30 ordered steps, the pi90 step being 21.0
+degrees short (`signoff sim signoff/mobius_vane.toml chain --corner tt
+--samples 0 -j 1`, 2026-12-21 01:14 UTC, revision d4f05e5, all five leaves
+extracted, RF card). The phase and function rows miss until the chain is
+retrimmed, and the tables below describe the chain with schematic pi stages.
 
 The figures below come from `signoff run signoff/mobius_vane.toml` of
 2026-12-20 22:39 UTC on revision a81d4d7, with the T stages simulated
@@ -200,18 +209,41 @@ on state 00000.
 
 ## Layout
 
-Each T stage is its own cell, drawn by `make gds` into `build/gds/`. The
+Each stage is its own cell, drawn by `make gds` into `build/gds/`. The
 device sizes are read from the leaf's SPICE file. Every switch sits in its own
-substrate-tap ring, the bypass switch is symmetric from `in` to `out` apart
-from its single gate contact, and the RF rails are bare Metal1 with TopMetal1
-pads. DRC has zero errors and LVS matches (`signoff run
-signoff/tee_core.toml`).
+substrate-tap ring, every series switch is symmetric from one RF terminal to
+the other apart from its single gate contact, and the RF rails are bare Metal1
+with TopMetal1 pads. DRC has zero errors and LVS matches (`signoff run
+signoff/tee_core.toml` and `signoff run signoff/pi_core.toml`).
 
-| cell | area (um2) |
-|---|---|
-| tee45 | 1126.5 |
-| tee11 | 1434.0 |
-| tee22 | 1565.0 |
+In a pi cell the two input switches are stacked on the left and the two
+output switches on the right, the input pair drawn mirrored so that all four
+gates face the gap between them. That gap holds the four gate resistors and
+the two control trunks. One TopMetal1 strip joins the facing collectors of
+`in`, and one those of `out`. The high-pass cap sits above the gap, each
+low-pass cap below its switch, and each bleed beside the outer side of its
+column.
+
+| cell | size (um) | area (um2) |
+|---|---|---|
+| pi180 | 37.90 x 55.30 | 2095.9 |
+| tee45 | 27.29 x 41.28 | 1126.5 |
+| tee11 | 35.45 x 40.45 | 1434.0 |
+| tee22 | 38.51 x 40.64 | 1565.0 |
+| pi90 | 35.08 x 53.22 | 1867.0 |
+
+The pi areas come from `signoff run signoff/pi_core.toml -j 2` of 2026-12-21
+01:12 UTC on revision d4f05e5, the T areas from the tee_core sign-off, and
+the sizes from `make gds`.
+
+The same run holds each pi stage alone in its wrapper between 50 ohm ports to
+at least 8 dB return loss, the least of either port over 57 to 64 GHz and
+both states (extracted, RF card):
+
+| stage | tt | ss | ss_hot | ff |
+|---|---|---|---|---|
+| pi180 (dB) | 9.33 | 8.56 | 8.59 | 9.81 |
+| pi90 (dB) | 8.98 | 9.19 | 9.11 | 8.74 |
 
 ## Use
 
@@ -229,7 +261,7 @@ make test
 | `make sparams STATE=10110 CORNER=ss` | Touchstone file of that state in `build/sparams/`, S21 at 60 GHz printed |
 | `make phase-error VIEW=extracted CORNER=tt` | 32-state table of phase and gain error at a corner (`VIEW=schematic` for the schematic T stages) |
 | `make stage STAGE=tee45 CORNER=tt` | one stage wrapper between 50 ohm ports, both states |
-| `make gds` | the three T cells in `build/gds/` |
+| `make gds` | the five stage cells in `build/gds/` |
 | `make mc VDD=1.08 TEMP=-20` | the chain's 40 fixed-seed mismatch samples at ss and that supply and temperature; prints how many are within 8 degrees RMS phase error and the worst |
 | `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, outside CI; writes `doc/crossings.md` |
 | `make model-check` | Verilator lint, then the model's self-checking testbench on its known answers and damaged files |
@@ -254,21 +286,29 @@ a half of one core at each corner.
 The project needs the `signoff` tool on the PATH. It runs the benches at every
 corner and with mismatch, holds each figure to the specification's limit and
 plants the faults listed in the configuration. Only a last line of
-SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS
-(2026-12-20): `signoff/mobius_vane.toml`, every row of the specification with
-the model bench and two planted circuit faults (a shared gate net in pi180,
-caught by `function_typical`, and bit0 and bit1 crossed in the top cell,
-caught by `model_agreement`), and `signoff/tee_core.toml`, the drawn core with
-its DRC, LVS, return-loss row and planted layout fault. CI prints
-`signoff/pending`, which holds one `tool:` item on how signoff labels the
-view of its rows.
+SIGNOFF PASS is signed off. There are three configurations:
+
+- `signoff/mobius_vane.toml`, every row of the specification with the model
+  bench and two planted circuit faults (a shared gate net in pi180, caught by
+  `function_typical`, and bit0 and bit1 crossed in the top cell, caught by
+  `model_agreement`). It ended SIGNOFF PASS on 2026-12-20 with schematic pi
+  stages. With the pi stages drawn the chain misses its phase and function
+  rows until it is retrimmed (see Results).
+- `signoff/tee_core.toml`, the three T stages with their DRC, LVS,
+  return-loss row and planted layout fault. SIGNOFF PASS on 2026-12-20.
+- `signoff/pi_core.toml`, pi180 and pi90 with their DRC, LVS and each stage's
+  own return loss in its wrapper. SIGNOFF PASS (2026-12-21 01:12 UTC,
+  revision d4f05e5, `-j 2`).
+
+CI prints `signoff/pending`, which holds one `tool:` item on how signoff
+labels the view of its rows.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: the five leaf stages, the lumped inductor, and the stage wrappers with the top cell |
-| `layout/` | the klayout.db script that draws the T core, and its picture for the datasheet |
+| `layout/` | the klayout.db script that draws the five stage cells, and the T core's picture for the datasheet |
 | `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
 | `records/` | the configuration of the recorded compression runs |

@@ -189,6 +189,48 @@ the same bench on a scratch configuration whose extracted netlists had
   to 15.2 fF, so the rails are bare Metal1 and TopMetal1 is used only at the
   pads.
 
+## Layout traps of the pi stages
+
+- The TopMetal1 strips that join the two `in` collectors, and the two `out`
+  collectors, first ended flush with the collector bars, so their TopVia1
+  arrays lacked the 0.42 um enclosure (TV1.d). Every strip and pad now
+  reaches 0.42 um past the bar it lands on.
+- The high-pass collectors of pi90 are short (three fingers a half), and a
+  pad at each end left 1 um of TopMetal1 space against 1.64 um (TM1.b). The
+  `hp_a` and `hp_b` pads now sit only at the inner ends, where the high-pass
+  cap is joined anyway.
+- Control trunks jogged across the bit inverter met its own Metal2 tracks
+  (M2.b). The driver is now placed so that its `bit` and `bit_n` points lie in
+  the gap, and each trunk rises straight from them.
+
+## The drawn pi stages lost their match
+
+With the pi stages drawn and extracted, and the element values unchanged,
+each stage alone in its wrapper fell from about 20 dB to about 9 dB return
+loss, and the pi90 step fell from 87 to 65 degrees (`stage_pi180` and
+`stage_pi90` at tt, `signoff sim signoff/pi_core.toml`, RF card, 2026-12-21):
+
+| view | pi180 step (deg) | pi180 loss, state 0 / 1 (dB) | pi180 return loss (dB) | pi90 step (deg) | pi90 loss, state 0 / 1 (dB) | pi90 return loss (dB) |
+|---|---|---|---|---|---|---|
+| schematic, no wire estimate | 179.42 | 4.38 / 4.38 | 20.53 | 87.23 | 5.29 / 4.69 | 17.79 |
+| extracted | 176.69 | 6.89 / 6.94 | 9.33 | 64.83 | 7.02 / 7.33 | 8.98 |
+| extracted without its wire capacitance | 175.80 | 6.54 / 6.62 | 11.81 | 72.90 | 6.53 / 5.30 | 13.00 |
+
+The last row is a scratch rerun of the sign-off's own tt decks with every
+extracted wire capacitor removed from the cell netlist.
+
+- Cause: mostly the finger-by-finger split of the extracted switches, which
+  adds about 2 dB of loss and most of the pi90 step error, as it did for the
+  T stages. The drawn metal adds the rest: 5.5 fF across each high-pass
+  switch and 5.6 fF across each low-pass switch of pi180 (3.6 and 5.0 fF in
+  pi90), nearly all of it the interleaved source and drain rails of the
+  device, and 3 to 4 fF from each RF pin to `vss`.
+- Fix: none in the layout, which already keeps the rails on bare Metal1 with
+  short TopMetal1 strips. Both stages still meet the 8 dB row at every corner
+  (`signoff run signoff/pi_core.toml`), but the fully drawn chain misses its
+  phase and function rows at tt, so the wrapper inductors and caps must be
+  retrimmed on the drawn chain.
+
 ## Bit inverters sized for their gates
 
 The first cut's bit inverters were 1 um and 2 um in every stage and were
