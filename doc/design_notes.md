@@ -208,7 +208,9 @@ the same bench on a scratch configuration whose extracted netlists had
 With the pi stages drawn and extracted, and the element values unchanged,
 each stage alone in its wrapper fell from about 20 dB to about 9 dB return
 loss, and the pi90 step fell from 87 to 65 degrees (`stage_pi180` and
-`stage_pi90` at tt, `signoff sim signoff/pi_core.toml`, RF card, 2026-12-21):
+`stage_pi90` at tt, RF card, 2026-12-21). The extracted row comes from
+`signoff run signoff/pi_core.toml -j 2` and the schematic row from `signoff
+sim signoff/pi_core.toml stage_pi180 stage_pi90 --corner tt --schematic`.
 
 | view | pi180 step (deg) | pi180 loss, state 0 / 1 (dB) | pi180 return loss (dB) | pi90 step (deg) | pi90 loss, state 0 / 1 (dB) | pi90 return loss (dB) |
 |---|---|---|---|---|---|---|
@@ -223,8 +225,8 @@ extracted wire capacitor removed from the cell netlist.
   adds about 2 dB of loss and most of the pi90 step error, as it did for the
   T stages. The drawn metal adds the rest: 5.5 fF across each high-pass
   switch and 5.6 fF across each low-pass switch of pi180 (3.6 and 5.0 fF in
-  pi90), nearly all of it the interleaved source and drain rails of the
-  device, and 3 to 4 fF from each RF pin to `vss`.
+  pi90), and 3 to 4 fF from each RF pin to `vss` (`signoff extract
+  signoff/pi_core.toml`).
 - Fix: none in the layout, which already keeps the rails on bare Metal1 with
   short TopMetal1 strips. Both stages still meet the 8 dB row at every corner
   (`signoff run signoff/pi_core.toml`), but the fully drawn chain misses its
