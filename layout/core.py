@@ -42,6 +42,7 @@ RING = 1.0          # width of a substrate-tap ring
 RING_GAP = 1.0      # clear space inside a ring
 SPACE = 2.0         # between blocks
 ROW_SPACE = 1.0     # between the tap rings of two stacked switches
+PI_GAP = 9.8        # between the pi columns: two gate resistors and two trunks
 
 
 def snap(value):
@@ -437,13 +438,13 @@ def new_driver(layout, cell, devices):
     return block, draw_inverter(Canvas(layout, block), inverter_n, inverter_p)
 
 
-def drop_driver(canvas, block, driver, offset):
-    """Place the driver cell moved down by offset and label bit, vdd and vss on it."""
-    canvas.cell.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Point(0, dbu(offset)))))
-    bit = (driver["bit"][0], driver["bit"][1] + offset)
-    bit_n = (driver["bit_n"][0], driver["bit_n"][1] + offset)
-    supply = (driver["supply"][0], driver["supply"][1] + offset)
-    ground = (driver["ground"][0], driver["ground"][1] + offset)
+def drop_driver(canvas, block, driver, offset, shift=0.0):
+    """Place the driver cell moved down by offset and across by shift, and label bit, vdd and vss on it."""
+    canvas.cell.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Point(dbu(shift), dbu(offset)))))
+    bit = (driver["bit"][0] + shift, driver["bit"][1] + offset)
+    bit_n = (driver["bit_n"][0] + shift, driver["bit_n"][1] + offset)
+    supply = (driver["supply"][0] + shift, driver["supply"][1] + offset)
+    ground = (driver["ground"][0] + shift, driver["ground"][1] + offset)
     canvas.pin("Metal1", "bit", bit[0] - 0.2, bit[1] - 0.2, bit[0] + 0.2, bit[1] + 0.2)
     canvas.pin("Metal1", "vdd", supply[0] - 0.4, supply[1] - 0.3, supply[0] + 0.4, supply[1] + 0.3)
     canvas.pin("Metal1", "vss", ground[0] + 0.1, ground[1] - 0.3, ground[0] + 0.9, ground[1] + 0.3)
@@ -610,11 +611,10 @@ def draw_pi(cell):
     lp_height = RING + RING_GAP + BUS + 0.5 + max(sizes["xlp_in"]["finger"], sizes["xlp_out"]["finger"]) \
         + 0.18 + POLY_BAR + 0.5 + BUS + RING_GAP + RING
     hp_y = snap(lp_height + ROW_SPACE)
-    gap = 9.8
     column_a = 0.0
     hp_in = place_switch(canvas, f"{cell}_hp_in", sizes["xhp_in"], column_a, hp_y, "hp_a", "in", True)
     lp_in = place_switch(canvas, f"{cell}_lp_in", sizes["xlp_in"], column_a, 0.0, "in", "lp_a", True)
-    column_b = column_a + gap
+    column_b = column_a + PI_GAP
     hp_out = place_switch(canvas, f"{cell}_hp_out", sizes["xhp_out"], column_b, hp_y, "hp_b", "out", False)
     lp_out = place_switch(canvas, f"{cell}_lp_out", sizes["xlp_out"], column_b, 0.0, "out", "lp_b", False)
     outer_a = min(hp_in["box"][0], lp_in["box"][0])
@@ -670,7 +670,6 @@ def draw_pi(cell):
     # Each shunt cap sits below its switch with its top plate on the collector's
     # TopMetal1 strap. The bleed runs up beside the outer side of its column,
     # lp_a end low, and its vss end lands on the upper ring of the column.
-    vss_bus = None
     lp_plates, cap_bottoms = [], []
     for switch, size, bleed, outer in ((lp_in, lp_caps[0], bleeds[0], "left"), (lp_out, lp_caps[1], bleeds[1], "right")):
         variant = canvas.pcell("cmim", {"w": f"{size['w']:.3f}u", "l": f"{size['l']:.3f}u"})
@@ -728,19 +727,16 @@ def draw_pi(cell):
         raise RuntimeError(f"{cell}: the high-pass gate resistors reach the low-pass gates")
 
     # DRIVER AND GROUND
-    # the driver sits under the gap, below the low-pass resistor ends and caps
+    # The driver sits under the gap, below the low-pass resistor ends, with its
+    # bit and bit_n points centred in the gap as the two trunks. It drops below
+    # the low-pass caps too if it is wider than the room between them.
+    shift_x = snap(centre_x - (driver["bit"][0] + driver["bit_n"][0]) / 2)
+    driver_span = (shift_x + driver["ground"][0], shift_x + driver["right"])
     drop = min(ends["lp_in"][1], ends["lp_out"][1]) - 1.5
     for left, bottom, right in cap_bottoms:
-        if left < centre_x + 5.0 and right > centre_x - 5.0:
+        if left < driver_span[1] and right > driver_span[0]:
             drop = min(drop, bottom - SPACE)
-    # the driver's bit and bit_n points become the two trunks, centred in the gap
-    shift_x = snap(centre_x - (driver["bit"][0] + driver["bit_n"][0]) / 2)
-    offset = drop - driver["top"]
-    driven = layout.create_cell(f"{cell}_driver_placed")
-    driven.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Point(dbu(shift_x), 0))))
-    moved = {key: ((value[0] + shift_x, value[1]) if isinstance(value, tuple) else value)
-             for key, value in driver.items()}
-    placed = drop_driver(canvas, driven, moved, offset)
+    placed = drop_driver(canvas, block, driver, drop - driver["top"], shift_x)
 
     # vss bus under the whole cell joins the driver, both columns and the low-pass caps
     ground_x, ground_y = placed["ground"]
