@@ -337,6 +337,29 @@ def place_resistor(canvas, size, x, y, up, draw=True):
     return far_centre
 
 
+def place_cap(canvas, size, centre_x, edge_y, above):
+    """A cmim centred on centre_x with its outline starting at edge_y, going up (above) or down.
+
+    Returns its outline and its top plate, both in um.
+    """
+    variant = canvas.pcell("cmim", {"w": f"{size['w']:.3f}u", "l": f"{size['l']:.3f}u"})
+    box = variant.bbox()
+    x = snap(centre_x - (box.left + box.right) / 2000)
+    y = snap(edge_y - box.bottom / 1000) if above else snap(edge_y - box.top / 1000)
+    canvas.place(variant, x, y)
+    outline = (x + box.left / 1000, y + box.bottom / 1000, x + box.right / 1000, y + box.top / 1000)
+    plate = canvas.shapes_of(variant, "TopMetal1")[0]
+    plate = (x + plate[0], y + plate[1], x + plate[2], y + plate[3])
+
+    # the PCell draws the top plate narrower than TopMetal1 allows below about 2.4 um
+    centre = ((plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
+    half_x = max(plate[2] - plate[0], 1.7) / 2
+    half_y = max(plate[3] - plate[1], 1.7) / 2
+    plate = (centre[0] - half_x, centre[1] - half_y, centre[0] + half_x, centre[1] + half_y)
+    canvas.box("TopMetal1", *plate)
+    return outline, plate
+
+
 # DRIVER
 
 def inverter_device(canvas, kind, size, x, y, source_to, drain_to):
@@ -483,24 +506,10 @@ def draw_tee(cell):
     canvas.collector(span[0], span[1], upper)
 
     # shunt cap above the shunt switch, bottom plate on the tank collector
-    cap_variant = canvas.pcell("cmim", {"w": f"{cap['w']:.3f}u", "l": f"{cap['l']:.3f}u"})
-    cap_box = cap_variant.bbox()
-    cap_x = (span[0] + span[1]) / 2 - (cap_box.left + cap_box.right) / 2000
-    cap_y = box[3] + SPACE - cap_box.bottom / 1000
-    canvas.place(cap_variant, cap_x, cap_y)
     tank_x = (span[0] + span[1]) / 2
-    cap_bottom = cap_y + cap_box.bottom / 1000
-    canvas.box("Metal5", tank_x - 0.5, upper[0], tank_x + 0.5, cap_bottom + 0.5)
-    plate = canvas.shapes_of(cap_variant, "TopMetal1")[0]
-    plate = (cap_x + plate[0], cap_y + plate[1], cap_x + plate[2], cap_y + plate[3])
-
-    # the PCell draws the top plate narrower than TopMetal1 allows below about 2.4 um
-    centre = ((plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
-    half_x = max(plate[2] - plate[0], 1.7) / 2
-    half_y = max(plate[3] - plate[1], 1.7) / 2
-    plate = (centre[0] - half_x, centre[1] - half_y, centre[0] + half_x, centre[1] + half_y)
-    canvas.box("TopMetal1", *plate)
-    cap_top = cap_y + cap_box.top / 1000
+    outline, plate = place_cap(canvas, cap, tank_x, box[3] + SPACE, above=True)
+    canvas.box("Metal5", tank_x - 0.5, upper[0], tank_x + 0.5, outline[1] + 0.5)
+    cap_top = outline[3]
 
     # bypass switch above the cap
     bypass_y = cap_top + SPACE + 1.0
@@ -644,17 +653,9 @@ def draw_pi(cell):
     # above the gap, top plate (hp_a) on TopMetal1 from the inner end of the
     # input switch's collector, bottom plate (hp_b) on Metal5 from the output's.
     # The pads of both sit at those inner ends.
-    cap_variant = canvas.pcell("cmim", {"w": f"{hp_cap['w']:.3f}u", "l": f"{hp_cap['l']:.3f}u"})
-    cap_box = cap_variant.bbox()
     ring_top = max(hp_in["box"][3], hp_out["box"][3])
     centre_x = (hp_in["box"][2] + hp_out["box"][0]) / 2
-    cap_x = snap(centre_x - (cap_box.left + cap_box.right) / 2000)
-    cap_y = snap(ring_top + SPACE - cap_box.bottom / 1000)
-    canvas.place(cap_variant, cap_x, cap_y)
-    plate = canvas.shapes_of(cap_variant, "TopMetal1")[0]
-    plate = (cap_x + plate[0], cap_y + plate[1], cap_x + plate[2], cap_y + plate[3])
-    bottom_plate = (cap_x + cap_box.left / 1000, cap_y + cap_box.bottom / 1000,
-                    cap_x + cap_box.right / 1000, cap_y + cap_box.top / 1000)
+    bottom_plate, plate = place_cap(canvas, hp_cap, centre_x, ring_top + SPACE, above=True)
     inner_a = hp_in["span"][1]
     hp_a_pad = (inner_a - PAD, hp_in["upper_bar"][0] - above, inner_a, hp_in["upper_bar"][1] + above)
     canvas.collector(*hp_in["span"], hp_in["upper_bar"], hp_a_pad)
@@ -672,24 +673,12 @@ def draw_pi(cell):
     # lp_a end low, and its vss end lands on the upper ring of the column.
     lp_plates, cap_bottoms = [], []
     for switch, size, bleed, outer in ((lp_in, lp_caps[0], bleeds[0], "left"), (lp_out, lp_caps[1], bleeds[1], "right")):
-        variant = canvas.pcell("cmim", {"w": f"{size['w']:.3f}u", "l": f"{size['l']:.3f}u"})
-        box = variant.bbox()
         centre = (switch["span"][0] + switch["span"][1]) / 2
-        x = snap(centre - (box.left + box.right) / 2000)
-        y = snap(switch["box"][1] - SPACE - box.top / 1000)
-        canvas.place(variant, x, y)
-        top_plate = canvas.shapes_of(variant, "TopMetal1")[0]
-        top_plate = (x + top_plate[0], y + top_plate[1], x + top_plate[2], y + top_plate[3])
-        middle = ((top_plate[0] + top_plate[2]) / 2, (top_plate[1] + top_plate[3]) / 2)
-        half_x = max(top_plate[2] - top_plate[0], 1.7) / 2
-        half_y = max(top_plate[3] - top_plate[1], 1.7) / 2
-        top_plate = (middle[0] - half_x, middle[1] - half_y, middle[0] + half_x, middle[1] + half_y)
-        canvas.box("TopMetal1", *top_plate)
+        outline, top_plate = place_cap(canvas, size, centre, switch["box"][1] - SPACE, above=False)
         lp_plates.append(top_plate)
         strap = (centre - PAD / 2, top_plate[3] - 0.5, centre + PAD / 2, switch["lower_bar"][1] + above)
         canvas.collector(*switch["span"], switch["lower_bar"], strap)
-        plate_bottom = y + box.bottom / 1000
-        cap_bottoms.append((x + box.left / 1000, plate_bottom, x + box.right / 1000))
+        cap_bottoms.append((outline[0], outline[1], outline[2]))
 
         bar_y = (switch["lower_bar"][0] + switch["lower_bar"][1]) / 2
         if outer == "left":
@@ -758,7 +747,7 @@ def draw_pi(cell):
         if abs(ends[names[1]][1] - level) > 1e-6:
             raise RuntimeError(f"{cell}: the ends of {names[0]} and {names[1]} are not level")
         if not resistor_a + 0.6 < point[0] < resistor_b - 0.6:
-            raise RuntimeError(f"{cell}: the {names[0][:2]} trunk at x = {point[0]:.2f} meets a gate resistor")
+            raise RuntimeError(f"{cell}: the trunk at x = {point[0]:.2f} meets a gate resistor")
         canvas.wire("Metal2", [point, (point[0], level)])
         canvas.stack("Metal2", "Metal3", point[0] - 0.25, level - 0.25, point[0] + 0.25, level + 0.25)
         canvas.wire("Metal3", [ends[names[0]], ends[names[1]]])
