@@ -1,4 +1,4 @@
-Mobius-Vane input compression at 60 GHz in the state with the largest off switch swing
+Mobius-Vane input compression at 60 GHz in the state with the largest combined off switch swing
 .include circuits/mobius_vane.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -34,11 +34,16 @@ xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 vdd vss mobius_vane
 .param sweep_state = -1
 .csparam forced_state = {sweep_state}
 
+* A power_sweep of 0 stops after the search, for make compression-rank.
+.param power_sweep = 1
+.csparam run_sweep = {power_sweep}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo frequency_hz 60e9 > sweep.txt
+echo combined_swing_power 4 > ranking.txt
 set forced = "$&forced_state"
 
 save vdd
@@ -80,6 +85,11 @@ set bits = ( $bits 3 3 3 3 )
 set on_levels = ( $on_levels 0 0 1 1 )
 
 * SMALL SIGNAL SEARCH
+* The states are ranked by the fourth root of the sum of the fourth powers of
+* the off switch swings, not by the largest one. Near the 1 dB point each off
+* switch that turns on costs gain roughly as the fourth power of its swing, and
+* the losses of the switches add. In the states with bit2 set the output off
+* switch of pi180 swings about 15% more, which the largest swing alone misses.
 set swing_worst = -1
 foreach b4 0 1
  foreach b3 0 1
@@ -95,7 +105,8 @@ foreach b4 0 1
       ac lin 1 60g 60g
 
       set levels = ( $b0 $b1 $b2 $b3 $b4 )
-      let swing = 0
+      let swing_sum = 0
+      let largest = 0
       let index = 0
       repeat $#gates
        let index = index + 1
@@ -107,19 +118,24 @@ foreach b4 0 1
        if $level ne $on_levels[$&index]
         let gate_drain = mag(v($gate) - v($drain))
         let gate_source = mag(v($gate) - v($source))
-        if gate_drain gt swing
-         let swing = gate_drain
-        end
+        let swing = gate_drain
         if gate_source gt swing
          let swing = gate_source
+        end
+        let swing_sum = swing_sum + swing^4
+        if swing gt largest
+         let largest = swing
         end
        end
       end
 
-      if swing gt $swing_worst
-       let state = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
-       let gain_db = db(v(rf_out))
-       set swing_worst = "$&swing"
+      let combined = swing_sum^0.25
+      let state = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
+      let gain_db = db(v(rf_out))
+      echo state $&state $&combined $&largest $&gain_db >> ranking.txt
+      if combined gt $swing_worst
+       set swing_worst = "$&combined"
+       set largest_worst = "$&largest"
        set state_worst = "$&state"
        set gain_worst = "$&gain_db"
        set levels_worst = ( $b4 $b3 $b2 $b1 $b0 )
@@ -132,12 +148,17 @@ foreach b4 0 1
  end
 end
 
-echo off_swing_state = $state_worst
-echo off_swing_ratio = $swing_worst
+echo search_state = $state_worst
+echo combined_swing = $swing_worst
+echo largest_swing = $largest_worst
 echo ac_gain_db = $gain_worst
 echo state $state_worst >> sweep.txt
 echo ac_gain_db $gain_worst >> sweep.txt
 echo resolution_db 1 >> sweep.txt
+
+if $&run_sweep eq 0
+ quit 0
+end
 
 * POWER SWEEP
 * Each run is 32 periods and the report fits the last 16. Runs of 96 periods

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .compression_ranking import RankingError, check_pick, ranked, read_ranking
+
 REFERENCE_OHM = 50.0
 COLUMNS = ["time", "v(source_in)", "v(rf_out)"]
 HARMONICS = 5
@@ -13,6 +15,7 @@ MIN_WINDOW_PERIODS = 2
 POWER_TOLERANCE_DB = 0.1
 AC_TOLERANCE_DB = 0.5
 COMPRESSION_DB = 1.0
+RANKS_PRINTED = 8
 
 
 class ReportError(Exception):
@@ -170,8 +173,19 @@ def input_p1db(input_dbm, gain_db):
     return None
 
 
+def search(folder, state):
+    """The search's ranking, checked against the state that the deck swept."""
+    try:
+        entries = read_ranking(folder / "ranking.txt")
+        check_pick(entries, state)
+    except RankingError as error:
+        raise ReportError(str(error)) from None
+    return ranked(entries)
+
+
 def report(folder):
     sweep = read_sweep(folder)
+    ranking = search(folder, sweep["state"])
     input_dbm, gain_db = measure(folder, sweep)
 
     small_signal = gain_db[0]
@@ -180,6 +194,10 @@ def report(folder):
                           f"against {sweep['ac_gain_db']:.2f} dB from AC")
     print(f"compression_state = {sweep['state']}")
     print(f"small_signal_gain_db = {small_signal:.4f}")
+    if len(ranking) > 1:
+        for rank, (state, combined, _, _) in enumerate(ranking[:RANKS_PRINTED], start=1):
+            print(f"rank_{rank}_state = {state}")
+            print(f"rank_{rank}_combined_swing = {combined:.4f}")
 
     found = input_p1db(input_dbm, gain_db)
     if found is None:

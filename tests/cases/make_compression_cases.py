@@ -75,7 +75,7 @@ def interpolated_p1db_dbm(powers):
 def write_case(name, powers, compress=True, source_scale=1.0, output_scale=1.0):
     folder = HERE / name
     folder.mkdir(exist_ok=True)
-    for old in folder.glob("sweep*"):
+    for old in [*folder.glob("sweep*"), *folder.glob("ranking.txt")]:
         old.unlink()
 
     time = np.arange(PERIODS * SAMPLES_PER_PERIOD + 1) / (SAMPLES_PER_PERIOD * FREQUENCY)
@@ -100,7 +100,19 @@ def write_case(name, powers, compress=True, source_scale=1.0, output_scale=1.0):
         lines.append(f"point {power:g} {file_name}")
     lines.append(f"points {len(powers)}")
     (folder / "sweep.txt").write_text("\n".join(lines) + "\n")
+    (folder / "ranking.txt").write_text("\n".join(ranking_lines()) + "\n")
     return folder
+
+
+def ranking_lines():
+    """A search over all states that puts STATE on top."""
+    lines = ["combined_swing_power 4"]
+    for state in range(32):
+        largest = 0.6 - 0.01 * abs(state - STATE)
+        other = 0.4 + 0.002 * state
+        combined = (largest ** 4 + other ** 4) ** 0.25
+        lines.append(f"state {state} {combined:.6g} {largest:.6g} {GAIN_DB - 0.05 * state:.6g}")
+    return lines
 
 
 def main():
