@@ -14,6 +14,7 @@ $(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
 endif
 
 .PHONY: deps sparams phase-error stage test pytest signoff gds crossings mc compression-sweep compression-ff \
+	compression-rank \
 	model-check budget datasheet datasheet-runs
 
 deps:
@@ -110,6 +111,22 @@ compression-ff: deps gds
 	python3 -m mobius_vane.compression_records --sweep build/compression/sweep.log \
 	  --ff build/compression/ff.log --output $(RECORDS) || status=1; \
 	exit $$status
+
+# The search alone at tt, ranking all 32 states without a power sweep. Its last
+# line is the SWEEP_STATES list of the eight worst, for example
+# make compression-sweep SWEEP_STATES=$$(make -s compression-rank | tail -n 1 | cut -d= -f2)
+SWEEP_DEFAULT := .param power_sweep = 1
+
+compression-rank: deps gds
+	@mkdir -p build/compression; \
+	test "$$(grep -cxF '$(SWEEP_DEFAULT)' benches/compression.sp)" = 1 || \
+	  { echo "benches/compression.sp must hold exactly one line '$(SWEEP_DEFAULT)'"; exit 1; }; \
+	awk -v line='$(SWEEP_DEFAULT)' '$$0 == line { print ".param power_sweep = 0"; next } { print }' \
+	  benches/compression.sp > build/compression/rank.sp; \
+	signoff sim $(RECORDS_CONFIG) compression_rank --corner tt $(VIEW_FLAG) --samples 0 -j 1 \
+	  --out build/compression/rank > build/compression/rank.log 2>&1 || \
+	  { cat build/compression/rank.log; exit 1; }; \
+	python3 -m mobius_vane.compression_ranking build/compression/rank/spec/compression_rank/tt --count 8
 
 # MISMATCH
 # 40 fixed-seed samples of the chain at the slow corner, e.g. make mc VDD=1.08 TEMP=-20
