@@ -7,6 +7,7 @@ from .crossings import NoteError, passives, read_corners, read_log
 
 STATES = 32
 STRETCH_P1DB_DBM = 5.0
+SEARCH_TOLERANCE_DB = 0.1
 SWEEP_BENCH = "compression_sweep"
 CORNER_BENCH = "compression"
 
@@ -59,17 +60,17 @@ def figure(result, name):
 
 
 def state_result(result, state):
-    """P1dB, AC gain and off swing of one forced state, or the reason of its failure."""
+    """P1dB, AC gain and off swings of one forced state, or the reason of its failure."""
     if result is None:
         return {"failure": "no result in the run's output"}
     values = {}
-    for name in ("off_swing_state", "input_p1db_dbm", "ac_gain_db", "off_swing_ratio"):
+    for name in ("search_state", "input_p1db_dbm", "ac_gain_db", "combined_swing", "largest_swing"):
         value, reason = figure(result, name)
         if reason:
             return {"failure": reason}
         values[name] = value
-    if values["off_swing_state"] != state:
-        return {"failure": f"the run swept state {values['off_swing_state']:g} instead"}
+    if values["search_state"] != state:
+        return {"failure": f"the run swept state {values['search_state']:g} instead"}
     return values
 
 
@@ -125,21 +126,22 @@ def sweep_section(run):
         raise RecordError(f"a state is asked twice in: {run.command}")
 
     results = sweep_results(run)
-    rows = {}
-    for state in range(STATES):
-        if state not in asked:
-            rows[state] = {"failure": "not in this sweep"}
-        else:
-            rows[state] = state_result(results.get(state), state)
+    unasked = [state for state in results if state not in asked]
+    if unasked:
+        raise RecordError(f"state {unasked[0]} has a result but was not asked for")
+    rows = {state: state_result(results.get(state), state) for state in sorted(asked)}
+    if len(rows) < STATES:
+        lines += [f"This sweep covers {len(rows)} of the {STATES} states.", ""]
 
-    lines += ["| state | bits | input P1dB (dBm) | AC gain (dB) | off-swing ratio |",
-              "|---|---|---|---|---|"]
+    lines += ["| state | bits | input P1dB (dBm) | AC gain (dB) | combined off swing | largest off swing |",
+              "|---|---|---|---|---|---|"]
     for state, row in rows.items():
         if "failure" in row:
-            lines.append(f"| {state} | {bits(state)} | **failed** | | |")
+            lines.append(f"| {state} | {bits(state)} | **failed** | | | |")
         else:
             lines.append(f"| {state} | {bits(state)} | {row['input_p1db_dbm']:.2f} | "
-                         f"{row['ac_gain_db']:.2f} | {row['off_swing_ratio']:.3f} |")
+                         f"{row['ac_gain_db']:.2f} | {row['combined_swing']:.4f} | "
+                         f"{row['largest_swing']:.3f} |")
     lines.append("")
 
     failures = [(state, row["failure"]) for state, row in rows.items() if "failure" in row]
@@ -150,22 +152,32 @@ def sweep_section(run):
     failed += len(failures)
 
     measured = [(row["input_p1db_dbm"], state) for state, row in rows.items() if "failure" not in row]
-    if measured:
-        p1db, worst = min(measured)
-        verdict = "meets" if p1db >= STRETCH_P1DB_DBM else "misses"
-        if failures:
-            lines.append(f"Of the {len(measured)} states with a figure, the worst is state {worst} "
-                         f"({bits(worst)}) at {p1db:.2f} dBm. Because {len(failures)} states have "
-                         f"none, the worst of all 32 states is not known.")
-        else:
-            swing = max(rows, key=lambda state: rows[state]["off_swing_ratio"])
-            lines.append(f"The worst state is {worst} ({bits(worst)}) at {p1db:.2f} dBm, which "
-                         f"{verdict} the stretch row of at least {STRETCH_P1DB_DBM:g} dBm. The "
-                         f"largest off-swing ratio, which the CI search goes by, is that of "
-                         f"state {swing} ({bits(swing)}) at {rows[swing]['input_p1db_dbm']:.2f} dBm.")
-    else:
-        lines.append("No state has a figure, so there is no worst state.")
+    if not measured:
+        lines += ["No state has a figure, so there is no worst state.", ""]
+        return lines, failed
+    p1db, worst = min(measured)
+    if failures:
+        lines.append(f"Of the {len(measured)} states with a figure, the worst is state {worst} "
+                     f"({bits(worst)}) at {p1db:.2f} dBm. Because {len(failures)} states have "
+                     f"none, the worst of the sweep is not known.")
+        lines.append("")
+        return lines, failed
+
+    verdict = "meets" if p1db >= STRETCH_P1DB_DBM else "misses"
+    scope = "of all 32 states" if len(rows) == STATES else "of this sweep"
+    lines.append(f"The worst state {scope} is {worst} ({bits(worst)}) at {p1db:.2f} dBm, which "
+                 f"{verdict} the stretch row of at least {STRETCH_P1DB_DBM:g} dBm.")
+
+    # ties in the combined swing go to the lower state, as in the deck
+    pick = min(rows, key=lambda state: (-rows[state]["combined_swing"], state))
+    above = rows[pick]["input_p1db_dbm"] - p1db
+    judged = "holds" if above <= SEARCH_TOLERANCE_DB else "fails"
+    lines.append(f"Of these states the search would sweep {pick} ({bits(pick)}), which has the "
+                 f"largest combined off swing and lies {above:.2f} dB above the worst, so the "
+                 f"search {judged} against its tolerance of {SEARCH_TOLERANCE_DB:g} dB.")
     lines.append("")
+    if judged == "fails":
+        failed += 1
     return lines, failed
 
 
@@ -186,8 +198,9 @@ def corner_section(run, corner_table):
     result = run.results.get((CORNER_BENCH, "ff"))
     lines += ["| figure | ff |", "|---|---|"]
     reasons = []
-    for name, label in (("off_swing_state", "state picked by the search"),
-                        ("off_swing_ratio", "off-swing ratio"),
+    for name, label in (("search_state", "state picked by the search"),
+                        ("combined_swing", "combined off swing"),
+                        ("largest_swing", "largest off swing"),
                         ("ac_gain_db", "AC gain (dB)"),
                         ("small_signal_gain_db", "gain at -10 dBm (dB)"),
                         ("input_p1db_dbm", "input P1dB (dBm)")):
@@ -236,11 +249,12 @@ def write_records(sweep_log, corner_log, root):
         "The compression testbench drives the phase shifter at 60 GHz from 50 ohm and",
         "steps the input power from -10 to 14 dBm in 4 dB steps, then in 1 dB steps",
         "where the gain first falls 1 dB. In CI it sweeps only the state with the",
-        "largest off-switch gate swing, found by a small-signal search. We keep the",
-        "runs that are too long for CI here, failures included:",
+        "largest combined off-switch swing, found by a small-signal search. We keep",
+        "the runs that are too long for CI here, failures included:",
         "",
-        "- every one of the 32 states at tt, each forced through `sweep_state` on a",
-        "  copy of the compression deck without its default line,",
+        "- states at tt, each forced through `sweep_state` on a copy of the",
+        "  compression deck without its default line (all 32, or the list that",
+        "  `make compression-rank` prints),",
         "- the CI testbench with its own state search at ff.",
         "",
         "Both run on the views of the sign-off. The T stages come from their extracted",
@@ -248,10 +262,14 @@ def write_records(sweep_log, corner_log, root):
         "otherwise or its summary line names the T stages as schematic. The stretch row",
         "names the schematic at typical, which is a different view.",
         "",
-        "The off-swing ratio is the largest gate-to-source or gate-to-drain swing of an",
-        "off switch per volt of incident wave, from the AC pass. The AC gain is S21 of",
-        "the state at 60 GHz. A state or run without a readable figure is marked",
-        "**failed** with its reason and counted.",
+        "The swing of an off switch is its larger gate-to-source or gate-to-drain",
+        "swing per volt of incident wave, from the AC pass. The combined off swing is",
+        "the fourth root of the sum of the fourth powers of these swings over the off",
+        "switches of the state, and the largest off swing is the largest of them. The",
+        "AC gain is S21 of the state at 60 GHz. A state or run without a readable",
+        "figure is marked **failed** with its reason and counted, and so is a sweep",
+        "in which the state with the largest combined swing lies more than",
+        f"{SEARCH_TOLERANCE_DB:g} dB above the worst state.",
         "",
         f"This file is generated by `python3 -m mobius_vane.compression_records` from the",
         f"logs `{sweep_log}` (`make compression-sweep`) and `{corner_log}`",

@@ -36,8 +36,9 @@ def sweep_log(states=range(32), worst=None, replace=None):
              "revision 1234abc", "started 2026-12-20T21:00:00Z"]
     for state in states:
         value = 3.5 if state == worst else p1db(state)
-        lines.append(f"compression_sweep tt sweep_state={state}.0: off_swing_state={state}, "
-                     f"off_swing_ratio={0.5 + 0.004 * state:.4f}, ac_gain_db={-15 - 0.05 * state:.3f}, "
+        lines.append(f"compression_sweep tt sweep_state={state}.0: search_state={state}, "
+                     f"combined_swing={0.6 + 0.004 * state:.4f}, largest_swing={0.5 + 0.004 * state:.4f}, "
+                     f"ac_gain_db={-15 - 0.05 * state:.3f}, "
                      f"compression_state={state}, small_signal_gain_db={-15 - 0.05 * state:.3f}, "
                      f"input_p1db_dbm={value:.3f}")
     lines += [SUMMARY, "finished 2026-12-20T22:00:00Z", "exit status 0"]
@@ -51,7 +52,7 @@ def sweep_log(states=range(32), worst=None, replace=None):
 FF_LOG = """$ signoff sim records.toml compression --corner ff --samples 0 -j 1 --out build/ff
 revision 1234abc
 started 2026-12-20T21:00:00Z
-compression ff: off_swing_state=24, off_swing_ratio=0.61, ac_gain_db=-16.5, compression_state=24, small_signal_gain_db=-16.51, input_p1db_dbm=9.75
+compression ff: search_state=24, combined_swing=0.7, largest_swing=0.61, ac_gain_db=-16.5, compression_state=24, small_signal_gain_db=-16.51, input_p1db_dbm=9.75
 row input_compression, met on the schematic: 9.75 dBm (at least 5) at ff; 1 value
 Not a sign-off. Schematic of sg13g2_buf_1, pi180, pi90; runs in build/ff/spec
 finished 2026-12-20T21:15:00Z
@@ -79,9 +80,11 @@ def test_clean_records_list_every_state_and_the_worst(project):
     text, failed = records(project)
 
     assert failed == 0
-    assert "| 0 | 00000 | 12.00 | -15.00 | 0.500 |" in text
-    assert "| 31 | 11111 | 8.90 | -16.55 | 0.624 |" in text
-    assert "The worst state is 31 (11111) at 8.90 dBm, which meets the stretch row" in text
+    assert "| 0 | 00000 | 12.00 | -15.00 | 0.6000 | 0.500 |" in text
+    assert "| 31 | 11111 | 8.90 | -16.55 | 0.7240 | 0.624 |" in text
+    assert "The worst state of all 32 states is 31 (11111) at 8.90 dBm, which meets the stretch row" in text
+    assert "the search would sweep 31 (11111), which has the largest combined off swing and lies 0.00 dB" in text
+    assert "search holds" in text
     assert "| **failed** |" not in text
     assert "    row input_compression, met on the schematic: 9.75 dBm (at least 5) at ff; 1 value\n" in text
     assert "| input P1dB (dBm) | 9.75 |" in text
@@ -94,8 +97,8 @@ def test_worst_state_is_found_wherever_it_lies(project, worst):
     (project / "sweep.log").write_text(sweep_log(worst=worst))
     text, failed = records(project)
 
-    assert failed == 0
-    assert f"The worst state is {worst} ({worst:05b}) at 3.50 dBm, which misses the stretch row" in text
+    assert failed == (0 if worst == 31 else 1)
+    assert f"is {worst} ({worst:05b}) at 3.50 dBm, which misses the stretch row" in text
 
 
 def test_command_line_writes_the_document(project):
@@ -107,17 +110,18 @@ def test_command_line_writes_the_document(project):
 
 def test_failed_run_is_listed_with_its_reason(project):
     log = sweep_log(replace={
-        "compression_sweep tt sweep_state=5.0: off_swing_state=5, off_swing_ratio=0.5200, ac_gain_db=-15.250, "
+        "compression_sweep tt sweep_state=5.0: search_state=5, combined_swing=0.6200, largest_swing=0.5200, "
+        "ac_gain_db=-15.250, "
         "compression_state=5, small_signal_gain_db=-15.250, input_p1db_dbm=11.500":
         "compression_sweep tt sweep_state=5.0: timed out after 45 minutes"})
     (project / "sweep.log").write_text(log)
     text, failed = records(project)
 
     assert failed == 1
-    assert "| 5 | 00101 | **failed** | | |" in text
+    assert "| 5 | 00101 | **failed** | | | |" in text
     assert "- 5 (00101): timed out after 45 minutes" in text
-    assert "the worst of all 32 states is not known" in text
-    assert "The worst state is" not in text
+    assert "the worst of the sweep is not known" in text
+    assert "The worst state" not in text
 
 
 def test_missing_figure_fails(project):
@@ -147,21 +151,42 @@ def test_state_without_a_result_fails(project):
 
 
 def test_state_that_was_not_forced_fails(project):
-    (project / "sweep.log").write_text(sweep_log(replace={"sweep_state=9.0: off_swing_state=9,":
-                                                          "sweep_state=9.0: off_swing_state=24,"}))
+    (project / "sweep.log").write_text(sweep_log(replace={"sweep_state=9.0: search_state=9,":
+                                                          "sweep_state=9.0: search_state=24,"}))
     text, failed = records(project)
 
     assert failed == 1
     assert "- 9 (01001): the run swept state 24 instead" in text
 
 
-def test_short_sweep_counts_the_states_left_out(project):
-    (project / "sweep.log").write_text(sweep_log(states=[3, 24]))
+def test_sweep_of_the_ranked_states_lists_only_those(project):
+    (project / "sweep.log").write_text(sweep_log(states=[31, 24, 3]))
     text, failed = records(project)
 
-    assert failed == 30
-    assert "- 0 (00000): not in this sweep" in text
+    assert failed == 0
+    assert "This sweep covers 3 of the 32 states." in text
     assert "| 24 | 11000 | 9.60 |" in text
+    assert "| 0 | 00000 |" not in text
+    assert "The worst state of this sweep is 31 (11111)" in text
+
+
+def test_search_off_by_more_than_its_tolerance_fails(project):
+    (project / "sweep.log").write_text(sweep_log(replace={"combined_swing=0.6640": "combined_swing=0.9000"}))
+    text, failed = records(project)
+
+    assert failed == 1
+    assert "the search would sweep 16 (10000), which has the largest combined off swing and lies 1.50 dB" in text
+    assert "search fails against its tolerance of 0.1 dB" in text
+
+
+def test_search_within_its_tolerance_holds(project):
+    log = sweep_log(replace={"combined_swing=0.7200": "combined_swing=0.9000",
+                             "input_p1db_dbm=9.000": "input_p1db_dbm=8.950"})
+    (project / "sweep.log").write_text(log)
+    text, failed = records(project)
+
+    assert failed == 0
+    assert "the search would sweep 30 (11110), which has the largest combined off swing and lies 0.05 dB" in text
 
 
 def test_unfinished_sweep_fails(project):
@@ -182,7 +207,7 @@ def test_nonzero_exit_status_fails(project):
 
 def test_failed_ff_run_fails(project):
     (project / "ff.log").write_text(FF_LOG.replace(
-        "compression ff: off_swing_state=24, off_swing_ratio=0.61, ac_gain_db=-16.5, compression_state=24, "
+        "compression ff: search_state=24, combined_swing=0.7, largest_swing=0.61, ac_gain_db=-16.5, compression_state=24, "
         "small_signal_gain_db=-16.51, input_p1db_dbm=9.75",
         "compression ff: compression_report: no 1 dB point up to 14.00 dBm"))
     text, failed = records(project)
@@ -211,7 +236,7 @@ def test_unusable_log_fails_and_the_document_is_still_written(project, log):
 
 
 def test_state_reported_twice_is_refused(project):
-    log = sweep_log() + "compression_sweep tt sweep_state=4.0: off_swing_state=4, input_p1db_dbm=1\n"
+    log = sweep_log() + "compression_sweep tt sweep_state=4.0: search_state=4, input_p1db_dbm=1\n"
     (project / "sweep.log").write_text(log)
     text, failed = records(project)
 
