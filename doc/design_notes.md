@@ -256,16 +256,62 @@ testbench ran the wrong case.
 
 ## Compression search missed the worst state
 
-The compression bench of the sign-off sweeps power only in the state whose
+The compression bench of the sign-off swept power only in the state whose
 off switches see the largest gate swing in a small-signal pass, which is
-10000 (ratio 0.692). The recorded sweep of all 32 states at tt, extracted core
-on the RF card (`make compression-sweep`, 2026-12-20), found 11111 worst at
-10.19 dBm, against 10.45 dBm in 10000. Every state with bit4 set lies between
-10.19 and 10.61 dBm, and within those the states with bit2 set compress first
-although their swing ratios are smaller (0.656 to 0.678).
+10000 (0.692 V per volt of incident wave). The recorded sweep of all 32 states
+at tt, extracted core on the RF card (`make compression-sweep`, 2026-12-20),
+found 11111 worst at 10.19 dBm, against 10.45 dBm in 10000. Every state with
+bit4 set lies between 10.19 and 10.61 dBm, and within those the states with
+bit2 set compress first although their largest swings are smaller (0.656 to
+0.678). Against a P1dB that scales with the largest swing alone, the states
+with bit2 set compress 0.54 dB early on average.
 
-- Cause: the swing ratio ranks the states by their off switches alone. What
-  makes the states with bit2 set compress first has not been run down.
-- No fix in CI: the row is a stretch row with 5.2 dB of margin on the
-  recorded worst state, and the full sweep costs 487 CPU minutes. The README
-  quotes the searched state as such and gives the sweep's worst beside it.
+We ran down the cause with scratch runs on 2026-12-21, all at tt with the
+extracted T stages and every switch on the RF card (`rfmode=1`), through
+`signoff sim` on a scratch configuration that includes the sign-off's. An AC
+pass wrote every node of all 32 states at 60 GHz. In the states with bit4 set
+the high-pass switches of pi180 are off, and their swings change with bit2 as
+follows.
+
+| state | hp_in swing | hp_out swing | pi180 `core_out` swing | tee45 input impedance (ohm) | recorded P1dB (dBm) |
+|---|---|---|---|---|---|
+| 10000 | 0.692 | 0.480 | 0.53 | 35 + j3 | 10.45 |
+| 10100 | 0.656 | 0.557 | 0.67 | 43 + j21 | 10.30 |
+
+The low-pass T of tee45 loads pi180 with a higher impedance than its bypass,
+so pi180's output node swings 2 dB more and so does the off switch at that
+node. The largest swing is always that of the input-side off switch at
+`rf_in`, which moves the other way.
+
+Transient runs at 10.5 dBm (32 periods, 1/160 period steps, the bench's gain
+estimate) then held the gates of the off switches at -1 V instead of 0 V, on a
+copy of pi180 outside `circuits/`. The table gives the gain drop from the AC
+gain of the same circuit.
+
+| gates held at -1 V | 10000 (dB) | 10100 (dB) |
+|---|---|---|
+| none | 1.01 | 1.07 |
+| hp_in | 0.38 | 0.55 |
+| hp_out | 0.84 | 0.76 |
+| hp_in and hp_out | 0.28 | 0.28 |
+
+- Cause: compression is set by the channel of pi180's two off switches
+  turning on at the peaks, and both of them count. With both held, 0.28 dB is
+  left in either state, which covers the junctions, the on switches and the
+  other stages. The output switch costs 0.17 dB in 10000 and 0.31 dB in
+  10100, the input switch 0.63 and 0.52 dB. Between the two states each
+  switch's loss goes as its swing to the power 3.7 (input) and 3.9 (output).
+- Fix: the search ranks the states by the combined off swing, the fourth root
+  of the sum of the fourth powers of the swings of every off switch, and
+  sweeps the state with the largest. The largest swing is still printed.
+  `make compression-rank` runs the search alone and prints the eight top
+  states as a `SWEEP_STATES` list.
+
+On the current design the search picks 11111, the recorded worst state. Its
+eight top states are 11111, 11110, 11100, 11101, 10111, 10110, 10000 and
+10100 (10.19, 10.24, 10.31, 10.30, 10.24, 10.29, 10.45 and 10.30 dBm
+recorded). Seven of them are among the eight recorded worst, and 10101
+(10.32 dBm) ranks tenth. The rank correlation with the recorded P1dB of all
+32 states is 0.90, against 0.60 for the largest swing. The ranking still
+places the states with bit3 set slightly high, because pi90's off switches
+(about 0.24) count in the sum although they stay below their threshold.
