@@ -829,9 +829,9 @@ def electrical_section(context):
         lines += [f"- `{row['name']}`: {row.get('about', row['figure'])}." for row in signoff.config["rows"]]
     lines += ["",
               "The compression row sweeps power in the one state that a small-signal search finds with the",
-              "largest off-switch gate swing, which need not be the state that compresses first. Every state",
-              "at tt and the searched state at ff are kept in the compression records, made outside CI by",
-              "`make compression-sweep` and `make compression-ff`.", "",
+              "largest combined off-switch swing, which ranks the states closely but not exactly as their",
+              "P1dB. Recorded sweeps at tt and the searched state at ff are kept in the compression records,",
+              "made outside CI by `make compression-sweep` and `make compression-ff`.", "",
               "The inductors and pi caps are trimmed against the extracted T stages, so the schematic lines",
               "are given for comparison only. The sign-off's values.csv gives the netlist of every row of",
               "`signoff/mobius_vane.toml` as schematic, although its T stages are simulated from their",
