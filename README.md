@@ -83,14 +83,17 @@ degrees RMS phase error, against a limit of 36 of 40. `make mc VDD=1.08
 TEMP=-20` on the same revision gave 40 of 40 with the worst sample at 0.86
 degree. The stretch row on compression names the schematic at typical, and
 the figure above is the extracted core's, because the configuration
-simulates every bench with the drawn T stages. The compression bench sweeps
-power only in the state that its small-signal search finds with the largest
-off-switch gate swing (10000). The recorded sweep of all 32 states at tt on
-the extracted core, RF card (`make compression-sweep`, 2026-12-20, revision
-3f01380) found state 11111
-worst at 10.19 dBm, 0.27 dB below the searched state, and the searched state
-at ff gave 8.85 dBm (`make compression-ff`). Both are kept in the
-compression records. The drawn core's own row, the least return loss of the
+simulates every bench with the drawn T stages. In that run the compression
+bench swept power in the state with the largest off-switch gate swing
+(10000). The recorded sweep of all 32 states at tt on the extracted core, RF
+card (`make compression-sweep`, 2026-12-20, revision 3f01380) found state
+11111 worst at 10.19 dBm, 0.27 dB below that state, and the same search at ff
+gave 8.85 dBm (`make compression-ff`). Both are kept in the compression
+records. The search now ranks the states by their combined off-switch swing
+(design notes) and picks 11111. The bench alone at tt then gave 10.19 dBm in
+19.6 CPU minutes on one core (`signoff sim signoff/mobius_vane.toml
+compression --corner tt -j 1`, 2026-12-21, extracted core, RF card, on a
+shared machine), of which the search is about half a minute. The drawn core's own row, the least return loss of the
 three T stages in cascade over 57 to 64 GHz and all 8 of their states, is
 10.28, 10.12, 9.76 and 10.40 dB at tt, ss, ss_hot and ff against at least
 8 dB (`signoff run signoff/tee_core.toml`, 22:44 UTC the same day).
@@ -234,7 +237,8 @@ make test
 | `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, outside CI; writes `doc/crossings.md` |
 | `make model-check` | Verilator lint, then the model's self-checking testbench on its known answers and damaged files |
 | `make budget CORNER=ss` | the model bench at that corner, then the scan loss of its 32 gains and of the specification's limits |
-| `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI; rewrites `doc/compression_records.md` |
+| `make compression-rank` | the compression bench's small-signal search alone at tt; prints the eight states with the largest combined off swing and their `SWEEP_STATES` list |
+| `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI, or of a `SWEEP_STATES=31,30,...` list; rewrites `doc/compression_records.md` |
 | `make compression-ff` | the compression bench with its own state search at ff, outside CI; rewrites `doc/compression_records.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs (reused when their report.json exists) and its own schematic and idle runs |
 | `make test` | pytest, `make model-check`, then `signoff run` on every configuration in `signoff/` |
