@@ -159,3 +159,14 @@ first cut.
      - Each inverter's nMOS is a twentieth of the gate width that it drives,
        and its pMOS twice that.
      - Row ``gate_settling``.
+   * - R18
+     - low
+     - The compression search picked 10000 (10.45 dBm at tt), while the
+       recorded sweep of all 32 states found 11111 worst at 10.19 dBm.
+     - Both off switches of pi180 turn on near the 1 dB point, and the one
+       at its output swings more when tee45 is in its low-pass state. The
+       search ranks the states by the fourth root of the sum of the fourth
+       powers of all off-switch swings and now picks 11111.
+     - Row ``input_compression``. ``make compression-rank`` and a recorded
+       sweep of its eight states, which the compression records judge
+       against 0.1 dB.
