@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize
+from scipy.optimize import least_squares
 
 from .figures import BAND, CENTER_FREQUENCY, LSB_DEG, wrap_180
 from .leaf_network import (LEAF_PINS, STAGE_ORDER, abcd_from_y, chain_s, read_leaf_ports, read_wrappers,
@@ -58,16 +58,20 @@ INDUCTOR_RANGE = (2e-12, 500e-12)
 CAP_SIDE_RANGE = (2.0, 9.0)     # um
 
 # AIMS
-# Figures at their aim weigh 1 in the objective. The return-loss aims keep
-# margin over the specification's 8 dB for the extraction that follows a trim.
+# Phase and gain errors are scaled by their aims. The margins keep room over
+# the specification's limits for the extraction that follows a trim.
 AIM_RMS_CENTER_DEG = 3.0
 AIM_RMS_BAND_DEG = 4.0
-AIM_RETURN_LOSS_DB = 11.0
-AIM_GROUP_RETURN_LOSS_DB = 10.0
-AIM_STAGE_RETURN_LOSS_DB = 11.0
-AIM_WORST_LOSS_DB = 23.0
 AIM_RMS_GAIN_DB = 1.5
-ITERATIONS = 400
+AIM_RETURN_LOSS_DB = 10.0
+AIM_GROUP_RETURN_LOSS_DB = 9.5
+AIM_STAGE_RETURN_LOSS_DB = 10.0
+AIM_WORST_LOSS_DB = 23.0
+
+# SEARCH
+MARGIN_WEIGHTS = (0.5, 1, 2, 4, 8)    # a 1 dB shortfall against the band RMS at its aim
+EVALUATIONS = 40                      # of each search step
+CENTER_POINT = 6                      # 60 GHz on the 57 to 64 GHz grid
 
 
 # CIRCUIT VALUES
@@ -146,6 +150,8 @@ def chain_terms(frequency, s):
     gain = 20 * np.log10(np.abs(s21[:, center]))
     reflection = np.maximum(np.abs(s[:, band, 0, 0]), np.abs(s[:, band, 1, 1]))
     return {
+        "phase_errors_deg": errors[:, band],
+        "gain_errors_db": gain - gain.mean(),
         "rms_phase_error_deg": rms_by_point[center],
         "band_rms_phase_error_deg": np.max(rms_by_point[band]),
         "rms_gain_error_db": np.sqrt(np.mean((gain - gain.mean()) ** 2)),
@@ -251,33 +257,46 @@ class Trim:
         return np.asarray(aims), np.asarray(margins)
 
     def objective(self, vector):
+        """Worst aim term, plus the square of every margin short of its limit."""
         aims, margins = self.terms(vector)
         return float(np.max(aims) + np.sum(np.minimum(0.0, margins) ** 2))
 
+    def residuals(self, vector, weight):
+        """Every state's phase error over the band and gain error, scaled by their aims, and every margin's
+        shortfall in dB times weight."""
+        parts = []
+        for _, _, figures in self.figures(vector):
+            errors = figures["phase_errors_deg"]
+            parts += [errors.ravel() / AIM_RMS_BAND_DEG / np.sqrt(errors.shape[1]),
+                      figures["gain_errors_db"] / AIM_RMS_GAIN_DB]
+        _, margins = self.terms(vector)
+        parts.append(weight * np.maximum(0.0, -margins))
+        return np.concatenate(parts)
+
+    def center_residuals(self, vector):
+        """Every state's phase error at 60 GHz."""
+        return np.concatenate([figures["phase_errors_deg"][:, CENTER_POINT] for _, _, figures in self.figures(vector)])
+
     def run(self, start):
-        """Minimax by its epigraph: least z with every aim term at most z and every margin kept."""
-        count = start.size
+        """Phase at 60 GHz first, then the band, gain and margins with the margins' weight raised step by step.
+
+        Each step is a bounded trust-region least-squares search from the last.
+        Started with every margin at full weight, the search gives up the phase
+        of whole stages for return loss and lands in a wrong turn of the T stages.
+        """
         scale = np.array([high - low for low, high in self.bounds()])
-
-        cache = {}
-
-        def terms(point):
-            key = point.tobytes()
-            if key not in cache:
-                cache.clear()
-                cache[key] = self.terms(point[:count] * scale)
-            return cache[key]
-
-        def constraints(point):
-            aims, margins = terms(point)
-            return np.concatenate([point[count] - aims, margins])
-
-        first = np.append(start / scale, np.max(self.terms(start)[0]))
-        bounds = [(low / width, high / width) for (low, high), width in zip(self.bounds(), scale)] + [(0, None)]
-        result = minimize(lambda point: point[count], first, method="SLSQP", bounds=bounds,
-                          constraints=[{"type": "ineq", "fun": constraints}],
-                          options={"maxiter": ITERATIONS, "ftol": 1e-6})
-        return result.x[:count] * scale, result
+        bounds = tuple(np.array([(low / width, high / width)
+                                 for (low, high), width in zip(self.bounds(), scale)]).T)
+        point = least_squares(lambda point: self.center_residuals(point * scale), start / scale, method="trf",
+                              bounds=bounds, max_nfev=EVALUATIONS).x
+        for weight in MARGIN_WEIGHTS:
+            point = least_squares(lambda point: self.residuals(point * scale, weight), point, method="trf",
+                                  bounds=bounds, max_nfev=EVALUATIONS).x
+        final = point * scale
+        last = MARGIN_WEIGHTS[-1]
+        if np.sum(self.residuals(final, last) ** 2) >= np.sum(self.residuals(start, last) ** 2):
+            return start, "no improvement"
+        return final, f"least-squares search, margin weights {', '.join(map(str, MARGIN_WEIGHTS))}"
 
 
 # WRITING THE VALUES
@@ -373,12 +392,15 @@ def main(argv=None):
     print(f"Before, objective {trim.objective(start):.4f}:")
     print("\n".join(figure_table(before)))
 
-    vector, result = trim.run(start)
+    vector, how = trim.run(start)
+    if vector is start:
+        print("trim: no search improved on the values in circuits/, nothing written", file=sys.stderr)
+        return 1
     inductors, new_sides = trim.unpack(vector)
     rounded = trim.pack({name: round(value * 1e13) / 1e13 for name, value in inductors.items()},
                         {name: round(value, 2) for name, value in new_sides.items()})
     after = trim.figures(rounded)
-    print(f"After {result.nit} iterations ({result.message}), objective {trim.objective(rounded):.4f}:")
+    print(f"After the {how}, objective {trim.objective(rounded):.4f}:")
     print("\n".join(figure_table(after)))
     inductors, new_sides = trim.unpack(rounded)
     for name, value in inductors.items():
