@@ -410,8 +410,10 @@ def main(argv=None):
 
     if arguments.summary:
         Path(arguments.summary).write_text(json.dumps(
-            {"before": [[view, corner, {k: float(v) for k, v in figures.items()}] for view, corner, figures in before],
-             "after": [[view, corner, {k: float(v) for k, v in figures.items()}] for view, corner, figures in after]},
+            {"before": [[view, corner, {name: float(figures[name]) for name in FIGURE_COLUMNS}]
+                        for view, corner, figures in before],
+             "after": [[view, corner, {name: float(figures[name]) for name in FIGURE_COLUMNS}]
+                       for view, corner, figures in after]},
             indent=1))
     if arguments.write:
         write_inductors(WRAPPERS, inductors)
