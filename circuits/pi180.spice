@@ -4,13 +4,13 @@
 * HIGH-PASS PATH, ON AT BIT 0
 xhp_in in gate_hp_in hp_a vss sg13_lv_nmos w=48.5u l=0.13u ng=10 rfmode=1   ; 14 ohm on, wider adds lossy junction at in
 xhp_out hp_b gate_hp_out out vss sg13_lv_nmos w=48.5u l=0.13u ng=10 rfmode=1
-xhp_cap hp_a hp_b cap_cmim w=5.44u l=5.44u                                  ; 45 fF, leading arm with the shunt inductors
+xhp_cap hp_a hp_b cap_cmim w=5.78u l=5.78u                                  ; 51 fF, leading arm with the shunt inductors
 
 * LOW-PASS PATH, ON AT BIT 1
 xlp_in in gate_lp_in lp_a vss sg13_lv_nmos w=49.5u l=0.13u ng=10 rfmode=1   ; 14 ohm on, trimmed against junction loss
 xlp_out lp_b gate_lp_out out vss sg13_lv_nmos w=49.5u l=0.13u ng=10 rfmode=1
-xlp_cap_a lp_a vss cap_cmim w=4.77u l=4.77u                                 ; 35 fF, lagging arm less the switch junction
-xlp_cap_b lp_b vss cap_cmim w=4.77u l=4.77u
+xlp_cap_a lp_a vss cap_cmim w=4.78u l=4.78u                                 ; 35 fF, lagging arm less the switch junction
+xlp_cap_b lp_b vss cap_cmim w=4.78u l=4.78u
 
 * DC BLEEDS
 xbleed_a lp_a vss vss rppd w=0.5u l=19u                                     ; 10 kohm, holds a deselected node at 0 V

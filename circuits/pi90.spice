@@ -4,13 +4,13 @@
 * HIGH-PASS PATH, ON AT BIT 0
 xhp_in in gate_hp_in hp_a vss sg13_lv_nmos w=30.5u l=0.13u ng=6 rfmode=1    ; 23 ohm on, wider adds lossy junction at in
 xhp_out hp_b gate_hp_out out vss sg13_lv_nmos w=30.5u l=0.13u ng=6 rfmode=1
-xhp_cap hp_a hp_b cap_cmim w=7.52u l=7.52u                                  ; 86 fF, leading arm with the shunt inductors
+xhp_cap hp_a hp_b cap_cmim w=7.29u l=7.29u                                  ; 81 fF, leading arm with the shunt inductors
 
 * LOW-PASS PATH, ON AT BIT 1
 xlp_in in gate_lp_in lp_a vss sg13_lv_nmos w=46.5u l=0.13u ng=9 rfmode=1    ; 15 ohm on, trimmed against junction loss
 xlp_out lp_b gate_lp_out out vss sg13_lv_nmos w=46.5u l=0.13u ng=9 rfmode=1
-xlp_cap_a lp_a vss cap_cmim w=4.89u l=4.89u                                 ; 37 fF, the switch junctions hold the rest
-xlp_cap_b lp_b vss cap_cmim w=4.89u l=4.89u
+xlp_cap_a lp_a vss cap_cmim w=4.98u l=4.98u                                 ; 38 fF, the switch junctions hold the rest
+xlp_cap_b lp_b vss cap_cmim w=4.98u l=4.98u
 
 * DC BLEEDS
 xbleed_a lp_a vss vss rppd w=0.5u l=19u                                     ; 10 kohm, holds a deselected node at 0 V

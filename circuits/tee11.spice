@@ -6,7 +6,7 @@ xbypass in gate_bypass out vss sg13_lv_nmos w=130u l=0.13u ng=26 rfmode=1   ; 5 
 xshunt tank gate_shunt vss vss sg13_lv_nmos w=28u l=0.13u ng=4 rfmode=1     ; off capacitance opens the tank at 60 GHz
 
 * SHUNT CAP
-xcap mid tank cap_cmim w=3.19u l=3.19u                                      ; 16 fF, makes up the bypass lag
+xcap mid tank cap_cmim w=3.67u l=3.67u                                      ; 21 fF, makes up the bypass lag
 
 * GATE DRIVE
 xr_bypass gate_bypass bit_n vss rppd w=0.5u l=4.5u                          ; 2.5 kohm, sized with its gate for settling

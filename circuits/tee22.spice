@@ -6,7 +6,7 @@ xbypass in gate_bypass out vss sg13_lv_nmos w=160u l=0.13u ng=32 rfmode=1   ; 4 
 xshunt tank gate_shunt vss vss sg13_lv_nmos w=18u l=0.13u ng=3 rfmode=1     ; off capacitance opens the tank at 60 GHz
 
 * SHUNT CAP
-xcap mid tank cap_cmim w=4.16u l=4.16u                                      ; 27 fF, retuned for the switch parasitics
+xcap mid tank cap_cmim w=4.11u l=4.11u                                      ; 26 fF, retuned for the switch parasitics
 
 * GATE DRIVE
 xr_bypass gate_bypass bit_n vss rppd w=0.5u l=3.5u                          ; 1.9 kohm, sized with its gate for settling

@@ -6,7 +6,7 @@ xbypass in gate_bypass out vss sg13_lv_nmos w=51u l=0.13u ng=10 rfmode=1    ; 14
 xshunt tank gate_shunt vss vss sg13_lv_nmos w=22.5u l=0.13u ng=4 rfmode=1   ; 31 ohm on, small so the tank stays low-loss
 
 * SHUNT CAP
-xcap mid tank cap_cmim w=4.71u l=4.71u                                      ; 34 fF, retuned for the switch parasitics
+xcap mid tank cap_cmim w=4.86u l=4.86u                                      ; 36 fF, retuned for the switch parasitics
 
 * GATE DRIVE
 xr_bypass gate_bypass bit_n vss rppd w=0.5u l=10u                           ; 5.3 kohm, sized with its gate for settling
