@@ -43,8 +43,10 @@ gds:
 # switch merged into one device, for signoff/mobius_vane_merged.toml
 DRAWN_CELLS := $(shell sed -n 's|^extracted = "build/merged/\(.*\)\.spice"|\1|p' signoff/mobius_vane_merged.toml)
 
+# The extraction comes from the signed-off configuration, because the merged one
+# names build/merged as its netlists and cannot start from a clean tree.
 merged: deps gds
-	signoff extract signoff/mobius_vane_merged.toml $(DRAWN_CELLS)
+	signoff extract $(CONFIG) $(DRAWN_CELLS)
 	python3 -m mobius_vane.merge_fingers $(DRAWN_CELLS:%=build/extracted/%.spice) --output build/merged
 
 # TRIM
