@@ -19,7 +19,8 @@ CHAIN_NAMES = [
     "rms_phase_error_deg", "rms_gain_error_db", "worst_insertion_loss_db", "input_return_loss_db",
     "output_return_loss_db", "rms_phase_within_8deg", "ordered_steps", "smallest_step_deg",
     "smallest_step_from", "peak_phase_error_deg", "step_error_bit4_deg", "step_error_bit3_deg",
-    "step_error_bit2_deg", "step_error_bit1_deg", "step_error_bit0_deg",
+    "step_error_bit2_deg", "step_error_bit1_deg", "step_error_bit0_deg", "band_rms_phase_error_deg",
+    "band_worst_frequency_ghz",
 ]
 STAGE_NAMES = [
     "phase_step_deg", "phase_step_error_deg", "loss_state0_db", "loss_state1_db", "loss_difference_db",
