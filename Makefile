@@ -203,15 +203,18 @@ budget: deps gds
 # folder. Each schematic run covers exactly the corners of the rows that it
 # serves. A run log holds its command, start time, console output and exit
 # status. signoff sim exits with 1 when a row misses, which the schematic view
-# does, so the generator judges each log rather than make.
+# does, so the generator judges each log rather than make. The band runs give
+# the chain from 57 to 71 GHz in both views of the switches.
 SIGNOFF_BUILD ?= build/signoff
 MC_BUILD ?= build
 DATASHEET_BUILD := build/datasheet
 DATASHEET_JOBS ?= 2
 DATASHEET_CORNERS := tt,ss,ss_hot,ff
 DATASHEET_SOURCES := $(wildcard circuits/*.spice benches/*.sp model/*) layout/core.py $(wildcard signoff/*.toml)
-SIGNOFF_REPORTS := $(SIGNOFF_BUILD)/mobius_vane/report.json $(SIGNOFF_BUILD)/tee_core/report.json
-DATASHEET_LOGS := $(addprefix $(DATASHEET_BUILD)/,idle.log schematic.log schematic_typical.log tee_core_schematic.log)
+SIGNOFF_REPORTS := $(addprefix $(SIGNOFF_BUILD)/,mobius_vane/report.json tee_core/report.json \
+	mobius_vane_merged/report.json)
+DATASHEET_LOGS := $(addprefix $(DATASHEET_BUILD)/,idle.log schematic.log schematic_typical.log tee_core_schematic.log \
+	band.log band_merged.log)
 
 define datasheet_run
 	@mkdir -p $(DATASHEET_BUILD); \
@@ -225,6 +228,8 @@ $(SIGNOFF_BUILD)/%/report.json: | deps gds
 	signoff run signoff/$*.toml -j $(DATASHEET_JOBS) --out $(SIGNOFF_BUILD)/$* || true
 	@test -s $@ || { echo "datasheet: signoff run signoff/$*.toml left no $@" >&2; exit 1; }
 
+$(SIGNOFF_BUILD)/mobius_vane_merged/report.json: | merged
+
 $(DATASHEET_BUILD)/idle.log: $(DATASHEET_SOURCES) | deps gds
 	$(call datasheet_run,signoff sim signoff/mobius_vane.toml idle --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/idle)
 
@@ -236,6 +241,12 @@ $(DATASHEET_BUILD)/schematic_typical.log: $(DATASHEET_SOURCES) | deps gds
 
 $(DATASHEET_BUILD)/tee_core_schematic.log: $(DATASHEET_SOURCES) | deps gds
 	$(call datasheet_run,signoff sim signoff/tee_core.toml tee_group --corner $(DATASHEET_CORNERS) --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/tee_core_schematic)
+
+$(DATASHEET_BUILD)/band.log: $(DATASHEET_SOURCES) | deps gds
+	$(call datasheet_run,signoff sim signoff/mobius_vane.toml chain_band --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/band)
+
+$(DATASHEET_BUILD)/band_merged.log: $(DATASHEET_SOURCES) | deps merged
+	$(call datasheet_run,signoff sim signoff/mobius_vane_merged.toml chain_band --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/band_merged)
 
 datasheet-runs: $(SIGNOFF_REPORTS) $(DATASHEET_LOGS)
 
