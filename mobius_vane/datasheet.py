@@ -14,14 +14,16 @@ from pathlib import Path
 import numpy as np
 
 from .array_budget import limit_gains, read_gains, scan_loss
+from .band_report import error_curves, read_band
 from .crossings import NoteError, config_files, passives, read_log, revision
-from .figures import (BIT_NOMINALS_DEG, LSB_DEG, STATE_COUNT, frequency_index, magnitude_db,
+from .figures import (BAND, BIT_NOMINALS_DEG, LSB_DEG, STATE_COUNT, frequency_index, magnitude_db,
                       phase_errors, relative_phase)
 from .mismatch import CountError, count
 from .netlist import NetlistError, instances
 from .sparams import MeasurementError, read_chain, state_word
 
 CONFIGS = ("mobius_vane", "tee_core")
+MERGED_CONFIG = "mobius_vane_merged"
 DRAWN_CELLS = ("tee45", "tee11", "tee22")
 TOP_CELL = "mobius_vane"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -51,6 +53,23 @@ SCHEMATIC_RUNS = {                       # log name: label in the figure table
     "schematic_typical": "schematic, tt run",
     "tee_core_schematic": "core schematic",
 }
+
+# VIEWS OF THE SWITCHES
+VIEWS = {                                # configuration: view
+    "mobius_vane": "finger-by-finger extraction",
+    MERGED_CONFIG: "merged fingers",
+}
+BAND_RUNS = {"band": "mobius_vane", "band_merged": MERGED_CONFIG}   # log name: configuration
+BAND_BENCH = "chain_band"
+VIEW_STYLES = {"mobius_vane": "-", MERGED_CONFIG: "--"}
+SIGNOFF_BAND_FIGURES = ("band_rms_phase_error_deg", "band_worst_frequency_ghz")
+BAND_LINES = (                           # printed figure, label, unit
+    ("wide_rms_phase_error_deg", "worst RMS phase error, 57 to 71 GHz", "deg"),
+    ("rms_phase_error_71ghz_deg", "RMS phase error at 71 GHz", "deg"),
+    ("band_rms_gain_error_db", "worst RMS gain error, 57 to 64 GHz", "dB"),
+    ("wide_rms_gain_error_db", "worst RMS gain error, 57 to 71 GHz", "dB"),
+    ("rms_gain_error_71ghz_db", "RMS gain error at 71 GHz", "dB"),
+)
 
 
 class DatasheetError(Exception):
@@ -367,7 +386,26 @@ def schematic_cells(row, config_name, runs, corners):
     return (cells, run.verdicts[row["name"]], run), None
 
 
-def figure_table(signoffs, runs, corners, sources):
+def merged_cells(row, merged, corners):
+    """The merged view's line of a chain row: the merged run's row of that name, or why there is none."""
+    if "samples" in row:
+        return None, "not run, because the merged view draws no mismatch samples"
+    twin = next((other for other in merged.config["rows"] if other["name"] == row["name"]), None)
+    if twin is None:
+        others = [f"`{other['name']}`" for other in merged.config["rows"] if other["figure"] == row["figure"]]
+        if others:
+            return None, f"not held, its figure is in the merged row {' and '.join(others)}"
+        return None, f"not held, the merged configuration has no row of {row['figure']}"
+    if twin["figure"] != row["figure"]:
+        raise DatasheetError(f"{merged.command}: row {row['name']} reads {twin['figure']}, "
+                             f"the sign-off's reads {row['figure']}")
+    cells, result = signoff_cells(merged, twin, corners)
+    if limit_text(twin) != limit_text(row):
+        result += f" ({limit_text(twin)})"
+    return (cells, result), None
+
+
+def figure_table(signoffs, runs, corners, sources, merged=None):
     lines = []
     notes = []
     for signoff in signoffs:
@@ -379,6 +417,20 @@ def figure_table(signoffs, runs, corners, sources):
             if status["status"] == "fail":
                 reason = status["pending"] or status["text"]
                 notes.append(f"`{row['name']}` is {result} in the sign-off run: {reason}.")
+
+            if merged is not None and signoff.name == CONFIGS[0] and row["bench"] == "chain":
+                figures, reason = merged_cells(row, merged, corners)
+                if figures is None:
+                    filler = "not run" if reason.startswith("not run") else "not held"
+                    lines.append([f"`{row['name']}`", limit_text(row), "merged fingers"]
+                                 + [filler] * len(corners) + [reason])
+                else:
+                    lines.append([f"`{row['name']}`", limit_text(row), "merged fingers"] + figures[0]
+                                 + [figures[1]])
+                    status = merged.statuses[row["name"]]
+                    if status["status"] == "fail":
+                        notes.append(f"`{row['name']}` is {figures[1]} in the merged view: "
+                                     f"{status['pending'] or status['text']}.")
 
             schematic, reason = schematic_cells(row, signoff.name, runs, corners)
             if schematic is None:
@@ -402,26 +454,61 @@ def corner_table(config):
 
 # EXTRACTED CORE
 
+def count_switches(lines, where):
+    """Switch devices (nMOS not gated by bit) and those on the RF card."""
+    switches = rf = 0
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != "sg13_lv_nmos":
+            continue
+        if words[2] == "bit":
+            continue
+        switches += 1
+        rf += "rfmode=1" in words[6:]
+    if switches == 0:
+        raise DatasheetError(f"{where}: no switch finger found")
+    return rf, switches
+
+
 def switch_cards(netlists):
-    """Switch fingers (nMOS not gated by bit) and those on the RF card, per drawn cell."""
+    """Switch devices and those on the RF card, per drawn cell, from a run's netlist folder."""
     cards = {}
     for cell in DRAWN_CELLS:
         path = Path(netlists) / f"{cell}.spice"
         if not path.is_file():
             raise DatasheetError(f"{path} is missing")
-        switches = rf = 0
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != "sg13_lv_nmos":
-                continue
-            if words[2] == "bit":
-                continue
-            switches += 1
-            rf += "rfmode=1" in words[6:]
-        if switches == 0:
-            raise DatasheetError(f"{path}: no switch finger found")
-        cards[cell] = (rf, switches)
+        cards[cell] = count_switches(path.read_text().splitlines(), path)
     return cards
+
+
+def simulated_cards(path):
+    """Switch devices and those on the RF card, per drawn cell, from the cells that a bench run simulated."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    bodies = {}
+    current = None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            current = words[1] if words[1] in DRAWN_CELLS else None
+            if current in bodies:
+                raise DatasheetError(f"{path}: subcircuit {current} appears twice")
+            if current:
+                bodies[current] = []
+        elif words and words[0].lower() == ".ends":
+            current = None
+        elif current:
+            bodies[current].append(line)
+    missing = [cell for cell in DRAWN_CELLS if cell not in bodies]
+    if missing:
+        raise DatasheetError(f"{path}: no subcircuit {', '.join(missing)}")
+    return {cell: count_switches(bodies[cell], f"{path}, {cell}") for cell in DRAWN_CELLS}
+
+
+def card_text(cards, what="switch fingers"):
+    counts = [f"{rf} of {total} ({cell})" for cell, (rf, total) in cards.items()]
+    return ", ".join(counts[:-1]) + " and " + counts[-1] + f" {what}"
 
 
 def cell_areas(gds):
@@ -625,6 +712,66 @@ def plot_return_loss(frequency, s, limits, path, caption):
     _save(plt, figure, path, caption)
 
 
+def plot_band(curves, path, caption):
+    plt, figure, (phase_axis, gain_axis) = _figure()
+    from matplotlib.lines import Line2D
+
+    corners = list(next(iter(curves.values())))
+    colours = {corner: f"C{index}" for index, corner in enumerate(corners)}
+    for axis in (phase_axis, gain_axis):
+        axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.92", zorder=0)
+    for name, per_corner in curves.items():
+        for corner, (frequency, phase, gain) in per_corner.items():
+            style = dict(color=colours[corner], linestyle=VIEW_STYLES[name], linewidth=1.0)
+            phase_axis.plot(frequency / 1e9, phase, **style)
+            gain_axis.plot(frequency / 1e9, gain, **style)
+    handles = [Line2D([], [], color=colours[corner], label=corner) for corner in corners]
+    handles += [Line2D([], [], color="0.3", linestyle=VIEW_STYLES[name], label=VIEWS[name]) for name in curves]
+    phase_axis.legend(handles=handles, fontsize=7, ncol=3)
+    phase_axis.set_ylabel("RMS phase error (deg)")
+    gain_axis.set_ylabel("RMS gain error (dB)")
+    gain_axis.set_xlabel("frequency (GHz), 57 to 64 GHz shaded")
+    gain_axis.set_xlim(57, 71)
+    for axis in (phase_axis, gain_axis):
+        axis.set_ylim(bottom=0)
+        axis.grid(alpha=0.3)
+    _save(plt, figure, path, caption)
+
+
+# BAND
+
+def band_data(signoffs, runs, corners):
+    """Band figures of the chain bench in each sign-off run, and the curves and figures of the band runs."""
+    data = {"signoff": {}, "runs": {}, "printed": {}, "curves": {}, "cards": {}}
+    for log, name in BAND_RUNS.items():
+        run = runs[log]
+        if Path(run.config).stem != name or run.benches != [BAND_BENCH]:
+            raise DatasheetError(f"{run.path}: {run.command} is not the bench {BAND_BENCH} of signoff/{name}.toml")
+        missing = [corner for corner in corners if corner not in run.corners]
+        if missing:
+            raise DatasheetError(f"{run.path}: {run.command} does not run {', '.join(missing)}")
+        data["runs"][name] = run
+        data["printed"][name] = {corner: {figure: printed_figure(run, BAND_BENCH, corner, figure)
+                                          for figure, _, _ in BAND_LINES} for corner in corners}
+        data["curves"][name] = {}
+        for corner in corners:
+            folder = run.folder / "spec" / BAND_BENCH / corner
+            try:
+                frequency, _, s21 = read_band(folder)
+                phase, gain = error_curves(s21)
+            except MeasurementError as error:
+                raise DatasheetError(str(error)) from None
+            data["curves"][name][corner] = (frequency, phase, gain)
+        data["cards"][name] = simulated_cards(run.folder / "spec" / BAND_BENCH / corners[0] / "cells.spice")
+
+    for name, signoff in signoffs.items():
+        data["signoff"][name] = {}
+        for corner in corners:
+            figures = read_printed(signoff.folder / "spec" / "chain" / corner / "post.log", SIGNOFF_BAND_FIGURES)
+            data["signoff"][name][corner] = tuple(figures[figure] for figure in SIGNOFF_BAND_FIGURES)
+    return data
+
+
 # DOCUMENT
 
 PIN_TEXT = {
@@ -722,8 +869,15 @@ def build(arguments, root):
     runs_folder = Path(arguments.runs)
     runs = {name: read_sim_log(runs_folder / f"{name}.log", root)
             for name in [*SCHEMATIC_RUNS, "idle"]}
+    merged = read_signoff(arguments.signoff, MERGED_CONFIG, root)
+    print(f"datasheet: {merged.folder}/report.json of {merged.date}, verdict {merged.report['verdict']}")
+    if merged.changed:
+        print(f"datasheet: note: {', '.join(merged.changed)} changed since {merged.command} ran", file=sys.stderr)
+    band_logs = {name: read_sim_log(runs_folder / f"{name}.log", root) for name in BAND_RUNS}
+    band = band_data({"mobius_vane": chain_signoff, MERGED_CONFIG: merged}, band_logs, corners)
     pins, stages = top_pins(root / "circuits" / "mobius_vane.spice")
     cards = switch_cards(chain_signoff.folder / "netlists")
+    merged_cards = switch_cards(merged.folder / "netlists")
     areas = cell_areas(arguments.gds)
     chains = chain_networks(chain_signoff, corners)
 
@@ -742,7 +896,8 @@ def build(arguments, root):
     # plots
     plots = Path(arguments.plots)
     plots.mkdir(parents=True, exist_ok=True)
-    signoff_caption = f"{chain_signoff.command}, {chain_signoff.date}, extracted T core"
+    signoff_caption = (f"{chain_signoff.command}, {chain_signoff.date}, {VIEWS[CONFIGS[0]]}, "
+                       "switches on the RF card (rfmode=1)")
     typical = corners[0]
     return_limits = sorted({(row["min"], "--" if row.get("stretch") else "-")
                             for row in chain_signoff.config["rows"]
@@ -751,12 +906,18 @@ def build(arguments, root):
     plot_frequency(*chains[typical], plots / "frequency.png", f"chain bench of {signoff_caption}, {typical}")
     plot_return_loss(*chains[typical], return_limits, plots / "return_loss.png",
                      f"chain bench of {signoff_caption}, {typical}")
+    plot_band(band["curves"], plots / "band.png",
+              f"chain_band runs started {band['runs']['mobius_vane'].started} and "
+              f"{band['runs'][MERGED_CONFIG].started}\nsolid {VIEWS['mobius_vane']}, "
+              f"dashed {VIEWS[MERGED_CONFIG]}, switches on the RF card (rfmode=1)")
     picture = plots / "tee_core.png"
     if not picture.is_file():
         raise DatasheetError(f"{picture} is missing, made by layout/core_picture.py")
 
-    context = dict(arguments=arguments, root=root, signoffs=signoffs, corners=corners, runs=runs,
-                   pins=pins, stages=stages, cards=cards, areas=areas, chains=chains, model=model,
+    runs.update(band_logs)
+    context = dict(arguments=arguments, root=root, signoffs=signoffs, merged=merged, band=band, corners=corners,
+                   runs=runs, pins=pins, stages=stages, cards=cards, merged_cards=merged_cards, areas=areas,
+                   chains=chains, model=model,
                    samples=samples, signoff_counts=signoff_counts,
                    mc_counts=mc_counts, mc_log=mc_log, plots=plots, typical=typical,
                    return_limits=return_limits)
@@ -780,8 +941,7 @@ MODEL_LABELS = {
 def extraction_text(signoff, cards):
     kinds = set(signoff.config["parasitics"])
     extraction = "capacitance only" if kinds == {"c"} else f"parasitics {', '.join(sorted(kinds))}"
-    counts = [f"{rf} of {total} ({cell})" for cell, (rf, total) in cards.items()]
-    fingers = ", ".join(counts[:-1]) + " and " + counts[-1]
+    fingers = card_text(cards)
     schematic = []
     for note in signoff.report["checks"]["spec"].get("notes", []):
         if ": simulated from the SPICE netlist" in note:
@@ -792,28 +952,40 @@ def extraction_text(signoff, cards):
 
 def electrical_section(context):
     signoffs, corners, runs = context["signoffs"], context["corners"], list(context["runs"].values())
-    chain_signoff = signoffs[0]
+    chain_signoff, merged = signoffs[0], context["merged"]
     sources = {}
     for signoff in signoffs:
         for row in signoff.config["rows"]:
-            where = "sign-off" if signoff.name == CONFIGS[0] else "core sign-off"
-            sources[(signoff.name, row["bench"])] = f"{where}, {'model' if row['bench'] == MODEL_BENCH else 'extracted'}"
-    rows, notes = figure_table(signoffs, [context["runs"][name] for name in SCHEMATIC_RUNS], corners, sources)
+            if row["bench"] == MODEL_BENCH:
+                sources[(signoff.name, row["bench"])] = "sign-off, model"
+            elif signoff.name == CONFIGS[0]:
+                sources[(signoff.name, row["bench"])] = "sign-off, finger by finger"
+            else:
+                sources[(signoff.name, row["bench"])] = "core sign-off, extracted"
+    rows, notes = figure_table(signoffs, [context["runs"][name] for name in SCHEMATIC_RUNS], corners, sources,
+                               merged)
     extraction, fingers, schematic = extraction_text(chain_signoff, context["cards"])
+    merged_devices = card_text(context["merged_cards"], "switch devices")
+    view = VIEWS[CONFIGS[0]]
 
     lines = ["## Electrical characteristics", "",
              "Every row of the two sign-off configurations is given below with its limit and its figure at",
-             "each corner. The first line of a row is the sign-off run and the second the same row with the",
-             "T stages simulated from their schematic. Its result is the sign-off's own status of the row,",
-             "or the row line that `signoff sim` printed for the schematic run. A corner at which the",
-             "specification does not hold a row is marked not held.", "",
+             "each corner. The first line of a row is the sign-off run. A chain row has a second line from",
+             "the merged view of the switches, and every row a line with the T stages simulated from their",
+             "schematic. Its result is the sign-off's own status of the row, or the row line that",
+             "`signoff sim` printed for the schematic run. A corner at which the specification does not",
+             "hold a row is marked not held.", "",
              "The sources are:", "",
-             f"- sign-off, extracted: `{chain_signoff.command}` of {chain_signoff.date}. The T stages are "
-             f"simulated from their extracted layout ({extraction}), and `rfmode=1` puts {fingers} switch "
-             "fingers on the kit's RF card. "
+             f"- sign-off, finger by finger: `{chain_signoff.command}` of {chain_signoff.date}. The T stages are "
+             f"simulated from signoff's extraction of their layout ({extraction}), in which every switch finger "
+             f"is its own device, and `rfmode=1` puts {fingers} on the kit's RF card. "
              + (f"The run simulates {', '.join(schematic)} from their schematic netlists." if schematic else ""),
+             f"- merged fingers: `{merged.command}` of {merged.date}, verdict {merged.report['verdict']}. The "
+             "same extraction with the parallel fingers of each switch merged into one device (`make merged`), "
+             f"every extracted capacitance kept, and `rfmode=1` puts {merged_devices} on the RF card. The "
+             "configuration holds the chain's RF rows at the specification's limits.",
              f"- core sign-off, extracted: `{signoffs[1].command}` of {signoffs[1].date}, the three T stages in "
-             "cascade with their inductors, after DRC and LVS.",
+             "cascade with their inductors, after DRC and LVS, finger by finger.",
              f"- sign-off, model: the bench `{MODEL_BENCH}` of the sign-off run, which holds the real-number "
              "SystemVerilog model against the extracted chain.",
              ]
@@ -823,7 +995,7 @@ def electrical_section(context):
                      f"\"{run.summary}\"")
     lines += ["", *rows, ""]
     if notes:
-        lines += ["Rows that are not met in the sign-off run:", ""] + [f"- {note}" for note in notes] + [""]
+        lines += ["Rows that are not met:", ""] + [f"- {note}" for note in notes] + [""]
     lines += ["The rows are defined as follows.", ""]
     for signoff in signoffs:
         lines += [f"- `{row['name']}`: {row.get('about', row['figure'])}." for row in signoff.config["rows"]]
@@ -843,15 +1015,53 @@ def electrical_section(context):
     lines += [
         "![Relative phase and insertion loss of the 32 states at 60 GHz](datasheet/states.png)", "",
         f"Figure 1. Relative phase, phase error and insertion loss of the 32 states at 60 GHz at every corner, from the "
-        f"chain bench of `{chain_signoff.command}` ({chain_signoff.date}), extracted T core.", "",
+        f"chain bench of `{chain_signoff.command}` ({chain_signoff.date}), {view} of the T core with the "
+        "switches on the RF card (`rfmode=1`).", "",
         "![Phase error and insertion loss against frequency](datasheet/frequency.png)", "",
         f"Figure 2. Phase error and insertion loss of every state over 57 to 64 GHz at {typical}, from the "
-        f"same run.", "",
+        f"same run and view.", "",
         "![Return loss of the 32 states against frequency](datasheet/return_loss.png)", "",
         f"Figure 3. Input and output return loss of the 32 states over 57 to 64 GHz at {typical}, from the "
-        f"same run. The lines mark the limits of the return-loss rows: {limits}.", "",
+        f"same run and view. The lines mark the limits of the return-loss rows: {limits}.", "",
     ]
     return lines
+
+
+def band_section(context):
+    corners, band = context["corners"], context["band"]
+    lines = []
+    for name, signoff in (("mobius_vane", context["signoffs"][0]), (MERGED_CONFIG, context["merged"])):
+        cells = [f"{error:.2f} at {worst:g} GHz" for error, worst in
+                 (band["signoff"][name][corner] for corner in corners)]
+        lines.append(["worst RMS phase error, 57 to 64 GHz (deg)", VIEWS[name], f"`{signoff.command}`"] + cells)
+    for figure, label, unit in BAND_LINES:
+        for name in VIEWS:
+            run = band["runs"][name]
+            cells = [f"{band['printed'][name][corner][figure]:.2f}" for corner in corners]
+            lines.append([f"{label} ({unit})", VIEWS[name], f"`{run.path.stem}` run"] + cells)
+
+    runs = [band["runs"][name] for name in VIEWS]
+    cards = "; ".join(f"{VIEWS[name]}, {card_text(band['cards'][name], 'switch devices')}" for name in VIEWS)
+    return ["## Phase and gain error over frequency", "",
+            "The specification holds the chain at 60 GHz, while a radar that uses 57 to 64 GHz sees the band",
+            "edges. The RMS phase error at a frequency is taken over the 32 states against ideal 11.25 degree",
+            "steps from state 00000 at the same frequency, and the RMS gain error against the mean gain of the",
+            "states there. Both views of the switches are given, because which of them the silicon follows is",
+            "not known. The first lines come from the chain bench of each sign-off run and the others from the",
+            "bench `chain_band`, which no row reads, run by `make datasheet` from 57 to 71 GHz in 0.5 GHz steps:",
+            "",
+            *[f"- `{run.path.stem}`: `{run.command}`, started {run.started}, {VIEWS[name]}." for name, run in
+              zip(VIEWS, runs)],
+            "",
+            f"In the band runs `rfmode=1` puts these switch devices on the kit's RF card: {cards}.", "",
+            ] + table(["figure", "view", "source"] + corners, lines) + [
+            "",
+            "![RMS phase and gain error against frequency in both views](datasheet/band.png)", "",
+            f"Figure 4. RMS phase error and RMS gain error of the 32 states from 57 to 71 GHz at every corner, "
+            f"from the runs `{runs[0].path.stem}` (solid, {VIEWS['mobius_vane']}, started {runs[0].started}) and "
+            f"`{runs[1].path.stem}` (dashed, {VIEWS[MERGED_CONFIG]}, started {runs[1].started}). The switches "
+            f"run on the RF card (`rfmode=1`) in both views. The shaded span is {BAND[0] / 1e9:g} to "
+            f"{BAND[1] / 1e9:g} GHz.", ""]
 
 
 def supply_section(context):
@@ -968,13 +1178,13 @@ def layout_section(context):
             f"The three cells take {total:.1f} um2 in all (`{gds}/`, written {', '.join(dates)}). In the "
             f"sign-off run's extracted netlists, {rf} of {switches} switch fingers carry `rfmode=1`.", "",
             "![The drawn T core](datasheet/tee_core.png)", "",
-            f"Figure 4. The cells {', '.join(areas)} from left to right, from the same GDS files, pictured by "
+            f"Figure 5. The cells {', '.join(areas)} from left to right, from the same GDS files, pictured by "
             f"`layout/core_picture.py` under `klayout -zz` with the kit's layer properties "
             f"({run_date(picture)}).", ""]
 
 
 def runs_section(context):
-    signoffs = context["signoffs"]
+    signoffs = [*context["signoffs"], context["merged"]]
     lines = ["## Runs", "",
              "Every figure above comes from one of these runs. The sign-off runs are reused when their",
              "report.json exists, and the other runs are made by `make datasheet` itself.", ""]
@@ -1000,6 +1210,7 @@ def write_document(context):
     lines += ["## Corners", "",
               "Every row is held at the corners below unless it names fewer.", ""] + corner_table(config) + [""]
     lines += electrical_section(context)
+    lines += band_section(context)
     lines += supply_section(context)
     lines += mismatch_section(context)
     lines += model_section(context)

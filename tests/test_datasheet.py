@@ -332,3 +332,231 @@ def test_schematic_line_comes_from_the_run_at_the_rows_corners(signoff_run, tmp_
     row["corners"] = ["tt", "ss"]
     (cells, verdict, run), _ = datasheet.schematic_cells(row, "x", [every_corner], ["tt", "ss"])
     assert (cells, verdict) == (["19.40", "1.70"], "missed")
+
+
+# MERGED VIEW
+
+MERGED_CONFIG = '''
+kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = -20
+
+[[spec]]
+name = "rms_phase_error"
+figure = "chain.rms_phase_error_deg"
+max = 8
+unit = "deg"
+
+[[spec]]
+name = "input_return_loss"
+figure = "chain.input_return_loss_db"
+min = 8
+unit = "dB"
+'''
+
+MERGED_REPORT = {
+    "verdict": "FAIL",
+    "inputs": {},
+    "checks": {"spec": {"items": [
+        {"name": "rms_phase_error", "status": "fail", "text": "9.1 deg (at most 8) at ss"},
+        {"name": "input_return_loss", "status": "pass", "text": "16.9 dB (at least 8) at tt"},
+    ]}},
+}
+
+MERGED_VALUES = """row,where,value,unit,netlist
+rms_phase_error,tt,5.35,deg,schematic
+rms_phase_error,ss,9.10,deg,schematic
+input_return_loss,tt,16.9,dB,schematic
+input_return_loss,ss,16.8,dB,schematic
+"""
+
+
+@pytest.fixture
+def merged_run(signoff_run):
+    (signoff_run / "signoff" / "x_merged.toml").write_text(MERGED_CONFIG)
+    folder = signoff_run / "build" / "signoff" / "x_merged"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(MERGED_REPORT))
+    (folder / "spec" / "values.csv").write_text(MERGED_VALUES)
+    return datasheet.read_signoff(signoff_run / "build" / "signoff", "x_merged", signoff_run)
+
+
+def test_merged_line_follows_the_merged_row_of_the_same_name(signoff_run, merged_run):
+    row = next(row for row in datasheet.read_config(signoff_run / "signoff" / "x.toml", signoff_run)["rows"]
+               if row["name"] == "rms_phase_error")
+
+    figures, reason = datasheet.merged_cells(row, merged_run, ["tt", "ss"])
+    assert reason is None
+    assert figures == (["5.35", "9.10"], "missed")
+
+
+def test_merged_line_names_the_row_that_holds_its_figure(signoff_run, merged_run):
+    rows = {row["name"]: row for row in
+            datasheet.read_config(signoff_run / "signoff" / "x.toml", signoff_run)["rows"]}
+
+    figures, reason = datasheet.merged_cells(rows["return_loss_stretch"], merged_run, ["tt", "ss"])
+    assert figures is None
+    assert reason == "not held, its figure is in the merged row `input_return_loss`"
+
+    rows["rms_phase_error"]["samples"] = 40
+    assert datasheet.merged_cells(rows["rms_phase_error"], merged_run, ["tt", "ss"])[1].startswith("not run")
+
+
+def test_merged_row_with_another_figure_fails(signoff_run, merged_run):
+    row = {"name": "rms_phase_error", "figure": "chain.peak_phase_error_deg", "max": 8, "corners": ["tt", "ss"]}
+
+    with pytest.raises(DatasheetError, match="reads chain.rms_phase_error_deg"):
+        datasheet.merged_cells(row, merged_run, ["tt", "ss"])
+
+
+def test_merged_lines_sit_under_the_chain_rows(signoff_run, merged_run):
+    signoff = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+    signoff.name = datasheet.CONFIGS[0]
+    signoff.config["rows"] = [row for row in signoff.config["rows"] if row["bench"] != "model"]
+    sources = {(signoff.name, bench): "sign-off" for bench in ("chain", "idle")}
+    schematic = datasheet.read_sim_log(write_sim(signoff_run), signoff_run)
+    schematic.command += " --schematic"
+    schematic.config = "signoff/mobius_vane.toml"
+    schematic.benches = ["chain", "idle"]
+    schematic.corners = ["tt"]
+    schematic.path = schematic.path.with_name("schematic.log")
+    for row in signoff.config["rows"]:
+        row["corners"] = ["tt"]
+        schematic.values[(row["name"], "tt")] = {"value": 1.0}
+        schematic.verdicts[row["name"]] = "met"
+
+    lines, notes = datasheet.figure_table([signoff], [schematic], ["tt", "ss"], sources, merged_run)
+    assert [line.split(" | ")[2] for line in lines[2:]] == [
+        "sign-off", "merged fingers", "schematic", "sign-off", "schematic",
+        "sign-off", "merged fingers", "schematic"]
+    assert "| `rms_phase_error` | at most 8 deg | merged fingers | 5.35 | 9.10 | missed |" in lines
+    assert notes == ["`rms_phase_error` is missed in the merged view: 9.1 deg (at most 8) at ss."]
+
+
+# SWITCH CARDS
+
+def test_cards_of_a_bench_run_come_from_the_drawn_subcircuits(tmp_path):
+    path = tmp_path / "cells.spice"
+    text = []
+    for cell in datasheet.DRAWN_CELLS:
+        text += [f".subckt {cell} in mid out tank bit vdd vss",
+                 "X0 tank gate_shunt vss vss sg13_lv_nmos w=22u l=0.13u rfmode=1 ng=4",
+                 "X1 in gate_bypass out vss sg13_lv_nmos w=51u l=0.13u ng=10",
+                 "X2 bit_n bit vss vss sg13_lv_nmos w=2.5u l=0.13u rfmode=1",
+                 ".ends"]
+    text += [".subckt pi180 in out bit vdd vss", "X0 in g out vss sg13_lv_nmos w=9u l=0.13u rfmode=1", ".ends"]
+    path.write_text("\n".join(text) + "\n")
+
+    assert datasheet.simulated_cards(path) == {cell: (1, 2) for cell in datasheet.DRAWN_CELLS}
+    assert datasheet.card_text({"tee45": (2, 2), "tee11": (1, 2)}) == \
+        "2 of 2 (tee45) and 1 of 2 (tee11) switch fingers"
+
+    path.write_text("\n".join(text[5:]) + "\n")
+    with pytest.raises(DatasheetError, match="no subcircuit tee45"):
+        datasheet.simulated_cards(path)
+
+
+# BAND RUNS
+
+BAND_LOG = """$ signoff sim signoff/{config}.toml chain_band --corner tt,ss --samples 0 -j 2 --out build/datasheet/{log}
+started 2026-12-21 01:39 UTC
+chain_band tt: {figures}
+chain_band ss: {figures}
+Not a sign-off. Schematic of sg13g2_buf_1, pi180, pi90; runs in build/datasheet/{log}/spec
+exit status 0
+"""
+
+
+def band_project(tmp_path):
+    """Both sign-off runs with the chain's band figures, and both band runs with their state files."""
+    from test_band_report import chain, write_run
+
+    printed = ", ".join(f"{figure}={index + 0.5}" for index, (figure, _, _) in enumerate(datasheet.BAND_LINES))
+    cells = "\n".join(f".subckt {cell} in out\nX0 in g out vss sg13_lv_nmos w=5u l=0.13u rfmode=1\n.ends"
+                      for cell in datasheet.DRAWN_CELLS)
+    signoffs = {}
+    for (log, config), late in zip(datasheet.BAND_RUNS.items(), (4.0, 8.0)):
+        (tmp_path / "build" / "datasheet" / log / "spec").mkdir(parents=True)
+        (tmp_path / "build" / "datasheet" / log / "spec" / "values.csv").write_text(
+            ",".join(datasheet.VALUES_HEADER) + "\n")
+        (tmp_path / "build" / "datasheet" / f"{log}.log").write_text(
+            BAND_LOG.format(config=config, log=log, figures=printed))
+        for corner in ("tt", "ss"):
+            folder = write_run(tmp_path / "build" / "datasheet" / log / "spec" / "chain_band" / corner,
+                               *chain({71.0: late}))
+            (folder / "cells.spice").write_text(cells)
+
+        signoff = datasheet.SignoffRun(name=config, folder=tmp_path / "build" / "signoff" / config, report={},
+                                       config={}, statuses={}, values={}, date="", changed=[])
+        for corner, worst in (("tt", 63.5), ("ss", 64.0)):
+            folder = signoff.folder / "spec" / "chain" / corner
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"rms_phase_error_deg = 0.8\nband_rms_phase_error_deg = {late}\n"
+                                             f"band_worst_frequency_ghz = {worst}\n")
+        signoffs[config] = signoff
+    runs = {log: datasheet.read_sim_log(tmp_path / "build" / "datasheet" / f"{log}.log", tmp_path)
+            for log in datasheet.BAND_RUNS}
+    return signoffs, runs
+
+
+def test_band_curves_and_figures_of_both_views(tmp_path):
+    signoffs, runs = band_project(tmp_path)
+    data = datasheet.band_data(signoffs, runs, ["tt", "ss"])
+
+    assert data["signoff"]["mobius_vane"]["ss"] == (4.0, 64.0)
+    assert data["signoff"][datasheet.MERGED_CONFIG]["tt"] == (8.0, 63.5)
+    assert data["printed"][datasheet.MERGED_CONFIG]["ss"]["rms_phase_error_71ghz_deg"] == 1.5
+    assert data["cards"]["mobius_vane"]["tee22"] == (1, 1)
+
+    # bit2 late by e at 71 GHz in 16 of 32 states gives e / sqrt(2) RMS there and nothing at 60 GHz
+    frequency, phase, gain = data["curves"][datasheet.MERGED_CONFIG]["ss"]
+    assert frequency.size == 29 and frequency[-1] == 71e9
+    assert phase[-1] == pytest.approx(8.0 / np.sqrt(2), abs=1e-9)
+    assert phase[6] == pytest.approx(0.0, abs=1e-9)
+    assert data["curves"]["mobius_vane"]["tt"][1][-1] == pytest.approx(4.0 / np.sqrt(2), abs=1e-9)
+    assert np.allclose(gain, 0.0, atol=1e-9)
+
+    datasheet.plot_band(data["curves"], tmp_path / "band.png", "test runs")
+    assert 0 < (tmp_path / "band.png").stat().st_size <= datasheet.PLOT_LIMIT_BYTES
+
+
+def test_band_run_with_a_missing_state_file_fails(tmp_path):
+    signoffs, runs = band_project(tmp_path)
+    (runs["band_merged"].folder / "spec" / "chain_band" / "ss" / "state_00111.dat").unlink()
+
+    with pytest.raises(DatasheetError, match="state files missing: state_00111.dat"):
+        datasheet.band_data(signoffs, runs, ["tt", "ss"])
+
+
+def test_band_run_of_the_wrong_view_fails(tmp_path):
+    signoffs, runs = band_project(tmp_path)
+    runs["band"], runs["band_merged"] = runs["band_merged"], runs["band"]
+
+    with pytest.raises(DatasheetError, match="is not the bench chain_band of signoff/mobius_vane.toml"):
+        datasheet.band_data(signoffs, runs, ["tt", "ss"])
+
+
+def test_band_figure_missing_from_the_sign_off_run_fails(tmp_path):
+    signoffs, runs = band_project(tmp_path)
+    (signoffs["mobius_vane"].folder / "spec" / "chain" / "ss" / "post.log").write_text("rms_phase_error_deg = 0.8\n")
+
+    with pytest.raises(DatasheetError, match="not printed: band_rms_phase_error_deg, band_worst_frequency_ghz"):
+        datasheet.band_data(signoffs, runs, ["tt", "ss"])
+
+
+def test_band_run_short_of_a_corner_fails(tmp_path):
+    signoffs, runs = band_project(tmp_path)
+
+    with pytest.raises(DatasheetError, match="does not run ff"):
+        datasheet.band_data(signoffs, runs, ["tt", "ss", "ff"])
