@@ -236,7 +236,7 @@ make test
 | `make budget CORNER=ss` | the model bench at that corner, then the scan loss of its 32 gains and of the specification's limits |
 | `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI; rewrites `doc/compression_records.md` |
 | `make compression-ff` | the compression bench with its own state search at ff, outside CI; rewrites `doc/compression_records.md` |
-| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs (reused when their report.json exists) and its own schematic and idle runs |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs of both views of the switches (reused when their report.json exists) and its own schematic, idle and band runs |
 | `make test` | pytest, `make model-check`, then `signoff run` on every configuration in `signoff/` |
 
 `make sparams`, `make phase-error` and `make stage` take `VIEW=extracted` by
@@ -272,7 +272,7 @@ view of its rows.
 | `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
 | `records/` | the configuration of the recorded compression runs |
-| `benches/` | ngspice testbenches: chain, switching, idle, compression, one deck per stage and the three-T group |
+| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage and the three-T group |
 | `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet and the netlist reader |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `tests/` | pytest tests, generated cases and planted faults |
