@@ -359,3 +359,77 @@ recorded). Seven of them are among the eight recorded worst, and 10101
 32 states is 0.90, against 0.60 for the largest swing. The ranking still
 places the states with bit3 set slightly high, because pi90's off switches
 (about 0.24) count in the sum although they stay below their threshold.
+
+## The chain held only in one view of its switches
+
+The chain trimmed on revision c008190 met every row in the sign-off's
+finger-by-finger extraction (0.85 degree RMS phase error at tt). The same
+Magic netlists with each switch's fingers merged into one device gave 5.35
+degrees at tt and a 64 GHz RMS phase error of 9.8 degrees (`signoff sim
+signoff/mobius_vane_merged.toml chain --corner tt`, 2026-12-21, T stages
+drawn, RF card in both views).
+
+- Cause: the kit's RF card gives every instance its own substrate network
+  with the bulk resistance of a whole device (`rbulko = 0.002 ng/w`). A switch
+  split into single fingers therefore shows its junctions almost fully, and
+  one `ng` device far less. The trim had centred every stage on the first
+  view only.
+- Fix: `make merged` builds the merged netlists from the sign-off's own
+  extraction, `signoff/mobius_vane_merged.toml` holds the chain's RF rows on
+  them at every corner, and `make trim` centres the element values between
+  the two views (next entries). The split is listed as a `tool:` item.
+
+## A minimax trim walked off in phase
+
+The first trim on the fully drawn chain searched the minimax of all aims
+(RMS phase at 60 GHz and over the band, RMS gain) under hard margins (return
+loss of the chain, the three-T group and each pi stage, worst loss). Started
+from the values trimmed before the pi stages were drawn (19 to 20 degrees RMS
+in the split view), it ended at 88 degrees RMS. A least-squares search with
+the margins at full weight ended near 40 degrees with the arms of all three T
+stages at 2 to 3 pH (scratch runs of `python3 -m mobius_vane.trim` on the leaf
+admittances of 2026-12-21).
+
+- Cause: at the start the split view missed the return-loss margins by up to
+  4 dB. Weighted fully, they paid more than the phase, and the cheapest way to
+  return loss was to take the T stages out of the signal path, which is a
+  wrong turn of their phase that no later step can undo.
+- Fix: `mobius_vane/trim.py` first fits the phase at 60 GHz alone, then fits
+  phase over the band, gain and margins together while the margins' weight
+  rises from 0.5 to 8 in five bounded steps. The trim writes its values only
+  when the result beats the start. From the phase-only point the margins come
+  in without losing the stages' turns.
+
+## pi90 lost a quarter of its step when drawn
+
+With both pi stages drawn, pi90 gave 65 degrees for 90 on its stage bench at
+tt and the chain 19 degrees RMS phase error in the split view (entry "The
+drawn pi stages lost their match"). The trim could not bring pi90 back to its
+step with good match in both views from its inductors and caps alone. Fitting
+pi90 alone on the leaf cascade gave 86 to 93 degrees at 60 GHz and 12 to 13
+dB return loss in both views, but 96 to 100 degrees at 57 GHz in the merged
+view against 86 to 90 in the split view.
+
+- Cause: the junction capacitance of pi90's low-pass switches (46.5 um)
+  differs between the two views by about 14 fF per node (tee11's 39 fF for
+  130 um, scaled by width), against 8 fF of drawn low-pass cap. The low-pass
+  pi is therefore detuned in one view or the other, and its phase slope
+  differs between them.
+- Fix: the chain trim centres pi90 between the views, and its low-pass caps
+  went from 2.29 to 4.98 um (8 to 38 fF). What is left is the merged view's
+  band error at 57 GHz (5.6 to 6.7 degrees RMS). A narrower low-pass switch
+  with a larger cap was not tried.
+
+## The planted pi180 fault stopped applying
+
+After the first trim the planted fault `pi180_shared_gate` no longer applied,
+because its context lines held the old high-pass cap size, and with pi180
+drawn the schematic change alone would not reach the simulated netlist.
+
+- Fix: the patch now also joins the two high-pass gates in `layout/core.py`
+  and drops the second resistor, and the fault rebuilds the GDS. With it
+  the chain at tt reads 13.0 degrees RMS and 31 ordered steps, with bit4's
+  step 17.9 degrees short (`signoff sim ... chain --corner tt` on a patched
+  copy, 2026-12-21). `tests/test_faults.py` checks that every planted patch
+  still applies, because a trim rewrites the values that their context lines
+  may hold.
