@@ -159,6 +159,58 @@ first cut.
      - Each inverter's nMOS is a twentieth of the gate width that it drives,
        and its pMOS twice that.
      - Row ``gate_settling``.
+
+The drawn core, the model and the datasheet were then reviewed as built.
+Their findings follow in the same form, with the failing cases from that
+review's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R15
+     - high
+     - The sign-off simulates every switch finger by finger, and the RF card
+       gives each finger the bulk resistance of a whole device. The chain was
+       trimmed to that view (0.80 to 1.06 degree RMS), and the same netlists
+       with each switch's fingers merged gave 3.73 to 5.95 degrees RMS and up
+       to 11.5 degrees at 64 GHz.
+     - ``make merged`` merges the parallel fingers of each switch of the
+       sign-off's extraction into one ``ng`` device and keeps every
+       capacitance. ``signoff/mobius_vane_merged.toml`` holds the chain's RF
+       rows on it at every corner. ``make trim`` centres the inductors and
+       caps between both views at every corner. The split is a ``tool:``
+       item of the pending list.
+     - ``tests/test_merge_fingers.py``. Every row of
+       ``signoff/mobius_vane_merged.toml`` and of
+       ``signoff/mobius_vane.toml`` at every corner. Both views in the README
+       and the datasheet.
+   * - R16
+     - medium
+     - At 64 GHz the signed-off view reached 5.9 degrees RMS and the merged
+       view 11.5 degrees, because the stages' phase slopes are not matched.
+     - The trim weighs every point from 57 to 64 GHz with 60 GHz, aiming at 4
+       degrees RMS over the band. The aim is missed in both views (3.8 to 4.9
+       degrees split, 5.6 to 6.7 degrees merged, worst at the band edges) and
+       written down in the README.
+     - Chain figure ``band_rms_phase_error_deg`` in both configurations. The
+       datasheet's plot of RMS phase and gain error from 57 to 71 GHz in both
+       views (bench ``chain_band``).
+   * - R17
+     - medium
+     - The pi stages were still schematic with 2 fF wire estimates, while
+       drawing the T stages had moved them by 6 to 18 fF per switch.
+     - pi180 and pi90 are drawn by the same script, each switch symmetric in
+       its own tap ring, without wire estimates in their leaves, and every
+       bench simulates them from their extraction. The chain was trimmed
+       again on the fully drawn core.
+     - ``signoff run signoff/pi_core.toml`` (DRC, LVS, return loss of each pi
+       stage alone at every corner). Every chain row in both views.
    * - R18
      - low
      - The compression search picked 10000 (10.45 dBm at tt), while the
@@ -166,7 +218,15 @@ first cut.
      - Both off switches of pi180 turn on near the 1 dB point, and the one
        at its output swings more when tee45 is in its low-pass state. The
        search ranks the states by the fourth root of the sum of the fourth
-       powers of all off-switch swings and now picks 11111.
-     - Row ``input_compression``. ``make compression-rank`` and a recorded
-       sweep of its eight states, which the compression records judge
-       against 0.1 dB.
+       powers of all off-switch swings. The eight states that it ranks worst
+       on the final design, and 11111, are recorded.
+     - Row ``input_compression``. ``make compression-rank`` and the
+       recorded sweep of its eight states, which the compression records
+       judge against 0.1 dB.
+   * - R19
+     - low
+     - The datasheet named a revision "with local changes", so it could not
+       be made again from a commit.
+     - The datasheet is generated on a clean tree of the revision that it
+       names.
+     - The datasheet's first lines.
