@@ -31,6 +31,16 @@ the source and drain junctions behind the substrate resistance. The
 extraction keeps that parameter on every switch finger, so the schematic and
 the extracted view use the same card.
 
+The sign-off's extraction simulates each multi-finger switch finger by
+finger, and the RF card gives every finger the substrate resistance of a whole
+device, so a split switch shows far more junction capacitance than the same
+switch as one `ng` device. Which of the two the silicon follows is not known,
+so the chain is held to the specification's RF rows in both views, the
+finger-by-finger one of the sign-off and a merged one made from the same
+extraction by `make merged`. The inductors and caps are centred between the
+two views at every corner by `make trim`, which cascades the leaves' own
+admittances in both views with the wrappers' inductors.
+
 A real-number SystemVerilog model gives the chain's complex S-parameters for
 any state and each bit's switching delay, from block runs of the five stage
 wrappers at the same corner. The datasheet, `doc/datasheet.md`, is generated
@@ -265,6 +275,8 @@ make test
 | `make phase-error VIEW=extracted CORNER=tt` | 32-state table of phase and gain error at a corner (`VIEW=schematic` for the schematic T stages) |
 | `make stage STAGE=tee45 CORNER=tt` | one stage wrapper between 50 ohm ports, both states |
 | `make gds` | the five stage cells in `build/gds/` |
+| `make merged` | the sign-off's extraction of every drawn cell with each switch's fingers merged into one device, in `build/merged/` |
+| `make trim TRIM_ROUNDS=2 SIM_JOBS=6` | outside CI: each round draws and extracts the cells, simulates every leaf's admittance in both views at the four corners (`trim/`, bench `leaf_ports`), centres the inductors and caps and writes them into `circuits/`; then the chain bench in both views |
 | `make mc VDD=1.08 TEMP=-20` | the chain's 40 fixed-seed mismatch samples at ss and that supply and temperature; prints how many are within 8 degrees RMS phase error and the worst |
 | `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, outside CI; writes `doc/crossings.md` |
 | `make model-check` | Verilator lint, then the model's self-checking testbench on its known answers and damaged files |
@@ -316,9 +328,10 @@ labels the view of its rows.
 | `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
 | `records/` | the configuration of the recorded compression runs |
-| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage and the three-T group |
-| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet and the netlist reader |
-| `signoff/` | sign-off configuration, the specification's limits and the pending list |
+| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage, the three-T group, and the leaves' port admittances for the trim (`leaf_ports`) |
+| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet, the netlist reader, the finger merge of the second view and the trim |
+| `signoff/` | sign-off configurations, the specification's limits and the pending list |
+| `trim/` | the two configurations of the trim's leaf runs, one for each view of the switches |
 | `tests/` | pytest tests, generated cases and planted faults |
 | `doc/` | the datasheet with its plots, design notes, the design review table, the corner crossings and the compression records |
 
