@@ -67,86 +67,57 @@ State 10110 is 180 + 45 + 22.5 = 247.5 degrees behind state 00000.
 
 ## Results
 
-The pi stages are now drawn as well, and the element values have not yet been
-trimmed against them. The fully drawn chain at tt gives 14.60 degrees RMS
-phase error, 0.37 dB RMS gain error, 22.72 dB worst loss, 8.51 and 9.62 dB
-input and output return loss and 30 ordered steps, the pi90 step being 21.0
-degrees short (`signoff sim signoff/mobius_vane.toml chain --corner tt
---samples 0 -j 1`, 2026-12-21 01:14 UTC, revision d4f05e5, all five leaves
-extracted, RF card). The phase and function rows miss until the chain is
-retrimmed, and the tables below describe the chain with schematic pi stages.
+Every figure below is simulated with all five leaf cells from their
+extracted layout (capacitance only) and every RF switch on the RF card. The
+signed-off view is the sign-off's own extraction, finger by finger
+(`signoff run signoff/mobius_vane.toml`, started 2026-12-21 02:50 UTC on
+revision ee4639a). The merged view is the same extraction with each switch's
+fingers merged into one device (`signoff run signoff/mobius_vane_merged.toml`,
+same revision, 02:50 UTC). The sign-off's own tables call every row "met on
+the schematic", which is a labelling fault listed in `signoff/pending`, so
+this table names the view instead.
 
-The figures below come from `signoff run signoff/mobius_vane.toml` of
-2026-12-20 22:39 UTC on revision a81d4d7, with the T stages simulated
-from their extracted layout (capacitance only, RF card) and the pi stages,
-the inductors and the bit buffers of the benches from their schematics. The
-sign-off's own table says "met on the schematic" for every row, although its
-summary line names only the pi stages and the buffers as schematic, so this
-table names the view instead.
+| row | limit | view | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|---|
+| RMS phase error at 60 GHz (deg) | at most 8 | signed off | 1.81 | 2.09 | 2.92 | 2.94 |
+| | | merged | 0.98 | 2.42 | 2.18 | 2.51 |
+| RMS gain error at 60 GHz (dB) | at most 2.5 | signed off | 0.24 | 0.21 | 0.27 | 0.34 |
+| | | merged | 1.66 | 1.74 | 1.90 | 1.71 |
+| worst insertion loss at 60 GHz (dB) | at most 27 | signed off | 21.2 | 22.7 | 25.0 | 21.2 |
+| | | merged | 18.9 | 20.4 | 21.9 | 18.9 |
+| input return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | signed off | 14.4 | 13.9 | 13.9 | 14.9 |
+| | | merged | 13.4 | 12.2 | 12.5 | 15.8 |
+| output return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | signed off | 14.4 | 14.7 | 15.3 | 15.0 |
+| | | merged | 10.1 | 10.4 | 10.9 | 10.2 |
+| ordered phase steps | 32 | signed off | 32 | 32 | 32 | 32 |
+| | | merged | 32 | 32 | 32 | 32 |
+| smallest phase step (deg) | | signed off | 7.84 | 7.90 | 7.31 | 7.24 |
+| | | merged | 7.87 | 4.09 | 6.17 | 7.91 |
+| worst RMS phase error, 57 to 64 GHz (deg) | aim 4 | signed off | 3.80 | 4.89 | 4.34 | 4.32 |
+| | | merged | 5.56 | 6.57 | 6.67 | 6.46 |
 
-| row | limit | tt | ss | ss_hot | ff |
-|---|---|---|---|---|---|
-| RMS phase error at 60 GHz (deg) | at most 8 | 0.85 | 0.80 | 1.06 | 0.95 |
-| RMS gain error at 60 GHz (dB) | at most 2.5 | 0.31 | 0.32 | 0.34 | 0.38 |
-| worst insertion loss at 60 GHz (dB) | at most 27 | 19.0 | 20.2 | 22.0 | 19.1 |
-| input return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 15.0 | 15.1 | 15.6 | 14.8 |
-| output return loss, 57 to 64 GHz (dB) | at least 8 (stretch 10) | 14.9 | 15.9 | 16.5 | 15.0 |
-| ordered phase steps | 32 | 32 | 32 | 32 | 32 |
-| gate settling to 10% (ns) | at most 5 | 1.72 | 2.09 | 2.15 | 1.47 |
-| supply current, worst of 32 states (nA) | at most 50 | 19.4 | | | |
-| input P1dB, searched state (dBm) | stretch, at least 5 | 10.5 | | | |
-| model against chain, RMS phase difference (deg) | at most 2 | 0.00 | 0.00 | 0.00 | 0.00 |
+The trim aimed at 3 degrees RMS at 60 GHz and 4 degrees at every frequency
+of the band, in both views at every corner. The first aim is met, with 2.94
+degrees at worst. The band aim is missed in both views, by up to 0.9 degree
+in the signed-off view (64 GHz) and 2.7 degrees in the merged view (57 GHz).
+Before the retrim the merged view reached 11.6 degrees over the band and the
+signed-off view 5.9 degrees. The merged view's gain error comes mostly from
+pi90, whose low-pass state loses about 3 dB more than its high-pass state in
+that view (design notes).
 
-In the same run all 40 fixed-seed mismatch samples at ss were within 8
-degrees RMS phase error, against a limit of 36 of 40. `make mc VDD=1.08
-TEMP=-20` on the same revision gave 40 of 40 with the worst sample at 0.86
-degree. The stretch row on compression names the schematic at typical, and
-the figure above is the extracted core's, because the configuration
-simulates every bench with the drawn T stages. In that run the compression
-bench swept power in the state with the largest off-switch gate swing
-(10000). The recorded sweep of all 32 states at tt on the extracted core, RF
-card (`make compression-sweep`, 2026-12-20, revision 3f01380) found state
-11111 worst at 10.19 dBm, 0.27 dB below that state, and the same search at ff
-gave 8.85 dBm (`make compression-ff`). Both are kept in the compression
-records. The search now ranks the states by their combined off-switch swing
-(design notes) and picks 11111. The bench alone at tt then gave 10.19 dBm in
-19.6 CPU minutes on one core (`signoff sim signoff/mobius_vane.toml
-compression --corner tt -j 1`, 2026-12-21, extracted core, RF card, on a
-shared machine), of which the search is about half a minute. The drawn core's own row, the least return loss of the
-three T stages in cascade over 57 to 64 GHz and all 8 of their states, is
-10.28, 10.12, 9.76 and 10.40 dB at tt, ss, ss_hot and ff against at least
-8 dB (`signoff run signoff/tee_core.toml`, 22:44 UTC the same day).
+ROWS_OF_THE_FULL_RUN
 
-The same chain with the schematic T stages (`make phase-error VIEW=schematic`,
-RF card, no wire estimate in the T leaves):
+The drawn cells' own rows hold at every corner, DRC clean and LVS matched.
+The three T stages in cascade give at least 9.28 dB return loss over 57
+to 64 GHz and all 8 of their states (`signoff run signoff/tee_core.toml`,
+02:50 UTC), and each pi stage alone in its wrapper at least 11.23 dB (pi180)
+and 10.32 dB (pi90) (`signoff run signoff/pi_core.toml`, same start), against
+at least 8 dB. Both are in the signed-off view.
 
-| row | tt | ss | ss_hot | ff |
-|---|---|---|---|---|
-| RMS phase error at 60 GHz (deg) | 9.99 | 11.78 | 12.45 | 9.39 |
-| RMS gain error at 60 GHz (dB) | 0.59 | 0.61 | 0.63 | 0.63 |
-| worst insertion loss at 60 GHz (dB) | 17.1 | 18.3 | 19.4 | 17.2 |
-| least return loss, either port (dB) | 13.4 | 13.9 | 14.5 | 13.5 |
-| ordered phase steps | 29 | 28 | 30 | 30 |
-
-The inductors and pi caps are trimmed against the extracted T stages. The
-extraction splits each switch into single-finger devices and adds 6 to 18 fF
-across each bypass switch, which moves every T stage, so the schematic view
-of the T stages misses the phase rows and is kept only for comparison.
-
-Each stage on its own 50 ohm bench at tt (`make stage STAGE=NAME`, T stages
-extracted, same day):
-
-| stage | step (deg) | loss, state 0 / 1 (dB) | least return loss (dB) |
-|---|---|---|---|
-| pi180 | 179.28 | 4.40 / 4.43 | 20.3 |
-| tee45 | 43.80 | 2.54 / 2.45 | 15.6 |
-| tee11 | 9.28 | 3.66 / 3.15 | 7.3 |
-| tee22 | 19.98 | 4.46 / 4.22 | 6.8 |
-| pi90 | 89.36 | 5.28 / 5.41 | 13.9 |
-
-The stages are trimmed in the cascade with their real neighbours, not on a
-bare 50 ohm bench, so the small T stages read short and poorly matched there.
-The corner crossings are recorded in `doc/crossings.md`.
+The corner crossings are recorded in `doc/crossings.md` and the compression
+runs in `doc/compression_records.md`. The datasheet, `doc/datasheet.md`,
+gives every row at every corner with its run, the schematic figures for
+comparison, and RMS phase and gain error from 57 to 71 GHz in both views.
 
 ## Model
 
@@ -239,24 +210,16 @@ column.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
-| pi180 | 37.90 x 55.30 | 2095.9 |
-| tee45 | 27.29 x 41.28 | 1126.5 |
-| tee11 | 35.45 x 40.45 | 1434.0 |
-| tee22 | 38.51 x 40.64 | 1565.0 |
-| pi90 | 35.08 x 53.22 | 1867.0 |
+| pi180 | 37.90 x 55.87 | 2117.5 |
+| tee45 | 27.29 x 41.07 | 1120.8 |
+| tee11 | 35.45 x 41.16 | 1459.1 |
+| tee22 | 38.51 x 40.66 | 1565.8 |
+| pi90 | 35.08 x 61.48 | 2156.7 |
 
-The pi areas come from `signoff run signoff/pi_core.toml -j 2` of 2026-12-21
-01:12 UTC on revision d4f05e5, the T areas from the tee_core sign-off, and
-the sizes from `make gds`.
-
-The same run holds each pi stage alone in its wrapper between 50 ohm ports to
-at least 8 dB return loss, the least of either port over 57 to 64 GHz and
-both states (extracted, RF card):
-
-| stage | tt | ss | ss_hot | ff |
-|---|---|---|---|---|
-| pi180 (dB) | 9.33 | 8.56 | 8.59 | 9.81 |
-| pi90 (dB) | 8.98 | 9.19 | 9.11 | 8.74 |
+The areas come from `signoff run signoff/pi_core.toml` and `signoff run
+signoff/tee_core.toml` of 2026-12-21 02:50 UTC on revision ee4639a, and the
+sizes from `make gds` on the same revision. The cap sizes, and so the cells,
+follow the trim.
 
 ## Use
 
@@ -302,22 +265,26 @@ a half of one core at each corner.
 The project needs the `signoff` tool on the PATH. It runs the benches at every
 corner and with mismatch, holds each figure to the specification's limit and
 plants the faults listed in the configuration. Only a last line of
-SIGNOFF PASS is signed off. There are three configurations:
+SIGNOFF PASS is signed off. There are four configurations:
 
 - `signoff/mobius_vane.toml`, every row of the specification with the model
-  bench and two planted circuit faults (a shared gate net in pi180, caught by
+  bench and two planted circuit faults (pi180's two high-pass switches on one
+  gate net and resistor, in its schematic and layout, caught by
   `function_typical`, and bit0 and bit1 crossed in the top cell, caught by
-  `model_agreement`). It ended SIGNOFF PASS on 2026-12-20 with schematic pi
-  stages. With the pi stages drawn the chain misses its phase and function
-  rows until it is retrimmed (see Results).
+  `model_agreement`).
+- `signoff/mobius_vane_merged.toml`, the chain's RF rows at the specification's
+  limits in the merged view of the switches. `make test` builds its netlists
+  with `make merged` first.
 - `signoff/tee_core.toml`, the three T stages with their DRC, LVS,
-  return-loss row and planted layout fault. SIGNOFF PASS on 2026-12-20.
+  return-loss row and planted layout fault.
 - `signoff/pi_core.toml`, pi180 and pi90 with their DRC, LVS and each stage's
-  own return loss in its wrapper. SIGNOFF PASS (2026-12-21 01:12 UTC,
-  revision d4f05e5, `-j 2`).
+  own return loss in its wrapper.
 
-CI prints `signoff/pending`, which holds one `tool:` item on how signoff
-labels the view of its rows.
+SIGNOFF_STATUS
+
+CI prints `signoff/pending`, which holds two `tool:` items: how signoff
+labels the view of its rows, and the finger-by-finger split of its
+extraction, for which the merged view stands in.
 
 ## Repository
 
