@@ -5,11 +5,11 @@ from pathlib import Path
 import pya
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("tee45", "tee11", "tee22")     # signal order
+CELLS = ("pi180", "tee45", "tee11", "tee22", "pi90")     # signal order
 GDS = ROOT / "build" / "gds"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-WIDTH = 800     # px
-HEIGHT = 400
+WIDTH = 1000    # px
+HEIGHT = 360
 GAP = 4.0       # um between cells
 
 
@@ -19,10 +19,10 @@ def fail(message):
 
 
 def combined_layout():
-    """The three T cells side by side under one top cell."""
+    """The drawn cells side by side under one top cell."""
     layout = pya.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("tee_core")
+    top = layout.create_cell("core")
     x = 0.0
     for name in CELLS:
         path = GDS / f"{name}.gds"
@@ -33,7 +33,7 @@ def combined_layout():
         if not source.has_cell(name):
             fail(f"{path} holds no cell {name}")
 
-        # copy_tree renames the PCell variants that the three files share by name
+        # copy_tree renames the PCell variants that the files share by name
         cell = layout.create_cell(name)
         cell.copy_tree(source.cell(name))
         box = cell.dbbox()
@@ -44,7 +44,7 @@ def combined_layout():
 
 
 def main():
-    output = globals().get("output") or "doc/datasheet/tee_core.png"
+    output = globals().get("output") or "doc/datasheet/core.png"
     if not LAYER_PROPERTIES.is_file():
         fail(f"{LAYER_PROPERTIES} is missing")
     layout, top = combined_layout()
