@@ -228,9 +228,9 @@ DATASHEET_JOBS ?= 2
 DATASHEET_CORNERS := tt,ss,ss_hot,ff
 DATASHEET_SOURCES := $(wildcard circuits/*.spice benches/*.sp model/*) layout/core.py $(wildcard signoff/*.toml)
 SIGNOFF_REPORTS := $(addprefix $(SIGNOFF_BUILD)/,mobius_vane/report.json tee_core/report.json \
-	mobius_vane_merged/report.json)
+	pi_core/report.json mobius_vane_merged/report.json)
 DATASHEET_LOGS := $(addprefix $(DATASHEET_BUILD)/,idle.log schematic.log schematic_typical.log tee_core_schematic.log \
-	band.log band_merged.log)
+	pi_core_schematic.log band.log band_merged.log)
 
 define datasheet_run
 	@mkdir -p $(DATASHEET_BUILD); \
@@ -258,6 +258,9 @@ $(DATASHEET_BUILD)/schematic_typical.log: $(DATASHEET_SOURCES) | deps gds
 $(DATASHEET_BUILD)/tee_core_schematic.log: $(DATASHEET_SOURCES) | deps gds
 	$(call datasheet_run,signoff sim signoff/tee_core.toml tee_group --corner $(DATASHEET_CORNERS) --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/tee_core_schematic)
 
+$(DATASHEET_BUILD)/pi_core_schematic.log: $(DATASHEET_SOURCES) | deps gds
+	$(call datasheet_run,signoff sim signoff/pi_core.toml stage_pi180 stage_pi90 --corner $(DATASHEET_CORNERS) --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/pi_core_schematic)
+
 $(DATASHEET_BUILD)/band.log: $(DATASHEET_SOURCES) | deps gds
 	$(call datasheet_run,signoff sim signoff/mobius_vane.toml chain_band --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/band)
 
@@ -268,7 +271,7 @@ datasheet-runs: $(SIGNOFF_REPORTS) $(DATASHEET_LOGS)
 
 datasheet: datasheet-runs
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core_picture.py \
-	  -rd output=doc/datasheet/tee_core.png
+	  -rd output=doc/datasheet/core.png
 	python3 -m mobius_vane.datasheet --signoff $(SIGNOFF_BUILD) --runs $(DATASHEET_BUILD) --mc $(MC_BUILD) \
 	  --output doc/datasheet.md --plots doc/datasheet
 

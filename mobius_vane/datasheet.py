@@ -22,9 +22,10 @@ from .mismatch import CountError, count
 from .netlist import NetlistError, instances
 from .sparams import MeasurementError, read_chain, state_word
 
-CONFIGS = ("mobius_vane", "tee_core")
+CONFIGS = ("mobius_vane", "tee_core", "pi_core")
+CORE_CONFIGS = CONFIGS[1:]
 MERGED_CONFIG = "mobius_vane_merged"
-DRAWN_CELLS = ("tee45", "tee11", "tee22")
+DRAWN_CELLS = ("pi180", "tee45", "tee11", "tee22", "pi90")     # signal order
 TOP_CELL = "mobius_vane"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 VERDICTS = ("PASS", "OPEN", "FAIL")
@@ -51,8 +52,16 @@ NO_SCHEMATIC_SAMPLES = "the datasheet's schematic runs draw no samples"
 SCHEMATIC_RUNS = {                       # log name: label in the figure table
     "schematic": "schematic",
     "schematic_typical": "schematic, tt run",
-    "tee_core_schematic": "core schematic",
+    "tee_core_schematic": "T core schematic",
+    "pi_core_schematic": "pi core schematic",
 }
+CORE_SCHEMATIC_RUNS = ("tee_core_schematic", "pi_core_schematic")
+SOURCES = {                              # configuration: label of its sign-off line
+    "mobius_vane": "sign-off, finger by finger",
+    "tee_core": "T core sign-off, extracted",
+    "pi_core": "pi core sign-off, extracted",
+}
+PICTURE = "core.png"
 
 # VIEWS OF THE SWITCHES
 VIEWS = {                                # configuration: view
@@ -80,7 +89,7 @@ class DatasheetError(Exception):
 
 def read_config(path, root):
     """Corners, rows and benches of a configuration and every file that it includes, in order."""
-    config = {"corners": [], "rows": [], "benches": {}, "parasitics": []}
+    config = {"corners": [], "rows": [], "benches": {}, "parasitics": [], "cells": []}
     try:
         files = config_files(path, root)
     except NoteError as error:
@@ -90,6 +99,8 @@ def read_config(path, root):
         config["rows"] += data.get("spec", [])
         config["benches"].update({bench["name"]: bench for bench in data.get("bench", [])})
         config["parasitics"] += [cell["parasitics"] for cell in data.get("cell", []) if "parasitics" in cell]
+        names = data.get("library", {}).get("cells", []) + [cell["name"] for cell in data.get("cell", [])]
+        config["cells"] += [name for name in names if name not in config["cells"]]
         if "parasitics" in data.get("library", {}):
             config["parasitics"].append(data["library"]["parasitics"])
 
@@ -511,10 +522,35 @@ def card_text(cards, what="switch fingers"):
     return ", ".join(counts[:-1]) + " and " + counts[-1] + f" {what}"
 
 
-def cell_areas(gds):
+def core_runs(signoffs):
+    """The core sign-off run that checks each drawn cell: exactly one per cell."""
+    holders = {}
+    for cell in DRAWN_CELLS:
+        found = [signoff for signoff in signoffs if cell in signoff.config["cells"]]
+        if len(found) != 1:
+            names = ", ".join(signoff.name for signoff in found) or "none"
+            raise DatasheetError(f"cell {cell} is drawn in {len(found)} core configurations ({names}), "
+                                 "one expected")
+        holders[cell] = found[0]
+    return holders
+
+
+def signoff_area(signoff, cell):
+    figures = signoff.report.get("figures")
+    where = f"{signoff.folder}/report.json"
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{where}: no figures")
+    value = figures.get(f"{cell}.area_um2")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DatasheetError(f"{where}: no figure {cell}.area_um2")
+    return parse_finite(str(value), f"{where}, {cell}.area_um2")
+
+
+def cell_areas(gds, signoffs):
+    """Size of every drawn cell in its GDS file, and the area that its core sign-off run gives."""
     import klayout.db as db
     areas = {}
-    for cell in DRAWN_CELLS:
+    for cell, signoff in core_runs(signoffs).items():
         path = Path(gds) / f"{cell}.gds"
         if not path.is_file():
             raise DatasheetError(f"{path} is missing, run make gds")
@@ -525,7 +561,13 @@ def cell_areas(gds):
         box = layout.cell(cell).dbbox()
         if box.empty() or box.area() <= 0:
             raise DatasheetError(f"{path}: cell {cell} is empty")
-        areas[cell] = (box.width(), box.height(), box.area())
+
+        # A GDS drawn again after the run would pair its own size with the run's checks.
+        area = signoff_area(signoff, cell)
+        if abs(box.area() - area) > 0.01:
+            raise DatasheetError(f"{path}: cell {cell} covers {box.area():.2f} um2, {signoff.command} "
+                                 f"gave {area:.2f} um2, so the layout has changed since the run")
+        areas[cell] = {"width": box.width(), "height": box.height(), "area": area, "run": signoff}
     return areas
 
 
@@ -804,8 +846,9 @@ def description(config):
         "50 ohm line. Switches are sg13_lv_nmos with rppd gate resistors, and each bit has its own CMOS",
         "inverter for the complementary drive. The inductors are lumped models with a Q of 10 at 60 GHz.",
         "",
-        "The drawn core is the three T stages with their switches, gate resistors, shunt caps and bit",
-        "inverters. The pi stages and the inductors stay schematic.",
+        "Every stage is drawn as its own cell. A pi cell holds its four series switches, the high-pass",
+        "and low-pass caps, the bleed and gate resistors and its bit inverter. A T cell holds its switches,",
+        "gate resistors, shunt cap and bit inverter. The inductors stay lumped models outside the cells.",
     ]
 
 
@@ -878,7 +921,7 @@ def build(arguments, root):
     pins, stages = top_pins(root / "circuits" / "mobius_vane.spice")
     cards = switch_cards(chain_signoff.folder / "netlists")
     merged_cards = switch_cards(merged.folder / "netlists")
-    areas = cell_areas(arguments.gds)
+    areas = cell_areas(arguments.gds, signoffs[1:])
     chains = chain_networks(chain_signoff, corners)
 
     model = model_section_data(chain_signoff, corners)
@@ -910,7 +953,7 @@ def build(arguments, root):
               f"chain_band runs started {band['runs']['mobius_vane'].started} and "
               f"{band['runs'][MERGED_CONFIG].started}\nsolid {VIEWS['mobius_vane']}, "
               f"dashed {VIEWS[MERGED_CONFIG]}, switches on the RF card (rfmode=1)")
-    picture = plots / "tee_core.png"
+    picture = plots / PICTURE
     if not picture.is_file():
         raise DatasheetError(f"{picture} is missing, made by layout/core_picture.py")
 
@@ -950,64 +993,72 @@ def extraction_text(signoff, cards):
     return extraction, fingers, schematic
 
 
-def electrical_section(context):
-    signoffs, corners, runs = context["signoffs"], context["corners"], list(context["runs"].values())
-    chain_signoff, merged = signoffs[0], context["merged"]
+def row_sources(signoffs):
     sources = {}
     for signoff in signoffs:
         for row in signoff.config["rows"]:
-            if row["bench"] == MODEL_BENCH:
-                sources[(signoff.name, row["bench"])] = "sign-off, model"
-            elif signoff.name == CONFIGS[0]:
-                sources[(signoff.name, row["bench"])] = "sign-off, finger by finger"
-            else:
-                sources[(signoff.name, row["bench"])] = "core sign-off, extracted"
-    rows, notes = figure_table(signoffs, [context["runs"][name] for name in SCHEMATIC_RUNS], corners, sources,
-                               merged)
+            label = "sign-off, model" if row["bench"] == MODEL_BENCH else SOURCES[signoff.name]
+            sources[(signoff.name, row["bench"])] = label
+    return sources
+
+
+def schematic_sources(context, names):
+    lines = []
+    for name in names:
+        run = context["runs"][name]
+        lines.append(f"- {SCHEMATIC_RUNS[name]}: `{run.command}`, started {run.started}, whose summary reads "
+                     f"\"{run.summary}\"")
+    return lines
+
+
+def row_definitions(signoffs):
+    return [f"- `{row['name']}`: {row.get('about', row['figure'])}."
+            for signoff in signoffs for row in signoff.config["rows"]]
+
+
+def electrical_section(context):
+    corners, chain_signoff, merged = context["corners"], context["signoffs"][0], context["merged"]
+    names = [name for name in SCHEMATIC_RUNS if name not in CORE_SCHEMATIC_RUNS]
+    rows, notes = figure_table([chain_signoff], [context["runs"][name] for name in names], corners,
+                               row_sources([chain_signoff]), merged)
     extraction, fingers, schematic = extraction_text(chain_signoff, context["cards"])
     merged_devices = card_text(context["merged_cards"], "switch devices")
     view = VIEWS[CONFIGS[0]]
 
     lines = ["## Electrical characteristics", "",
-             "Every row of the two sign-off configurations is given below with its limit and its figure at",
-             "each corner. The first line of a row is the sign-off run. A chain row has a second line from",
-             "the merged view of the switches, and every row a line with the T stages simulated from their",
+             f"Every row of `signoff/{CONFIGS[0]}.toml` is given below with its limit and its figure at each",
+             "corner. The first line of a row is the sign-off run. A chain row has a second line from the",
+             "merged view of the switches, and every row a line with all five stages simulated from their",
              "schematic. Its result is the sign-off's own status of the row, or the row line that",
              "`signoff sim` printed for the schematic run. A corner at which the specification does not",
-             "hold a row is marked not held.", "",
+             "hold a row is marked not held. The rows of the drawn stages on their own are given under Layout.",
+             "",
              "The sources are:", "",
-             f"- sign-off, finger by finger: `{chain_signoff.command}` of {chain_signoff.date}. The T stages are "
-             f"simulated from signoff's extraction of their layout ({extraction}), in which every switch finger "
-             f"is its own device, and `rfmode=1` puts {fingers} on the kit's RF card. "
-             + (f"The run simulates {', '.join(schematic)} from their schematic netlists." if schematic else ""),
+             f"- sign-off, finger by finger: `{chain_signoff.command}` of {chain_signoff.date}. The five stages "
+             f"are simulated from signoff's extraction of their layout ({extraction}), in which every switch "
+             f"finger is its own device, and `rfmode=1` puts {fingers} on the kit's RF card."
+             + (f" The run simulates {', '.join(schematic)} from their schematic netlists." if schematic else ""),
              f"- merged fingers: `{merged.command}` of {merged.date}, verdict {merged.report['verdict']}. The "
              "same extraction with the parallel fingers of each switch merged into one device (`make merged`), "
              f"every extracted capacitance kept, and `rfmode=1` puts {merged_devices} on the RF card. The "
              "configuration holds the chain's RF rows at the specification's limits.",
-             f"- core sign-off, extracted: `{signoffs[1].command}` of {signoffs[1].date}, the three T stages in "
-             "cascade with their inductors, after DRC and LVS, finger by finger.",
              f"- sign-off, model: the bench `{MODEL_BENCH}` of the sign-off run, which holds the real-number "
              "SystemVerilog model against the extracted chain.",
+             *schematic_sources(context, names),
              ]
-    for name, label in SCHEMATIC_RUNS.items():
-        run = context["runs"][name]
-        lines.append(f"- {label}: `{run.command}`, started {run.started}, whose summary reads "
-                     f"\"{run.summary}\"")
     lines += ["", *rows, ""]
     if notes:
         lines += ["Rows that are not met:", ""] + [f"- {note}" for note in notes] + [""]
-    lines += ["The rows are defined as follows.", ""]
-    for signoff in signoffs:
-        lines += [f"- `{row['name']}`: {row.get('about', row['figure'])}." for row in signoff.config["rows"]]
+    lines += ["The rows are defined as follows.", "", *row_definitions([chain_signoff])]
     lines += ["",
               "The compression row sweeps power in the one state that a small-signal search finds with the",
               "largest combined off-switch swing, which ranks the states closely but not exactly as their",
               "P1dB. Recorded sweeps at tt and the searched state at ff are kept in the compression records,",
               "made outside CI by `make compression-sweep` and `make compression-ff`.", "",
-              "The inductors and pi caps are trimmed against the extracted T stages, so the schematic lines",
-              "are given for comparison only. The sign-off's values.csv gives the netlist of every row of",
-              "`signoff/mobius_vane.toml` as schematic, although its T stages are simulated from their",
-              "extraction, so the view is named here from the run's netlists and notes.", ""]
+              "The inductors and caps are trimmed against the extracted stages in both views of the switches,",
+              "so the schematic lines are given for comparison only. The sign-off's values.csv gives the",
+              f"netlist of every row of `signoff/{CONFIGS[0]}.toml` as schematic, although its stages are",
+              "simulated from their extraction, so the view is named here from the run's netlists and notes.", ""]
 
     typical = context["typical"]
     limits = ", ".join(f"{value:g} dB ({'dashed' if style == '--' else 'solid'})"
@@ -1015,8 +1066,8 @@ def electrical_section(context):
     lines += [
         "![Relative phase and insertion loss of the 32 states at 60 GHz](datasheet/states.png)", "",
         f"Figure 1. Relative phase, phase error and insertion loss of the 32 states at 60 GHz at every corner, from the "
-        f"chain bench of `{chain_signoff.command}` ({chain_signoff.date}), {view} of the T core with the "
-        "switches on the RF card (`rfmode=1`).", "",
+        f"chain bench of `{chain_signoff.command}` ({chain_signoff.date}), {view} of the drawn stages with "
+        "the switches on the RF card (`rfmode=1`).", "",
         "![Phase error and insertion loss against frequency](datasheet/frequency.png)", "",
         f"Figure 2. Phase error and insertion loss of every state over 57 to 64 GHz at {typical}, from the "
         f"same run and view.", "",
@@ -1085,7 +1136,7 @@ def supply_section(context):
             f"five bit pins in its own worst state. The specification's limit, {limit_text(row)}, holds at",
             f"{', '.join(row['corners'])} alone, because {row.get('reason', 'the row names no other corner')}. "
             "The sign-off holds it there, and the table below comes from the same bench on the extracted",
-            f"T core at every corner (`{run.command}`, started {run.started}).", "",
+            f"stages at every corner (`{run.command}`, started {run.started}).", "",
             ] + table(["corner", "process", "vdd (V)", "temperature (C)", "supply current (nA)", "worst state",
                        "bit-pin current (nA)", "worst state"], lines) + [""]
 
@@ -1162,25 +1213,43 @@ def model_section(context):
 
 
 def layout_section(context):
-    areas = context["areas"]
-    lines = [[f"`{cell}`", f"{width:.2f}", f"{height:.2f}", f"{area:.1f}"]
-             for cell, (width, height, area) in areas.items()]
-    total = sum(area for _, _, area in areas.values())
+    areas, corners = context["areas"], context["corners"]
+    cores = context["signoffs"][1:]
+    lines = [[f"`{cell}`", f"`{entry['run'].command}`", f"{entry['width']:.2f}", f"{entry['height']:.2f}",
+              f"{entry['area']:.1f}"] for cell, entry in areas.items()]
+    total = sum(entry["area"] for entry in areas.values())
     gds = Path(context["arguments"].gds)
     dates = sorted({run_date(gds / f"{cell}.gds") for cell in areas})
-    picture = context["plots"] / "tee_core.png"
+    picture = context["plots"] / PICTURE
     rf, switches = (sum(values) for values in zip(*context["cards"].values()))
-    return ["## Layout", "",
-            "Each T stage is its own cell, drawn by `make gds` with `layout/core.py` from the kit's PCells.",
-            "The area is the bounding box of the cell in its GDS file.", ""] \
-        + table(["cell", "width (um)", "height (um)", "area (um2)"], lines) + [
-            "",
-            f"The three cells take {total:.1f} um2 in all (`{gds}/`, written {', '.join(dates)}). In the "
-            f"sign-off run's extracted netlists, {rf} of {switches} switch fingers carry `rfmode=1`.", "",
-            "![The drawn T core](datasheet/tee_core.png)", "",
-            f"Figure 5. The cells {', '.join(areas)} from left to right, from the same GDS files, pictured by "
-            f"`layout/core_picture.py` under `klayout -zz` with the kit's layer properties "
-            f"({run_date(picture)}).", ""]
+    names = [name for name in SCHEMATIC_RUNS if name in CORE_SCHEMATIC_RUNS]
+    rows, notes = figure_table(cores, [context["runs"][name] for name in names], corners, row_sources(cores))
+
+    text = ["## Layout", "",
+            "Each of the five stages is its own cell, drawn by `make gds` with `layout/core.py` from the kit's",
+            "PCells. The inductors are lumped models outside the cells. Width and height are the bounding box",
+            "of the cell in its GDS file, and the area is the figure `CELL.area_um2` of the core sign-off run",
+            "that checks the cell's DRC and LVS.", ""]
+    text += table(["cell", "run", "width (um)", "height (um)", "area (um2)"], lines)
+    text += ["",
+             f"The five cells take {total:.1f} um2 in all (`{gds}/`, written {', '.join(dates)}). In the "
+             f"extracted netlists of `{context['signoffs'][0].command}`, {rf} of {switches} switch fingers carry "
+             "`rfmode=1`.", "",
+             "Each core run holds its stages between 50 ohm ports at the specification's return-loss limit,",
+             "on the extracted cells with their inductors. The T stages are held in cascade and each pi stage",
+             "alone in its wrapper. Every row is given at every corner with a line from the same bench on the",
+             "schematic, whose result is the row line that `signoff sim` printed. The sources are:", "",
+             *[f"- {SOURCES[signoff.name]}: `{signoff.command}` of {signoff.date}, verdict "
+               f"{signoff.report['verdict']}, cells {', '.join(signoff.config['cells'])}." for signoff in cores],
+             *schematic_sources(context, names), "", *rows, ""]
+    if notes:
+        text += ["Rows that are not met:", ""] + [f"- {note}" for note in notes] + [""]
+    text += ["The rows are defined as follows.", "", *row_definitions(cores), ""]
+    return text + [
+        "![The five drawn stages](datasheet/core.png)", "",
+        f"Figure 5. The cells {', '.join(areas)} from left to right in signal order, from the same GDS files, "
+        f"pictured by `layout/core_picture.py` under `klayout -zz` with the kit's layer properties "
+        f"({run_date(picture)}).", ""]
 
 
 def runs_section(context):

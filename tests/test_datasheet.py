@@ -455,7 +455,7 @@ def test_cards_of_a_bench_run_come_from_the_drawn_subcircuits(tmp_path):
                  "X1 in gate_bypass out vss sg13_lv_nmos w=51u l=0.13u ng=10",
                  "X2 bit_n bit vss vss sg13_lv_nmos w=2.5u l=0.13u rfmode=1",
                  ".ends"]
-    text += [".subckt pi180 in out bit vdd vss", "X0 in g out vss sg13_lv_nmos w=9u l=0.13u rfmode=1", ".ends"]
+    text += [".subckt sg13g2_buf_1 A X VDD VSS", "X0 X A VSS VSS sg13_lv_nmos w=0.74u l=0.13u rfmode=1", ".ends"]
     path.write_text("\n".join(text) + "\n")
 
     assert datasheet.simulated_cards(path) == {cell: (1, 2) for cell in datasheet.DRAWN_CELLS}
@@ -463,7 +463,7 @@ def test_cards_of_a_bench_run_come_from_the_drawn_subcircuits(tmp_path):
         "2 of 2 (tee45) and 1 of 2 (tee11) switch fingers"
 
     path.write_text("\n".join(text[5:]) + "\n")
-    with pytest.raises(DatasheetError, match="no subcircuit tee45"):
+    with pytest.raises(DatasheetError, match="no subcircuit pi180"):
         datasheet.simulated_cards(path)
 
 
@@ -560,3 +560,207 @@ def test_band_run_short_of_a_corner_fails(tmp_path):
 
     with pytest.raises(DatasheetError, match="does not run ff"):
         datasheet.band_data(signoffs, runs, ["tt", "ss", "ff"])
+
+
+# DRAWN CELLS
+
+PI_CORE = '''
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["pi180", "pi90"]
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = -20
+
+[[spec]]
+name = "pi180_return_loss"
+figure = "stage_pi180.return_loss_db"
+min = 8
+unit = "dB"
+
+[[spec]]
+name = "pi90_return_loss"
+figure = "stage_pi90.return_loss_db"
+min = 8
+unit = "dB"
+'''
+
+PI_REPORT = {
+    "verdict": "FAIL",
+    "inputs": {},
+    "figures": {"pi180.area_um2": 2117.473, "pi90.area_um2": 2156.7184, "pi180.wiring_fF": 83.6},
+    "checks": {"spec": {"items": [
+        {"name": "pi180_return_loss", "status": "pass", "text": "11.23 dB (at least 8) at ss"},
+        {"name": "pi90_return_loss", "status": "fail", "text": "7.90 dB (at least 8) at ss"},
+    ]}},
+}
+
+PI_VALUES = """row,where,value,unit,netlist
+pi180_return_loss,tt,11.831932,dB,layout
+pi180_return_loss,ss,11.233319,dB,layout
+pi90_return_loss,tt,10.601132,dB,layout
+pi90_return_loss,ss,7.9,dB,layout
+"""
+
+PI_SCHEMATIC_LOG = ("$ signoff sim signoff/pi_core.toml stage_pi180 stage_pi90 --corner tt,ss --schematic --samples 0 "
+                    "-j 2 --out build/datasheet/pi_core_schematic\n") + """started 2026-12-21 03:02 UTC
+stage_pi180 tt: return_loss_db=9.5
+stage_pi180 ss: return_loss_db=9.25
+stage_pi90 tt: return_loss_db=8.5
+stage_pi90 ss: return_loss_db=8.25
+row pi180_return_loss, met on the schematic: 9.25 dB (at least 8) at ss; 2 values from 9.25 to 9.5
+row pi90_return_loss, met on the schematic: 8.25 dB (at least 8) at ss; 2 values from 8.25 to 8.5
+Not a sign-off. Schematic of sg13g2_buf_1, pi180, pi90; runs in build/datasheet/pi_core_schematic/spec
+exit status 0
+"""
+
+TEE_CORE = """
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["tee45", "tee11", "tee22"]
+"""
+
+
+def core_signoffs(tmp_path, report=PI_REPORT):
+    """The pi core run of PI_CORE and a T core run with its cells' areas."""
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "pi_core.toml").write_text(PI_CORE)
+    folder = tmp_path / "build" / "signoff" / "pi_core"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(report))
+    (folder / "spec" / "values.csv").write_text(PI_VALUES)
+    pi_core = datasheet.read_signoff(tmp_path / "build" / "signoff", "pi_core", tmp_path)
+
+    (tmp_path / "signoff" / "tee_core.toml").write_text(TEE_CORE)
+    tee_core = datasheet.SignoffRun(
+        name="tee_core", folder=tmp_path / "build" / "signoff" / "tee_core",
+        report={"figures": {"tee45.area_um2": 1120.8003, "tee11.area_um2": 1459.122, "tee22.area_um2": 1565.8166}},
+        config=datasheet.read_config(tmp_path / "signoff" / "tee_core.toml", tmp_path), statuses={}, values={},
+        date="", changed=[])
+    return [tee_core, pi_core]
+
+
+def write_cell(folder, name, width, height):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, width, height))
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def test_every_drawn_cell_has_one_core_run(tmp_path):
+    tee_core, pi_core = core_signoffs(tmp_path)
+
+    assert pi_core.config["cells"] == ["pi180", "pi90"]
+    assert {cell: run.name for cell, run in datasheet.core_runs([tee_core, pi_core]).items()} == {
+        "pi180": "pi_core", "tee45": "tee_core", "tee11": "tee_core", "tee22": "tee_core", "pi90": "pi_core"}
+
+    with pytest.raises(DatasheetError, match="cell pi180 is drawn in 0 core configurations"):
+        datasheet.core_runs([tee_core])
+    pi_core.config["cells"].append("tee11")
+    with pytest.raises(DatasheetError, match=r"cell tee11 is drawn in 2 core configurations \(tee_core, pi_core\)"):
+        datasheet.core_runs([tee_core, pi_core])
+
+
+def test_areas_come_from_the_core_runs(tmp_path):
+    signoffs = core_signoffs(tmp_path)
+    sizes = {"pi180": (37.9, 55.87), "tee45": (27.29, 41.07), "tee11": (35.45, 41.16), "tee22": (38.51, 40.66),
+             "pi90": (35.08, 61.48)}
+    for cell, (width, height) in sizes.items():
+        write_cell(tmp_path / "gds", cell, width, height)
+
+    areas = datasheet.cell_areas(tmp_path / "gds", signoffs)
+    assert list(areas) == ["pi180", "tee45", "tee11", "tee22", "pi90"]
+    assert areas["pi90"]["area"] == 2156.7184
+    assert areas["pi90"]["run"].name == "pi_core"
+    assert areas["tee45"]["run"].name == "tee_core"
+    assert (areas["pi180"]["width"], areas["pi180"]["height"]) == pytest.approx((37.9, 55.87))
+
+    write_cell(tmp_path / "gds", "pi90", 35.08, 61.0)
+    with pytest.raises(DatasheetError, match="pi90 covers 2139.88 um2, signoff run signoff/pi_core.toml gave "
+                                             "2156.72 um2"):
+        datasheet.cell_areas(tmp_path / "gds", signoffs)
+
+
+@pytest.mark.parametrize("figures, message", [
+    (None, "report.json: no figures"),
+    ({"pi90.area_um2": 2156.7184}, "no figure pi180.area_um2"),
+    ({"pi180.area_um2": "large", "pi90.area_um2": 2156.7184}, "no figure pi180.area_um2"),
+    ({"pi180.area_um2": float("inf"), "pi90.area_um2": 2156.7184}, "not finite"),
+])
+def test_core_run_without_an_area_fails(tmp_path, figures, message):
+    report = {key: value for key, value in PI_REPORT.items() if key != "figures"}
+    if figures is not None:
+        report["figures"] = figures
+    tee_core, pi_core = core_signoffs(tmp_path, report)
+
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.signoff_area(pi_core, "pi180")
+
+
+def test_pi_rows_at_every_corner_with_their_schematic_lines(tmp_path):
+    tee_core, pi_core = core_signoffs(tmp_path)
+    folder = tmp_path / "build" / "datasheet" / "pi_core_schematic" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                       "pi180_return_loss,tt,9.5,dB,schematic\npi180_return_loss,ss,9.25,dB,schematic\n"
+                                       "pi90_return_loss,tt,8.5,dB,schematic\npi90_return_loss,ss,8.25,dB,schematic\n")
+    (tmp_path / "pi_core_schematic.log").write_text(PI_SCHEMATIC_LOG)
+    schematic = datasheet.read_sim_log(tmp_path / "pi_core_schematic.log", tmp_path)
+
+    lines, notes = datasheet.figure_table([pi_core], [schematic], ["tt", "ss"], datasheet.row_sources([pi_core]))
+    assert lines[2:] == [
+        "| `pi180_return_loss` | at least 8 dB | pi core sign-off, extracted | 11.83 | 11.23 | met |",
+        "| `pi180_return_loss` | at least 8 dB | pi core schematic | 9.50 | 9.25 | met |",
+        "| `pi90_return_loss` | at least 8 dB | pi core sign-off, extracted | 10.60 | 7.90 | missed |",
+        "| `pi90_return_loss` | at least 8 dB | pi core schematic | 8.50 | 8.25 | met |",
+    ]
+    assert notes == ["`pi90_return_loss` is missed in the sign-off run: 7.90 dB (at least 8) at ss."]
+
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\npi180_return_loss,tt,9.5,dB,schematic\n")
+    schematic = datasheet.read_sim_log(tmp_path / "pi_core_schematic.log", tmp_path)
+    with pytest.raises(DatasheetError, match="values.csv has no pi180_return_loss at ss"):
+        datasheet.figure_table([pi_core], [schematic], ["tt", "ss"], datasheet.row_sources([pi_core]))
+
+
+def test_pi_core_run_without_its_spec_section_fails(tmp_path):
+    report = json.loads(json.dumps(PI_REPORT))
+    del report["checks"]["spec"]
+
+    with pytest.raises(DatasheetError, match="no spec check with items"):
+        core_signoffs(tmp_path, report)
+
+
+# MAKEFILE
+
+def make_variable(name):
+    import subprocess
+    result = subprocess.run(["make", "-s", "--no-print-directory", "--eval", f"print-variable: ; @echo $({name})",
+                             "print-variable"], cwd=ROOT, capture_output=True, text=True, check=True)
+    return result.stdout.split()
+
+
+def test_make_datasheet_gives_every_run_that_the_generator_reads():
+    reports = make_variable("SIGNOFF_REPORTS")
+    logs = make_variable("DATASHEET_LOGS")
+
+    assert sorted(reports) == sorted(f"build/signoff/{name}/report.json"
+                                     for name in [*datasheet.CONFIGS, datasheet.MERGED_CONFIG])
+    assert sorted(logs) == sorted(f"build/datasheet/{name}.log"
+                                  for name in [*datasheet.SCHEMATIC_RUNS, "idle", *datasheet.BAND_RUNS])
+    assert f"output=doc/datasheet/{datasheet.PICTURE}" in (ROOT / "Makefile").read_text()
