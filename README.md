@@ -272,7 +272,7 @@ make test
 | `make compression-rank` | the compression bench's small-signal search alone at tt; prints the eight states with the largest combined off swing and their `SWEEP_STATES` list |
 | `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI, or of a `SWEEP_STATES=31,30,...` list; rewrites `doc/compression_records.md` |
 | `make compression-ff` | the compression bench with its own state search at ff, outside CI; rewrites `doc/compression_records.md` |
-| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs of both views of the switches (reused when their report.json exists) and its own schematic, idle and band runs |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs of both views of the switches and of the T and pi cores (reused when their report.json exists) and its own schematic, idle and band runs |
 | `make test` | pytest, `make model-check`, then `signoff run` on every configuration in `signoff/` |
 
 `make sparams`, `make phase-error` and `make stage` take `VIEW=extracted` by
@@ -312,7 +312,7 @@ labels the view of its rows.
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: the five leaf stages, the lumped inductor, and the stage wrappers with the top cell |
-| `layout/` | the klayout.db script that draws the five stage cells, and the T core's picture for the datasheet |
+| `layout/` | the klayout.db script that draws the five stage cells, and the picture of all five for the datasheet |
 | `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
 | `records/` | the configuration of the recorded compression runs |
