@@ -4,7 +4,7 @@ CORNER ?= tt
 VIEW ?= extracted
 SIM := build/signoff/mobius_vane.sim.chain/spec/chain/$(CORNER)
 
-# the T stages come from their layout unless VIEW=schematic
+# the stages come from their layout unless VIEW=schematic
 ifeq ($(VIEW),schematic)
 VIEW_FLAG := --schematic
 else ifeq ($(VIEW),extracted)
