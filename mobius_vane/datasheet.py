@@ -1235,6 +1235,7 @@ def layout_section(context):
              f"The five cells take {total:.1f} um2 in all (`{gds}/`, written {', '.join(dates)}). In the "
              f"extracted netlists of `{context['signoffs'][0].command}`, {rf} of {switches} switch fingers carry "
              "`rfmode=1`.", "",
+             "### Return loss of the drawn stages", "",
              "Each core run holds its stages between 50 ohm ports at the specification's return-loss limit,",
              "on the extracted cells with their inductors. The T stages are held in cascade and each pi stage",
              "alone in its wrapper. Every row is given at every corner with a line from the same bench on the",
