@@ -433,3 +433,24 @@ drawn the schematic change alone would not reach the simulated netlist.
   copy, 2026-12-21). `tests/test_faults.py` checks that every planted patch
   still applies, because a trim rewrites the values that their context lines
   may hold.
+
+## Compression runs outgrew their time
+
+With all five cells drawn, every switch finger of the chain is its own RF
+device, and the compression transient became far slower. On 2026-12-21 the
+recorded sweep of the nine states that the search ranks worst (the eight of
+`make compression-rank` and 11111) ran five states at a time on a shared
+machine. The first five reached 6 of their 10 power points in about 30 CPU
+minutes each and were stopped by the configuration's 45 minute limit, and
+the bench at ff (`make compression-ff`) stopped at its 30 minute limit.
+The second batch of four was stopped by hand, because it could not finish
+before this work had to end. The compression records keep all of it as
+failures.
+
+- Cause: the pi stages add 74 RF fingers to the 85 of the T stages, and the
+  transient runs 32 periods at 160 steps a period for each power.
+- Fix: the sign-off's compression bench may run 120 minutes and the recorded
+  sweep 90 minutes a state. The recorded sweep of the ranked states, which
+  judges the corrected search, is still to be made, and a shorter transient
+  (fewer periods once the gain has settled) is the way to bring the bench
+  back near its old cost.
