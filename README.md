@@ -105,8 +105,6 @@ signed-off view 5.9 degrees. The merged view's gain error comes mostly from
 pi90, whose low-pass state loses about 3 dB more than its high-pass state in
 that view (design notes).
 
-ROWS_OF_THE_FULL_RUN
-
 The drawn cells' own rows hold at every corner, DRC clean and LVS matched.
 The three T stages in cascade give at least 9.28 dB return loss over 57
 to 64 GHz and all 8 of their states (`signoff run signoff/tee_core.toml`,
@@ -279,8 +277,6 @@ SIGNOFF PASS is signed off. There are four configurations:
   return-loss row and planted layout fault.
 - `signoff/pi_core.toml`, pi180 and pi90 with their DRC, LVS and each stage's
   own return loss in its wrapper.
-
-SIGNOFF_STATUS
 
 CI prints `signoff/pending`, which holds two `tool:` items: how signoff
 labels the view of its rows, and the finger-by-finger split of its

@@ -447,7 +447,7 @@ The second batch of four was stopped by hand, because it could not finish
 before this work had to end. The compression records keep all of it as
 failures.
 
-- Cause: the pi stages add 74 RF fingers to the 85 of the T stages, and the
+- Cause: the pi stages add 74 MOS fingers to the 85 of the T stages, and the
   transient runs 32 periods at 160 steps a period for each power.
 - Fix: the sign-off's compression bench may run 120 minutes and the recorded
   sweep 90 minutes a state. The recorded sweep of the ranked states, which
