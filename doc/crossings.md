@@ -30,170 +30,177 @@ is given. This includes `supply_current`, whose limit the specification sets
 at typical, 1.2 V, 27 C alone, so its line at the crossings is printed for
 information and is not a miss of the specification.
 
-This note was written by `make crossings` on revision 9ea9ed4.
+This note was written by `make crossings` on revision e22ebb5.
 It counts 0 failed runs and 0 missing or unreadable figures.
 
 ## crossings/mobius_vane.toml
 
-    $ signoff sim crossings/mobius_vane.toml stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 6 --out build/crossings/mobius_vane
+    $ signoff sim crossings/mobius_vane.toml stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/crossings/mobius_vane
 
 It exited with status 1.
 
 Its summary of the views was:
 
-    Not a sign-off. Schematic of sg13g2_buf_1, pi180, pi90; runs in build/crossings/mobius_vane/spec
+    Not a sign-off. Schematic of sg13g2_buf_1; runs in build/crossings/mobius_vane/spec
 
 ### stage_pi180
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| phase_step_deg | 179.53 | 179.21 | 179.47 | 179.8 |
-| phase_step_error_deg | -0.47281 | -0.78792 | -0.53488 | -0.19784 |
-| loss_state0_db | 4.8269 | 4.2487 | 4.7417 | 4.4239 |
-| loss_state1_db | 4.7453 | 4.0949 | 4.6443 | 4.519 |
-| loss_difference_db | 0.08154 | 0.15372 | 0.097347 | 0.095071 |
-| input_return_loss_db | 17.311 | 17.496 | 17.45 | 19.025 |
-| output_return_loss_db | 16.583 | 16.673 | 16.712 | 19.911 |
+| phase_step_deg | -178.65 | -178.92 | -178.86 | 179.58 |
+| phase_step_error_deg | 1.3477 | 1.0778 | 1.143 | -0.42076 |
+| loss_state0_db | 6.8979 | 5.8538 | 6.9874 | 6.2689 |
+| loss_state1_db | 6.6473 | 5.5777 | 6.7294 | 6.3126 |
+| loss_difference_db | 0.25064 | 0.27612 | 0.25807 | 0.043618 |
+| input_return_loss_db | 18.006 | 18.957 | 17.397 | 16.798 |
+| output_return_loss_db | 12.227 | 12.492 | 12.028 | 11.577 |
+| return_loss_db | 12.227 | 12.492 | 12.028 | 11.577 |
 
 ### stage_tee45
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| phase_step_deg | 40.844 | 43.819 | 41.517 | 44.55 |
-| phase_step_error_deg | -4.1557 | -1.1811 | -3.4829 | -0.45045 |
-| loss_state0_db | 2.7075 | 2.2639 | 2.7478 | 2.5071 |
-| loss_state1_db | 2.4108 | 2.0833 | 2.4243 | 2.6012 |
-| loss_difference_db | 0.29677 | 0.18056 | 0.32348 | 0.094118 |
-| input_return_loss_db | 16.171 | 17.303 | 16.088 | 14.768 |
-| output_return_loss_db | 17.633 | 16.688 | 16.953 | 16.066 |
+| phase_step_deg | 36.927 | 39.729 | 37.604 | 40.659 |
+| phase_step_error_deg | -8.073 | -5.2714 | -7.3959 | -4.3413 |
+| loss_state0_db | 2.6578 | 2.2274 | 2.702 | 2.4776 |
+| loss_state1_db | 2.299 | 2.0037 | 2.3232 | 2.4649 |
+| loss_difference_db | 0.35883 | 0.22367 | 0.37879 | 0.012669 |
+| input_return_loss_db | 14.802 | 15.921 | 14.749 | 13.914 |
+| output_return_loss_db | 16.097 | 15.518 | 15.654 | 15.62 |
+| return_loss_db | 14.802 | 15.518 | 14.749 | 13.914 |
 
 ### stage_tee11
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| phase_step_deg | 8.1702 | 9.44 | 8.3441 | 9.6568 |
-| phase_step_error_deg | -3.0798 | -1.81 | -2.9059 | -1.5932 |
-| loss_state0_db | 3.5962 | 3.3447 | 3.793 | 3.5638 |
-| loss_state1_db | 3.0481 | 2.8384 | 3.2305 | 3.1108 |
-| loss_difference_db | 0.54815 | 0.50632 | 0.56248 | 0.45296 |
-| input_return_loss_db | 7.6121 | 7.8041 | 7.4065 | 7.3522 |
-| output_return_loss_db | 7.5416 | 7.7582 | 7.3268 | 7.3099 |
+| phase_step_deg | 6.0091 | 7.0994 | 6.0409 | 7.4589 |
+| phase_step_error_deg | -5.2409 | -4.1506 | -5.2091 | -3.7911 |
+| loss_state0_db | 3.414 | 3.2481 | 3.6239 | 3.4277 |
+| loss_state1_db | 3.5232 | 3.2902 | 3.7039 | 3.6521 |
+| loss_difference_db | 0.10918 | 0.042147 | 0.080063 | 0.22442 |
+| input_return_loss_db | 6.0959 | 6.1734 | 5.9491 | 5.8001 |
+| output_return_loss_db | 6.2316 | 6.345 | 6.0756 | 5.9619 |
+| return_loss_db | 6.0959 | 6.1734 | 5.9491 | 5.8001 |
 
 ### stage_tee22
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| phase_step_deg | 18.595 | 20.181 | 18.919 | 20.285 |
-| phase_step_error_deg | -3.9052 | -2.3194 | -3.5814 | -2.215 |
-| loss_state0_db | 4.4293 | 4.0554 | 4.662 | 4.3367 |
-| loss_state1_db | 4.086 | 3.7912 | 4.2708 | 4.235 |
-| loss_difference_db | 0.34335 | 0.26421 | 0.39118 | 0.10163 |
-| input_return_loss_db | 7.1271 | 7.2948 | 6.8933 | 6.8144 |
-| output_return_loss_db | 7.7 | 7.8065 | 7.4419 | 7.3217 |
+| phase_step_deg | 16.323 | 17.975 | 16.713 | 17.997 |
+| phase_step_error_deg | -6.1772 | -4.5253 | -5.7866 | -4.5034 |
+| loss_state0_db | 4.3181 | 3.9636 | 4.5393 | 4.2391 |
+| loss_state1_db | 3.9206 | 3.6507 | 4.0985 | 4.0679 |
+| loss_difference_db | 0.39755 | 0.3129 | 0.44089 | 0.17127 |
+| input_return_loss_db | 6.824 | 6.9263 | 6.6169 | 6.5312 |
+| output_return_loss_db | 7.0131 | 7.0431 | 6.7881 | 6.6899 |
+| return_loss_db | 6.824 | 6.9263 | 6.6169 | 6.5312 |
 
 ### stage_pi90
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| phase_step_deg | 92.947 | 89.659 | 92.072 | 88.572 |
-| phase_step_error_deg | 2.9467 | -0.34118 | 2.0716 | -1.4284 |
-| loss_state0_db | 5.9114 | 4.7934 | 5.7172 | 5.3556 |
-| loss_state1_db | 6.0047 | 4.9532 | 5.8396 | 5.4669 |
-| loss_difference_db | 0.093314 | 0.1598 | 0.12236 | 0.11137 |
-| input_return_loss_db | 15.254 | 14.025 | 15.176 | 14.25 |
-| output_return_loss_db | 14.976 | 13.316 | 14.723 | 13.749 |
+| phase_step_deg | 85.901 | 85.883 | 86.401 | 88.719 |
+| phase_step_error_deg | -4.0995 | -4.1166 | -3.5991 | -1.2811 |
+| loss_state0_db | 7.5143 | 6.024 | 7.507 | 6.6916 |
+| loss_state1_db | 7.9067 | 6.379 | 7.7529 | 7.2382 |
+| loss_difference_db | 0.39238 | 0.35498 | 0.24588 | 0.54659 |
+| input_return_loss_db | 10.183 | 10.409 | 10.231 | 10.88 |
+| output_return_loss_db | 14.456 | 12.82 | 13.797 | 12.693 |
+| return_loss_db | 10.183 | 10.409 | 10.231 | 10.88 |
 
 ### tee_group
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| return_loss_db | 10.439 | 10.747 | 10.073 | 10.483 |
-| input_return_loss_db | 12.638 | 13.818 | 12.579 | 12.288 |
-| output_return_loss_db | 10.439 | 10.747 | 10.073 | 10.483 |
+| return_loss_db | 9.5318 | 9.2921 | 9.3379 | 9.3601 |
+| input_return_loss_db | 9.8169 | 10.322 | 9.971 | 9.9847 |
+| output_return_loss_db | 9.5318 | 9.2921 | 9.3379 | 9.3601 |
 | worst_port | 2 | 2 | 2 | 2 |
-| worst_state | 4 | 4 | 4 | 4 |
-| worst_frequency_ghz | 64 | 64 | 64 | 64 |
+| worst_state | 0 | 0 | 0 | 0 |
+| worst_frequency_ghz | 57 | 57 | 57 | 57 |
 
 ### switching
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| settle_x180_gate_hp_in_rise_ns | 1.1707 | 1.0041 | 1.4988 | 1.1839 |
-| settle_x180_gate_hp_in_fall_ns | 1.0712 | 0.91639 | 1.3689 | 1.0771 |
-| settle_x180_gate_hp_out_rise_ns | 1.1707 | 1.0041 | 1.4988 | 1.1839 |
-| settle_x180_gate_hp_out_fall_ns | 1.0712 | 0.91639 | 1.3689 | 1.0771 |
-| settle_x180_gate_lp_in_rise_ns | 1.641 | 1.4086 | 1.9723 | 1.6247 |
-| settle_x180_gate_lp_in_fall_ns | 1.2915 | 1.0648 | 1.4074 | 1.2917 |
-| settle_x180_gate_lp_out_rise_ns | 1.6411 | 1.4086 | 1.9723 | 1.6247 |
-| settle_x180_gate_lp_out_fall_ns | 1.2915 | 1.0648 | 1.4074 | 1.2917 |
-| settle_x90_gate_hp_in_rise_ns | 0.8598 | 0.6915 | 1.2001 | 0.8044 |
-| settle_x90_gate_hp_in_fall_ns | 0.8007 | 0.63687 | 1.1309 | 0.73795 |
-| settle_x90_gate_hp_out_rise_ns | 0.8598 | 0.6915 | 1.2001 | 0.8044 |
-| settle_x90_gate_hp_out_fall_ns | 0.8007 | 0.63687 | 1.1309 | 0.73795 |
-| settle_x90_gate_lp_in_rise_ns | 1.4907 | 1.2902 | 1.7744 | 1.4908 |
-| settle_x90_gate_lp_in_fall_ns | 1.1651 | 0.9654 | 1.2629 | 1.1758 |
-| settle_x90_gate_lp_out_rise_ns | 1.4907 | 1.2902 | 1.7744 | 1.4908 |
-| settle_x90_gate_lp_out_fall_ns | 1.1651 | 0.9654 | 1.2629 | 1.1758 |
-| settle_x45_gate_bypass_rise_ns | 1.0042 | 0.964 | 1.0722 | 1.1524 |
-| settle_x45_gate_bypass_fall_ns | 0.85423 | 0.80482 | 0.89896 | 0.97699 |
-| settle_x45_gate_shunt_rise_ns | 0.61501 | 0.5515 | 0.7061 | 0.64504 |
-| settle_x45_gate_shunt_fall_ns | 0.491 | 0.432 | 0.5219 | 0.5221 |
+| settle_x180_gate_hp_in_rise_ns | 1.1597 | 0.998 | 1.4903 | 1.1787 |
+| settle_x180_gate_hp_in_fall_ns | 0.99256 | 0.85579 | 1.2487 | 1.0158 |
+| settle_x180_gate_hp_out_rise_ns | 1.1596 | 0.9979 | 1.4903 | 1.1785 |
+| settle_x180_gate_hp_out_fall_ns | 0.99255 | 0.85578 | 1.2487 | 1.0158 |
+| settle_x180_gate_lp_in_rise_ns | 1.6045 | 1.3911 | 1.9027 | 1.6103 |
+| settle_x180_gate_lp_in_fall_ns | 1.2174 | 1.0103 | 1.3197 | 1.2317 |
+| settle_x180_gate_lp_out_rise_ns | 1.6046 | 1.3913 | 1.9028 | 1.6105 |
+| settle_x180_gate_lp_out_fall_ns | 1.2176 | 1.0105 | 1.3198 | 1.2319 |
+| settle_x90_gate_hp_in_rise_ns | 0.8738 | 0.7021 | 1.2219 | 0.8168 |
+| settle_x90_gate_hp_in_fall_ns | 0.76738 | 0.61442 | 1.0657 | 0.71578 |
+| settle_x90_gate_hp_out_rise_ns | 0.8738 | 0.7022 | 1.2219 | 0.8168 |
+| settle_x90_gate_hp_out_fall_ns | 0.76736 | 0.61441 | 1.0657 | 0.71578 |
+| settle_x90_gate_lp_in_rise_ns | 1.4676 | 1.2792 | 1.727 | 1.483 |
+| settle_x90_gate_lp_in_fall_ns | 1.1123 | 0.9295 | 1.1958 | 1.1344 |
+| settle_x90_gate_lp_out_rise_ns | 1.4676 | 1.2792 | 1.727 | 1.4831 |
+| settle_x90_gate_lp_out_fall_ns | 1.1123 | 0.9296 | 1.1959 | 1.1344 |
+| settle_x45_gate_bypass_rise_ns | 1.0041 | 0.9639 | 1.0722 | 1.1524 |
+| settle_x45_gate_bypass_fall_ns | 0.85418 | 0.80478 | 0.89886 | 0.97691 |
+| settle_x45_gate_shunt_rise_ns | 0.61502 | 0.55148 | 0.70611 | 0.64505 |
+| settle_x45_gate_shunt_fall_ns | 0.491 | 0.432 | 0.5219 | 0.5222 |
 | settle_x22_gate_bypass_rise_ns | 1.1924 | 1.1334 | 1.2863 | 1.3365 |
-| settle_x22_gate_bypass_fall_ns | 1.0101 | 0.94991 | 1.0812 | 1.1337 |
-| settle_x22_gate_shunt_rise_ns | 0.66306 | 0.55337 | 0.84407 | 0.63393 |
+| settle_x22_gate_bypass_fall_ns | 1.01 | 0.94985 | 1.0812 | 1.1337 |
+| settle_x22_gate_shunt_rise_ns | 0.66303 | 0.55334 | 0.84412 | 0.63393 |
 | settle_x22_gate_shunt_fall_ns | 0.5309 | 0.4287 | 0.6275 | 0.5104 |
 | settle_x11_gate_bypass_rise_ns | 1.1988 | 1.1435 | 1.2965 | 1.3555 |
-| settle_x11_gate_bypass_fall_ns | 1.0198 | 0.9595 | 1.0918 | 1.1514 |
-| settle_x11_gate_shunt_rise_ns | 0.81364 | 0.71182 | 0.97043 | 0.82727 |
-| settle_x11_gate_shunt_fall_ns | 0.6445 | 0.551 | 0.7067 | 0.6645 |
-| worst_settle_ns | 1.6411 | 1.4086 | 1.9723 | 1.6247 |
+| settle_x11_gate_bypass_fall_ns | 1.0198 | 0.95949 | 1.092 | 1.1514 |
+| settle_x11_gate_shunt_rise_ns | 0.81362 | 0.71187 | 0.97055 | 0.82731 |
+| settle_x11_gate_shunt_fall_ns | 0.6446 | 0.551 | 0.7067 | 0.6646 |
+| worst_settle_ns | 1.6046 | 1.3912 | 1.9028 | 1.6105 |
 
 ### idle
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| supply_current_na | 131.2 | 97.832 | 1.7346 | 255.85 |
+| supply_current_na | 131.19 | 97.202 | 1.7186 | 254.38 |
 | supply_current_state | 29 | 0 | 0 | 0 |
-| bit_current_na | 28.837 | 54.631 | 0.93087 | 102.62 |
+| bit_current_na | 28.305 | 54.008 | 0.91682 | 101.12 |
 | bit_current_state | 31 | 31 | 31 | 31 |
 
 ### chain
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| rms_phase_error_deg | 2.1123 | 0.85917 | 1.4886 | 1.5873 |
-| rms_gain_error_db | 0.43329 | 0.33517 | 0.42992 | 0.27095 |
-| worst_insertion_loss_db | 20.406 | 17.445 | 20.438 | 18.856 |
-| input_return_loss_db | 15.235 | 14.454 | 15.041 | 14.678 |
-| output_return_loss_db | 16.264 | 13.966 | 15.947 | 14.937 |
+| rms_phase_error_deg | 4.4795 | 2.127 | 3.5009 | 1.8225 |
+| rms_gain_error_db | 0.39398 | 0.30144 | 0.38273 | 0.1916 |
+| worst_insertion_loss_db | 22.791 | 19.184 | 23.041 | 20.986 |
+| input_return_loss_db | 15.219 | 15.019 | 14.803 | 13.772 |
+| output_return_loss_db | 15.466 | 14.32 | 15.354 | 14.328 |
 | rms_phase_within_8deg | 1 | 1 | 1 | 1 |
 | ordered_steps | 32 | 32 | 32 | 32 |
-| smallest_step_deg | 9.6178 | 9.8514 | 9.919 | 5.8405 |
-| smallest_step_from | 11 | 23 | 30 | 23 |
-| peak_phase_error_deg | 4.9805 | 1.5606 | 3.625 | 2.9086 |
-| step_error_bit4_deg | -0.21663 | -0.47481 | -0.27363 | -0.71613 |
-| step_error_bit3_deg | 2.8846 | 0.40322 | 2.1501 | -1.7636 |
-| step_error_bit2_deg | -2.3025 | 0.55319 | -1.5092 | 2.0897 |
-| step_error_bit1_deg | -0.34182 | 1.1629 | 0.014605 | 1.4395 |
-| step_error_bit0_deg | -1.0124 | 0.39736 | -0.64953 | 0.50322 |
+| smallest_step_deg | 6.7275 | 7.814 | 6.877 | 8.3128 |
+| smallest_step_from | 24 | 24 | 24 | 24 |
+| peak_phase_error_deg | 9.0924 | 4.3943 | 7.1763 | 3.8927 |
+| step_error_bit4_deg | 1.5074 | 1.2075 | 1.2809 | -1.1415 |
+| step_error_bit3_deg | -0.03992 | 0.071602 | 0.61875 | 2.6515 |
+| step_error_bit2_deg | -2.6454 | -0.46687 | -1.8413 | 0.94466 |
+| step_error_bit1_deg | -1.0277 | 0.59556 | -0.63152 | 0.40945 |
+| step_error_bit0_deg | -4.3491 | -3.1126 | -4.1346 | -2.6422 |
+| band_rms_phase_error_deg | 5.7128 | 3.5335 | 4.8992 | 5.2567 |
+| band_worst_frequency_ghz | 57 | 57 | 57 | 64 |
 
 ### Row lines of crossings/mobius_vane.toml
 
-    row rms_phase_error, met on the schematic: 2.112317 deg (at most 8) at ff_hot_low; 4 values from 0.85917 to 2.1123
-    row rms_gain_error, met on the schematic: 0.43329 dB (at most 2.5) at ff_hot_low; 4 values from 0.27095 to 0.43329
-    row insertion_loss, met on the schematic: 20.43779 dB (at most 27) at ss_cold_bcs; 4 values from 17.445 to 20.438
-    row input_return_loss, met on the schematic: 14.45416 dB (at least 8) at ff_cold_high; 4 values from 14.454 to 15.235
-    row output_return_loss, met on the schematic: 13.96633 dB (at least 8) at ff_cold_high; 4 values from 13.966 to 16.264
-    row gate_settling, met on the schematic: 1.972289 ns (at most 5) at ss_cold_bcs; 4 values from 1.4086 to 1.9723
-    row supply_current, missed on the schematic: 255.855 nA (at most 50) at ff_hot_wcs; 4 values from 1.7346 to 255.85, 3 outside
+    row rms_phase_error, met on the schematic: 4.479533 deg (at most 8) at ff_hot_low; 4 values from 1.8225 to 4.4795
+    row rms_gain_error, met on the schematic: 0.393979 dB (at most 2.5) at ff_hot_low; 4 values from 0.1916 to 0.39398
+    row insertion_loss, met on the schematic: 23.04062 dB (at most 27) at ss_cold_bcs; 4 values from 19.184 to 23.041
+    row input_return_loss, met on the schematic: 13.7718 dB (at least 8) at ff_hot_wcs; 4 values from 13.772 to 15.219
+    row output_return_loss, met on the schematic: 14.31977 dB (at least 8) at ff_cold_high; 4 values from 14.32 to 15.466
+    row gate_settling, met on the schematic: 1.902803 ns (at most 5) at ss_cold_bcs; 4 values from 1.3912 to 1.9028
+    row supply_current, missed on the schematic: 254.378 nA (at most 50) at ff_hot_wcs; 4 values from 1.7186 to 254.38, 3 outside
     row function_typical, met on the schematic: 32 (at least 32) at ff_hot_low; 4 values from 32 to 32
     row function_corners, met on the schematic: 32 (at least 32) at ff_hot_low; 4 values from 32 to 32
-    row input_return_loss_stretch, met on the schematic: 14.45416 dB (at least 10) at ff_cold_high; 4 values from 14.454 to 15.235
-    row output_return_loss_stretch, met on the schematic: 13.96633 dB (at least 10) at ff_cold_high; 4 values from 13.966 to 16.264
+    row input_return_loss_stretch, met on the schematic: 13.7718 dB (at least 10) at ff_hot_wcs; 4 values from 13.772 to 15.219
+    row output_return_loss_stretch, met on the schematic: 14.31977 dB (at least 10) at ff_cold_high; 4 values from 14.32 to 15.466
 
 ## crossings/tee_core.toml
 
-    $ signoff sim crossings/tee_core.toml tee_group --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 6 --out build/crossings/tee_core
+    $ signoff sim crossings/tee_core.toml tee_group --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/crossings/tee_core
 
 It exited with status 0.
 
@@ -205,13 +212,13 @@ Its summary of the views was:
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| return_loss_db | 10.439 | 10.747 | 10.073 | 10.483 |
-| input_return_loss_db | 12.638 | 13.818 | 12.579 | 12.288 |
-| output_return_loss_db | 10.439 | 10.747 | 10.073 | 10.483 |
+| return_loss_db | 9.5318 | 9.2921 | 9.3379 | 9.3601 |
+| input_return_loss_db | 9.8169 | 10.322 | 9.971 | 9.9847 |
+| output_return_loss_db | 9.5318 | 9.2921 | 9.3379 | 9.3601 |
 | worst_port | 2 | 2 | 2 | 2 |
-| worst_state | 4 | 4 | 4 | 4 |
-| worst_frequency_ghz | 64 | 64 | 64 | 64 |
+| worst_state | 0 | 0 | 0 | 0 |
+| worst_frequency_ghz | 57 | 57 | 57 | 57 |
 
 ### Row lines of crossings/tee_core.toml
 
-    row tee_core_return_loss, met: 10.07276 dB (at least 8) at ss_cold_bcs; 4 values from 10.073 to 10.747
+    row tee_core_return_loss, met: 9.292071 dB (at least 8) at ff_cold_high; 4 values from 9.2921 to 9.5318
