@@ -105,6 +105,15 @@ signed-off view 5.9 degrees. The merged view's gain error comes mostly from
 pi90, whose low-pass state loses about 3 dB more than its high-pass state in
 that view (design notes).
 
+`make mc VDD=1.08 TEMP=-20` (2026-12-21 03:28 UTC on the design of revision ee4639a, signed-off
+view) found all 40 fixed-seed mismatch samples within 8 degrees RMS phase
+error, the worst at 2.13 degrees, against 36 of 40 required. `make crossings`
+(started 02:56 UTC on the design of revision ee4639a, written on e22ebb5)
+found no row missed at any crossing in the signed-off view, apart from
+supply current at ff 85 C, which the specification holds at typical alone.
+Its worst RMS phase error is 4.48 degrees (fast and hot at 1.08 V) and its
+worst loss 23.0 dB (slow and cold with fast passives).
+
 The drawn cells' own rows hold at every corner, DRC clean and LVS matched.
 The three T stages in cascade give at least 9.28 dB return loss over 57
 to 64 GHz and all 8 of their states (`signoff run signoff/tee_core.toml`,
