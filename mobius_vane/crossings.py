@@ -297,12 +297,15 @@ def write_note(runs, corner_table, where):
     return "\n".join(lines + sections).rstrip("\n") + "\n", failed_runs, failed_figures
 
 
-def revision(root):
+def revision(root, outputs=()):
+    """The short revision of the tree, and whether tracked files differ from it, not counting the caller's
+    own outputs, which it writes before it asks."""
+    excluded = [f":(exclude){path}" for path in outputs]
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                               capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", *excluded],
+                               cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown revision"
     return f"revision {head}" + (" with local changes" if dirty else "")

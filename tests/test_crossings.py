@@ -212,3 +212,25 @@ def test_missing_log_or_corner_is_refused(project):
     (project / "corners.toml").write_text(CORNERS.replace('name = "cold"', 'name = "frozen"'))
     assert main(["chain.log", "--output", "note.md"]) == 2
     assert not (project / "note.md").exists()
+
+
+def test_revision_leaves_out_the_callers_outputs(tmp_path):
+    import subprocess
+
+    from mobius_vane.crossings import revision
+
+    def git(*words):
+        subprocess.run(["git", "-c", "user.email=test@example.invalid", "-c", "user.name=test", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "sheet.md").write_text("old\n")
+    (tmp_path / "code.py").write_text("x = 1\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-qm", "start")
+    (tmp_path / "doc" / "sheet.md").write_text("new\n")
+    assert not revision(tmp_path, outputs=("doc/sheet.md",)).endswith("with local changes")
+    assert revision(tmp_path).endswith("with local changes")
+    (tmp_path / "code.py").write_text("x = 2\n")
+    assert revision(tmp_path, outputs=("doc/sheet.md",)).endswith("with local changes")
