@@ -70,10 +70,10 @@ State 10110 is 180 + 45 + 22.5 = 247.5 degrees behind state 00000.
 Every figure below is simulated with all five leaf cells from their
 extracted layout (capacitance only) and every RF switch on the RF card. The
 signed-off view is the sign-off's own extraction, finger by finger
-(`signoff run signoff/mobius_vane.toml`, started 2026-12-21 02:50 UTC on
-revision ee4639a). The merged view is the same extraction with each switch's
-fingers merged into one device (`signoff run signoff/mobius_vane_merged.toml`,
-same revision, 02:50 UTC). The sign-off's own tables call every row "met on
+(`signoff run signoff/mobius_vane.toml`), and the merged view the same
+extraction with each switch's fingers merged into one device (`signoff run
+signoff/mobius_vane_merged.toml`). Both runs are those of `.ci/run` on a fresh
+clone of revision e22ebb5, whose reports are dated 2026-12-21 04:40 UTC. The sign-off's own tables call every row "met on
 the schematic", which is a labelling fault listed in `signoff/pending`, so
 this table names the view instead.
 
@@ -105,6 +105,24 @@ signed-off view 5.9 degrees. The merged view's gain error comes mostly from
 pi90, whose low-pass state loses about 3 dB more than its high-pass state in
 that view (design notes).
 
+The other rows of the same sign-off run, in the signed-off view:
+
+| row | limit | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|
+| gate settling to 10% (ns) | at most 5 | 1.68 | 2.02 | 2.09 | 1.45 |
+| supply current, worst of 32 states (nA) | at most 50 | 19.2 | | | |
+| input P1dB, searched state (dBm) | stretch, at least 5 | 11.76 | | | |
+| model against chain, RMS phase difference (deg) | at most 2 | 0.00 | 0.00 | 0.00 | 0.00 |
+| mismatch samples within 8 deg RMS at ss | 36 of 40 | | 40 | | |
+
+The compression search picked state 11011, the top of its ranking by the
+combined off-switch swing. The stretch row names the schematic at typical,
+and this figure is the extracted chain's, because the configuration
+simulates every bench with the drawn cells. The recorded sweep of the eight
+states that the search ranks worst, which would judge the search on this
+design, ran out of time and is kept as failed in the compression records
+(design notes).
+
 `make mc VDD=1.08 TEMP=-20` (2026-12-21 03:28 UTC on the design of revision ee4639a, signed-off
 view) found all 40 fixed-seed mismatch samples within 8 degrees RMS phase
 error, the worst at 2.13 degrees, against 36 of 40 required. `make crossings`
@@ -116,10 +134,10 @@ worst loss 23.0 dB (slow and cold with fast passives).
 
 The drawn cells' own rows hold at every corner, DRC clean and LVS matched.
 The three T stages in cascade give at least 9.28 dB return loss over 57
-to 64 GHz and all 8 of their states (`signoff run signoff/tee_core.toml`,
-02:50 UTC), and each pi stage alone in its wrapper at least 11.23 dB (pi180)
-and 10.32 dB (pi90) (`signoff run signoff/pi_core.toml`, same start), against
-at least 8 dB. Both are in the signed-off view.
+to 64 GHz and all 8 of their states (`signoff run signoff/tee_core.toml`),
+and each pi stage alone in its wrapper at least 11.23 dB (pi180) and 10.32 dB
+(pi90) (`signoff run signoff/pi_core.toml`), against at least 8 dB, in the
+same CI run. Both are in the signed-off view.
 
 The corner crossings are recorded in `doc/crossings.md` and the compression
 runs in `doc/compression_records.md`. The datasheet, `doc/datasheet.md`,
@@ -224,8 +242,8 @@ column.
 | pi90 | 35.08 x 61.48 | 2156.7 |
 
 The areas come from `signoff run signoff/pi_core.toml` and `signoff run
-signoff/tee_core.toml` of 2026-12-21 02:50 UTC on revision ee4639a, and the
-sizes from `make gds` on the same revision. The cap sizes, and so the cells,
+signoff/tee_core.toml` in the CI run of revision e22ebb5, and the sizes from
+`make gds` on the same design. The cap sizes, and so the cells,
 follow the trim.
 
 ## Use
@@ -262,10 +280,12 @@ default.
 
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `.ci/run` took
-20 minutes 43 seconds on 8 cores (68 CPU minutes), on a fresh clone of
-revision f9e9785 with an empty HOME on 2026-12-20. The compression bench on
-the extracted core is most of it, and the model bench takes about a minute and
-a half of one core at each corner.
+48 minutes 47 seconds on 8 cores (150 CPU minutes), on a fresh clone of
+revision e22ebb5 with an empty HOME on 2026-12-21, above the 30 minute aim.
+For its first 25 minutes the machine also ran the mismatch, crossing and
+datasheet runs. The compression bench is the longest run, about 30 minutes of
+one core, because every switch finger of the drawn chain is its own RF
+device.
 
 ## Sign-off
 
@@ -286,6 +306,8 @@ SIGNOFF PASS is signed off. There are four configurations:
   return-loss row and planted layout fault.
 - `signoff/pi_core.toml`, pi180 and pi90 with their DRC, LVS and each stage's
   own return loss in its wrapper.
+
+All four ended SIGNOFF PASS in the CI run below.
 
 CI prints `signoff/pending`, which holds two `tool:` items: how signoff
 labels the view of its rows, and the finger-by-finger split of its
