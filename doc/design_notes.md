@@ -386,14 +386,14 @@ The first trim on the fully drawn chain searched the minimax of all aims
 loss of the chain, the three-T group and each pi stage, worst loss). Started
 from the values trimmed before the pi stages were drawn (19 to 20 degrees RMS
 in the split view), it ended at 88 degrees RMS. A least-squares search with
-the margins at full weight ended near 40 degrees with the arms of all three T
-stages at 2 to 3 pH (scratch runs of `python3 -m mobius_vane.trim` on the leaf
+the margins at full weight ended near 40 degrees with the arms of tee45 and
+tee11 at 2 to 3 pH (scratch runs of `python3 -m mobius_vane.trim` on the leaf
 admittances of 2026-12-21).
 
 - Cause: at the start the split view missed the return-loss margins by up to
-  4 dB. Weighted fully, they paid more than the phase, and the cheapest way to
-  return loss was to take the T stages out of the signal path, which is a
-  wrong turn of their phase that no later step can undo.
+  4 dB. Weighted fully, they paid more than the phase, and the search found
+  return loss by shrinking the low-pass T of tee45 and tee11 to almost
+  nothing, a wrong turn of their phase that its later steps did not undo.
 - Fix: `mobius_vane/trim.py` first fits the phase at 60 GHz alone, then fits
   phase over the band, gain and margins together while the margins' weight
   rises from 0.5 to 8 in five bounded steps. The trim writes its values only
