@@ -280,10 +280,8 @@ default.
 
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `.ci/run` took
-48 minutes 47 seconds on 8 cores (150 CPU minutes), on a fresh clone of
-revision e22ebb5 with an empty HOME on 2026-12-21, above the 30 minute aim.
-For its first 25 minutes the machine also ran the mismatch, crossing and
-datasheet runs. The compression bench is the longest run, about 30 minutes of
+43 minutes 12 seconds on 8 cores (153 CPU minutes), on a fresh clone of
+revision 38b1398 with an empty HOME on 2026-12-21, above the 30 minute aim. The compression bench is the longest run, about 30 minutes of
 one core, because every switch finger of the drawn chain is its own RF
 device.
 
