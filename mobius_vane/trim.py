@@ -242,10 +242,11 @@ class Trim:
             rows.append((dataset[0], dataset[1], figures))
         return rows
 
-    def terms(self, vector):
-        """Aims (1 at the aim, to be made small) and margins (0 at the limit of the trim, to stay positive)."""
+    def terms(self, vector, rows=None):
+        """Aims (1 at the aim, to be made small) and margins (0 at the limit of the trim, to stay positive),
+        from the figures of the vector or the rows already made of it."""
         aims, margins = [], []
-        for _, _, figures in self.figures(vector):
+        for _, _, figures in rows if rows is not None else self.figures(vector):
             aims += [figures["rms_phase_error_deg"] / AIM_RMS_CENTER_DEG,
                      figures["band_rms_phase_error_deg"] / AIM_RMS_BAND_DEG,
                      figures["rms_gain_error_db"] / AIM_RMS_GAIN_DB]
@@ -265,11 +266,12 @@ class Trim:
         """Every state's phase error over the band and gain error, scaled by their aims, and every margin's
         shortfall in dB times weight."""
         parts = []
-        for _, _, figures in self.figures(vector):
+        rows = self.figures(vector)
+        for _, _, figures in rows:
             errors = figures["phase_errors_deg"]
             parts += [errors.ravel() / AIM_RMS_BAND_DEG / np.sqrt(errors.shape[1]),
                       figures["gain_errors_db"] / AIM_RMS_GAIN_DB]
-        _, margins = self.terms(vector)
+        _, margins = self.terms(vector, rows)
         parts.append(weight * np.maximum(0.0, -margins))
         return np.concatenate(parts)
 

@@ -91,3 +91,20 @@ def test_caps_written_with_their_comment(tmp_path):
                 if line.startswith("xcap"))
     assert "w=5.00u l=5.00u" in line
     assert "; 38 fF" in line
+
+
+def test_residuals_make_the_figures_once():
+    from mobius_vane.trim import Trim
+
+    figures = {"phase_errors_deg": np.full((32, 15), 2.0), "gain_errors_db": np.zeros(32),
+               "rms_phase_error_deg": 2.0, "band_rms_phase_error_deg": 2.0, "rms_gain_error_db": 0.0,
+               "worst_insertion_loss_db": 25.0, "return_loss_db": 12.0, "group_return_loss_db": 12.0,
+               "pi180_return_loss_db": 12.0, "pi90_return_loss_db": 12.0}
+    trim = Trim.__new__(Trim)
+    calls = []
+    trim.figures = lambda vector: calls.append(vector) or [("split", "tt", figures)]
+    residuals = trim.residuals(np.zeros(1), 3.0)
+    assert len(calls) == 1
+    # 32 x 15 phase errors of 2 deg at 4 deg aim over sqrt(15), 32 gain errors, then 5 margins
+    assert residuals[:480] == pytest.approx(np.full(480, 0.5 / np.sqrt(15)))
+    assert residuals[-5:] == pytest.approx([3.0 * 2.0, 0, 0, 0, 0])
