@@ -11,11 +11,10 @@ vbit bit_drive 0 dc 0
 xbuf bit bit_drive vdd vss sg13g2_buf_1
 
 * PORTS
-* an AC amplitude of 2 behind 50 ohm makes the incident wave 1 V
-vport_in source_in 0 dc 0 ac 2
-rport_in source_in rf_in 50
-vport_out source_out 0 dc 0 ac 0
-rport_out source_out rf_out 50
+* each port source carries its own 50 ohm, and one sp analysis drives both
+* ports from a single operating point
+vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport_out rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 xdut rf_in rf_out bit vdd vss tee45_stage
 
@@ -25,25 +24,21 @@ set wr_vecnames
 save rf_in rf_out vdd
 op
 set supply = "$&v(vdd)"
-save rf_in rf_out
+
+* sp runs only with every vector saved
+save all
 
 foreach state 0 1
  alter vbit dc = $state*$supply
 
- * forward, then reverse
- ac lin 15 57g 64g
- set forward = $curplot
- alter vport_in ac = 0
- alter vport_out ac = 2
- ac lin 15 57g 64g
- let rev_in = v(rf_in)
- let rev_out = v(rf_out)
- let fwd_in = {$forward}.v(rf_in)
- let fwd_out = {$forward}.v(rf_out)
+ * node voltages of a 1 V incident wave at either port, as the reports read them
+ sp lin 15 57g 64g
+ let fwd_in = 1 + s_1_1
+ let fwd_out = s_2_1
+ let rev_in = s_1_2
+ let rev_out = 1 + s_2_2
  set stem = state_$state
  wrdata {$stem}.dat fwd_in fwd_out rev_in rev_out
- alter vport_in ac = 2
- alter vport_out ac = 0
  destroy all
 end
 .endc
