@@ -2,6 +2,7 @@ import argparse
 import csv
 import hashlib
 import io
+import textwrap
 import json
 import math
 import re
@@ -33,6 +34,7 @@ STARTED = re.compile(r"^started (?P<date>\d{4}-\d\d-\d\d \d\d:\d\d UTC)$")
 ROW_LINE = re.compile(r"^row (?P<name>\S+), (?P<verdict>met|missed)\b")
 STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\S+), (?P<verdict>met|missed)\b")
 PRINTED = re.compile(r"^\s*(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?P<value>\S+)\s*$")
+CAPTION_CHARACTER_PX = 6.5   # mean width of an 8 pt character at 100 dpi, with margin
 PLOT_WIDTH_PX = 800
 PLOT_LIMIT_BYTES = 150_000
 
@@ -684,10 +686,16 @@ def _state_colours(plt, figure, axes):
     return plt.get_cmap("viridis")(np.linspace(0, 1, STATE_COUNT))
 
 
+def _title(figure, caption):
+    # A long run command wraps to the figure's width, so that the title stays inside it.
+    characters = int(figure.get_figwidth() * figure.dpi / CAPTION_CHARACTER_PX)
+    return figure.suptitle(textwrap.fill(caption, characters), fontsize=8, color="0.3")
+
+
 def _save(plt, figure, path, caption):
     from PIL import Image
 
-    figure.suptitle(caption, fontsize=8, color="0.3")
+    _title(figure, caption)
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100)
     plt.close(figure)

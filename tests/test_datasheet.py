@@ -764,3 +764,16 @@ def test_make_datasheet_gives_every_run_that_the_generator_reads():
     assert sorted(logs) == sorted(f"build/datasheet/{name}.log"
                                   for name in [*datasheet.SCHEMATIC_RUNS, "idle", *datasheet.BAND_RUNS])
     assert f"output=doc/datasheet/{datasheet.PICTURE}" in (ROOT / "Makefile").read_text()
+
+
+def test_long_title_stays_inside_the_figure():
+    plt, figure, axes = datasheet._figure(3)
+    caption = ("chain bench of signoff run signoff/mobius_vane.toml, 2026-12-21 04:40 UTC, signed-off view "
+               "of the switches, finger by finger, every cell extracted on the RF card, every corner")
+    title = datasheet._title(figure, caption)
+    figure.canvas.draw()
+    box = title.get_window_extent(figure.canvas.get_renderer())
+    width, height = figure.canvas.get_width_height()
+    plt.close(figure)
+    assert "\n" in title.get_text()
+    assert 0 <= box.x0 and box.x1 <= width and 0 <= box.y0 and box.y1 <= height
