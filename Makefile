@@ -14,7 +14,7 @@ $(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
 endif
 
 .PHONY: deps sparams phase-error stage test pytest signoff gds merged trim crossings mc compression-sweep \
-	compression-ff compression-rank model-check budget datasheet datasheet-runs
+	compression-ff compression-rank model-check budget datasheet datasheet-runs table
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -274,6 +274,19 @@ datasheet: datasheet-runs
 	  -rd output=doc/datasheet/core.png
 	python3 -m mobius_vane.datasheet --signoff $(SIGNOFF_BUILD) --runs $(DATASHEET_BUILD) --mc $(MC_BUILD) \
 	  --output doc/datasheet.md --plots doc/datasheet
+
+# GAIN TABLE
+# The reset contents come from the chain and the VGA at tt in the signed-off
+# view, cascaded as two-ports at 60 GHz.
+TABLE_RUN := build/table
+TABLE_CONTENTS := rtl/gain_table_reset.mem
+
+table: deps gds
+	signoff sim $(CONFIG) chain vga_sparams --corner tt --samples 0 -j 2 --out $(TABLE_RUN)
+	python3 -m mobius_vane.gain_table --chain $(TABLE_RUN)/spec/chain/tt \
+	  --vga $(TABLE_RUN)/spec/vga_sparams/tt/vga_codes.txt --output $(TABLE_CONTENTS) \
+	  --source "the chain and vga_sparams benches at tt in the signed-off view, revision \
+	$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"
 
 # TESTS
 test: pytest model-check signoff

@@ -1,0 +1,69 @@
+Mobius-Vane receive channel, 32 states with the table's gain codes, S-parameters 57 to 64 GHz
+.include circuits/mobius_vane.spice
+.include circuits/mobius_vane_rx.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vcc vcc 0 {vcc}
+vss vss 0 0
+
+* BIT DRIVERS
+vb4 b4_drive 0 dc 0
+vb3 b3_drive 0 dc 0
+vb2 b2_drive 0 dc 0
+vb1 b1_drive 0 dc 0
+vb0 b0_drive 0 dc 0
+xbuf4 bit4 b4_drive vdd vss sg13g2_buf_1
+xbuf3 bit3 b3_drive vdd vss sg13g2_buf_1
+xbuf2 bit2 b2_drive vdd vss sg13g2_buf_1
+xbuf1 bit1 b1_drive vdd vss sg13g2_buf_1
+xbuf0 bit0 b0_drive vdd vss sg13g2_buf_1
+
+* STEERING DRIVERS
+vs9 s9_drive 0 dc 0
+vs8 s8_drive 0 dc 0
+vs7 s7_drive 0 dc 0
+vs6 s6_drive 0 dc 0
+vs5 s5_drive 0 dc 0
+vs4 s4_drive 0 dc 0
+vs3 s3_drive 0 dc 0
+vs2 s2_drive 0 dc 0
+vs1 s1_drive 0 dc 0
+vs0 s0_drive 0 dc 0
+xsbuf9 steer9 s9_drive vdd vss sg13g2_buf_1
+xsbuf8 steer8 s8_drive vdd vss sg13g2_buf_1
+xsbuf7 steer7 s7_drive vdd vss sg13g2_buf_1
+xsbuf6 steer6 s6_drive vdd vss sg13g2_buf_1
+xsbuf5 steer5 s5_drive vdd vss sg13g2_buf_1
+xsbuf4 steer4 s4_drive vdd vss sg13g2_buf_1
+xsbuf3 steer3 s3_drive vdd vss sg13g2_buf_1
+xsbuf2 steer2 s2_drive vdd vss sg13g2_buf_1
+xsbuf1 steer1 s1_drive vdd vss sg13g2_buf_1
+xsbuf0 steer0 s0_drive vdd vss sg13g2_buf_1
+
+* PORTS
+* ports 1 and 2 are the receive channel, ports 3 and 4 the phase shifter alone
+* on the same bits, for its own phase error
+vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport_out rf_out 0 dc 0 ac 0 portnum 2 z0 50
+vport_ps_in ps_in 0 dc 0 ac 0 portnum 3 z0 50
+vport_ps_out ps_out 0 dc 0 ac 0 portnum 4 z0 50
+
+xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
++ vdd vcc vss mobius_vane_rx
+xshifter ps_in ps_out bit4 bit3 bit2 bit1 bit0 vdd vss mobius_vane
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd
+op
+set supply = "$&v(vdd)"
+
+* sp runs only with every vector saved
+save all
+
+* STATES
+.endc
+.end

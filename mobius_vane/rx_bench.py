@@ -1,0 +1,121 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .figures import (STATE_COUNT, frequency_index, gain_errors, least_return_loss, magnitude_db, phase_errors,
+                      relative_phase, rms)
+from .gain_table import CONTENTS, TableError, read_contents, steering_lines
+from .model_bench import BenchError, bench_deck, run_ngspice
+from .sparams import MeasurementError, read_wrdata, state_word
+
+VECTORS = ("rx_s11", "rx_s21", "rx_s22", "shifter_s21")
+MARKER = "* STATES"
+
+STATE_BLOCK = """{bits}
+{lines}
+sp lin 15 57g 64g
+let rx_s11 = s_1_1
+let rx_s21 = s_2_1
+let rx_s22 = s_2_2
+let shifter_s21 = s_4_3
+wrdata state_{word}.dat rx_s11 rx_s21 rx_s22 shifter_s21
+destroy all
+"""
+
+
+# DECK
+# The sign-off's header and cells go in front of benches/rx.sp, and each state
+# sets its bits and the steering lines of its gain code.
+
+def state_lines(codes):
+    blocks = []
+    for state, code in enumerate(codes):
+        word = state_word(state)
+        bits = "\n".join(f"alter vb{4 - index} dc = {digit}*$supply" for index, digit in enumerate(word))
+        lines = "\n".join(f"alter vs{9 - index} dc = {level}*$supply"
+                          for index, level in enumerate(steering_lines(code)))
+        blocks.append(STATE_BLOCK.format(bits=bits, lines=lines, word=word))
+    return "\n".join(blocks)
+
+
+def rx_deck(root, header, netlist, corner, codes):
+    deck = bench_deck(root, "rx", header, netlist, corner)
+    if deck.count(MARKER + "\n") != 1:
+        raise BenchError(f"benches/rx.sp must hold exactly one line '{MARKER}'")
+    return deck.replace(MARKER + "\n", state_lines(codes))
+
+
+# FIGURES
+# Gain error is each state's gain less the mean of the 32 states, and phase
+# error the phase behind state 00000 less 11.25 degrees a state, both at 60 GHz.
+
+def read_states(folder):
+    frequency = None
+    columns = {name: [] for name in VECTORS}
+    for state in range(STATE_COUNT):
+        vectors = read_wrdata(Path(folder) / f"state_{state_word(state)}.dat")
+        if frequency is None:
+            frequency = vectors["frequency"]
+        elif vectors["frequency"].shape != frequency.shape or np.any(vectors["frequency"] != frequency):
+            raise MeasurementError(f"state {state_word(state)} has another frequency grid")
+        for name in VECTORS:
+            if name not in vectors or not np.iscomplexobj(vectors[name]):
+                raise MeasurementError(f"state {state_word(state)} has no complex {name}")
+            columns[name].append(vectors[name])
+    return frequency, {name: np.array(rows) for name, rows in columns.items()}
+
+
+def rx_figures(frequency, s):
+    point = frequency_index(frequency)
+    rx = s["rx_s21"][:, point]
+    shifter = s["shifter_s21"][:, point]
+    gain = magnitude_db(rx)
+    rx_phase = rms(phase_errors(relative_phase(rx)))
+    shifter_phase = rms(phase_errors(relative_phase(shifter)))
+    return {
+        "rms_gain_error_db": rms(gain_errors(rx)),
+        "rms_phase_error_deg": rx_phase,
+        "shifter_rms_phase_error_deg": shifter_phase,
+        "phase_error_change_deg": rx_phase - shifter_phase,
+        "shifter_rms_gain_error_db": rms(gain_errors(shifter)),
+        "gain_spread_db": float(gain.max() - gain.min()),
+        "mean_gain_db": float(gain.mean()),
+        "input_return_loss_db": least_return_loss(frequency, s["rx_s11"])[0],
+        "output_return_loss_db": least_return_loss(frequency, s["rx_s22"])[0],
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    except KeyError as error:
+        print(f"rx_bench: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    root = Path.cwd()
+    try:
+        codes = read_contents(root / CONTENTS)
+        folder = folder / "rx"
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.glob("state_*.dat"):
+            old.unlink()
+        deck = folder / "run.sp"
+        deck.write_text(rx_deck(root, header, netlist, corner, codes))
+        run_ngspice(folder, deck, "rx")
+        figures = rx_figures(*read_states(folder))
+    except (BenchError, MeasurementError, TableError) as error:
+        print(f"rx_bench: {error}", file=sys.stderr)
+        return 1
+    print(f"least_code = {min(codes)}")
+    print(f"largest_code = {max(codes)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from mobius_vane.figures import STATE_COUNT
+from mobius_vane.rx_bench import VECTORS, read_states, rx_figures, state_lines
+from mobius_vane.sparams import MeasurementError, state_word
+
+FREQUENCY = 57e9 + 0.5e9 * np.arange(15)
+
+
+def channel(gain_offsets_db=0.0, phase_offsets_deg=0.0, reflection=0.1):
+    states = np.arange(STATE_COUNT)[:, None]
+    gain = 10 ** ((5.0 + np.broadcast_to(gain_offsets_db, (STATE_COUNT,))[:, None]) / 20)
+    phase = np.radians(-11.25 * states - np.broadcast_to(phase_offsets_deg, (STATE_COUNT,))[:, None]
+                       - 0.2 * (FREQUENCY - 60e9) / 1e9)
+    s21 = gain * np.exp(1j * phase) * np.ones(FREQUENCY.size)
+    return s21, np.full((STATE_COUNT, FREQUENCY.size), reflection, dtype=complex)
+
+
+def figures(rx_gain=0.0, rx_phase=0.0, shifter_phase=0.0, input_reflection=0.1, output_reflection=0.1):
+    rx_s21, rx_s11 = channel(rx_gain, rx_phase, input_reflection)
+    _, rx_s22 = channel(reflection=output_reflection)
+    shifter_s21, _ = channel(-15.0, shifter_phase)
+    return rx_figures(FREQUENCY, {"rx_s11": rx_s11, "rx_s21": rx_s21, "rx_s22": rx_s22,
+                                  "shifter_s21": shifter_s21})
+
+
+def alternating(value):
+    return value * np.where(np.arange(STATE_COUNT) % 2, 1.0, -1.0)
+
+
+def test_flat_channel_has_no_error():
+    result = figures()
+    assert result["rms_gain_error_db"] == pytest.approx(0, abs=1e-9)
+    assert result["rms_phase_error_deg"] == pytest.approx(0, abs=1e-9)
+    assert result["gain_spread_db"] == pytest.approx(0, abs=1e-9)
+    assert result["mean_gain_db"] == pytest.approx(5.0)
+
+
+def test_known_gain_and_phase_errors():
+    phase = alternating(2.0)
+    phase[0] = 0.0                       # state 00000 is the reference
+    result = figures(rx_gain=alternating(0.1), rx_phase=phase, shifter_phase=2 * phase)
+    expected = np.sqrt(np.mean(phase ** 2))
+    assert result["rms_gain_error_db"] == pytest.approx(0.1, rel=1e-9)
+    assert result["gain_spread_db"] == pytest.approx(0.2, rel=1e-9)
+    assert result["rms_phase_error_deg"] == pytest.approx(expected, rel=1e-9)
+    assert result["shifter_rms_phase_error_deg"] == pytest.approx(2 * expected, rel=1e-9)
+    assert result["phase_error_change_deg"] == pytest.approx(-expected, rel=1e-9)
+
+
+def test_return_losses_are_kept_apart():
+    result = figures(input_reflection=0.1, output_reflection=0.2)
+    assert result["input_return_loss_db"] == pytest.approx(20.0)
+    assert result["output_return_loss_db"] == pytest.approx(20 * np.log10(5))
+    result = figures(input_reflection=0.2, output_reflection=0.1)
+    assert result["input_return_loss_db"] == pytest.approx(20 * np.log10(5))
+
+
+def write_states(folder, skip=None, garble=None):
+    rx_s21, rx_s11 = channel()
+    vectors = {"rx_s11": rx_s11, "rx_s21": rx_s21, "rx_s22": rx_s11, "shifter_s21": rx_s21}
+    for state in range(STATE_COUNT):
+        if state == skip:
+            continue
+        header = ["frequency"] + [name for name in VECTORS for _ in range(2)]
+        rows = [" ".join(f"{value:.17e}" for value in
+                         [frequency] + [part for name in VECTORS
+                                        for part in (vectors[name][state, point].real,
+                                                     vectors[name][state, point].imag)])
+                for point, frequency in enumerate(FREQUENCY)]
+        if state == garble:
+            rows[3] = rows[3].replace("e", "x", 1)
+        (folder / f"state_{state_word(state)}.dat").write_text("\n".join([" ".join(header)] + rows) + "\n")
+
+
+def test_states_are_read_back(tmp_path):
+    write_states(tmp_path)
+    frequency, s = read_states(tmp_path)
+    assert np.allclose(frequency, FREQUENCY)
+    assert s["rx_s21"].shape == (STATE_COUNT, FREQUENCY.size)
+
+
+@pytest.mark.parametrize("skip, garble", [(7, None), (None, 12)])
+def test_missing_or_garbled_state_fails(tmp_path, skip, garble):
+    write_states(tmp_path, skip=skip, garble=garble)
+    with pytest.raises(MeasurementError):
+        read_states(tmp_path)
+
+
+def test_each_state_sets_its_bits_and_lines():
+    text = state_lines([63] + [29] * (STATE_COUNT - 1))
+    first, second = text.split("destroy all")[:2]
+    assert "alter vs9 dc = 1*$supply" in first and "alter vs0 dc = 1*$supply" in first
+    assert "alter vb0 dc = 1*$supply" in second and "alter vb4 dc = 0*$supply" in second
+    assert "alter vs5 dc = 1*$supply" in second and "alter vs6 dc = 0*$supply" in second
+    assert "alter vs1 dc = 0*$supply" in second and "wrdata state_00001.dat" in second
