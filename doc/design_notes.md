@@ -454,3 +454,48 @@ failures.
   judges the corrected search, is still to be made, and a shorter transient
   (fewer periods once the gain has settled) is the way to bring the bench
   back near its old cost.
+
+## Committed cases failed on another machine
+
+`test_committed_cases_match_generator` regenerated the chain, compression and
+model cases and compared them byte for byte. On a fresh clone on another
+machine 357 files differed in the 16th or 17th significant digit, so
+`.ci/run` failed at its pytest step.
+
+- Cause: the last digits of printed floating-point numbers depend on the
+  machine's maths library, so generated text is not the same everywhere.
+- Fix: the test compares every number within a relative 1e-9 and all other
+  text exactly. Its own tests show that the last digits pass and that a
+  changed number, sign or word in a committed case still fails.
+
+## The compression row alone could not be judged
+
+The compression row moved to a configuration of its own that simulates every
+leaf from its schematic. Its first run ended in four errors (arcs, reference,
+logic, liberty), because signoff judges a configuration of kind models only
+when it holds a binding row, and the locked file for it holds the stretch row
+alone.
+
+- Cause: a configuration of kind models needs at least one binding row beside
+  `no_liberty`.
+- Fix: the configuration holds the chain on the schematics to the
+  specification's 27 dB loss limit at tt. We first tried the chain's 32
+  ordered steps there, which missed with 30, because the element values are
+  centred on the extracted views and the drawn leaves' schematics carry no
+  wire loads. The schematic chain is at 22.3 deg RMS phase error at tt
+  (datasheet), so no phase row can stand on it.
+
+## Two AC runs a state cost a second operating point
+
+The chain bench ran two AC sweeps a state, one from each port, and each
+computed its own operating point. At ss the whole 32-state bench took 71 s of
+one core on the drawn chain.
+
+- Cause: the extracted switches are split into fingers on the RF card, and
+  their operating point at -20 C takes most of a state's time.
+- Fix: one `sp` analysis a state (ports written with `portnum` and `z0 50`)
+  gives all four S-parameters from one operating point. The decks still write
+  the node voltages of a 1 V incident wave, so the reports are unchanged. The
+  chain at ss now takes 39 s, and the chain, `tee_group` and `stage_pi90`
+  figures agree with the old decks to the printed digit. `sp` runs only when
+  every vector is saved.
