@@ -1,0 +1,94 @@
+VGA level shifters, delay and static current at the corner's supplies
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+* The shifters have their own sources so that the buffers' current stays out
+* of the static figure.
+vdd vdd 0 {vdd}
+vdd_dut vdd_dut 0 {vdd}
+vcc vcc 0 {vcc}
+vss vss 0 0
+
+* STEERING LINES
+* Every line toggles together from a standard-cell buffer, up at 10 ns and
+* down at 60 ns.
+vdrive drive 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
+xbuf9 steer9 drive vdd vss sg13g2_buf_1
+xbuf8 steer8 drive vdd vss sg13g2_buf_1
+xbuf7 steer7 drive vdd vss sg13g2_buf_1
+xbuf6 steer6 drive vdd vss sg13g2_buf_1
+xbuf5 steer5 drive vdd vss sg13g2_buf_1
+xbuf4 steer4 drive vdd vss sg13g2_buf_1
+xbuf3 steer3 drive vdd vss sg13g2_buf_1
+xbuf2 steer2 drive vdd vss sg13g2_buf_1
+xbuf1 steer1 drive vdd vss sg13g2_buf_1
+xbuf0 steer0 drive vdd vss sg13g2_buf_1
+
+xdut steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
++ sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ sel9_n sel8_n sel7_n sel6_n sel5_n sel4_n sel3_n sel2_n sel1_n sel0_n
++ vdd_dut vcc vss vga_shift
+
+* SWITCH LOADS
+* Each line drives four thick-oxide pMOS switch gates, w 2 um and l 0.4 um,
+* and 5 fF of wire on its way to the amplifier. Two lines are loaded as the
+* amplifier does, and the rest are left open.
+.subckt switch_load line vcc
+xg1 vcc line vcc vcc sg13_hv_pmos w=2u l=0.4u
+xg2 vcc line vcc vcc sg13_hv_pmos w=2u l=0.4u
+xg3 vcc line vcc vcc sg13_hv_pmos w=2u l=0.4u
+xg4 vcc line vcc vcc sg13_hv_pmos w=2u l=0.4u
+cw line 0 5f
+.ends switch_load
+xload9 sel9 vcc switch_load
+xload9_n sel9_n vcc switch_load
+xload0 sel0 vcc switch_load
+xload0_n sel0_n vcc switch_load
+
+.control
+save vdd vcc steer9 sel9 sel9_n vcc#branch vdd_dut#branch
+tran 20p 110n
+let half_vdd = vecmax(v(vdd))/2
+let half_vcc = vecmax(v(vcc))/2
+
+* DELAYS FROM STEER TO EACH OUTPUT
+* Every result is preset because a failed meas keeps its old value.
+let delay_rise = 1
+let delay_fall = 1
+let delay_rise_n = 1
+let delay_fall_n = 1
+meas tran delay_rise trig v(steer9) val=$&half_vdd rise=1 targ v(sel9) val=$&half_vcc rise=1 > /dev/null
+meas tran delay_fall trig v(steer9) val=$&half_vdd fall=1 targ v(sel9) val=$&half_vcc fall=1 > /dev/null
+meas tran delay_rise_n trig v(steer9) val=$&half_vdd fall=1 targ v(sel9_n) val=$&half_vcc rise=1 > /dev/null
+meas tran delay_fall_n trig v(steer9) val=$&half_vdd rise=1 targ v(sel9_n) val=$&half_vcc fall=1 > /dev/null
+let worst = delay_rise
+if delay_fall gt worst
+ let worst = delay_fall
+end
+if delay_rise_n gt worst
+ let worst = delay_rise_n
+end
+if delay_fall_n gt worst
+ let worst = delay_fall_n
+end
+let worst_ns = worst/1n
+
+* STATIC CURRENT IN BOTH STATES
+meas tran vcc_high avg i(vcc) from=45n to=55n > /dev/null
+meas tran vcc_low avg i(vcc) from=95n to=105n > /dev/null
+meas tran vdd_high avg i(vdd_dut) from=45n to=55n > /dev/null
+meas tran vdd_low avg i(vdd_dut) from=95n to=105n > /dev/null
+let static_vcc = abs(vcc_high)/1n
+if abs(vcc_low)/1n gt static_vcc
+ let static_vcc = abs(vcc_low)/1n
+end
+let static_vdd = abs(vdd_high)/1n
+if abs(vdd_low)/1n gt static_vdd
+ let static_vdd = abs(vdd_low)/1n
+end
+
+echo shift_delay_ns = $&worst_ns
+echo static_vcc_na = $&static_vcc
+echo static_vdd_na = $&static_vdd
+.endc
+.end
