@@ -37,7 +37,7 @@ xq_off vcc cas_off amp_collector vss npn13G2 Nx=4
 xl_load vcc amp_out inductor l=100p
 
 .control
-save supply vcc bias cas cas_off bias_idle cas_idle cas_off_idle xbias.ptat_emitter vprobe#branch vamp#branch vcas_probe#branch
+save supply vcc bias cas cas_off amp_out amp_collector amp_emitter bias_idle cas_idle cas_off_idle xbias.ptat_emitter vprobe#branch vamp#branch vcas_probe#branch
 tran 10n 30u 0 10n
 
 * REFERENCE SETTLING
@@ -77,6 +77,8 @@ let cas_load_ua = abs(i(vcas_probe)[last])/1u
 let cas_shift_mv = (v(cas_idle)[last] - v(cas)[last])/1m
 let cas_off_shift_mv = (v(cas_off_idle)[last] - v(cas_off)[last])/1m
 let in_band_us = last_outside/1u
+let input_vce_v = v(amp_collector)[last] - v(amp_emitter)[last]
+let cascode_vce_v = v(amp_out)[last] - v(amp_collector)[last]
 
 echo settle_us = $&settle
 echo vcc_current_ma = $&vcc_current_ma
@@ -89,5 +91,7 @@ echo cas_load_ua = $&cas_load_ua
 echo cas_shift_mv = $&cas_shift_mv
 echo cas_off_shift_mv = $&cas_off_shift_mv
 echo in_band_us = $&in_band_us
+echo input_vce_v = $&input_vce_v
+echo cascode_vce_v = $&cascode_vce_v
 .endc
 .end

@@ -27,7 +27,7 @@ cw_sense sense vss 3f
 * 1.5 mA per emitter does not follow a lower density across the corners.
 * The base and emitter resistors are four times the amplifier's, so every
 * drop matches at a quarter of the current.
-xp_replica bias ptat_collector vcc vcc sg13_hv_pmos w=20u l=1u m=30         ; 30 sides, 1.5 mA at 27 C
+xp_replica bias ptat_collector vcc vcc sg13_hv_pmos w=20u l=1u m=29         ; 29 sides, 1.45 mA at 27 C
 xq_replica bias replica_base replica_emitter vss npn13G2 Nx=1               ; a quarter of the Nx=4 input device
 xr_replica_base bias replica_base vss rppd w=2u l=30.2u                     ; 4 kohm, four times the 1 kohm base feed
 xr_replica_emitter replica_emitter vss vss rppd w=20u l=0.2u                ; 6 ohm, four times the 1.5 ohm of a 40 pH degeneration
