@@ -7,10 +7,10 @@ xinv_p steer_n steer vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * LATCH
 * The pull-downs see only vdd on their gates, so they are wide and the
-* latch loads long and narrow. The ratio holds with vdd 1.08 V against
-* vcc 2.2 V at slow and cold.
-xpull_a latch_a steer vss vss sg13_hv_nmos w=2u l=0.45u                     ; overpowers the load at 1.08 V gate drive
-xpull_b latch_b steer_n vss vss sg13_hv_nmos w=2u l=0.45u
+* latch loads long and narrow. Against vcc 2.2 V at slow and cold the latch
+* still flips with vdd at 0.9 V, 180 mV under the supply's low end.
+xpull_a latch_a steer vss vss sg13_hv_nmos w=4u l=0.45u                     ; overpowers the load at 1.08 V gate drive
+xpull_b latch_b steer_n vss vss sg13_hv_nmos w=4u l=0.45u
 xload_a latch_a latch_b vcc vcc sg13_hv_pmos w=0.5u l=0.6u                   ; weak enough to lose to 1.08 V pull-downs at 2.2 V
 xload_b latch_b latch_a vcc vcc sg13_hv_pmos w=0.5u l=0.6u
 cw_a latch_a vss 2f                                                         ; latch wiring estimate
