@@ -454,3 +454,58 @@ failures.
   judges the corrected search, is still to be made, and a shorter transient
   (fewer periods once the gain has settled) is the way to bring the bench
   back near its old cost.
+
+## VGA
+
+Entries for the VGA's blocks. Figures are schematic, from `signoff sim` of
+the bench named in the entry.
+
+### Replica at a lower density did not track
+
+The first replica plan ran one emitter at 1 mA, to keep the bias block near
+1.5 mA, with an emitter resistor making up the Vbe difference to the Nx=4
+input device at 6 mA. On one-device runs the difference was 33.1, 35.9, 38.8
+and 31.4 mV at tt, ss, ss_hot and ff. A PTAT current through a resistor
+scales it as 27.9, 39.5 and 39.5 mV at the other three, so the input device
+would have been off by about 25% at ss and ff.
+
+- Cause: at 1.5 mA per emitter the npn13G2 is in high injection, and the
+  extra Vbe over a lower density follows neither VT nor the resistor.
+- Fix: the replica runs at the input device's density, one emitter at a
+  quarter of its current. The difference then is the degeneration's drop
+  alone, 8.1 to 8.2 mV at every corner. The bias block draws 1.89 mA at tt
+  (`vga_startup`), over its 1.5 mA target, and stays open.
+
+### Start-up device is needed at the cold corner
+
+With the kick device removed, the PTAT core stayed at zero current for the
+whole 30 us run at ss (-20 C), while at ff it started from junction leakage
+alone, 1.2 us after the ramp began.
+
+- Cause: at -20 C the leakage into the base line is too small to lift the
+  core out of its zero-current state.
+- Fix: `xp_kick` is kept, and the bench charges the whole run to a core
+  whose final emitter drop is under 10 mV, so a dead core cannot pass on a
+  band drawn around zero.
+
+### Level shifter margin at the slow cold crossing
+
+With 2 um pull-downs the latch flipped at vdd 1.08 V against vcc 2.2 V at ss,
+but not below 0.95 V (`vga_shift` with `--at vdd=... --at vcc=2.2`), a
+margin of 130 mV with no allowance for mismatch or a skewed process.
+
+- Cause: the thick-oxide nMOS threshold is near 0.9 V at -20 C, so 1.08 V
+  of gate drive leaves little overdrive against the latch loads.
+- Fix: the pull-downs went to 4 um. The latch now flips at 0.9 V, and the
+  worst delay is 1.79 ns at ss_hot.
+
+### Input device current spread
+
+The stand-in input device runs at 4.47, 5.95, 6.21 and 8.13 mA at ss, tt,
+ss_hot and ff (`vga_startup`), against 4.9 to 7.5 mA. It stays open.
+
+- Cause: a PTAT current over -20 C to 85 C spans a ratio of 1.39, and the
+  rppd corners add 1.22 between ss_hot and ff.
+- Fix still to come: a share of Vbe/R current in the replica's supply would
+  narrow the temperature span, at the cost of the constant gm that a pure
+  PTAT bias gives the amplifier over temperature.
