@@ -3,12 +3,12 @@
 
 * PTAT CORE
 * The mirror's diode sits on the degenerated side, so the loop gain at the
-* operating point is 1 / (1 + gm R) and the core settles without a pole of
-* its own. About 50 uA a side at 27 C.
+* operating point is 1 / (1 + gm R), under one, and the core needs no
+* compensation. About 52 uA a side at 27 C.
 xq_unit mirror_base mirror_base vss vss npn13G2 Nx=1                        ; unit side, also the base line of the sinks
 xq_wide ptat_collector mirror_base ptat_emitter vss npn13G2 Nx=8            ; N = 8 gives VT ln 8, 54 mV at 27 C
 xr_ptat ptat_emitter vss vss rppd w=2u l=8.1u                               ; 1.08 kohm for 50 uA
-xp_diode ptat_collector ptat_collector vcc vcc sg13_hv_pmos w=20u l=1u      ; long for matching, wide so q_wide keeps 0.5 V at 1.8 V
+xp_diode ptat_collector ptat_collector vcc vcc sg13_hv_pmos w=20u l=1u      ; wide so q_wide keeps 0.6 V at vcc 1.8 V
 xp_unit mirror_base ptat_collector vcc vcc sg13_hv_pmos w=20u l=1u
 cw_gate ptat_collector vss 5f                                               ; gate line across the mirror row
 cw_base mirror_base vss 5f
@@ -18,19 +18,23 @@ cw_base mirror_base vss 5f
 * pushes current into the unit side. Once the core runs, xp_sense lifts sense
 * to near vcc and xp_kick is off.
 xp_sense sense ptat_collector vcc vcc sg13_hv_pmos w=1u l=1u                ; a twentieth of a side, 2.5 uA
-xn_weak sense vcc vss vss sg13_hv_nmos w=0.5u l=20u                         ; about 1 uA, loses to xp_sense at every corner
+xn_weak sense vcc vss vss sg13_hv_nmos w=0.5u l=20u                         ; weak, sense ends within 0.19 V of vcc
 xp_kick mirror_base sense vcc vcc sg13_hv_pmos w=0.5u l=2u                  ; tens of uA while sense is low
 cw_sense sense vss 3f
 
 * REPLICA OF THE INPUT DEVICE
-* One emitter at 1.5 mA, the input device's density, because Vbe at
-* 1.5 mA per emitter does not follow a lower density across the corners.
-* The base and emitter resistors are four times the amplifier's, so every
-* drop matches at a quarter of the current.
+* One emitter at the input device's density, because Vbe near 1.5 mA per
+* emitter does not follow a lower density across the corners. The base feed
+* is four of the amplifier's 1 kohm units in series and the emitter resistor
+* four times its degeneration's DC resistance, so every drop matches at a
+* quarter of the current.
 xp_replica bias ptat_collector vcc vcc sg13_hv_pmos w=20u l=1u m=29         ; 29 sides, 1.45 mA at 27 C
 xq_replica bias replica_base replica_emitter vss npn13G2 Nx=1               ; a quarter of the Nx=4 input device
-xr_replica_base bias replica_base vss rppd w=2u l=30.2u                     ; 4 kohm, four times the 1 kohm base feed
-xr_replica_emitter replica_emitter vss vss rppd w=20u l=0.2u                ; 6 ohm, four times the 1.5 ohm of a 40 pH degeneration
+xr_replica_base1 bias replica_base1 vss rppd w=2u l=7.55u                   ; the amplifier's base feed unit
+xr_replica_base2 replica_base1 replica_base2 vss rppd w=2u l=7.55u
+xr_replica_base3 replica_base2 replica_base3 vss rppd w=2u l=7.55u
+xr_replica_base4 replica_base3 replica_base vss rppd w=2u l=7.55u
+xr_replica_emitter replica_emitter vss vss rppd w=33u l=0.5u                ; 6.06 ohm, four times the 1.51 ohm of a 40 pH degeneration
 xc_bias bias vss cap_cmim w=20u l=20u                                       ; 0.6 pF, holds the base feed at RF
 
 * CASCODE BASES
@@ -40,7 +44,7 @@ xc_bias bias vss cap_cmim w=20u l=20u                                       ; 0.
 * cas_off draws only off-side leakage.
 xr_cas vcc cas vss rppd w=2u l=8.56u                                        ; 1.14 kohm, 0.3 V at 260 uA
 xr_cas_off cas cas_off vss rppd w=2u l=8.56u                                ; another 0.3 V
-xq_sink cas_off mirror_base vss vss npn13G2 Nx=5                            ; five unit sides, 250 uA
+xq_sink cas_off mirror_base vss vss npn13G2 Nx=5                            ; five unit sides, 260 uA
 xc_cas cas vss cap_cmim w=30u l=30u                                         ; 1.3 pF
 xc_cas_off cas_off vss cap_cmim w=30u l=30u
 

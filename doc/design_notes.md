@@ -501,7 +501,7 @@ margin of 130 mV with no allowance for mismatch or a skewed process.
 
 ### Input device current spread
 
-The stand-in input device runs at 4.47, 5.95, 6.21 and 8.13 mA at ss, tt,
+The stand-in input device runs at 4.48, 5.96, 6.25 and 8.14 mA at ss, tt,
 ss_hot and ff (`vga_startup`), against 4.9 to 7.5 mA. It stays open.
 
 - Cause: a PTAT current over -20 C to 85 C spans a ratio of 1.39, and the
