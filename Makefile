@@ -14,7 +14,7 @@ $(error VIEW=$(VIEW): use VIEW=extracted or VIEW=schematic)
 endif
 
 .PHONY: deps sparams phase-error stage test pytest signoff gds merged trim crossings mc compression-sweep \
-	compression-ff compression-rank model-check budget datasheet datasheet-runs
+	compression-ff compression-rank model-check budget datasheet datasheet-runs table-check table-synth
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -201,6 +201,59 @@ model-check:
 	done; \
 	exit $$status
 
+# TABLE LOGIC
+# The netlist is mapped on the kit's cells at typical. The testbench runs on
+# the RTL and on the netlist, each with the reset contents of the product and
+# with the distinct contents of the test case, which show that the netlist
+# holds the contents of its own file. The d_cosim object for table_rw is the
+# netlist under a top with one input and one output vector.
+TABLE_BUILD := build/table
+TABLE_RESET := rtl/gain_table_reset.mem
+TABLE_DISTINCT := tests/cases/table/distinct.mem
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+GATE_SIM := iverilog -g2012 -gno-specify
+
+# netlist of rtl/gain_table.sv with the reset contents of $(1)
+define table_netlist
+	@mkdir -p $(TABLE_BUILD)
+	yosys -q -l $(basename $@).log -p 'read_liberty -lib $(STDCELL_LIBERTY); read_slang -G RESET_FILE="$(1)" rtl/gain_table.sv; \
+	  synth -top gain_table -flatten; dfflibmap -liberty $(STDCELL_LIBERTY); abc -liberty $(STDCELL_LIBERTY); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; check -assert; \
+	  tee -q -o $(basename $@)_cells.txt stat -liberty $(STDCELL_LIBERTY); write_verilog -noattr $@'
+	@! grep -n '\$$' $@ || { echo "$@ holds cells that are not the kit's"; exit 1; }
+	@grep -E '^ +[0-9]+ .* cells$$' $(basename $@)_cells.txt
+endef
+
+$(TABLE_BUILD)/gain_table_gl.v: rtl/gain_table.sv $(TABLE_RESET)
+	$(call table_netlist,$(TABLE_RESET))
+
+$(TABLE_BUILD)/distinct_gl.v: rtl/gain_table.sv $(TABLE_DISTINCT)
+	$(call table_netlist,$(TABLE_DISTINCT))
+
+$(TABLE_BUILD)/gain_table_cosim.vvp: $(TABLE_BUILD)/gain_table_gl.v rtl/gain_table_cosim.sv
+	$(GATE_SIM) -o $@ rtl/gain_table_cosim.sv $< $(STDCELL_MODELS) 2> $(TABLE_BUILD)/cosim_compile.log || \
+	  { cat $(TABLE_BUILD)/cosim_compile.log; exit 1; }
+
+table-synth: $(TABLE_BUILD)/gain_table_cosim.vvp
+
+table-check: $(TABLE_BUILD)/gain_table_gl.v $(TABLE_BUILD)/distinct_gl.v
+	$(LINT) rtl/gain_table.sv
+	$(LINT) rtl/gain_table.sv rtl/gain_table_tb.sv --top-module gain_table_tb
+	iverilog -g2012 -Wall -o $(TABLE_BUILD)/tb.vvp rtl/gain_table.sv rtl/gain_table_tb.sv
+	vvp -n $(TABLE_BUILD)/tb.vvp
+	iverilog -g2012 -Wall -DCONTENTS_FILE='"$(TABLE_DISTINCT)"' -o $(TABLE_BUILD)/tb_distinct.vvp \
+	  rtl/gain_table.sv rtl/gain_table_tb.sv
+	vvp -n $(TABLE_BUILD)/tb_distinct.vvp
+	$(GATE_SIM) -DGATE_LEVEL -o $(TABLE_BUILD)/tb_gl.vvp $(TABLE_BUILD)/gain_table_gl.v $(STDCELL_MODELS) \
+	  rtl/gain_table_tb.sv
+	vvp -n $(TABLE_BUILD)/tb_gl.vvp
+	$(GATE_SIM) -DGATE_LEVEL -DCONTENTS_FILE='"$(TABLE_DISTINCT)"' -o $(TABLE_BUILD)/tb_gl_distinct.vvp \
+	  $(TABLE_BUILD)/distinct_gl.v $(STDCELL_MODELS) rtl/gain_table_tb.sv
+	vvp -n $(TABLE_BUILD)/tb_gl_distinct.vvp
+
 # ARRAY BUDGET
 # The model bench at one corner, then the scan loss of the model's 32 gains and
 # of the specification's limits, e.g. make budget CORNER=ss
@@ -276,12 +329,12 @@ datasheet: datasheet-runs
 	  --output doc/datasheet.md --plots doc/datasheet
 
 # TESTS
-test: pytest model-check signoff
+test: pytest model-check table-check signoff
 
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps gds merged
+signoff: deps gds merged table-synth
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
