@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
-HAND_WRITTEN = {"make_cases.py", "make_compression_cases.py", "make_model_cases.py", "README.md"}
+HAND_WRITTEN = {"make_cases.py", "make_compression_cases.py", "make_model_cases.py", "make_table_cases.py", "README.md"}
 
 
 def listing(folder):
@@ -13,7 +13,7 @@ def listing(folder):
 
 
 def test_committed_cases_match_generator(tmp_path):
-    for generator in ("make_cases.py", "make_compression_cases.py", "make_model_cases.py"):
+    for generator in ("make_cases.py", "make_compression_cases.py", "make_model_cases.py", "make_table_cases.py"):
         subprocess.run([sys.executable, str(CASES / generator), str(tmp_path)], check=True, timeout=60)
     assert listing(tmp_path) == listing(CASES)
     changed = [name for name in listing(tmp_path) if not filecmp.cmp(tmp_path / name, CASES / name, shallow=False)]
