@@ -39,8 +39,10 @@ module gain_table #(
     end
 
   // WORDS
-  // A frame without clock edges leaves count at 11 from the last write and
-  // writes that word again with its own value, which changes nothing.
+  // A word is written at the rise of cs_n only after exactly 11 bits, so a
+  // frame cut short or longer than 11 bits changes nothing. A frame without
+  // clock edges finds count at 11 from the last write and writes that word
+  // again with its own value.
   logic [5:0] reset_words [WORDS];
   logic [WORDS-1:0][5:0] words;
   logic complete;

@@ -454,3 +454,47 @@ failures.
   judges the corrected search, is still to be made, and a shorter transient
   (fewer periods once the gain has settled) is the way to bring the bench
   back near its old cost.
+
+## Table logic
+
+These notes cover the gain table of the VGA (`rtl/gain_table.sv`), its
+testbench and the `table_rw` bench.
+
+### cs_n was both a reset and an enable
+
+Verilator's lint stopped the first cut with SYNCASYNCNET.
+
+- Cause: cs_n reset the framing flag asynchronously and also gated the shift
+  register and the bit count at the clock edge.
+- Fix: the register shifts at every clock edge, and an edge without framing
+  starts the count again at 1. Edges while cs_n is high can then never make
+  a frame of 11 bits. The count is not cleared by cs_n at all, because the
+  words are clocked by the rising cs_n and must see it stable.
+
+### Every steering line looked undriven to Yosys
+
+`check -assert` after mapping reported all ten steering lines without a driver.
+
+- Cause: the kit's cells were unknown modules, so their pins had no
+  direction.
+- Fix: the synthesis reads the typical Liberty file with `read_liberty -lib`
+  before the RTL.
+
+### Icarus would not pass the contents file on
+
+The testbench's parameter for the reset contents, handed to the table as its
+`RESET_FILE`, stopped Icarus with "Unable to bind variable".
+
+- Cause: Icarus 13 cannot use a module parameter of the testbench in the
+  parameter override of an instance, typed or not.
+- Fix: the testbench takes the file as the macro `CONTENTS_FILE`.
+
+### table_rw took five CPU minutes
+
+The first run at tt took 4.8 CPU minutes for 9.1 us.
+
+- Cause: ngspice caps the step at the print step, here 100 ps, over the whole
+  transient, although the logic and the level shifters are idle for most of
+  the write phase.
+- Fix: `tran 1n ... 0 2n`. The PWL edges are still breakpoints, and the run
+  takes 1.2 CPU minutes with the same result.
