@@ -203,9 +203,11 @@ model-check:
 
 # TABLE LOGIC
 # The netlist is mapped on the kit's cells at typical. The testbench runs on
-# the RTL and on the netlist, each with the reset contents of the product and
-# with the distinct contents of the test case, which show that the netlist
-# holds the contents of its own file. The d_cosim object for table_rw is the
+# the RTL and on the netlist, each with the product's reset contents and with
+# the distinct contents of the test case, which show that the netlist holds
+# the contents of its own file. The kit's cell models compile with warnings
+# about their specify blocks, which -gno-specify leaves out, so the compile
+# logs are shown only on failure. The d_cosim object for table_rw is the
 # netlist under a top with one input and one output vector.
 TABLE_BUILD := build/table
 TABLE_RESET := rtl/gain_table_reset.mem
@@ -248,10 +250,11 @@ table-check: $(TABLE_BUILD)/gain_table_gl.v $(TABLE_BUILD)/distinct_gl.v
 	  rtl/gain_table.sv rtl/gain_table_tb.sv
 	vvp -n $(TABLE_BUILD)/tb_distinct.vvp
 	$(GATE_SIM) -DGATE_LEVEL -o $(TABLE_BUILD)/tb_gl.vvp $(TABLE_BUILD)/gain_table_gl.v $(STDCELL_MODELS) \
-	  rtl/gain_table_tb.sv
+	  rtl/gain_table_tb.sv 2> $(TABLE_BUILD)/tb_gl_compile.log || { cat $(TABLE_BUILD)/tb_gl_compile.log; exit 1; }
 	vvp -n $(TABLE_BUILD)/tb_gl.vvp
 	$(GATE_SIM) -DGATE_LEVEL -DCONTENTS_FILE='"$(TABLE_DISTINCT)"' -o $(TABLE_BUILD)/tb_gl_distinct.vvp \
-	  $(TABLE_BUILD)/distinct_gl.v $(STDCELL_MODELS) rtl/gain_table_tb.sv
+	  $(TABLE_BUILD)/distinct_gl.v $(STDCELL_MODELS) rtl/gain_table_tb.sv 2> $(TABLE_BUILD)/tb_gl_compile.log || \
+	  { cat $(TABLE_BUILD)/tb_gl_compile.log; exit 1; }
 	vvp -n $(TABLE_BUILD)/tb_gl_distinct.vvp
 
 # ARRAY BUDGET
