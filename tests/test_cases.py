@@ -6,8 +6,9 @@ import sys
 from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
-HAND_WRITTEN = {"make_cases.py", "make_compression_cases.py", "make_model_cases.py", "README.md"}
-GENERATORS = ("make_cases.py", "make_compression_cases.py", "make_model_cases.py")
+HAND_WRITTEN = {"make_cases.py", "make_compression_cases.py", "make_model_cases.py", "make_table_cases.py",
+                "README.md"}
+GENERATORS = ("make_cases.py", "make_compression_cases.py", "make_model_cases.py", "make_table_cases.py")
 
 # a number as the generators print it, e.g. -3.6975345888377265e-01 or 57
 NUMBER = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
