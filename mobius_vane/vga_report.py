@@ -1,0 +1,136 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .figures import format_figures, magnitude_db, wrap_180
+from .report_cli import folder_parser, run_report
+from .sparams import MeasurementError, read_wrdata
+
+CODE_COUNT = 64
+TOP_CODE = 63
+LOW_CODE = 29
+CENTER_FREQUENCY = 60e9
+BAND = (57e9, 64e9)
+LOW_SPAN = (1e9, 10e9)
+HIGH_SPAN = (10e9, 200e9)
+FREQUENCY_TOLERANCE = 1.0  # Hz
+S_VECTORS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
+CODES_FILE = "vga_codes.txt"
+
+
+def code_file(folder, code):
+    return Path(folder) / f"vga_code_{code}.dat"
+
+
+# READER
+
+def read_codes(folder):
+    """S-parameters of every code as (frequency, s[code, point, 2, 2])."""
+    frequency = None
+    s = []
+    for code in range(CODE_COUNT):
+        path = code_file(folder, code)
+        vectors = read_wrdata(path)
+        for name in S_VECTORS:
+            if name not in vectors:
+                raise MeasurementError(f"{path}: vector {name} is missing")
+            if not np.iscomplexobj(vectors[name]):
+                raise MeasurementError(f"{path}: vector {name} is not complex")
+        if frequency is None:
+            frequency = vectors["frequency"]
+        elif vectors["frequency"].shape != frequency.shape or np.any(
+                abs(vectors["frequency"] - frequency) > FREQUENCY_TOLERANCE):
+            raise MeasurementError(f"{path}: frequency grid differs from code 0")
+        matrix = np.empty((frequency.size, 2, 2), dtype=complex)
+        matrix[:, 0, 0] = vectors["S_1_1"]
+        matrix[:, 1, 0] = vectors["S_2_1"]
+        matrix[:, 0, 1] = vectors["S_1_2"]
+        matrix[:, 1, 1] = vectors["S_2_2"]
+        if not np.all(np.isfinite(matrix)):
+            raise MeasurementError(f"{path}: S-parameters contain NaN or inf")
+        s.append(matrix)
+    return frequency, np.stack(s)
+
+
+# FIGURES
+
+def edwards_sinsky_mu(s):
+    """Edwards-Sinsky mu of two-port S-parameters s[..., 2, 2]; above 1 means unconditionally stable."""
+    s = np.asarray(s)
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    # mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21
+    delta = s11 * s22 - s12 * s21
+    return (1.0 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def _point(frequency, target):
+    index = int(np.argmin(abs(frequency - target)))
+    if abs(frequency[index] - target) > FREQUENCY_TOLERANCE:
+        raise MeasurementError(f"no point at {target / 1e9:g} GHz")
+    return index
+
+
+def _span(frequency, span):
+    first, last = _point(frequency, span[0]), _point(frequency, span[1])
+    return slice(first, last + 1)
+
+
+def vga_figures(frequency, s):
+    """The bench's figures from s[code, point, 2, 2] on a grid covering 1 to 200 GHz."""
+    s = np.asarray(s)
+    if s.shape[0] != CODE_COUNT:
+        raise MeasurementError(f"{s.shape[0]} codes, {CODE_COUNT} are needed")
+    center = _point(frequency, CENTER_FREQUENCY)
+    band = _span(frequency, BAND)
+    mu = edwards_sinsky_mu(s)
+
+    # steps from the top code down, positive while the gain falls
+    codes = np.arange(TOP_CODE, LOW_CODE - 1, -1)
+    s21 = s[codes, center, 1, 0]
+    gain = magnitude_db(s21)
+    steps = gain[:-1] - gain[1:]
+    phase = wrap_180(np.degrees(np.angle(s21 / s21[0])))
+
+    return {
+        "min_mu": float(mu[:, _span(frequency, HIGH_SPAN)].min()),
+        "min_mu_low": float(mu[:, _span(frequency, LOW_SPAN)].min()),
+        "gain_db": float(gain[0]),
+        "range_db": float(gain[0] - gain[-1]),
+        "largest_step_db": float(steps.max()),
+        "smallest_step_db": float(steps.min()),
+        "phase_change_deg": float(phase.max() - phase.min()),
+        "input_return_loss_db": float(-magnitude_db(s[:, center, 0, 0]).max()),
+        "input_return_loss_band_db": float(-magnitude_db(s[:, band, 0, 0]).max()),
+        "output_return_loss_db": float(-magnitude_db(s[:, band, 1, 1]).max()),
+    }
+
+
+def write_code_table(path, frequency, s):
+    """Every code's S-parameters at 60 GHz, one line a code, for the table generator."""
+    center = _point(frequency, CENTER_FREQUENCY)
+    lines = ["code frequency_hz s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im"]
+    for code in range(CODE_COUNT):
+        matrix = s[code, center]
+        values = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
+        numbers = " ".join(f"{value.real:.9e} {value.imag:.9e}" for value in values)
+        lines.append(f"{code} {frequency[center]:.6e} {numbers}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = folder_parser("python3 -m mobius_vane.vga_report",
+                           "VGA stage figures over the 64 gain codes from a run folder.")
+    arguments = parser.parse_args(argv)
+
+    def lines(folder):
+        frequency, s = read_codes(folder)
+        figures = vga_figures(frequency, s)
+        write_code_table(Path(folder) / CODES_FILE, frequency, s)
+        return format_figures(figures)
+
+    return run_report("vga_report", arguments.folder, lines)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
