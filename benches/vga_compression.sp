@@ -26,7 +26,8 @@ xbuf0 steer0 steer_drive vdd vss sg13g2_buf_1
 * second follows in 0.5 ns and holds until 42 ns. Each is read over its last
 * nanosecond, 60 periods, four thermal time constants after its change.
 venvelope envelope 0 pwl(0 0 2n 0.1003 21n 0.1003 21.5n 0.1125 42n 0.1125)
-bsource source 0 v=v(envelope)*sin(2*3.14159265358979*60e9*time) ac 1
+bsource carrier 0 v=v(envelope)*sin(2*3.14159265358979*60e9*time)
+vsmall source carrier dc 0 ac 1
 rsource source rf_in 50
 rload rf_out 0 50
 

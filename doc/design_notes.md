@@ -454,3 +454,64 @@ failures.
   judges the corrected search, is still to be made, and a shorter transient
   (fewer periods once the gain has settled) is the way to bring the bench
   back near its old cost.
+
+# VGA
+
+Figures are schematic at tt from `vga_sparams` unless said, with the bias
+block and the level shifters as transistors.
+
+## One emitter a unit starved the cascodes
+
+With a unit of one npn13G2 emitter, the segments as Nx=8 devices and 126
+emitters on the shared node, each cascode ran at 95 uA an emitter, a
+sixteenth of the input device's density. The best input and output match
+found gave 7.5 dB at k = 63 with stand-in bias sources.
+
+- Cause: at that density the cascodes' depletion capacitance dominates, so
+  their fT falls near 60 GHz and the load node carries about 180 fF of
+  collectors.
+- Fix: a unit is half an emitter (segments Nx=4, the 4-unit cell Nx=2, the
+  2-unit cell Nx=1, and the 1-unit cell Nx=1 behind an emitter resistor).
+  The same match search gave 10.8 dB.
+
+## Small base caps turned the phase with the code
+
+With 0.15 to 0.3 pF on each cascode base, the phase of S21 moved 5 to 6 deg
+from k = 63 to 29, over the 2 deg budget.
+
+- Cause: a cascode base that is not a good ground at 60 GHz makes the on
+  and off cascodes load the output node differently. The load admittance
+  moved by 1.4 - 1.6j mS from k = 63 to 29, against about 15 mS at the
+  load.
+- Fix: 0.6 to 1.35 pF base caps (20 and 30 um cap_cmim). The admittance
+  step fell to 0.9 - 0.2j mS and the phase change to 0.9 deg.
+
+## S-parameter vectors lost to a save line
+
+The first `vga_sparams` deck wrote no files.
+
+- Cause: in ngspice 45 any `save` line drops the S_i_j vectors of the `sp`
+  analysis, and an unquoted `>` inside a `let` expression is read as an
+  output redirection.
+- Fix: the deck has no save line and compares with `gt`.
+
+## rppd values and noise
+
+The kit's rppd gives about half of sheet resistance times squares: w = 2u,
+l = 7.55u reads 494 ohm at tt and w = 0.5u, l = 1.85u reads 528 ohm.
+In `.noise` a lone 494 ohm rppd gives 4.09 nV/rtHz, twice the thermal
+noise power of an ideal 494 ohm resistor (2.86 nV/rtHz), so the noise
+figure counts the poly resistors pessimistically. The base feed keeps the
+bias replica's width and a quarter of its length, so its drop still
+matches the replica's.
+
+## Output return loss short of 10 dB
+
+The first matched cut gave 8.3 dB output return loss over 57 to 64 GHz.
+
+- Cause: the load node's collectors and the 58 pH load inductor form a
+  narrow resonance.
+- Fix, in part: a 6 um rppd across the load inductor lowers its Q. Output
+  return loss rose to 9.6 dB and gain fell from 11.2 to 10.6 dB; the
+  1 kohm bleed at `out` (it was 528 ohm) took mu from 1.10 to 1.05. The
+  output match is still open.
