@@ -515,3 +515,13 @@ The first matched cut gave 8.3 dB output return loss over 57 to 64 GHz.
   return loss rose to 9.6 dB and gain fell from 11.2 to 10.6 dB; the
   1 kohm bleed at `out` (it was 528 ohm) took mu from 1.10 to 1.05. The
   output match is still open.
+
+## Compression bench over its time
+
+The first `vga_compression` run at tt was stopped after 11 CPU minutes
+without a result, against a budget of about 4.
+
+- Cause: 42 ns of transient at a 0.4 ps step with the bias block, the
+  level shifters and the buffers in the deck.
+- Fix: still open. A coarser step (about 30 points a period) and shorter
+  holds after each change are the next things to try.
