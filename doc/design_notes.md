@@ -555,6 +555,75 @@ ss_hot and ff (`vga_startup`), against 4.9 to 7.5 mA. It stays open.
   narrow the temperature span, at the cost of the constant gm that a pure
   PTAT bias gives the amplifier over temperature.
 
+### One emitter a unit starved the cascodes
+
+With a unit of one npn13G2 emitter, the segments as Nx=8 devices and 126
+emitters on the shared node, each cascode ran at 95 uA an emitter, a
+sixteenth of the input device's density. The best input and output match
+found gave 7.5 dB at k = 63 with stand-in bias sources.
+
+- Cause: at that density the cascodes' depletion capacitance dominates, so
+  their fT falls near 60 GHz and the load node carries about 180 fF of
+  collectors.
+- Fix: a unit is half an emitter (segments Nx=4, the 4-unit cell Nx=2, the
+  2-unit cell Nx=1, and the 1-unit cell Nx=1 behind an emitter resistor).
+  The same match search gave 10.8 dB.
+
+### Small base caps turned the phase with the code
+
+With 0.15 to 0.3 pF on each cascode base, the phase of S21 moved 5 to 6 deg
+from k = 63 to 29, over the 2 deg budget.
+
+- Cause: a cascode base that is not a good ground at 60 GHz makes the on
+  and off cascodes load the output node differently. The load admittance
+  moved by 1.4 - 1.6j mS from k = 63 to 29, against about 15 mS at the
+  load.
+- Fix: 0.6 to 1.35 pF base caps (20 and 30 um cap_cmim). The admittance
+  step fell to 0.9 - 0.2j mS and the phase change to 0.9 deg.
+
+### S-parameter vectors lost to a save line
+
+The first `vga_sparams` deck wrote no files.
+
+- Cause: in ngspice 45 any `save` line drops the S_i_j vectors of the `sp`
+  analysis, and an unquoted `>` inside a `let` expression is read as an
+  output redirection.
+- Fix: the deck has no save line and compares with `gt`.
+
+### Amplifier figures and the rppd values
+
+The amplifier's figures in these entries are schematic at tt from
+`vga_sparams`, with the bias block and the level shifters as transistors.
+While it was sized, the rppd values were read from a probe that gave about
+half the real value (494 ohm for w = 2u, l = 7.55u). A one-resistor
+operating point at tt gives 1011 ohm for that size and 1968 ohm for the
+output bleed (w = 0.5u, l = 3.6u), so the bleed is near 2 kohm and the base
+feed near 1 kohm, as the bias block's replica assumes. In `.noise` the
+1011 ohm rppd gives 4.09 nV/rtHz, its own thermal noise, so the poly
+resistors make noise as they should.
+
+### Output return loss short of 10 dB
+
+The first matched cut gave 8.3 dB output return loss over 57 to 64 GHz.
+
+- Cause: the load node's collectors and the 58 pH load inductor form a
+  narrow resonance.
+- Fix, in part: a 6 um rppd across the load inductor lowers its Q. Output
+  return loss rose to 9.6 dB and gain fell from 11.2 to 10.6 dB; the
+  longer bleed at `out` (near 2 kohm, it was near 1 kohm) took mu from 1.10
+  to 1.05. The
+  output match is still open.
+
+### Compression bench over its time
+
+The first `vga_compression` run at tt was stopped after 11 CPU minutes
+without a result, against a budget of about 4.
+
+- Cause: 42 ns of transient at a 0.4 ps step with the bias block, the
+  level shifters and the buffers in the deck.
+- Fix: still open. A coarser step (about 30 points a period) and shorter
+  holds after each change are the next things to try.
+
 ## Table logic
 
 These notes cover the gain table of the VGA (`rtl/gain_table.sv`), its
