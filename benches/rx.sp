@@ -43,16 +43,16 @@ xsbuf1 steer1 s1_drive vdd vss sg13g2_buf_1
 xsbuf0 steer0 s0_drive vdd vss sg13g2_buf_1
 
 * PORTS
-* ports 1 and 2 are the receive channel, ports 3 and 4 the phase shifter alone
-* on the same bits, for its own phase error
 vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport_out rf_out 0 dc 0 ac 0 portnum 2 z0 50
-vport_ps_in ps_in 0 dc 0 ac 0 portnum 3 z0 50
-vport_ps_out ps_out 0 dc 0 ac 0 portnum 4 z0 50
 
 xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
 + vdd vcc vss mobius_vane_rx
-xshifter ps_in ps_out bit4 bit3 bit2 bit1 bit0 vdd vss mobius_vane
+
+* Every state changes the operating point of the VGA's bias loop and level
+* shifters, where the direct solve fails and gmin stepping takes over. Going
+* to gmin stepping at once saves the failed iterations on every state.
+.options noopiter
 
 .control
 set wr_singlescale

@@ -7,9 +7,8 @@ import numpy as np
 
 from .figures import CENTER_FREQUENCY, STATE_COUNT, frequency_index, magnitude_db
 from .sparams import MeasurementError, read_chain, state_word
+from .vga_report import CODE_COUNT, TOP_CODE, read_codes
 
-CODE_COUNT = 64
-TOP_CODE = CODE_COUNT - 1
 SEGMENT_UNITS = 8
 SEGMENT_COUNT = 7
 CONTENTS = Path("rtl/gain_table_reset.mem")
@@ -127,12 +126,13 @@ def shifter_two_ports(folder, frequency=CENTER_FREQUENCY):
     return np.stack([network.s[index] for network in networks])
 
 
-def amplifier_two_ports(path, frequency=CENTER_FREQUENCY):
-    """The VGA's 64 two-ports at one frequency from the codes file of vga_sparams."""
-    from .vga_report import read_codes
-    frequencies, s = read_codes(path)
-    index = frequency_index(frequencies, frequency)
-    return s[:, index]
+def amplifier_two_ports(folder, frequency=CENTER_FREQUENCY):
+    """The VGA's 64 two-ports at one frequency from a run folder of vga_sparams."""
+    try:
+        frequencies, s = read_codes(folder)
+    except MeasurementError as error:
+        raise TableError(str(error)) from None
+    return s[:, frequency_index(frequencies, frequency)]
 
 
 def main(argv=None):
@@ -140,7 +140,7 @@ def main(argv=None):
                                      description="Reset contents of the gain table from the receive path's "
                                                  "two-ports at 60 GHz.")
     parser.add_argument("--chain", required=True, type=Path, help="run folder of the chain bench")
-    parser.add_argument("--vga", required=True, type=Path, help="codes file of the vga_sparams bench")
+    parser.add_argument("--vga", required=True, type=Path, help="run folder of the vga_sparams bench")
     parser.add_argument("--source", default="", help="words naming the runs, for the file's header")
     parser.add_argument("--output", type=Path, default=CONTENTS)
     arguments = parser.parse_args(argv)

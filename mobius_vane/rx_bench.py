@@ -7,10 +7,10 @@ import numpy as np
 from .figures import (STATE_COUNT, frequency_index, gain_errors, least_return_loss, magnitude_db, phase_errors,
                       relative_phase, rms)
 from .gain_table import CONTENTS, TableError, read_contents, steering_lines
-from .model_bench import BenchError, bench_deck, run_ngspice
-from .sparams import MeasurementError, read_wrdata, state_word
+from .model_bench import BenchError, bench_deck, run_deck, run_ngspice
+from .sparams import MeasurementError, read_chain, read_wrdata, state_word
 
-VECTORS = ("rx_s11", "rx_s21", "rx_s22", "shifter_s21")
+VECTORS = ("rx_s11", "rx_s21", "rx_s22")
 MARKER = "* STATES"
 
 STATE_BLOCK = """{bits}
@@ -19,8 +19,7 @@ sp lin 15 57g 64g
 let rx_s11 = s_1_1
 let rx_s21 = s_2_1
 let rx_s22 = s_2_2
-let shifter_s21 = s_4_3
-wrdata state_{word}.dat rx_s11 rx_s21 rx_s22 shifter_s21
+wrdata state_{word}.dat rx_s11 rx_s21 rx_s22
 destroy all
 """
 
@@ -67,10 +66,11 @@ def read_states(folder):
     return frequency, {name: np.array(rows) for name, rows in columns.items()}
 
 
-def rx_figures(frequency, s):
+def rx_figures(frequency, s, shifter_frequency, shifter_s):
+    """Figures of the channel, and of the phase shifter alone beside them."""
     point = frequency_index(frequency)
     rx = s["rx_s21"][:, point]
-    shifter = s["shifter_s21"][:, point]
+    shifter = shifter_s[:, frequency_index(shifter_frequency), 1, 0]
     gain = magnitude_db(rx)
     rx_phase = rms(phase_errors(relative_phase(rx)))
     shifter_phase = rms(phase_errors(relative_phase(shifter)))
@@ -106,7 +106,10 @@ def main():
         deck = folder / "run.sp"
         deck.write_text(rx_deck(root, header, netlist, corner, codes))
         run_ngspice(folder, deck, "rx")
-        figures = rx_figures(*read_states(folder))
+        chain = run_deck(root, folder.parent, "chain", header, netlist, corner)
+        shifter_frequency, networks = read_chain(chain)
+        shifter_s = np.stack([network.s for network in networks])
+        figures = rx_figures(*read_states(folder), shifter_frequency, shifter_s)
     except (BenchError, MeasurementError, TableError) as error:
         print(f"rx_bench: {error}", file=sys.stderr)
         return 1

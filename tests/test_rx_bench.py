@@ -21,8 +21,9 @@ def figures(rx_gain=0.0, rx_phase=0.0, shifter_phase=0.0, input_reflection=0.1, 
     rx_s21, rx_s11 = channel(rx_gain, rx_phase, input_reflection)
     _, rx_s22 = channel(reflection=output_reflection)
     shifter_s21, _ = channel(-15.0, shifter_phase)
-    return rx_figures(FREQUENCY, {"rx_s11": rx_s11, "rx_s21": rx_s21, "rx_s22": rx_s22,
-                                  "shifter_s21": shifter_s21})
+    shifter = np.zeros((STATE_COUNT, FREQUENCY.size, 2, 2), dtype=complex)
+    shifter[..., 1, 0] = shifter[..., 0, 1] = shifter_s21
+    return rx_figures(FREQUENCY, {"rx_s11": rx_s11, "rx_s21": rx_s21, "rx_s22": rx_s22}, FREQUENCY, shifter)
 
 
 def alternating(value):
@@ -59,7 +60,7 @@ def test_return_losses_are_kept_apart():
 
 def write_states(folder, skip=None, garble=None):
     rx_s21, rx_s11 = channel()
-    vectors = {"rx_s11": rx_s11, "rx_s21": rx_s21, "rx_s22": rx_s11, "shifter_s21": rx_s21}
+    vectors = {"rx_s11": rx_s11, "rx_s21": rx_s21, "rx_s22": rx_s11}
     for state in range(STATE_COUNT):
         if state == skip:
             continue
