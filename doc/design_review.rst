@@ -230,3 +230,148 @@ review's runs.
      - The datasheet is generated on a clean tree of the revision that it
        names.
      - The datasheet's first lines.
+
+Review of the fully drawn chain
+-------------------------------
+
+The landed chain with every switch drawn and both views of its switches was
+reviewed with a fresh-clone CI run. These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R20
+     - high
+     - ``.ci/run`` failed on a fresh clone on another machine, because the
+       committed cases were compared with their generators byte for byte
+       and 357 files differed in the last digits.
+     - Every number is compared within a relative 1e-9 and all other text
+       exactly.
+     - ``tests/test_cases.py``, whose own tests show that a changed number,
+       sign or word in a committed case still fails. ``.ci/run`` on a fresh
+       clone.
+   * - R21
+     - medium
+     - The compression bench simulated the finger-by-finger extraction,
+       over 30 CPU minutes at tt on a slow machine, where its row names the
+       schematic. CI took 43 to 47 minutes.
+     - The row is judged in ``signoff/mobius_vane_schematic.toml``, whose
+       leaves are their schematics. signoff needs a binding row there, so
+       the schematic chain is held to the specification's loss limit. The
+       recorded sweep of the ranked states runs on the schematics, and the
+       chain, stage and T-group benches use one ``sp`` analysis a state.
+     - ``signoff run signoff/mobius_vane_schematic.toml``. The compression
+       records. CI's time in the README.
+   * - R22
+     - high
+     - The two views differ by up to 5.7 dB of loss in one state, so a VGA
+       sized for the signed-off spread leaves the merged chip 1.7 dB RMS
+       from flat.
+     - The VGA's range is at least 6.5 dB in steps of at most 0.3 dB, and
+       its table is written through a serial port, so either view can be
+       flattened. The reset contents are calibrated at tt in the signed-off
+       view. The merged view's own table is still to come.
+     - Rows ``flatten_typical`` and ``flatten_corners`` (bench ``rx``).
+       ``vga_sparams`` range and steps.
+   * - R23
+     - medium
+     - Worst loss reaches 25.0 dB at ss_hot, 2 dB from the limit, and the
+       peak phase error at 60 GHz reaches half an LSB.
+     - None in the phase shifter while every row holds. The VGA's gain
+       stands against that loss.
+     - Row ``insertion_loss``. ``vga_sparams`` gain at the top code.
+   * - R24
+     - low
+     - The state plot's title ran off its figure, and the README gave CI's
+       time from one machine as if it held for any.
+     - Titles wrap to the figure's width. The README gives CI's time with
+       the core count and says that it varies between machines.
+     - ``tests/test_datasheet.py``. The README.
+
+Review of the VGA plan
+----------------------
+
+The plan of the loss-flattening VGA was reviewed before its first cut. W1 to
+W3 replaced an analog steering pair with digital current steering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - high
+     - A DC-blocked output that is nearly lossless at 1 GHz bounds mu near
+       1/abs(S22), under 1.05, and an output without a DC block sat at
+       ``vcc`` and drew about 36 mA into the 50 ohm port.
+     - An output cap_cmim with an rppd bleed from ``out`` to ``vss``. mu is
+       held to 1.05 from 10 to 200 GHz and above 1 from 1 to 10 GHz.
+     - Rows ``vga_stability`` and ``vga_stability_low`` (bench
+       ``vga_sparams``, every code, every corner).
+   * - V2
+     - high
+     - No fixed cascode base serves ``vcc`` from 1.8 to 2.2 V, at the low
+       end for headroom and at the high end for the model's 1.6 V limit.
+     - ``cas`` about 0.3 V below ``vcc`` from a resistor string in
+       ``vga_bias``, so every cascode sees about 1.2 V.
+     - ``vga_startup`` (it prints the drops of ``cas`` and ``cas_off`` and
+       both collector-emitter voltages) and ``vga_sparams`` at ss and ff.
+   * - V3
+     - medium
+     - A VGA input of 10 dB return loss against the phase shifter's
+       rotating output reflection moves the states by up to 3.6 deg and
+       0.39 dB RMS.
+     - Input return loss of at least 20 dB at 60 GHz is budgeted, and the
+       table is chosen from the two-ports in cascade, not from sums in dB.
+     - ``vga_sparams`` input return loss. ``make table``
+       (``mobius_vane.gain_table``, whose tests hold a case where the
+       cascade and a sum in dB differ). Rows ``flatten_typical`` and
+       ``flatten_corners``.
+   * - V4
+     - medium
+     - The npn13G2 model self-heats with a 5 ns time constant, so a power
+       sweep read after 48 periods is unsettled.
+     - The compression bench reads one power pair after a ramp, at least
+       20 ns in. The full sweep stays outside CI.
+     - ``vga_compression``.
+   * - V5
+     - medium
+     - The table acts in every receive-path run but was judged only in
+       Icarus and OpenROAD.
+     - The synthesised table writes and reads a pattern through its serial
+       port in ngspice, through ``d_cosim``, with the transistor level
+       shifters as its load.
+     - Row ``table_write_read`` (bench ``table_rw``, every corner).
+   * - W1
+     - high
+     - With an analog steering pair, the dump cascode's base current
+       through the DAC's switch tree cut the range from 6.0 to 3.0 dB at
+       ss_hot.
+     - Digital current steering. Each cell's bases are switched fully to
+       ``cas`` or ``cas_off``, so a base's source resistance no longer sets
+       the gain.
+     - ``vga_sparams`` range and steps at every corner. Row
+       ``flatten_corners``.
+   * - W2
+     - high
+     - Taps spaced for equal dB steps of the DC law gave steps of 0.73 to
+       0.10 dB and a range under 6.5 dB at 60 GHz.
+     - Steps set by counts of equal units (seven 8-unit segments and cells
+       of 4, 2 and 1 unit), 20 log10(k / 63).
+     - ``vga_sparams`` steps and range. Row ``flatten_typical``.
+   * - W3
+     - low
+     - The analog pair's phase moved 2.25 deg at tt over its range.
+     - The shared node's current does not change with the code.
+     - ``vga_sparams`` phase change. ``rx`` phase error against the phase
+       shifter's own.
