@@ -2,6 +2,12 @@ Mobius-Vane VGA stage, gain at -16 and -15 dBm input against the small-signal ga
 .include circuits/mobius_vane_rx.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* INTEGRATION
+* Gear at 20 points a period read the gain 0.74 dB low, while trap stayed
+* within 0.07 dB of an 80-point run. At reltol 1e-4 every fifth step was
+* rejected, which cost 40% more CPU for a 0.002 dB change.
+.options method=trap reltol=1e-3
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
@@ -20,36 +26,61 @@ xbuf2 steer2 steer_drive vdd vss sg13g2_buf_1
 xbuf1 steer1 steer_drive vdd vss sg13g2_buf_1
 xbuf0 steer0 steer_drive vdd vss sg13g2_buf_1
 
-* SOURCE
-* Open-circuit amplitudes of 0.1003 V and 0.1125 V behind 50 ohm give -16 and
-* -15 dBm available. The first ramps in over 2 ns and holds until 21 ns; the
-* second follows in 0.5 ns and holds until 42 ns. Each is read over its last
-* nanosecond, 60 periods, four thermal time constants after its change.
-venvelope envelope 0 pwl(0 0 2n 0.1003 21n 0.1003 21.5n 0.1125 42n 0.1125)
-bsource carrier 0 v=v(envelope)*sin(2*3.14159265358979*60e9*time)
-vsmall source carrier dc 0 ac 1
-rsource source rf_in 50
+* TIMELINE
+* Each power is read over a window that starts at read_m16 or read_m15, and
+* the window before it must give the same gain. The source ramps to -16 dBm
+* in 1 ns and steps to -15 dBm in 0.5 ns after the first read.
+.param frequency = 60e9
+.param window = 0.5n
+.param read_m16 = 20n
+.param read_m15 = 23.5n
+.param amplitude_m16 = {sqrt(0.4 * pow(10, -1.6))}           ; open-circuit peak for -16 dBm available from 50 ohm
+.param amplitude_m15 = {sqrt(0.4 * pow(10, -1.5))}
+.csparam frequency = {frequency}
+.csparam window = {window}
+.csparam read_m16 = {read_m16}
+.csparam read_m15 = {read_m15}
+
+* SOURCE AND LOAD
+* vsmall carries the AC drive and is a short in the transient.
+venvelope envelope 0 pwl(0 0 1n {amplitude_m16} {read_m16 + window} {amplitude_m16}
++ {read_m16 + window + 0.5n} {amplitude_m15} {read_m15 + window} {amplitude_m15})
+bsource carrier 0 v=v(envelope) * sin(2 * 3.14159265358979 * {frequency} * time)
+vsmall source_in carrier dc 0 ac 1
+rsource source_in rf_in 50
 rload rf_out 0 50
 
 xdut rf_in rf_out steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0 vdd vcc vss vga_stage
 
 .control
-ac lin 1 60g 60g
-let small_signal = 4 * mag(v(rf_out))^2
+set wr_singlescale
+set wr_vecnames
 
-save rf_out
-tran 0.4p 42n 0 0.4p
-meas tran rms_16 rms v(rf_out) from=20n to=21n
-meas tran rms_15 rms v(rf_out) from=41n to=42n
-let gain_16 = 8 * rms_16^2 / 0.1003^2
-let gain_15 = 8 * rms_15^2 / 0.1125^2
-let drop_16 = 10 * log10(ac1.small_signal / gain_16)
-let drop_15 = 10 * log10(ac1.small_signal / gain_15)
-let small_signal_db = 10 * log10(ac1.small_signal)
-echo "small_signal_gain_db = $&small_signal_db"
-echo "gain_drop_m16_db = $&drop_16"
-echo "gain_drop_db = $&drop_15"
-let above = drop_15 lt 1
-echo "input_p1db_above_m15 = $&above"
+* SMALL SIGNAL
+* 1 V open circuit behind 50 ohm makes the gain 4 |v(rf_out)|^2
+ac lin 1 60g 60g
+let ac_gain = db(2 * v(rf_out))
+echo frequency_hz $&frequency > vga_compression.txt
+echo ac_gain_db $&ac_gain >> vga_compression.txt
+
+* TWO POWERS
+* The report fits each window against as long a stretch in front of it, so
+* the saved part begins two windows ahead of the first read.
+let step = 1 / frequency / 20
+let stop = read_m15 + window
+let start = read_m16 - 2 * window
+set step = "$&step"
+set stop = "$&stop"
+set start = "$&start"
+save source_in rf_out
+tran $step $stop $start $step
+wrdata vga_compression.dat v(source_in) v(rf_out)
+
+let check = read_m16 - window
+let end = read_m16 + window
+echo window -16 $&check $&read_m16 $&end >> vga_compression.txt
+let check = read_m15 - window
+let end = read_m15 + window
+echo window -15 $&check $&read_m15 $&end >> vga_compression.txt
 .endc
 .end

@@ -619,10 +619,51 @@ The first matched cut gave 8.3 dB output return loss over 57 to 64 GHz.
 The first `vga_compression` run at tt was stopped after 11 CPU minutes
 without a result, against a budget of about 4.
 
-- Cause: 42 ns of transient at a 0.4 ps step with the bias block, the
-  level shifters and the buffers in the deck.
-- Fix: still open. A coarser step (about 30 points a period) and shorter
-  holds after each change are the next things to try.
+- Cause: 42 ns of transient at a 0.4 ps step, and a deck of 1512 equations
+  in which about 190 PSP transistors (buffers, level shifters and steering
+  switches) are evaluated at every Newton iteration although they never
+  move. Loading the matrix takes about 2 ms an iteration, over 80% of the
+  run.
+- Fix: trap integration at 20 points a period with reltol 1e-3 in the deck,
+  a 0.5 ns window for each read, and a 2.5 ns hold after the step to
+  -15 dBm. The run at tt now takes 229 s of CPU.
+
+We dropped gear because its damping reads the gain low at any step we can
+afford. Over the window from 1.5 to 2 ns at -16 dBm the gains were:
+
+| integration | points a period | gain (dB) |
+|---|---|---|
+| gear | 20 | 9.53 |
+| gear, reltol 1e-4 | about 33 | 10.09 |
+| trap | 20 | 10.20 |
+| trap | 80 | 10.27 |
+
+At reltol 1e-4, trap rejected one step in five and took 40% more CPU for a
+gain change of 0.002 dB, so the deck sets 1e-3.
+
+The reads are settled well before the 20 ns that V4 asks for. In a 46 ns
+run with the step at 24 ns, the gain at -16 dBm was within 0.01 dB of its
+final value in the first window after the ramp (1.5 to 2 ns) and stayed
+within 0.002 dB from 3.5 to 24 ns. After the step to -15 dBm it was within
+0.001 dB after 2 ns and stayed within 0.0005 dB over the next 19 ns. At
+these powers the self-heating barely shows. The bench still refuses a read
+whose gain differs from the window before it by more than 0.05 dB.
+
+| figure at tt | value |
+|---|---|
+| `ac_gain_db` | 10.487 |
+| `gain_m16_db` | 10.196 |
+| `gain_m15_db` | 10.131 |
+| `small_signal_error_db` | 0.291 |
+| `gain_drop_db` | 0.356 |
+| `window_change_m16_db`, `window_change_m15_db` | 0.0000, 0.0002 |
+| `input_p1db_above_m15` | 1 |
+
+About 0.07 dB of the difference from the AC gain at -16 dBm is the 20-point
+step. The rest is real compression, because the gain falls 0.066 dB from
+-16 to -15 dBm, which a third-order law turns into about 0.25 dB at
+-16 dBm. The same law puts the 1 dB point near -10 dBm. The full sweep
+will measure it.
 
 ## Table logic
 
