@@ -33,6 +33,10 @@ xbuf0 steer0 s0_drive vdd vss sg13g2_buf_1
 vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport_out rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
+* Every code's operating point ends in gmin stepping, so the direct
+* iterations are skipped to save their time.
+.options noopiter
+
 xdut rf_in rf_out steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0 vdd vcc vss vga_stage
 
 .control

@@ -597,8 +597,8 @@ The amplifier's figures in these entries are schematic at tt from
 While it was sized, the rppd values were read from a probe that gave about
 half the real value (494 ohm for w = 2u, l = 7.55u). A one-resistor
 operating point at tt gives 1011 ohm for that size and 1968 ohm for the
-output bleed (w = 0.5u, l = 3.6u), so the bleed is near 2 kohm and the base
-feed near 1 kohm, as the bias block's replica assumes. In `.noise` the
+output bleed as first drawn (w = 0.5u, l = 3.6u), so that bleed was near
+2 kohm and the base feed near 1 kohm, as the bias block's replica assumes. In `.noise` the
 1011 ohm rppd gives 4.09 nV/rtHz, its own thermal noise, so the poly
 resistors make noise as they should.
 
@@ -623,6 +623,56 @@ without a result, against a budget of about 4.
   level shifters and the buffers in the deck.
 - Fix: still open. A coarser step (about 30 points a period) and shorter
   holds after each change are the next things to try.
+
+### Switch drop set the cells' current at 85 C
+
+At ss_hot the gain rose from k = 56 to 55 and from 32 to 31 (steps of -0.26
+and -0.41 dB), and the largest step was 0.44 dB. Every segment boundary
+gave a smaller step than the others at every corner (0.037 dB at tt).
+
+- Cause: every on switch was a w = 1u pMOS, near 16 kohm with its gate at
+  0 V and its source near 1.4 V at ss_hot. A segment's base current of 2.5 uA
+  dropped 40 mV there against 18 mV in the 2-unit cell, so the 2-unit cell
+  carried 3.5 units of current instead of 2 and the 1-unit cell 2.3 units.
+  The error grows as beta falls with temperature.
+- Fix: the on switches are 2 um wide per emitter (8, 4 and 2 um). Every on
+  base then drops the same few mV and the three binary cells together stay
+  under one segment. The steps run 0.16 to 0.30 dB at tt and are of one sign
+  at every corner.
+
+### Stability margin and the output bleed
+
+With the near 2 kohm bleed at `out`, min_mu was 1.051 to 1.060 over the
+corners, at 10 GHz where the output DC block leaves the port nearly
+lossless.
+
+- Cause: the bleed was sized with the probe that read rppd at half its value,
+  so the intended 1 kohm was drawn as 2 kohm.
+- Fix: w = 2u, l = 7.55u (1011 ohm at tt). min_mu rose to 1.107 at tt for
+  0.1 dB of gain.
+
+### Gain and output match at ss_hot
+
+At ss_hot the gain at k = 63 is near 7 dB against 8, and the output return
+loss is under 8 dB at ss_hot and ff.
+
+- Cause: the hbt_wcs models cost 2.3 dB and 85 C another 1.2 dB against tt.
+  The load resonance moves from 56 GHz at ss_hot to 61 GHz at ff, so the
+  output match cannot center on both. A smaller cascode base drop (0.25 V in
+  place of 0.38 V at ss_hot) gave only 0.4 dB.
+- Fix: still open. A search over the output series inductor and cap, the
+  load inductor and the damping resistor found no setting with 8 dB output
+  return loss at both ss_hot and ff. More input device current at hot and
+  slow helps (0.8 dB from 6.5 to 7.6 mA), but ff is already over 7.5 mA, so
+  the replica's current spread must narrow first.
+
+### Operating point by gmin stepping
+
+Every code's operating point fails the direct solve and finishes by gmin
+stepping, and ngspice prints a NaN from the HBT temperature limiter on the
+first solve. `vga_sparams` sets `.options noopiter`, which took a tt run
+from 74 to 63 CPU seconds with the same figures. The cause of the failed
+direct solve is not yet found.
 
 ## Table logic
 
