@@ -126,7 +126,7 @@ xc_sel0_dump base_sel0_dump vss cap_cmim w=20u l=20u
 
 * OUTPUT
 xc_out load out cap_cmim w=5u l=5u                                          ; 38 fF, series arm of the output match
-xr_damp load vcc vcc rppd w=2u l=6u                                         ; lowers the load Q so that the off cascodes move the gain less
+xr_damp load vcc vss rppd w=2u l=6u                                         ; lowers the load Q so that the off cascodes move the gain less
 xr_bleed out vss vss rppd w=2u l=7.55u                                      ; 1 kohm, mu 1.10 where the DC block is nearly lossless
 
 * WIRE LOADS

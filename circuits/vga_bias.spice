@@ -41,10 +41,9 @@ xc_bias bias vss cap_cmim w=20u l=20u                                       ; 0.
 * A string from vcc carries five core sides, so cas stays 0.3 V under vcc
 * at every supply and the drop is PTAT like the core. The on-side base
 * current of every cell comes from cas through 1.14 kohm, 34 mV at 30 uA.
-* cas_off draws only off-side leakage. Both resistors have their body at
-* vcc, because both ends sit near vcc.
-xr_cas vcc cas vcc rppd w=2u l=8.56u                                        ; 1.14 kohm, 0.3 V at 260 uA
-xr_cas_off cas cas_off vcc rppd w=2u l=8.56u                                ; another 0.3 V
+* cas_off draws only off-side leakage.
+xr_cas vcc cas vss rppd w=2u l=8.56u                                        ; 1.14 kohm, 0.3 V at 260 uA
+xr_cas_off cas cas_off vss rppd w=2u l=8.56u                                ; another 0.3 V
 xq_sink cas_off mirror_base vss vss npn13G2 Nx=5                            ; five unit sides, 260 uA
 xc_cas cas vss cap_cmim w=30u l=30u                                         ; 1.3 pF
 xc_cas_off cas_off vss cap_cmim w=30u l=30u

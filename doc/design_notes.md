@@ -672,7 +672,10 @@ Every code's operating point fails the direct solve and finishes by gmin
 stepping, and ngspice prints a NaN from the HBT temperature limiter on the
 first solve. `vga_sparams` sets `.options noopiter`, which took a tt run
 from 74 to 63 CPU seconds with the same figures. The cause of the failed
-direct solve is not yet found.
+direct solve is not yet found. With the bodies of `xr_cas`, `xr_cas_off`
+and `xr_damp` moved from `vss` to `vcc` (both ends of each sit near `vcc`,
+and ff warns of rppd vmax), gmin stepping itself failed on some codes at ss,
+so the bodies stay at `vss` until that is understood.
 
 ## Table logic
 
