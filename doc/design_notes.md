@@ -718,6 +718,21 @@ and `xr_damp` moved from `vss` to `vcc` (both ends of each sit near `vcc`,
 and ff warns of rppd vmax), gmin stepping itself failed on some codes at ss,
 so the bodies stay at `vss` until that is understood.
 
+### The receive channel took six minutes a corner
+
+The first `rx` bench took 5 min 46 s of one core at tt, with the phase
+shifter alone beside the channel in the same deck for its own phase error.
+
+- Cause: the VGA's operating point fails the direct solve on every state and
+  falls back to gmin stepping (33 times in a run), and on a netlist with two
+  copies of the extracted phase shifter each fallback is slow. Nodesets on
+  the bias core's loop and the HBTs' thermal nodes did not avoid it, and a
+  `.nodeset` inside a subcircuit had no effect.
+- Fix: the deck goes to gmin stepping at once (`.options noopiter`), and the
+  phase shifter's own figures come from the chain deck run beside it by the
+  same command. The bench took 2 min 38 s at tt with the same figures to the
+  printed digit. The cause of the failed direct solve is still open.
+
 ## Table logic
 
 These notes cover the gain table of the VGA (`rtl/gain_table.sv`), its
