@@ -1,12 +1,12 @@
-Gain table written through its serial port and read back on the level shifters, synthesised netlist in d_cosim
+Gain table written through its serial port and read back on the VGA stage's level shifters, synthesised netlist in d_cosim
 .include table_rw_stimulus.spice
+.include circuits/mobius_vane_rx.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 vss vss 0 0
-vcas cas 0 {vcc - 0.3}
-vcas_off cas_off 0 {vcc - 0.6}
 .csparam rail = {vcc}
 
 * TABLE
@@ -21,42 +21,32 @@ atable [clk_d rst_n_d cs_n_d sdi_d state4_d state3_d state2_d state1_d state0_d]
 .model table_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/table/gain_table_cosim.vvp"] delay=500p
 
 asteer [steer9_d steer8_d steer7_d steer6_d steer5_d steer4_d steer3_d steer2_d steer1_d steer0_d]
-+ [steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0] steer_bridge
++ [drive9 drive8 drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0] steer_bridge
 .model steer_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* LEVEL SHIFTERS
-xshift steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
-+ sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ sel9_n sel8_n sel7_n sel6_n sel5_n sel4_n sel3_n sel2_n sel1_n sel0_n vdd vcc vss vga_shift
+* OUTPUT DRIVERS
+* A kit buffer drives each steering line, as the table's own output cells will.
+xdrive9 steer9 drive9 vdd vss sg13g2_buf_1
+xdrive8 steer8 drive8 vdd vss sg13g2_buf_1
+xdrive7 steer7 drive7 vdd vss sg13g2_buf_1
+xdrive6 steer6 drive6 vdd vss sg13g2_buf_1
+xdrive5 steer5 drive5 vdd vss sg13g2_buf_1
+xdrive4 steer4 drive4 vdd vss sg13g2_buf_1
+xdrive3 steer3 drive3 vdd vss sg13g2_buf_1
+xdrive2 steer2 drive2 vdd vss sg13g2_buf_1
+xdrive1 steer1 drive1 vdd vss sg13g2_buf_1
+xdrive0 steer0 drive0 vdd vss sg13g2_buf_1
 
-* SWITCH LOADS
-* Every steering cell switches each of its two bases between cas and cas_off
-* with thick-oxide pMOS, so sel and sel_n each drive two switch gates.
-.subckt switch_load sel sel_n cas cas_off vcc vss
-xout_on base_out sel_n cas vcc sg13_hv_pmos w=4u l=0.45u
-xout_off base_out sel cas_off vcc sg13_hv_pmos w=4u l=0.45u
-xdump_on base_dump sel cas vcc sg13_hv_pmos w=4u l=0.45u
-xdump_off base_dump sel_n cas_off vcc sg13_hv_pmos w=4u l=0.45u
-cbase_out base_out vss 20f
-cbase_dump base_dump vss 20f
-cwire sel vss 5f
-cwire_n sel_n vss 5f
-.ends switch_load
-
-xload9 sel9 sel9_n cas cas_off vcc vss switch_load
-xload8 sel8 sel8_n cas cas_off vcc vss switch_load
-xload7 sel7 sel7_n cas cas_off vcc vss switch_load
-xload6 sel6 sel6_n cas cas_off vcc vss switch_load
-xload5 sel5 sel5_n cas cas_off vcc vss switch_load
-xload4 sel4 sel4_n cas cas_off vcc vss switch_load
-xload3 sel3 sel3_n cas cas_off vcc vss switch_load
-xload2 sel2 sel2_n cas cas_off vcc vss switch_load
-xload1 sel1 sel1_n cas cas_off vcc vss switch_load
-xload0 sel0 sel0_n cas cas_off vcc vss switch_load
+* VGA STAGE
+* The level shifters read back are those of the whole stage, loaded by the
+* amplifier's own switches and biased by its own bias block.
+rport_in rf_in 0 50
+rport_out rf_out 0 50
+xdut rf_in rf_out steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0 vdd vcc vss vga_stage
 
 .control
-save sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-save sel9_n sel8_n sel7_n sel6_n sel5_n sel4_n sel3_n sel2_n sel1_n sel0_n
+save xdut.sel9 xdut.sel8 xdut.sel7 xdut.sel6 xdut.sel5 xdut.sel4 xdut.sel3 xdut.sel2 xdut.sel1 xdut.sel0
+save xdut.sel9_n xdut.sel8_n xdut.sel7_n xdut.sel6_n xdut.sel5_n xdut.sel4_n xdut.sel3_n xdut.sel2_n xdut.sel1_n xdut.sel0_n
 * The step is capped at 2 ns, not at the 100 ps edges, which the PWL sources
 * make breakpoints anyway. A 100 ps cap made the run four times longer.
 tran 1n $&stop_time 0 2n
@@ -80,8 +70,8 @@ while state < 32
  foreach line 9 8 7 6 5 4 3 2 1 0
   let level = 1e30
   let level_n = 1e30
-  meas tran level find v(sel{$line}) at=$&sample > /dev/null
-  meas tran level_n find v(sel{$line}_n) at=$&sample > /dev/null
+  meas tran level find v(xdut.sel{$line}) at=$&sample > /dev/null
+  meas tran level_n find v(xdut.sel{$line}_n) at=$&sample > /dev/null
   let high = level gt 0.9 * rail
   let low = level lt 0.1 * rail
   let high_n = level_n gt 0.9 * rail
