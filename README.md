@@ -1,5 +1,104 @@
 # Mobius-Vane
 
+Mobius-Vane is the phase-shifting part of each receive channel of a 60 GHz
+phased-array radar chip on IHP SG13G2. It takes the LNA's output at 50 ohm,
+sets the channel's insertion phase in 32 steps of 11.25 degrees, and gives
+back a gain that does not move with the phase state. A 5-bit passive
+switch-type phase shifter sets the phase. A variable-gain amplifier (VGA) on
+the kit's SiGe HBTs follows it, and a small table logic gives the VGA a gain
+code for each phase state, so the VGA makes up the loss that the state adds.
+
+```
+          bit4..bit0                         steer9..steer0
+               |                                    ^
+rf_in --[ mobius_vane: 5-bit phase shifter ]--[ vga_stage ]-- rf_out
+                                                    |
+state[4:0] --> [ gain_table: 32 words of 6 bits ] --+
+                 clk, cs_n, sdi (serial writes), rst_n
+```
+
+In a chip the same state word drives the phase shifter's bits and addresses
+the table. The table's reset contents flatten a typical chip. They are made
+by `make table` from the phase shifter's and the VGA's two-ports at 60 GHz, in
+the signed-off view of the switches, and a chip that follows the other view
+gets its own contents through the serial port.
+
+The signed-off figures are in the results below, each with its view and its
+run. The phase shifter is drawn and simulated from its extraction. The VGA
+and the table logic are the first cut of the receive channel. The VGA is
+simulated from its schematics, and the table logic from its gate-level
+netlist inside ngspice.
+
+## Results
+
+The receive channel's figures below are from the `.ci/run` of revision
+1c63b2d on a fresh clone with an empty HOME (2026-12-21, 8 cores), from
+`signoff run signoff/mobius_vane.toml`. The phase shifter is simulated from
+its extraction, finger by finger, with every RF switch on the RF card (the
+signed-off view). The VGA is simulated from its schematics with estimated
+wire loads, at the corner's `vcc` (2.0 V at tt, 1.8 V at ss and ss_hot, 2.2 V
+at ff). The steering lines carry the table's reset contents, which
+`make table` made at tt on revision daf2b7a (codes 56 to 62). signoff labels
+every row of this configuration "met on the schematic", which is listed in
+`signoff/pending`.
+
+| row | limit | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|
+| RMS gain error of the 32 states at 60 GHz, channel (dB) | at most 0.15 at tt, 0.3 at every corner | 0.048 | 0.077 | 0.129 | 0.147 |
+| RMS gain error, phase shifter alone (dB) | | 0.24 | 0.21 | 0.27 | 0.34 |
+| RMS phase error at 60 GHz, channel (deg) | | 1.80 | 2.30 | 3.47 | 2.64 |
+| RMS phase error, phase shifter alone (deg) | | 1.81 | 2.09 | 2.92 | 2.94 |
+| change of RMS phase error by the VGA (deg) | within 1 (plan) | -0.01 | 0.21 | 0.55 | -0.30 |
+| mean gain of the channel at 60 GHz (dB) | | -11.0 | -14.3 | -18.4 | -9.7 |
+| VGA mu, 10 to 200 GHz, every code | at least 1.05 | 1.107 | 1.098 | 1.097 | 1.117 |
+| VGA mu, 1 to 10 GHz, every code | above 1 | 1.104 | 1.095 | 1.093 | 1.115 |
+| VGA start-up after the `vcc` ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
+| words read back wrong through the table and level shifters | 0 | 0 | 0 | 0 | 0 |
+
+The rows are `flatten_typical` and `flatten_corners` (bench `rx`),
+`vga_stability` and `vga_stability_low` (`vga_sparams`), `vga_startup` and
+`table_write_read` (`table_rw`). A start-up of 0 us means that the reference
+current is within 10% of its final value before `vcc` reaches 90%. At tt the
+table's cascade of two-ports predicted a spread of 0.167 dB over the 32 states
+and the channel gave 0.167 dB.
+
+The VGA's own budgets from the same run (`vga_sparams`, `vga_startup`), and
+from `signoff sim signoff/mobius_vane.toml vga_noise vga_compression --corner
+tt --schematic` on revision 4843b2a:
+
+| budget at 60 GHz | plan | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|
+| gain at code 63 (dB) | at least 10 at tt, 8 at every corner | 10.40 | 8.68 | **6.88** | 11.49 |
+| range, code 63 to 29 (dB) | at least 6.5 | 7.27 | 7.22 | 7.24 | 7.25 |
+| largest and smallest step, code 63 to 29 (dB) | 0.05 to 0.3, one sign | 0.298, 0.161 | **0.304**, 0.155 | **0.313**, 0.151 | **0.310**, 0.162 |
+| phase change, code 63 to 29 (deg) | at most 2 at tt, 3 at every corner | 1.01 | 1.74 | 2.33 | 1.24 |
+| input return loss at 60 GHz, and over 57 to 64 GHz (dB) | at least 20 and 10 at tt | 25.2, 17.2 | 26.7, 18.1 | 15.1, 12.1 | 21.1, 15.7 |
+| output return loss, 57 to 64 GHz (dB) | at least 10 at tt, 8 at every corner | **9.49** | 8.50 | 8.31 | **6.60** |
+| `vcc` current of the stage (mA) | at most 10 at tt | 8.22 | 6.14 | 8.50 | 11.32 |
+| noise figure at code 63 (dB) | at most 7 at tt | 4.34 | | | |
+| gain drop at -15 dBm input, code 63 (dB) | under 1 at tt | 0.36 | | | |
+
+Figures in bold miss the plan's budget. They are listed in `signoff/pending`
+with what was tried. The figures of the phase shifter alone, in both views of
+its switches, follow in its own section.
+
+## Receive channel pins
+
+The top cell `mobius_vane_rx` (`circuits/mobius_vane_rx.spice`) holds the
+phase shifter and `vga_stage`. The table logic is a separate block
+(`rtl/gain_table.sv`) whose steering outputs drive `steer9` to `steer0`.
+
+| pin | direction | function |
+|---|---|---|
+| `rf_in`, `rf_out` | RF | 50 ohm ports, DC-blocked at `rf_out` |
+| `bit4` .. `bit0` | input | phase state word, as in the phase shifter |
+| `steer9` .. `steer0` | input | steering lines from the table, at `vdd` levels |
+| `vdd` | supply | control supply, 1.08 to 1.32 V |
+| `vcc` | supply | VGA supply, 1.8 to 2.2 V |
+| `vss` | ground | substrate and RF ground |
+
+## Phase shifter
+
 Mobius-Vane is a 5-bit passive switch-type phase shifter for one receive
 channel of a 60 GHz phased-array radar chip on IHP SG13G2. It sits between
 the LNA and the VGA, takes 50 ohm in and out, and sets the insertion phase in
@@ -46,7 +145,7 @@ any state and each bit's switching delay, from block runs of the five stage
 wrappers at the same corner. The datasheet, `doc/datasheet.md`, is generated
 from the sign-off run by `make datasheet`.
 
-## Pins
+### Pins
 
 | pin | direction | function |
 |---|---|---|
@@ -65,15 +164,16 @@ State 10110 is 180 + 45 + 22.5 = 247.5 degrees behind state 00000.
 | bit1 | tee22 | bypass | low-pass T |
 | bit0 | tee11 | bypass | low-pass T |
 
-## Results
+### Results
 
 Every figure below is simulated with all five leaf cells from their
 extracted layout (capacitance only) and every RF switch on the RF card. The
 signed-off view is the sign-off's own extraction, finger by finger
 (`signoff run signoff/mobius_vane.toml`), and the merged view the same
 extraction with each switch's fingers merged into one device (`signoff run
-signoff/mobius_vane_merged.toml`). Both runs are those of `.ci/run` on a fresh
-clone of revision e22ebb5, whose reports are dated 2026-12-21 04:40 UTC. The sign-off's own tables call every row "met on
+signoff/mobius_vane_merged.toml`). Both runs are those of the `.ci/run` of
+revision 1c63b2d on a fresh clone, which gave the same figures to the digits
+below as the earlier run of e22ebb5. The sign-off's own tables call every row "met on
 the schematic", which is a labelling fault listed in `signoff/pending`, so
 this table names the view instead.
 
@@ -111,17 +211,16 @@ The other rows of the same sign-off run, in the signed-off view:
 |---|---|---|---|---|---|
 | gate settling to 10% (ns) | at most 5 | 1.68 | 2.02 | 2.09 | 1.45 |
 | supply current, worst of 32 states (nA) | at most 50 | 19.2 | | | |
-| input P1dB, searched state (dBm) | stretch, at least 5 | 11.76 | | | |
+| input P1dB, searched state, schematic (dBm) | stretch, at least 5 | 11.16 | | | |
 | model against chain, RMS phase difference (deg) | at most 2 | 0.00 | 0.00 | 0.00 | 0.00 |
 | mismatch samples within 8 deg RMS at ss | 36 of 40 | | 40 | | |
 
-The compression search picked state 11011, the top of its ranking by the
-combined off-switch swing. The stretch row names the schematic at typical,
-and this figure is the extracted chain's, because the configuration
-simulates every bench with the drawn cells. The recorded sweep of the eight
-states that the search ranks worst, which would judge the search on this
-design, ran out of time and is kept as failed in the compression records
-(design notes).
+The compression row names the schematic at typical, so it is judged in
+`signoff/mobius_vane_schematic.toml`, where every leaf is its schematic. Its
+search picked state 11000, the top of its ranking by the combined off-switch
+swing, at 11.16 dBm. The recorded sweep of the eight states that the search
+ranks worst and 11111, on the schematics at tt, found 11000 the worst of them
+(compression records).
 
 `make mc VDD=1.08 TEMP=-20` (2026-12-21 03:28 UTC on the design of revision ee4639a, signed-off
 view) found all 40 fixed-seed mismatch samples within 8 degrees RMS phase
@@ -144,7 +243,60 @@ runs in `doc/compression_records.md`. The datasheet, `doc/datasheet.md`,
 gives every row at every corner with its run, the schematic figures for
 comparison, and RMS phase and gain error from 57 to 71 GHz in both views.
 
-## Model
+## VGA
+
+The VGA is a common-emitter npn13G2 input device (four emitters at about
+6 mA) with inductive degeneration, whose collector current is split among ten
+cascode steering cells. Each cell is a pair of cascodes on the shared
+collector, one to the output load and one (the dump) to `vcc`. Thick-oxide
+pMOS switches tie one base of each pair to `cas` and the other to `cas_off`,
+0.3 V lower, so every cell sends all of its current to one side. The cells
+are counted in units of half an emitter: seven segments of 8 units, and cells
+of 4, 2 and 1 unit, 63 units in all. The gain code k is the number of units
+sent to the output, and the gain follows 20 log10(k / 63), from k = 63 down
+to 29 about 7.2 dB in steps of 0.15 to 0.31 dB. The shared node always
+carries the whole current, so the input match does not move with the code.
+
+| block | file | contents |
+|---|---|---|
+| `vga_amp` | `circuits/vga_amp.spice` | input device, the ten steering cells with their switches and base caps, DC blocks, output bleed |
+| `vga_bias` | `circuits/vga_bias.spice` | PTAT reference with its start-up, the replica that sets the input device's base, `cas` and `cas_off` |
+| `vga_shift` | `circuits/vga_shift.spice` | ten level shifters from `vdd` to `vcc`, true and complement outputs |
+| `vga_stage` | `circuits/mobius_vane_rx.spice` | the three blocks with the input, degeneration, load and output inductors (lumped, Q = 10) |
+
+Steering lines `steer9` to `steer3` are the thermometer code of k's three
+upper bits and `steer2` to `steer0` its three lower bits. A line at 1 sends
+its cell to the output.
+
+## Gain table
+
+`rtl/gain_table.sv` holds 32 words of 6 bits, one gain code per phase state,
+read combinationally by `state` and decoded to the ten steering lines. A word
+is written through a 3-wire serial port: while `cs_n` is low, 11 bits are
+shifted in on rising `clk` from `sdi`, 5 address bits and then 6 data bits,
+most significant first, and the word is written when `cs_n` rises. A frame of
+any other length changes no word. The serial clock runs at up to 50 MHz. An
+asynchronous active-low `rst_n` loads the reset contents from
+`rtl/gain_table_reset.mem`, which `make table` writes.
+
+| port | direction | function |
+|---|---|---|
+| `clk` | input | serial clock |
+| `rst_n` | input | asynchronous reset, loads the reset contents |
+| `cs_n` | input | frame select, low for one write, a rising edge writes the word |
+| `sdi` | input | serial data, address then data, most significant bit first |
+| `state[4:0]` | input | phase state, the word's address for reading |
+| `steer[9:0]` | output | steering lines of the addressed word |
+
+`make table-check` lints the RTL and runs its self-checking testbench in
+Icarus on the RTL and on the gate-level netlist, each with the reset contents
+and with a test file of distinct contents: a reset test that fails on any
+unknown output, every word read after reset, a pattern written and read at
+every address, and frames cut short or too long. `make table-synth` maps the
+logic on the kit's standard cells with Yosys and compiles the netlist for
+ngspice's `d_cosim`, which the `table_rw` bench uses.
+
+## Phase shifter model
 
 `model/mobius_vane.sv` is a real-number model of the whole chain. For the
 state on its bit pins and a frequency point of its parameter file it gives the
@@ -270,33 +422,46 @@ make test
 | `make model-check` | Verilator lint, then the model's self-checking testbench on its known answers and damaged files |
 | `make budget CORNER=ss` | the model bench at that corner, then the scan loss of its 32 gains and of the specification's limits |
 | `make compression-rank` | the compression bench's small-signal search alone at tt; prints the eight states with the largest combined off swing and their `SWEEP_STATES` list |
-| `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI, or of a `SWEEP_STATES=31,30,...` list; rewrites `doc/compression_records.md` |
+| `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI, or of a `SWEEP_STATES=31,30,...` list, on the schematics with `VIEW=schematic`; rewrites `doc/compression_records.md` |
 | `make compression-ff` | the compression bench with its own state search at ff, outside CI; rewrites `doc/compression_records.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs of both views of the switches and of the T and pi cores (reused when their report.json exists) and its own schematic, idle and band runs |
-| `make test` | pytest, `make model-check`, then `signoff run` on every configuration in `signoff/` |
+| `make table` | the chain and `vga_sparams` at tt, then the table's reset contents in `rtl/gain_table_reset.mem` |
+| `make table-check` | Verilator lint, then the table's self-checking testbench on the RTL and the gate-level netlist |
+| `make table-synth` | the table's gate-level netlist on the kit's cells and its `d_cosim` object in `build/table/` |
+| `make test` | pytest, `make model-check`, `make table-check`, then `signoff run` on every configuration in `signoff/` |
 
 `make sparams`, `make phase-error` and `make stage` take `VIEW=extracted` by
 default.
 
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
-(1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). A whole `.ci/run` took
-43 minutes 12 seconds on 8 cores (153 CPU minutes), on a fresh clone of
-revision 38b1398 with an empty HOME on 2026-12-21, above the 30 minute aim. The compression bench is the longest run, about 30 minutes of
-one core, because every switch finger of the drawn chain is its own RF
-device.
+(1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). The VGA's supply `vcc` is
+2.0 V at tt, 1.8 V at ss and ss_hot, and 2.2 V at ff.
+
+A whole `.ci/run` took 15 minutes 51 seconds on 8 cores and 78 CPU minutes
+(user and system time summed over cores), on a fresh clone of revision
+1c63b2d with an empty HOME on 2026-12-21. The wall time varies between
+machines and with their load. The CPU time is what bounds a run on a machine
+with fewer cores, about 40 minutes on 2 cores. The largest parts are the 40
+mismatch samples of the chain, the receive-channel bench and the switching
+bench.
 
 ## Sign-off
 
 The project needs the `signoff` tool on the PATH. It runs the benches at every
 corner and with mismatch, holds each figure to the specification's limit and
 plants the faults listed in the configuration. Only a last line of
-SIGNOFF PASS is signed off. There are four configurations:
+SIGNOFF PASS is signed off. There are five configurations:
 
 - `signoff/mobius_vane.toml`, every row of the specification with the model
-  bench and two planted circuit faults (pi180's two high-pass switches on one
-  gate net and resistor, in its schematic and layout, caught by
-  `function_typical`, and bit0 and bit1 crossed in the top cell, caught by
-  `model_agreement`).
+  bench, the VGA's stability and start-up rows, the receive channel's
+  flatness rows, the table's write and read in ngspice, and two planted
+  circuit faults (pi180's two high-pass switches on one gate net and
+  resistor, in its schematic and layout, caught by `function_typical`, and
+  bit0 and bit1 crossed in the top cell, caught by `model_agreement`).
+- `signoff/mobius_vane_schematic.toml`, the compression row with every leaf
+  of the phase shifter from its schematic. signoff judges a configuration of
+  this kind only with a binding row, so the schematic chain is held there to
+  the specification's 27 dB loss limit.
 - `signoff/mobius_vane_merged.toml`, the chain's RF rows at the specification's
   limits in the merged view of the switches. `make test` builds its netlists
   with `make merged` first.
@@ -305,23 +470,26 @@ SIGNOFF PASS is signed off. There are four configurations:
 - `signoff/pi_core.toml`, pi180 and pi90 with their DRC, LVS and each stage's
   own return loss in its wrapper.
 
-All four ended SIGNOFF PASS in the CI run below.
-
-CI prints `signoff/pending`, which holds two `tool:` items: how signoff
-labels the view of its rows, and the finger-by-finger split of its
-extraction, for which the merged view stands in.
+CI prints `signoff/pending`. It holds two `tool:` items (how signoff labels
+the view of its rows, and the finger-by-finger split of its extraction, for
+which the merged view stands in), the VGA's budgets that the first cut
+misses, and the parts of the receive channel that are not built yet: the
+table logic's OpenROAD flow and planted fault, the VGA's layout, the merged
+view's own table, the VGA in the model, the VGA's corner crossings and
+mismatch, and the datasheet of the whole channel.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `circuits/` | one block a file: the five leaf stages, the lumped inductor, and the stage wrappers with the top cell |
+| `circuits/` | one block a file: the five leaf stages, the lumped inductor, the stage wrappers with the phase shifter's top cell, the three VGA blocks, and `vga_stage` with the receive channel's top cell |
+| `rtl/` | the gain table in SystemVerilog, its testbench, the `d_cosim` top and the reset contents that `make table` writes |
 | `layout/` | the klayout.db script that draws the five stage cells, and the picture of all five for the datasheet |
 | `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
 | `records/` | the configuration of the recorded compression runs |
-| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage, the three-T group, and the leaves' port admittances for the trim (`leaf_ports`) |
-| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet, the netlist reader, the finger merge of the second view and the trim |
+| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage, the three-T group, the leaves' port admittances for the trim (`leaf_ports`), the VGA's S-parameters, noise, start-up and compression, the level shifters, the receive channel (`rx`) and the table's write and read (`table_rw`) |
+| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet, the netlist reader, the finger merge of the second view, the trim, the VGA's figures (mu, steps, compression), the receive-channel bench, the table's contents and generator, and the table bench's stimulus |
 | `signoff/` | sign-off configurations, the specification's limits and the pending list |
 | `trim/` | the two configurations of the trim's leaf runs, one for each view of the switches |
 | `tests/` | pytest tests, generated cases and planted faults |
@@ -329,6 +497,7 @@ extraction, for which the merged view stands in.
 
 Python packages are pinned in `requirements.txt` (scikit-rf, numpy, scipy,
 pandas, matplotlib, Pillow for the datasheet's plots, pytest). ngspice 45, KLayout with its Python module,
-Magic, Netgen, the SG13G2 kit under `$PDK_ROOT` and `signoff` must already be
-installed. Icarus Verilog and Verilator are taken from apt by `.ci/run` when
-they are missing.
+Magic, Netgen, Yosys with its built-in `read_slang`, the SG13G2 kit under
+`$PDK_ROOT` and `signoff` must already be installed, and ngspice must have
+XSPICE with `d_cosim` and Icarus's `ivlng.vpi`. Icarus Verilog and Verilator
+are taken from apt by `.ci/run` when they are missing.
