@@ -500,6 +500,19 @@ one core on the drawn chain.
   figures agree with the old decks to the printed digit. `sp` runs only when
   every vector is saved.
 
+## The switching bench held a 10 ps step for 200 ns
+
+A sign-off run of the whole configuration took 89.5 CPU minutes, and the
+switching bench alone took about 330 s of one core a corner.
+
+- Cause: its transient capped the step at 10 ps over 202 ns, so the whole
+  extracted chain was solved some 20,000 times, mostly while every gate sat
+  still between edges 20 ns apart.
+- Fix: a 50 ps cap, with the error control left to resolve the edges. All
+  29 settling times at tt and ff moved by under 4 ps (worst 1.681 to
+  1.680 ns at tt), and a corner took 87 s. The next CI run took 78 CPU
+  minutes in all.
+
 ## VGA
 
 Entries for the VGA's blocks. Figures are schematic, from `signoff sim` of
