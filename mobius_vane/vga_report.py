@@ -16,7 +16,6 @@ LOW_SPAN = (1e9, 10e9)
 HIGH_SPAN = (10e9, 200e9)
 FREQUENCY_TOLERANCE = 1.0  # Hz
 S_VECTORS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
-CODES_FILE = "vga_codes.txt"
 
 
 def code_file(folder, code):
@@ -106,18 +105,6 @@ def vga_figures(frequency, s):
     }
 
 
-def write_code_table(path, frequency, s):
-    """Every code's S-parameters at 60 GHz, one line a code, for the table generator."""
-    center = _point(frequency, CENTER_FREQUENCY)
-    lines = ["code frequency_hz s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im"]
-    for code in range(CODE_COUNT):
-        matrix = s[code, center]
-        values = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
-        numbers = " ".join(f"{value.real:.9e} {value.imag:.9e}" for value in values)
-        lines.append(f"{code} {frequency[center]:.6e} {numbers}")
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def main(argv=None):
     parser = folder_parser("python3 -m mobius_vane.vga_report",
                            "VGA stage figures over the 64 gain codes from a run folder.")
@@ -126,7 +113,6 @@ def main(argv=None):
     def lines(folder):
         frequency, s = read_codes(folder)
         figures = vga_figures(frequency, s)
-        write_code_table(Path(folder) / CODES_FILE, frequency, s)
         return format_figures(figures)
 
     return run_report("vga_report", arguments.folder, lines)

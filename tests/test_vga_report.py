@@ -136,7 +136,7 @@ def test_missing_60_ghz_point_fails():
 
 # RUN FOLDER
 
-def test_report_reads_folder_and_writes_code_table(tmp_path, capsys):
+def test_report_reads_folder(tmp_path, capsys):
     s = ideal_vga()
     write_folder(tmp_path, s)
     assert vga_report.main([str(tmp_path)]) == 0
@@ -145,12 +145,6 @@ def test_report_reads_folder_and_writes_code_table(tmp_path, capsys):
     assert set(figures) == {"min_mu", "min_mu_low", "gain_db", "range_db", "largest_step_db",
                             "smallest_step_db", "phase_change_deg", "input_return_loss_db",
                             "input_return_loss_band_db", "output_return_loss_db"}
-
-    table = np.loadtxt(tmp_path / vga_report.CODES_FILE, skiprows=1)
-    assert table.shape == (CODE_COUNT, 10)
-    assert table[63, 1] == pytest.approx(60e9)
-    assert table[63, 4] + 1j * table[63, 5] == pytest.approx(s[63, 59, 1, 0], abs=1e-8)
-    assert table[0, 2] == pytest.approx(0.05)
 
 
 def test_missing_code_fails(tmp_path, capsys):
