@@ -276,7 +276,9 @@ budget: deps gds
 # serves. A run log holds its command, start time, console output and exit
 # status. signoff sim exits with 1 when a row misses, which the schematic view
 # does, so the generator judges each log rather than make. The band runs give
-# the chain from 57 to 71 GHz in both views of the switches.
+# the chain from 57 to 71 GHz in both views of the switches. The compression
+# row is read from the schematic configuration's own report, and the VGA's rows
+# are on its schematics in the sign-off run, so no schematic run repeats them.
 SIGNOFF_BUILD ?= build/signoff
 MC_BUILD ?= build
 DATASHEET_BUILD := build/datasheet
@@ -284,7 +286,7 @@ DATASHEET_JOBS ?= 2
 DATASHEET_CORNERS := tt,ss,ss_hot,ff
 DATASHEET_SOURCES := $(wildcard circuits/*.spice benches/*.sp model/*) layout/core.py $(wildcard signoff/*.toml)
 SIGNOFF_REPORTS := $(addprefix $(SIGNOFF_BUILD)/,mobius_vane/report.json tee_core/report.json \
-	pi_core/report.json mobius_vane_merged/report.json)
+	pi_core/report.json mobius_vane_merged/report.json mobius_vane_schematic/report.json)
 DATASHEET_LOGS := $(addprefix $(DATASHEET_BUILD)/,idle.log schematic.log schematic_typical.log tee_core_schematic.log \
 	pi_core_schematic.log band.log band_merged.log)
 
@@ -309,7 +311,7 @@ $(DATASHEET_BUILD)/schematic.log: $(DATASHEET_SOURCES) | deps gds
 	$(call datasheet_run,signoff sim signoff/mobius_vane.toml chain switching --corner $(DATASHEET_CORNERS) --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/schematic)
 
 $(DATASHEET_BUILD)/schematic_typical.log: $(DATASHEET_SOURCES) | deps gds
-	$(call datasheet_run,signoff sim signoff/mobius_vane.toml chain idle compression --corner tt --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/schematic_typical)
+	$(call datasheet_run,signoff sim signoff/mobius_vane.toml chain idle --corner tt --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/schematic_typical)
 
 $(DATASHEET_BUILD)/tee_core_schematic.log: $(DATASHEET_SOURCES) | deps gds
 	$(call datasheet_run,signoff sim signoff/tee_core.toml tee_group --corner $(DATASHEET_CORNERS) --schematic --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_BUILD)/tee_core_schematic)

@@ -26,6 +26,7 @@ from .sparams import MeasurementError, read_chain, state_word
 CONFIGS = ("mobius_vane", "tee_core", "pi_core")
 CORE_CONFIGS = CONFIGS[1:]
 MERGED_CONFIG = "mobius_vane_merged"
+SCHEMATIC_CONFIG = "mobius_vane_schematic"  # every leaf from its schematic
 DRAWN_CELLS = ("pi180", "tee45", "tee11", "tee22", "pi90")     # signal order
 TOP_CELL = "mobius_vane"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -48,8 +49,16 @@ MODEL_FIGURES = (
 )
 BUDGET_FIGURES = ("scan_loss_db", "worst_scan_loss_db", "worst_scan_angle_deg")
 
+# VGA
+# The VGA has no layout, so its rows in the sign-off run are on its schematics already.
+VGA_BENCHES = ("vga_sparams", "vga_startup", "rx", "table_rw")
+VGA_REASON = "the VGA is simulated from its schematics in the sign-off run"
+
 # benches whose rows get no schematic line, with the reason printed in their place
-NO_SCHEMATIC = {MODEL_BENCH: "the model is held against the extracted chain"}
+NO_SCHEMATIC = {MODEL_BENCH: "the model is held against the extracted chain",
+                **{bench: VGA_REASON for bench in VGA_BENCHES}}
+BENCH_SOURCES = {MODEL_BENCH: "sign-off, model",    # bench: label of its sign-off line
+                 **{bench: "sign-off, VGA schematic" for bench in VGA_BENCHES}}
 NO_SCHEMATIC_SAMPLES = "the datasheet's schematic runs draw no samples"
 SCHEMATIC_RUNS = {                       # log name: label in the figure table
     "schematic": "schematic",
@@ -62,6 +71,7 @@ SOURCES = {                              # configuration: label of its sign-off 
     "mobius_vane": "sign-off, finger by finger",
     "tee_core": "T core sign-off, extracted",
     "pi_core": "pi core sign-off, extracted",
+    SCHEMATIC_CONFIG: "schematic sign-off",
 }
 PICTURE = "core.png"
 
@@ -445,6 +455,9 @@ def figure_table(signoffs, runs, corners, sources, merged=None):
                         notes.append(f"`{row['name']}` is {figures[1]} in the merged view: "
                                      f"{status['pending'] or status['text']}.")
 
+            # The schematic configuration's own line is already the schematic.
+            if signoff.name == SCHEMATIC_CONFIG:
+                continue
             schematic, reason = schematic_cells(row, signoff.name, runs, corners)
             if schematic is None:
                 lines.append([f"`{row['name']}`", limit_text(row), "schematic"]
@@ -908,22 +921,28 @@ def run_table(signoffs, runs):
     return table(["command", "date", "outcome", "read"], lines)
 
 
-def build(arguments, root):
-    signoffs = [read_signoff(arguments.signoff, name, root) for name in CONFIGS]
-    for signoff in signoffs:
+def read_signoffs(folder, root):
+    """Every sign-off run that the datasheet reads, by configuration."""
+    found = {}
+    for name in [*CONFIGS, MERGED_CONFIG, SCHEMATIC_CONFIG]:
+        signoff = read_signoff(folder, name, root)
         print(f"datasheet: {signoff.folder}/report.json of {signoff.date}, verdict {signoff.report['verdict']}")
         if signoff.changed:
             print(f"datasheet: note: {', '.join(signoff.changed)} changed since {signoff.command} ran",
                   file=sys.stderr)
+        found[name] = signoff
+    return found
+
+
+def build(arguments, root):
+    found = read_signoffs(arguments.signoff, root)
+    signoffs = [found[name] for name in CONFIGS]
+    merged, schematic_signoff = found[MERGED_CONFIG], found[SCHEMATIC_CONFIG]
     chain_signoff = signoffs[0]
     corners = [corner["name"] for corner in chain_signoff.config["corners"]]
     runs_folder = Path(arguments.runs)
     runs = {name: read_sim_log(runs_folder / f"{name}.log", root)
             for name in [*SCHEMATIC_RUNS, "idle"]}
-    merged = read_signoff(arguments.signoff, MERGED_CONFIG, root)
-    print(f"datasheet: {merged.folder}/report.json of {merged.date}, verdict {merged.report['verdict']}")
-    if merged.changed:
-        print(f"datasheet: note: {', '.join(merged.changed)} changed since {merged.command} ran", file=sys.stderr)
     band_logs = {name: read_sim_log(runs_folder / f"{name}.log", root) for name in BAND_RUNS}
     band = band_data({"mobius_vane": chain_signoff, MERGED_CONFIG: merged}, band_logs, corners)
     pins, stages = top_pins(root / "circuits" / "mobius_vane.spice")
@@ -966,7 +985,8 @@ def build(arguments, root):
         raise DatasheetError(f"{picture} is missing, made by layout/core_picture.py")
 
     runs.update(band_logs)
-    context = dict(arguments=arguments, root=root, signoffs=signoffs, merged=merged, band=band, corners=corners,
+    context = dict(arguments=arguments, root=root, signoffs=signoffs, merged=merged,
+                   schematic_signoff=schematic_signoff, band=band, corners=corners,
                    runs=runs, pins=pins, stages=stages, cards=cards, merged_cards=merged_cards, areas=areas,
                    chains=chains, model=model,
                    samples=samples, signoff_counts=signoff_counts,
@@ -1005,8 +1025,7 @@ def row_sources(signoffs):
     sources = {}
     for signoff in signoffs:
         for row in signoff.config["rows"]:
-            label = "sign-off, model" if row["bench"] == MODEL_BENCH else SOURCES[signoff.name]
-            sources[(signoff.name, row["bench"])] = label
+            sources[(signoff.name, row["bench"])] = BENCH_SOURCES.get(row["bench"]) or SOURCES[signoff.name]
     return sources
 
 
@@ -1026,20 +1045,34 @@ def row_definitions(signoffs):
 
 def electrical_section(context):
     corners, chain_signoff, merged = context["corners"], context["signoffs"][0], context["merged"]
+    schematic_signoff = context["schematic_signoff"]
     names = [name for name in SCHEMATIC_RUNS if name not in CORE_SCHEMATIC_RUNS]
-    rows, notes = figure_table([chain_signoff], [context["runs"][name] for name in names], corners,
-                               row_sources([chain_signoff]), merged)
+    rows, notes = figure_table([chain_signoff, schematic_signoff], [context["runs"][name] for name in names],
+                               corners, row_sources([chain_signoff, schematic_signoff]), merged)
     extraction, fingers, schematic = extraction_text(chain_signoff, context["cards"])
     merged_devices = card_text(context["merged_cards"], "switch devices")
     view = VIEWS[CONFIGS[0]]
+    vga_cells = [cell for cell in chain_signoff.config["cells"] if cell not in DRAWN_CELLS]
+    vga_benches = [bench for bench in VGA_BENCHES
+                   if any(row["bench"] == bench for row in chain_signoff.config["rows"])]
+    compression = next((row for row in schematic_signoff.config["rows"] if row["bench"] == "compression"), None)
+    if compression is None:
+        raise DatasheetError(f"signoff/{SCHEMATIC_CONFIG}.toml has no row on the bench compression")
+    schematic_corners = [corner["name"] for corner in schematic_signoff.config["corners"]]
 
     lines = ["## Electrical characteristics", "",
-             f"Every row of `signoff/{CONFIGS[0]}.toml` is given below with its limit and its figure at each",
-             "corner. The first line of a row is the sign-off run. A chain row has a second line from the",
-             "merged view of the switches, and every row a line with all five stages simulated from their",
-             "schematic. Its result is the sign-off's own status of the row, or the row line that",
-             "`signoff sim` printed for the schematic run. A corner at which the specification does not",
-             "hold a row is marked not held. The rows of the drawn stages on their own are given under Layout.",
+             f"Every row of `signoff/{CONFIGS[0]}.toml` and `signoff/{SCHEMATIC_CONFIG}.toml` is given below",
+             "with its limit and its figure at each corner. The first line of a row is its sign-off run. A chain",
+             "row of the phase shifter has a second line from the merged view of the switches, and every row of",
+             "the phase shifter a line with all five stages simulated from their schematic. Its result is the",
+             "sign-off's own status of the row, or the row line that `signoff sim` printed for the schematic",
+             "run. A corner at which the specification does not hold a row is marked not held. The rows of the",
+             "drawn stages on their own are given under Layout.",
+             "",
+             f"The rows of `signoff/{SCHEMATIC_CONFIG}.toml` are judged with every leaf simulated from its",
+             "schematic, so their sign-off line is the schematic one. The VGA has no layout, and its rows",
+             "are simulated from its schematics in the sign-off run, so they get no schematic line of their",
+             "own. The datasheet of the whole receive channel, with the VGA's tables and curves, is pending.",
              "",
              "The sources are:", "",
              f"- sign-off, finger by finger: `{chain_signoff.command}` of {chain_signoff.date}. The five stages "
@@ -1052,20 +1085,28 @@ def electrical_section(context):
              "configuration holds the chain's RF rows at the specification's limits.",
              f"- sign-off, model: the bench `{MODEL_BENCH}` of the sign-off run, which holds the real-number "
              "SystemVerilog model against the extracted chain.",
+             f"- sign-off, VGA schematic: the benches {', '.join(f'`{bench}`' for bench in vga_benches)} of the "
+             f"sign-off run, in which {', '.join(vga_cells)} are simulated from their schematics. The bench `rx` "
+             "places the VGA after the five extracted stages.",
+             f"- schematic sign-off: `{schematic_signoff.command}` of {schematic_signoff.date}, verdict "
+             f"{schematic_signoff.report['verdict']}, at {', '.join(schematic_corners)}. Every leaf is simulated "
+             "from its schematic.",
              *schematic_sources(context, names),
              ]
     lines += ["", *rows, ""]
     if notes:
         lines += ["Rows that are not met:", ""] + [f"- {note}" for note in notes] + [""]
-    lines += ["The rows are defined as follows.", "", *row_definitions([chain_signoff])]
+    lines += ["The rows are defined as follows.", "", *row_definitions([chain_signoff, schematic_signoff])]
     lines += ["",
-              "The compression row sweeps power in the one state that a small-signal search finds with the",
-              "largest combined off-switch swing, which ranks the states closely but not exactly as their",
-              "P1dB. Recorded sweeps at tt and the searched state at ff are kept in the compression records,",
-              "made outside CI by `make compression-sweep` and `make compression-ff`.", "",
+              f"The compression row (`{compression['name']}`) is judged on the schematics in its own configuration,",
+              f"`signoff/{SCHEMATIC_CONFIG}.toml`, which also holds the chain's loss on the same schematics to",
+              "the specification's limit. The row sweeps power in the one state that a small-signal search finds",
+              "with the largest combined off-switch swing, which ranks the states closely but not exactly as",
+              "their P1dB. Recorded sweeps at tt and the searched state at ff are kept in the compression",
+              "records, made outside CI by `make compression-sweep` and `make compression-ff`.", "",
               "The inductors and caps are trimmed against the extracted stages in both views of the switches,",
               "so the schematic lines are given for comparison only. The sign-off's values.csv gives the",
-              f"netlist of every row of `signoff/{CONFIGS[0]}.toml` as schematic, although its stages are",
+              f"netlist of every row of `signoff/{CONFIGS[0]}.toml` as schematic, although the five stages are",
               "simulated from their extraction, so the view is named here from the run's netlists and notes.", ""]
 
     typical = context["typical"]
@@ -1262,15 +1303,16 @@ def layout_section(context):
 
 
 def runs_section(context):
-    signoffs = [*context["signoffs"], context["merged"]]
+    signoffs = [*context["signoffs"], context["merged"], context["schematic_signoff"]]
     lines = ["## Runs", "",
              "Every figure above comes from one of these runs. The sign-off runs are reused when their",
              "report.json exists, and the other runs are made by `make datasheet` itself.", ""]
     lines += run_table(signoffs, context["runs"].values()) + [""]
     for signoff in signoffs:
         if signoff.changed:
+            verb = "differs" if len(signoff.changed) == 1 else "differ"
             lines.append("In this tree " + ", ".join(f"`{name}`" for name in signoff.changed)
-                         + f" differ from the files that `{signoff.command}` read.")
+                         + f" {verb} from the files that `{signoff.command}` read.")
         else:
             lines.append(f"Every source file that `{signoff.command}` hashed is unchanged in this tree.")
     return lines + [""]

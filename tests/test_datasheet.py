@@ -334,6 +334,119 @@ def test_schematic_line_comes_from_the_run_at_the_rows_corners(signoff_run, tmp_
     assert (cells, verdict) == (["19.40", "1.70"], "missed")
 
 
+
+# VGA AND SCHEMATIC CONFIGURATION
+
+VGA_ROW = '''
+[[spec]]
+name = "flatten_typical"
+figure = "rx.rms_gain_error_db"
+max = 0.15
+unit = "dB"
+corners = ["tt"]
+'''
+
+SCHEMATIC_LIMITS = '''
+kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "input_compression"
+figure = "compression.input_p1db_dbm"
+min = 5
+unit = "dBm"
+stretch = true
+corners = ["tt"]
+
+[[spec]]
+name = "insertion_loss_schematic"
+figure = "chain.worst_insertion_loss_db"
+max = 27
+unit = "dB"
+corners = ["tt"]
+'''
+
+SCHEMATIC_REPORT = {
+    "verdict": "PASS",
+    "inputs": {},
+    "checks": {"spec": {
+        "items": [{"name": "insertion_loss_schematic", "status": "pass", "text": "17.41 dB (at most 27) at tt"}],
+        "notes": ["stretch row input_compression, met on the schematic: 11.1558 dBm (at least 5) at tt"],
+    }},
+}
+
+SCHEMATIC_VALUES = """row,where,value,unit,netlist
+input_compression,tt,11.1558,dBm,schematic
+insertion_loss_schematic,tt,17.408966,dB,schematic
+"""
+
+
+def write_schematic_config(root):
+    name = datasheet.SCHEMATIC_CONFIG
+    (root / "signoff" / f"{name}.toml").write_text(SCHEMATIC_LIMITS)
+    folder = root / "build" / "signoff" / name
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps(SCHEMATIC_REPORT))
+    (folder / "spec" / "values.csv").write_text(SCHEMATIC_VALUES)
+
+
+def test_vga_row_gives_its_reason_in_place_of_a_schematic_line(signoff_run):
+    limits = signoff_run / "signoff" / "x.limits.toml"
+    limits.write_text(limits.read_text() + VGA_ROW)
+    report = json.loads(json.dumps(REPORT))
+    report["checks"]["spec"]["items"].append(
+        {"name": "flatten_typical", "status": "pass", "text": "0.0483 dB (at most 0.15) at tt"})
+    folder = signoff_run / "build" / "signoff" / "x"
+    (folder / "report.json").write_text(json.dumps(report))
+    (folder / "spec" / "values.csv").write_text(VALUES + "flatten_typical,tt,0.0483406,dB,schematic\n")
+    signoff = datasheet.read_signoff(signoff_run / "build" / "signoff", "x", signoff_run)
+    signoff.name = datasheet.CONFIGS[0]
+    signoff.config["rows"] = [row for row in signoff.config["rows"] if row["bench"] == "rx"]
+
+    lines, notes = datasheet.figure_table([signoff], [], ["tt", "ss"], datasheet.row_sources([signoff]))
+    assert lines[2:] == [
+        "| `flatten_typical` | at most 0.15 dB | sign-off, VGA schematic | 0.05 | not held | met |",
+        "| `flatten_typical` | at most 0.15 dB | schematic | not run | not run | "
+        "not run, because the VGA is simulated from its schematics in the sign-off run |",
+    ]
+    assert notes == []
+
+
+def test_compression_row_comes_from_the_schematic_configuration(signoff_run):
+    write_schematic_config(signoff_run)
+    signoff = datasheet.read_signoff(signoff_run / "build" / "signoff", datasheet.SCHEMATIC_CONFIG, signoff_run)
+
+    # no schematic run is given, so a line that asked for one would fail
+    lines, notes = datasheet.figure_table([signoff], [], ["tt", "ss"], datasheet.row_sources([signoff]))
+    assert lines[2:] == [
+        "| `input_compression` | at least 5 dBm (stretch) | schematic sign-off | 11.16 | not held | met |",
+        "| `insertion_loss_schematic` | at most 27 dB | schematic sign-off | 17.41 | not held | met |",
+    ]
+
+
+def test_missing_report_of_the_schematic_configuration_fails(signoff_run):
+    for name in [*datasheet.CONFIGS, datasheet.MERGED_CONFIG]:
+        (signoff_run / "signoff" / f"{name}.toml").write_text('include = "signoff/x.limits.toml"\n')
+        folder = signoff_run / "build" / "signoff" / name
+        (folder / "spec").mkdir(parents=True)
+        (folder / "report.json").write_text(json.dumps(REPORT))
+        (folder / "spec" / "values.csv").write_text(VALUES)
+    write_schematic_config(signoff_run)
+
+    found = datasheet.read_signoffs(signoff_run / "build" / "signoff", signoff_run)
+    assert found[datasheet.SCHEMATIC_CONFIG].statuses["input_compression"]["status"] == "pass"
+
+    (signoff_run / "build" / "signoff" / datasheet.SCHEMATIC_CONFIG / "report.json").unlink()
+    with pytest.raises(DatasheetError, match=f"{datasheet.SCHEMATIC_CONFIG}/report.json is missing"):
+        datasheet.read_signoffs(signoff_run / "build" / "signoff", signoff_run)
+
+
 # MERGED VIEW
 
 MERGED_CONFIG = '''
@@ -760,7 +873,8 @@ def test_make_datasheet_gives_every_run_that_the_generator_reads():
     logs = make_variable("DATASHEET_LOGS")
 
     assert sorted(reports) == sorted(f"build/signoff/{name}/report.json"
-                                     for name in [*datasheet.CONFIGS, datasheet.MERGED_CONFIG])
+                                     for name in [*datasheet.CONFIGS, datasheet.MERGED_CONFIG,
+                                                  datasheet.SCHEMATIC_CONFIG])
     assert sorted(logs) == sorted(f"build/datasheet/{name}.log"
                                   for name in [*datasheet.SCHEMATIC_RUNS, "idle", *datasheet.BAND_RUNS])
     assert f"output=doc/datasheet/{datasheet.PICTURE}" in (ROOT / "Makefile").read_text()
