@@ -424,7 +424,7 @@ make test
 | `make compression-rank` | the compression bench's small-signal search alone at tt; prints the eight states with the largest combined off swing and their `SWEEP_STATES` list |
 | `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI, or of a `SWEEP_STATES=31,30,...` list, on the schematics with `VIEW=schematic`; rewrites `doc/compression_records.md` |
 | `make compression-ff` | the compression bench with its own state search at ff, outside CI; rewrites `doc/compression_records.md` |
-| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs of both views of the switches and of the T and pi cores (reused when their report.json exists) and its own schematic, idle and band runs |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs of both views of the switches, of the compression configuration and of the T and pi cores (reused when their report.json exists) and its own schematic, idle and band runs |
 | `make table` | the chain and `vga_sparams` at tt, then the table's reset contents in `rtl/gain_table_reset.mem` |
 | `make table-check` | Verilator lint, then the table's self-checking testbench on the RTL and the gate-level netlist |
 | `make table-synth` | the table's gate-level netlist on the kit's cells and its `d_cosim` object in `build/table/` |
