@@ -32,8 +32,9 @@ netlist inside ngspice.
 ## Results
 
 The receive channel's figures below are from the `.ci/run` of revision
-1c63b2d on a fresh clone with an empty HOME (2026-12-21, 8 cores), from
-`signoff run signoff/mobius_vane.toml`. The phase shifter is simulated from
+f77efb2 on a fresh clone with an empty HOME (2026-12-21, 8 cores), from
+`signoff run signoff/mobius_vane.toml`. The earlier run of 1c63b2d gave the
+same figures. The phase shifter is simulated from
 its extraction, finger by finger, with every RF switch on the RF card (the
 signed-off view). The VGA is simulated from its schematics with estimated
 wire loads, at the corner's `vcc` (2.0 V at tt, 1.8 V at ss and ss_hot, 2.2 V
@@ -172,7 +173,7 @@ signed-off view is the sign-off's own extraction, finger by finger
 (`signoff run signoff/mobius_vane.toml`), and the merged view the same
 extraction with each switch's fingers merged into one device (`signoff run
 signoff/mobius_vane_merged.toml`). Both runs are those of the `.ci/run` of
-revision 1c63b2d on a fresh clone, which gave the same figures to the digits
+revision f77efb2 on a fresh clone, which gave the same figures to the digits
 below as the earlier run of e22ebb5. The sign-off's own tables call every row "met on
 the schematic", which is a labelling fault listed in `signoff/pending`, so
 this table names the view instead.
@@ -437,11 +438,11 @@ Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). The VGA's supply `vcc` is
 2.0 V at tt, 1.8 V at ss and ss_hot, and 2.2 V at ff.
 
-A whole `.ci/run` took 15 minutes 51 seconds on 8 cores and 78 CPU minutes
+A whole `.ci/run` took 18 minutes 20 seconds on 8 cores and 88 CPU minutes
 (user and system time summed over cores), on a fresh clone of revision
-1c63b2d with an empty HOME on 2026-12-21. The wall time varies between
+f77efb2 with an empty HOME on 2026-12-21. The wall time varies between
 machines and with their load. The CPU time is what bounds a run on a machine
-with fewer cores, about 40 minutes on 2 cores. The largest parts are the 40
+with fewer cores, about 45 minutes on 2 cores. The largest parts are the 40
 mismatch samples of the chain, the receive-channel bench and the switching
 bench.
 
