@@ -28,7 +28,7 @@ xbias_idle vcc vss bias_idle cas_idle cas_off_idle vga_bias
 
 .control
 save supply vcc vcc_stage xdut.cas xdut.cas_off xdut.bias xdut.emit xdut.xamp.shared cas_idle cas_off_idle
-+ xdut.xbias.ptat_emitter vprobe#branch
++ xdut.xbias.ptat_emitter vprobe#branch l.xdut.xl_emit.l1#branch
 tran 10n 30u 0 10n
 
 * REFERENCE SETTLING
@@ -57,6 +57,7 @@ let vcc_current = 1
 meas tran vcc_current avg i(vprobe) from=29u to=30u > /dev/null
 let last = length(time)-1
 let vcc_current_ma = abs(vcc_current)/1m
+let input_current_ma = abs(i(l.xdut.xl_emit.l1)[last])/1m
 let ptat_mv = ptat_final/1m
 let bias_v = v(xdut.bias)[last]
 let cas_drop_v = v(vcc_stage)[last] - v(xdut.cas)[last]
@@ -69,6 +70,7 @@ let cascode_vce_v = v(vcc_stage)[last] - v(xdut.xamp.shared)[last]
 
 echo settle_us = $&settle
 echo vcc_current_ma = $&vcc_current_ma
+echo input_current_ma = $&input_current_ma
 echo ptat_mv = $&ptat_mv
 echo bias_v = $&bias_v
 echo cas_drop_v = $&cas_drop_v

@@ -7,12 +7,13 @@
 * INPUT DEVICE
 xc_in in base cap_cmim w=24u l=24u                                          ; 0.87 pF DC block
 xr_feed bias base vss rppd w=2u l=7.55u                                     ; 1 kohm, the bias replica's 4 kohm scaled by the area ratio
-xq_in shared base emit vss npn13G2 Nx=4                                     ; 6 mA, 1.5 mA an emitter near peak fT
+xq_in shared base emit vss npn13G2 Nx=4                                     ; 6 mA, 1.5 mA an emitter, fT 330 GHz near its peak
 
 * STEERING CELLS
-* A unit is half an emitter, so a segment of 8 units is one Nx=4 device, at
-* the input device's current density over 32 emitters a side. One emitter a
-* unit left the cascodes at a tenth of peak fT and lost 3 dB of gain. The
+* A unit is half an emitter, so a segment of 8 units is one Nx=4 device and
+* the 6 mA spreads over 32 emitters a side, about 190 uA each, where a lone
+* npn13G2 reaches an fT of 150 GHz against 350 GHz at 2.4 mA (tt, 1.2 V).
+* One emitter a unit put 95 uA in each, 83 GHz, and lost 3 dB of gain. The
 * 2-unit cell is already a single emitter, so the 1-unit cell is one too,
 * with an emitter resistor that halves its share of the signal current.
 * The base caps hold each base to ground at 60 GHz; smaller ones let the

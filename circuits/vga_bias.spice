@@ -25,16 +25,17 @@ cw_sense sense vss 3f
 * REPLICA OF THE INPUT DEVICE
 * One emitter at the input device's density, because Vbe near 1.5 mA per
 * emitter does not follow a lower density across the corners. The base feed
-* is four of the amplifier's 1 kohm units in series and the emitter resistor
-* four times its degeneration's DC resistance, so every drop matches at a
-* quarter of the current.
+* is four of the amplifier's 1 kohm units in series, so its drop matches at a
+* quarter of the current. The emitter resistor was sized for a 40 pH
+* degeneration. The wrapper's is 20 pH, so the emitter drops are not matched
+* and the input device runs about 6% above four times the replica's current.
 xp_replica bias ptat_collector vcc vcc sg13_hv_pmos w=20u l=1u m=29         ; 29 sides, 1.45 mA at 27 C
 xq_replica bias replica_base replica_emitter vss npn13G2 Nx=1               ; a quarter of the Nx=4 input device
 xr_replica_base1 bias replica_base1 vss rppd w=2u l=7.55u                   ; the amplifier's base feed unit
 xr_replica_base2 replica_base1 replica_base2 vss rppd w=2u l=7.55u
 xr_replica_base3 replica_base2 replica_base3 vss rppd w=2u l=7.55u
 xr_replica_base4 replica_base3 replica_base vss rppd w=2u l=7.55u
-xr_replica_emitter replica_emitter vss vss rppd w=33u l=0.5u                ; 6.06 ohm, four times the 1.51 ohm of a 40 pH degeneration
+xr_replica_emitter replica_emitter vss vss rppd w=33u l=0.5u                ; 6.06 ohm, four times the 1.51 ohm of 40 pH, not the 0.75 ohm of 20 pH
 xc_bias bias vss cap_cmim w=20u l=20u                                       ; 0.6 pF, holds the base feed at RF
 
 * CASCODE BASES

@@ -516,7 +516,8 @@ switching bench alone took about 330 s of one core a corner.
 ## VGA
 
 Entries for the VGA's blocks. Figures are schematic, from `signoff sim` of
-the bench named in the entry.
+the bench named in the entry. The corners give `vcc` 2.0 V at tt, 1.8 V at ss
+and ss_hot, and 2.2 V at ff.
 
 ### Replica at a lower density did not track
 
@@ -533,6 +534,12 @@ would have been off by about 25% at ss and ff.
   quarter of its current. The difference then is the degeneration's drop
   alone, 8.1 to 8.2 mV at every corner. The bias block draws 1.89 mA at tt
   (`vga_startup`), over its 1.5 mA target, and stays open.
+- Later the amplifier's degeneration went from the assumed 40 pH to 20 pH,
+  and the replica's emitter resistor was not halved with it. On the whole
+  stage the input device runs at 6.35, 4.71, 6.52 and 8.84 mA at tt, ss,
+  ss_hot and ff (`vga_startup`), about 6% above four times the replica. It
+  stays as it is until the bias is redesigned, because halving it would take
+  ss further below 4.9 mA and cost gain at ss_hot.
 
 ### Start-up device is needed at the cold corner
 
@@ -575,12 +582,14 @@ emitters on the shared node, each cascode ran at 95 uA an emitter, a
 sixteenth of the input device's density. The best input and output match
 found gave 7.5 dB at k = 63 with stand-in bias sources.
 
-- Cause: at that density the cascodes' depletion capacitance dominates, so
-  their fT falls near 60 GHz and the load node carries about 180 fF of
-  collectors.
+- Cause: at that density the cascodes are slow and the load node carries
+  about 180 fF of collectors. A lone npn13G2 at tt and 1.2 V reaches an fT
+  of 83 GHz at 95 uA against 350 GHz at 2.4 mA (one-device AC runs, fT as
+  the 10 GHz current gain times 10 GHz).
 - Fix: a unit is half an emitter (segments Nx=4, the 4-unit cell Nx=2, the
   2-unit cell Nx=1, and the 1-unit cell Nx=1 behind an emitter resistor).
-  The same match search gave 10.8 dB.
+  The same match search gave 10.8 dB. The cascodes now run near 190 uA an
+  emitter, where the lone device reaches 150 GHz.
 
 ### Small base caps turned the phase with the code
 
