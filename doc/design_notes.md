@@ -480,7 +480,8 @@ alone.
   `no_liberty`.
 - Fix: the configuration holds the chain on the schematics to the
   specification's 27 dB loss limit at tt. We first tried the chain's 32
-  ordered steps there, which missed with 30, because the element values are
+  ordered steps there, which missed with 30 in the first `signoff run` of the
+  configuration, because the element values are
   centred on the extracted views and the drawn leaves' schematics carry no
   wire loads. The schematic chain is at 22.3 deg RMS phase error at tt
   (datasheet), so no phase row can stand on it.
@@ -489,7 +490,8 @@ alone.
 
 The chain bench ran two AC sweeps a state, one from each port, and each
 computed its own operating point. At ss the whole 32-state bench took 71 s of
-one core on the drawn chain.
+one core on the drawn chain (signoff's finger-by-finger extraction, every
+switch on the RF card, `rfmode=1`).
 
 - Cause: the extracted switches are split into fingers on the RF card, and
   their operating point at -20 C takes most of a state's time.
@@ -509,7 +511,8 @@ switching bench alone took about 330 s of one core a corner.
   extracted chain was solved some 20,000 times, mostly while every gate sat
   still between edges 20 ns apart.
 - Fix: a 50 ps cap, with the error control left to resolve the edges. All
-  29 settling times at tt and ff moved by under 4 ps (worst 1.681 to
+  29 settling times at tt and ff (signed-off view, extracted, RF card) moved
+  by under 4 ps (worst 1.681 to
   1.680 ns at tt), and a corner took 87 s. The next CI run took 78 CPU
   minutes in all.
 
