@@ -481,9 +481,8 @@ alone.
 - Fix: the configuration holds the chain on the schematics to the
   specification's 27 dB loss limit at tt. We first tried the chain's 32
   ordered steps there, which missed with 30 in the first `signoff run` of the
-  configuration, because the element values are
-  centred on the extracted views and the drawn leaves' schematics carry no
-  wire loads. The schematic chain is at 22.3 deg RMS phase error at tt
+  configuration, because the element values are centred on the extracted
+  views and the drawn leaves' schematics carry no wire loads. The schematic chain is at 22.3 deg RMS phase error at tt
   (datasheet), so no phase row can stand on it.
 
 ## Two AC runs a state cost a second operating point
