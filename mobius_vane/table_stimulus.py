@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from .numeric_text import same_text
+
 STATES = 32
 FRAME_BITS = 11
 PERIOD = 20e-9        # 50 MHz serial clock
@@ -96,11 +98,11 @@ def stimulus():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the PWL control inputs of the table_rw bench.")
     parser.add_argument("--output", type=Path, default=OUTPUT)
-    parser.add_argument("--check", action="store_true", help="exit 1 if the output differs from what would be written")
+    parser.add_argument("--check", action="store_true", help="exit 1 if the output differs from what would be written, numbers compared as numbers")
     args = parser.parse_args(argv)
     text = stimulus()
     if args.check:
-        if not args.output.is_file() or args.output.read_text() != text:
+        if not args.output.is_file() or not same_text(args.output.read_text(), text):
             print(f"{args.output} is not what python3 -m mobius_vane.table_stimulus writes", file=sys.stderr)
             return 1
         return 0

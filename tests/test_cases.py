@@ -1,45 +1,24 @@
-import math
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from mobius_vane.numeric_text import NUMBER
+from mobius_vane.numeric_text import same_text
 
 CASES = Path(__file__).parent / "cases"
 HAND_WRITTEN = {"make_cases.py", "make_compression_cases.py", "make_model_cases.py", "make_table_cases.py",
                 "README.md"}
 GENERATORS = ("make_cases.py", "make_compression_cases.py", "make_model_cases.py", "make_table_cases.py")
 
-# a number as the generators print it, e.g. -3.6975345888377265e-01 or 57
-NUMBER = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
-RELATIVE = 1e-9
-ABSOLUTE = 1e-12
-
-
 def listing(folder):
     return sorted(str(path.relative_to(folder)) for path in folder.rglob("*")
                   if path.is_file() and path.name not in HAND_WRITTEN and "__pycache__" not in path.parts)
 
 
-def same_case(made, committed):
-    """True when both texts hold the same words and numbers within RELATIVE.
-
-    Floating-point text differs between machines in the last digits, so the
-    numbers are compared as numbers and everything between them exactly.
-    """
-    if NUMBER.split(made) != NUMBER.split(committed):
-        return False
-    made_numbers = NUMBER.findall(made)
-    committed_numbers = NUMBER.findall(committed)
-    if len(made_numbers) != len(committed_numbers):
-        return False
-    return all(math.isclose(float(a), float(b), rel_tol=RELATIVE, abs_tol=ABSOLUTE)
-               for a, b in zip(made_numbers, committed_numbers))
-
-
 def changed_cases(made_folder, committed_folder):
     return [name for name in listing(made_folder)
-            if not same_case((made_folder / name).read_text(), (committed_folder / name).read_text())]
+            if not same_text((made_folder / name).read_text(), (committed_folder / name).read_text())]
 
 
 def generate(folder):
@@ -54,19 +33,19 @@ def test_committed_cases_match_generator(tmp_path):
 
 
 def test_last_digits_are_not_a_change():
-    assert same_case("x 3.6975345888377265e-01 y\n", "x 3.6975345888377259e-01 y\n")
-    assert same_case("0.0000000000000000e+00", "1.0e-17")
+    assert same_text("x 3.6975345888377265e-01 y\n", "x 3.6975345888377259e-01 y\n")
+    assert same_text("0.0000000000000000e+00", "1.0e-17")
 
 
 def test_changed_number_is_a_change():
-    assert not same_case("x 3.6975345888377265e-01\n", "x 3.6975349888377265e-01\n")
-    assert not same_case("x -3.6975345888377265e-01\n", "x 3.6975345888377265e-01\n")
-    assert not same_case("x 1.0e-01\n", "x 1.0e-02\n")
+    assert not same_text("x 3.6975345888377265e-01\n", "x 3.6975349888377265e-01\n")
+    assert not same_text("x -3.6975345888377265e-01\n", "x 3.6975345888377265e-01\n")
+    assert not same_text("x 1.0e-01\n", "x 1.0e-02\n")
 
 
 def test_changed_text_is_a_change():
-    assert not same_case("fwd_in 1.0\n", "fwd_out 1.0\n")
-    assert not same_case("1.0 2.0\n", "1.0 2.0 3.0\n")
+    assert not same_text("fwd_in 1.0\n", "fwd_out 1.0\n")
+    assert not same_text("1.0 2.0\n", "1.0 2.0 3.0\n")
 
 
 def test_changed_committed_case_fails(tmp_path):

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from mobius_vane import table_stimulus
+from mobius_vane.numeric_text import same_text
 from mobius_vane.table_stimulus import (EDGE, FRAME_BITS, LONG_STATE, PERIOD, SHORT_STATE, STATES, levels,
                                         main, pattern, schedule, stimulus)
 
@@ -47,7 +48,7 @@ def decoded_frames(sources):
 
 
 def test_committed_stimulus_is_current():
-    assert (ROOT / table_stimulus.OUTPUT).read_text() == stimulus()
+    assert same_text((ROOT / table_stimulus.OUTPUT).read_text(), stimulus())
     assert main(["--check", "--output", str(ROOT / table_stimulus.OUTPUT)]) == 0
 
 
@@ -108,3 +109,9 @@ def test_reset_precedes_the_frames_and_the_reads_follow_them():
 
 def test_levels_skip_repeats():
     assert levels(0, [(1e-9, 0), (2e-9, 1), (3e-9, 1)]) == [(0.0, 0), (2e-9, 0), (2e-9 + EDGE, 1)]
+
+
+def test_check_refuses_a_moved_edge(tmp_path):
+    moved = tmp_path / "stimulus.spice"
+    moved.write_text(stimulus().replace("50.10n", "50.20n", 1))
+    assert main(["--check", "--output", str(moved)]) == 1
