@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .compression_ranking import RankingError, check_pick, ranked, read_ranking
+from .sparams import MeasurementError
 
 REFERENCE_OHM = 50.0
 COLUMNS = ["time", "v(source_in)", "v(rf_out)"]
@@ -18,7 +19,7 @@ COMPRESSION_DB = 1.0
 RANKS_PRINTED = 8
 
 
-class ReportError(Exception):
+class ReportError(MeasurementError):
     pass
 
 

@@ -1,10 +1,10 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 from .compression_report import (COMPRESSION_DB, POWER_TOLERANCE_DB, REFERENCE_OHM,
                                   ReportError, dbm, finite, fundamental, read_waveform)
+from .report_cli import run_report
 
 SUMMARY_FILE = "vga_compression.txt"
 WAVEFORM_FILE = "vga_compression.dat"
@@ -129,18 +129,7 @@ def report_lines(folder):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("vga_compression_report: no run folder given and SIGNOFF_DIR is not set",
-              file=sys.stderr)
-        return 2
-    try:
-        lines = report_lines(folder)
-    except ReportError as error:
-        print(f"vga_compression_report: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_report("vga_compression_report", arguments[0] if arguments else None, report_lines)
 
 
 if __name__ == "__main__":
