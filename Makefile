@@ -337,12 +337,11 @@ datasheet: datasheet-runs
 # The reset contents come from the chain and the VGA at tt in the signed-off
 # view, cascaded as two-ports at 60 GHz.
 TABLE_RUN := build/table_runs
-TABLE_CONTENTS := rtl/gain_table_reset.mem
 
 table: deps gds
 	signoff sim $(CONFIG) chain vga_sparams --corner tt --samples 0 -j 2 --out $(TABLE_RUN)
 	python3 -m mobius_vane.gain_table --chain $(TABLE_RUN)/spec/chain/tt \
-	  --vga $(TABLE_RUN)/spec/vga_sparams/tt --output $(TABLE_CONTENTS) \
+	  --vga $(TABLE_RUN)/spec/vga_sparams/tt --output $(TABLE_RESET) \
 	  --source "the chain and vga_sparams benches at tt in the signed-off view, revision \
 	$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"
 
