@@ -246,16 +246,18 @@ comparison, and RMS phase and gain error from 57 to 71 GHz in both views.
 
 ## VGA
 
-The VGA is a common-emitter npn13G2 input device (four emitters at about
-6 mA) with inductive degeneration, whose collector current is split among ten
+The VGA is a common-emitter npn13G2 input device (four emitters, 6.35 mA at
+tt from `signoff sim` of `vga_startup` on revision 0225067) with inductive
+degeneration, whose collector current is split among ten
 cascode steering cells. Each cell is a pair of cascodes on the shared
 collector, one to the output load and one (the dump) to `vcc`. Thick-oxide
 pMOS switches tie one base of each pair to `cas` and the other to `cas_off`,
 0.3 V lower, so every cell sends all of its current to one side. The cells
 are counted in units of half an emitter: seven segments of 8 units, and cells
 of 4, 2 and 1 unit, 63 units in all. The gain code k is the number of units
-sent to the output, and the gain follows 20 log10(k / 63), from k = 63 down
-to 29 about 7.2 dB in steps of 0.15 to 0.31 dB. The shared node always
+sent to the output, and the gain follows 20 log10(k / 63). From k = 63 down
+to 29 it falls by 7.2 to 7.3 dB in steps of 0.15 to 0.31 dB at the four corners
+(`vga_sparams` on the schematics in the CI run of f77efb2). The shared node always
 carries the whole current, so the input match does not move with the code.
 
 | block | file | contents |
