@@ -76,6 +76,7 @@ def run_deck(root, run_folder, bench, header, netlist, corner):
 # falling at 22 ns. The bit's delay is the longest time that any gate of the
 # stage takes to settle within 10% of the supply from its final level after
 # the drive's midpoint, on either edge, as the sign-off's switching row counts it.
+# The step is capped at 50 ps, as in the switching bench.
 EDGES_NS = {"rise": 2.025, "fall": 22.025}
 WINDOW_NS = 19.9
 BAND = 0.1
@@ -96,7 +97,7 @@ xdut rf_in rf_out bit vdd vss {stage}_stage
 
 .control
 save v(vdd) {probes}
-tran 10p 42n 0 10p
+tran 10p 42n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata gates.dat v(vdd) {probes}

@@ -511,9 +511,12 @@ switching bench alone took about 330 s of one core a corner.
   still between edges 20 ns apart.
 - Fix: a 50 ps cap, with the error control left to resolve the edges. All
   29 settling times at tt and ff (signed-off view, extracted, RF card) moved
-  by under 4 ps (worst 1.681 to
-  1.680 ns at tt), and a corner took 87 s. The next CI run took 78 CPU
-  minutes in all.
+  by under 4 ps (worst 1.681 to 1.680 ns at tt), and a corner took 87 s. The
+  next CI run took 78 CPU minutes in all.
+- The model bench's own switching transients, one per stage wrapper, ran at
+  every corner and again under the `crossed_bits` fault with the same 10 ps
+  cap, about 84 s a corner. With a 50 ps cap they took 41 s, and every bit's
+  delay at tt and ff moved by under 1.3 ps.
 
 ## VGA
 
