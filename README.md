@@ -32,9 +32,9 @@ netlist inside ngspice.
 ## Results
 
 The receive channel's figures below are from the `.ci/run` of revision
-f77efb2 on a fresh clone with an empty HOME (2026-12-21, 8 cores), from
-`signoff run signoff/mobius_vane.toml`. The earlier run of 1c63b2d gave the
-same figures. The phase shifter is simulated from
+c12297d on a fresh clone with an empty HOME (2026-12-21, 8 cores), from
+`signoff run signoff/mobius_vane.toml`. The earlier runs of 1c63b2d and
+f77efb2 gave the same figures. The phase shifter is simulated from
 its extraction, finger by finger, with every RF switch on the RF card (the
 signed-off view). The VGA is simulated from its schematics with estimated
 wire loads, at the corner's `vcc` (2.0 V at tt, 1.8 V at ss and ss_hot, 2.2 V
@@ -173,7 +173,7 @@ signed-off view is the sign-off's own extraction, finger by finger
 (`signoff run signoff/mobius_vane.toml`), and the merged view the same
 extraction with each switch's fingers merged into one device (`signoff run
 signoff/mobius_vane_merged.toml`). Both runs are those of the `.ci/run` of
-revision f77efb2 on a fresh clone, which gave the same figures to the digits
+revision c12297d on a fresh clone, which gave the same figures to the digits
 below as the earlier run of e22ebb5. The sign-off's own tables call every row "met on
 the schematic", which is a labelling fault listed in `signoff/pending`, so
 this table names the view instead.
@@ -247,8 +247,7 @@ comparison, and RMS phase and gain error from 57 to 71 GHz in both views.
 ## VGA
 
 The VGA is a common-emitter npn13G2 input device (four emitters, 6.35 mA at
-tt from `signoff sim` of `vga_startup` on revision 0225067) with inductive
-degeneration, whose collector current is split among ten
+tt from `vga_startup` in the CI run of c12297d) with inductive degeneration, whose collector current is split among ten
 cascode steering cells. Each cell is a pair of cascodes on the shared
 collector, one to the output load and one (the dump) to `vcc`. Thick-oxide
 pMOS switches tie one base of each pair to `cas` and the other to `cas_off`,
@@ -257,7 +256,7 @@ are counted in units of half an emitter: seven segments of 8 units, and cells
 of 4, 2 and 1 unit, 63 units in all. The gain code k is the number of units
 sent to the output, and the gain follows 20 log10(k / 63). From k = 63 down
 to 29 it falls by 7.2 to 7.3 dB in steps of 0.15 to 0.31 dB at the four corners
-(`vga_sparams` on the schematics in the CI run of f77efb2). The shared node always
+(`vga_sparams` on the schematics in the CI run of c12297d). The shared node always
 carries the whole current, so the input match does not move with the code.
 
 | block | file | contents |
@@ -440,13 +439,14 @@ Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). The VGA's supply `vcc` is
 2.0 V at tt, 1.8 V at ss and ss_hot, and 2.2 V at ff.
 
-A whole `.ci/run` took 18 minutes 20 seconds on 8 cores and 88 CPU minutes
+A whole `.ci/run` took 14 minutes 16 seconds on 8 cores and 77 CPU minutes
 (user and system time summed over cores), on a fresh clone of revision
-f77efb2 with an empty HOME on 2026-12-21. The wall time varies between
-machines and with their load. The CPU time is what bounds a run on a machine
-with fewer cores, about 45 minutes on 2 cores. The largest parts are the 40
-mismatch samples of the chain, the receive-channel bench and the switching
-bench.
+c12297d with an empty HOME on 2026-12-21. The wall time varies between
+machines and with their load, and the CPU time between runs too. The run of
+the revision before it, whose model bench took about 6 CPU minutes more, took
+96 CPU minutes. The CPU time is what bounds a run on a machine with fewer
+cores, about 40 to 50 minutes on 2 cores. The largest parts are the 40 mismatch samples of the
+chain, the receive-channel bench and the switching bench.
 
 ## Sign-off
 
