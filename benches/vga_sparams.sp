@@ -1,4 +1,4 @@
-Mobius-Vane VGA stage, two-port S-parameters 1 to 200 GHz, gain codes 0 to 63
+Mobius-Vane VGA stage, two-port S-parameters 1 to 200 GHz, gain codes 28 to 63
 .include circuits/mobius_vane_rx.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -8,6 +8,14 @@ vcc vcc 0 {vcc}
 vss vss 0 0
 
 * STEERING DRIVERS
+vs17 s17_drive 0 dc 0
+vs16 s16_drive 0 dc 0
+vs15 s15_drive 0 dc 0
+vs14 s14_drive 0 dc 0
+vs13 s13_drive 0 dc 0
+vs12 s12_drive 0 dc 0
+vs11 s11_drive 0 dc 0
+vs10 s10_drive 0 dc 0
 vs9 s9_drive 0 dc 0
 vs8 s8_drive 0 dc 0
 vs7 s7_drive 0 dc 0
@@ -18,6 +26,14 @@ vs3 s3_drive 0 dc 0
 vs2 s2_drive 0 dc 0
 vs1 s1_drive 0 dc 0
 vs0 s0_drive 0 dc 0
+xbuf17 steer17 s17_drive vdd vss sg13g2_buf_1
+xbuf16 steer16 s16_drive vdd vss sg13g2_buf_1
+xbuf15 steer15 s15_drive vdd vss sg13g2_buf_1
+xbuf14 steer14 s14_drive vdd vss sg13g2_buf_1
+xbuf13 steer13 s13_drive vdd vss sg13g2_buf_1
+xbuf12 steer12 s12_drive vdd vss sg13g2_buf_1
+xbuf11 steer11 s11_drive vdd vss sg13g2_buf_1
+xbuf10 steer10 s10_drive vdd vss sg13g2_buf_1
 xbuf9 steer9 s9_drive vdd vss sg13g2_buf_1
 xbuf8 steer8 s8_drive vdd vss sg13g2_buf_1
 xbuf7 steer7 s7_drive vdd vss sg13g2_buf_1
@@ -33,11 +49,9 @@ xbuf0 steer0 s0_drive vdd vss sg13g2_buf_1
 vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport_out rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
-* Every code's operating point ends in gmin stepping, so the direct
-* iterations are skipped to save their time.
-.options noopiter
-
-xdut rf_in rf_out steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0 vdd vcc vss vga_stage
+xdut rf_in rf_out
++ steer17 steer16 steer15 steer14 steer13 steer12 steer11 steer10 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
++ vdd vcc vss vga_stage
 
 .control
 set wr_singlescale
@@ -45,36 +59,54 @@ set wr_vecnames
 * No save line: any save drops the S-parameter vectors of the sp analysis.
 op
 let supply = v(vdd)
+let core = v(xdut.xbias.ptat_emitter)
 setplot const
 let vdd_level = op1.supply
+let core_mv = op1.core/1m
+echo core_mv = $&core_mv
 
-* CODES 0 TO 63
-* steer9..steer3 are the thermometer code of the three upper bits and
-* steer2..steer0 the three lower bits.
-let code = 0
+* CODES 28 TO 63
+* Every code below 28 sets the lines as 28 does. The 1-unit cell is on for
+* odd codes, and (code - 28) / 2, rounded down, of the 2-unit cells.
+let code = 28
 while code < 64
-  let upper = floor(code / 8)
-  let lower = code - 8 * upper
-  let s9 = (upper gt 6) * vdd_level
-  let s8 = (upper gt 5) * vdd_level
-  let s7 = (upper gt 4) * vdd_level
-  let s6 = (upper gt 3) * vdd_level
-  let s5 = (upper gt 2) * vdd_level
-  let s4 = (upper gt 1) * vdd_level
-  let s3 = (upper gt 0) * vdd_level
-  let s2 = (lower gt 3) * vdd_level
-  let s1 = (lower - 4 * floor(lower / 4) gt 1) * vdd_level
-  let s0 = (lower - 2 * floor(lower / 2)) * vdd_level
-  alter vs9 dc = $&s9
-  alter vs8 dc = $&s8
-  alter vs7 dc = $&s7
-  alter vs6 dc = $&s6
-  alter vs5 dc = $&s5
-  alter vs4 dc = $&s4
-  alter vs3 dc = $&s3
-  alter vs2 dc = $&s2
-  alter vs1 dc = $&s1
+  let cells = floor((code - 28) / 2)
+  let s0 = (code - 2 * floor(code / 2)) * vdd_level
   alter vs0 dc = $&s0
+  let s17 = (cells ge 17) * vdd_level
+  alter vs17 dc = $&s17
+  let s16 = (cells ge 16) * vdd_level
+  alter vs16 dc = $&s16
+  let s15 = (cells ge 15) * vdd_level
+  alter vs15 dc = $&s15
+  let s14 = (cells ge 14) * vdd_level
+  alter vs14 dc = $&s14
+  let s13 = (cells ge 13) * vdd_level
+  alter vs13 dc = $&s13
+  let s12 = (cells ge 12) * vdd_level
+  alter vs12 dc = $&s12
+  let s11 = (cells ge 11) * vdd_level
+  alter vs11 dc = $&s11
+  let s10 = (cells ge 10) * vdd_level
+  alter vs10 dc = $&s10
+  let s9 = (cells ge 9) * vdd_level
+  alter vs9 dc = $&s9
+  let s8 = (cells ge 8) * vdd_level
+  alter vs8 dc = $&s8
+  let s7 = (cells ge 7) * vdd_level
+  alter vs7 dc = $&s7
+  let s6 = (cells ge 6) * vdd_level
+  alter vs6 dc = $&s6
+  let s5 = (cells ge 5) * vdd_level
+  alter vs5 dc = $&s5
+  let s4 = (cells ge 4) * vdd_level
+  alter vs4 dc = $&s4
+  let s3 = (cells ge 3) * vdd_level
+  alter vs3 dc = $&s3
+  let s2 = (cells ge 2) * vdd_level
+  alter vs2 dc = $&s2
+  let s1 = (cells ge 1) * vdd_level
+  alter vs1 dc = $&s1
 
   sp lin 200 1g 200g
   set stem = vga_code_$&code

@@ -1,142 +1,116 @@
-* vga_amp: current-steering VGA core, input device and ten cascode steering cells
+* vga_amp: current-steering VGA core, input device, fixed group and 18 thermometer steering cells
+
+* STEERING CELL
+* One emitter a side. The on base is switched to cas and the off base to
+* cas_off, 0.3 V lower, so the off side carries under 1e-4 of the current.
+.subckt steering_cell load shared sel sel_n cas cas_off vcc vss
+xq_out load base_out shared vss npn13G2 Nx=1
+xq_dump vcc base_dump shared vss npn13G2 Nx=1
+xs_out_on base_out sel_n cas vcc sg13_hv_pmos w=2u l=0.4u                 ; base current drop of a few mV, as every on base
+xs_out_off base_out sel cas_off vcc sg13_hv_pmos w=1u l=0.4u              ; leakage only
+xs_dump_on base_dump sel cas vcc sg13_hv_pmos w=2u l=0.4u
+xs_dump_off base_dump sel_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
+xc_out base_out vss vss cap_rfcmim w=17u l=17u                             ; 0.43 pF, resonates near 59 GHz with its feed
+xc_dump base_dump vss vss cap_rfcmim w=17u l=17u
+.nodeset v(base_out)={vcc - 0.46} v(base_dump)={vcc - 0.46}
+.ends steering_cell
+
+* HALF CELL
+* The 1-unit cell: one emitter a side, each behind a resistor that halves
+* its share of the signal current against a 2-unit cell.
+.subckt half_cell load shared sel sel_n cas cas_off vcc vss
+xq_out load base_out emit_out vss npn13G2 Nx=1
+xq_dump vcc base_dump emit_dump vss npn13G2 Nx=1
+xr_out shared emit_out vss rppd w=2u l=0.5u                                ; halves the 60 GHz share
+xr_dump shared emit_dump vss rppd w=2u l=0.5u
+xs_out_on base_out sel_n cas vcc sg13_hv_pmos w=2u l=0.4u
+xs_out_off base_out sel cas_off vcc sg13_hv_pmos w=1u l=0.4u
+xs_dump_on base_dump sel cas vcc sg13_hv_pmos w=2u l=0.4u
+xs_dump_off base_dump sel_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
+xc_out base_out vss vss cap_rfcmim w=17u l=17u
+xc_dump base_dump vss vss cap_rfcmim w=17u l=17u
+.nodeset v(base_out)={vcc - 0.46} v(base_dump)={vcc - 0.46}
+.ends half_cell
+
+* FIXED UNIT
+* Two units always on out. Its base sees the same switch, off switch and cap
+* as an on cell's, so its current and its 60 GHz transfer match the cells'.
+.subckt fixed_unit load shared cas cas_off vcc vss
+xq_out load base_out shared vss npn13G2 Nx=1
+xs_out_on base_out vss cas vcc sg13_hv_pmos w=2u l=0.4u
+xs_out_off base_out vcc cas_off vcc sg13_hv_pmos w=1u l=0.4u
+xc_out base_out vss vss cap_rfcmim w=17u l=17u
+.nodeset v(base_out)={vcc - 0.31}
+.ends fixed_unit
+
 .subckt vga_amp in out bias cas cas_off
-+ sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ sel9_n sel8_n sel7_n sel6_n sel5_n sel4_n sel3_n sel2_n sel1_n sel0_n
++ sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ sel17_n sel16_n sel15_n sel14_n sel13_n sel12_n sel11_n sel10_n sel9_n sel8_n sel7_n sel6_n sel5_n sel4_n sel3_n sel2_n sel1_n sel0_n
 + emit load vcc vss
 
 * INPUT DEVICE
-xc_in in base cap_cmim w=24u l=24u                                          ; 0.87 pF DC block
+xc_in in base vss cap_rfcmim w=17u l=17u                                    ; 0.43 pF DC block, near series resonance at 60 GHz
 xr_feed bias base vss rppd w=2u l=7.55u                                     ; 1 kohm, the bias replica's 4 kohm scaled by the area ratio
-xq_in shared base emit vss npn13G2 Nx=4                                     ; 6 mA, 1.5 mA an emitter, fT 330 GHz near its peak
+xq_in0 shared base emit vss npn13G2 Nx=1                                   ; 1.5 mA an emitter, fT near its peak
+xq_in1 shared base emit vss npn13G2 Nx=1
+xq_in2 shared base emit vss npn13G2 Nx=1
+xq_in3 shared base emit vss npn13G2 Nx=1
+
+* FIXED GROUP, 28 UNITS
+xfixed0 load shared cas cas_off vcc vss fixed_unit
+xfixed1 load shared cas cas_off vcc vss fixed_unit
+xfixed2 load shared cas cas_off vcc vss fixed_unit
+xfixed3 load shared cas cas_off vcc vss fixed_unit
+xfixed4 load shared cas cas_off vcc vss fixed_unit
+xfixed5 load shared cas cas_off vcc vss fixed_unit
+xfixed6 load shared cas cas_off vcc vss fixed_unit
+xfixed7 load shared cas cas_off vcc vss fixed_unit
+xfixed8 load shared cas cas_off vcc vss fixed_unit
+xfixed9 load shared cas cas_off vcc vss fixed_unit
+xfixed10 load shared cas cas_off vcc vss fixed_unit
+xfixed11 load shared cas cas_off vcc vss fixed_unit
+xfixed12 load shared cas cas_off vcc vss fixed_unit
+xfixed13 load shared cas cas_off vcc vss fixed_unit
 
 * STEERING CELLS
-* A unit is half an emitter, so a segment of 8 units is one Nx=4 device and
-* the 6 mA spreads over 32 emitters a side, about 190 uA each, where a lone
-* npn13G2 reaches an fT of 150 GHz against 350 GHz at 2.4 mA (tt, 1.2 V).
-* One emitter a unit put 95 uA in each, 83 GHz, and lost 3 dB of gain. The
-* 2-unit cell is already a single emitter, so the 1-unit cell is one too,
-* with an emitter resistor that halves its share of the signal current.
-* The base caps hold each base to ground at 60 GHz; smaller ones let the
-* on and off cascodes load the output differently and turned the phase
-* with the code.
-* The on switches are sized by emitter count, so every on base drops the
-* same few mV of base current and the cells keep their current ratio when
-* beta falls at 85 C. The off switches carry only leakage.
-
-* SEL9, 8 UNITS
-xq_sel9_out load base_sel9_out shared vss npn13G2 Nx=4                      ; 8 units, 4 emitters
-xq_sel9_dump vcc base_sel9_dump shared vss npn13G2 Nx=4
-xs_sel9_out_on base_sel9_out sel9_n cas vcc sg13_hv_pmos w=8u l=0.4u       ; 2 um an on switch per emitter
-xs_sel9_out_off base_sel9_out sel9 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel9_dump_on base_sel9_dump sel9 cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel9_dump_off base_sel9_dump sel9_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel9_out base_sel9_out vss cap_cmim w=30u l=30u                          ; 1.35 pF
-xc_sel9_dump base_sel9_dump vss cap_cmim w=30u l=30u
-
-* SEL8, 8 UNITS
-xq_sel8_out load base_sel8_out shared vss npn13G2 Nx=4
-xq_sel8_dump vcc base_sel8_dump shared vss npn13G2 Nx=4
-xs_sel8_out_on base_sel8_out sel8_n cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel8_out_off base_sel8_out sel8 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel8_dump_on base_sel8_dump sel8 cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel8_dump_off base_sel8_dump sel8_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel8_out base_sel8_out vss cap_cmim w=30u l=30u
-xc_sel8_dump base_sel8_dump vss cap_cmim w=30u l=30u
-
-* SEL7, 8 UNITS
-xq_sel7_out load base_sel7_out shared vss npn13G2 Nx=4
-xq_sel7_dump vcc base_sel7_dump shared vss npn13G2 Nx=4
-xs_sel7_out_on base_sel7_out sel7_n cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel7_out_off base_sel7_out sel7 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel7_dump_on base_sel7_dump sel7 cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel7_dump_off base_sel7_dump sel7_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel7_out base_sel7_out vss cap_cmim w=30u l=30u
-xc_sel7_dump base_sel7_dump vss cap_cmim w=30u l=30u
-
-* SEL6, 8 UNITS
-xq_sel6_out load base_sel6_out shared vss npn13G2 Nx=4
-xq_sel6_dump vcc base_sel6_dump shared vss npn13G2 Nx=4
-xs_sel6_out_on base_sel6_out sel6_n cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel6_out_off base_sel6_out sel6 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel6_dump_on base_sel6_dump sel6 cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel6_dump_off base_sel6_dump sel6_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel6_out base_sel6_out vss cap_cmim w=30u l=30u
-xc_sel6_dump base_sel6_dump vss cap_cmim w=30u l=30u
-
-* SEL5, 8 UNITS
-xq_sel5_out load base_sel5_out shared vss npn13G2 Nx=4
-xq_sel5_dump vcc base_sel5_dump shared vss npn13G2 Nx=4
-xs_sel5_out_on base_sel5_out sel5_n cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel5_out_off base_sel5_out sel5 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel5_dump_on base_sel5_dump sel5 cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel5_dump_off base_sel5_dump sel5_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel5_out base_sel5_out vss cap_cmim w=30u l=30u
-xc_sel5_dump base_sel5_dump vss cap_cmim w=30u l=30u
-
-* SEL4, 8 UNITS
-xq_sel4_out load base_sel4_out shared vss npn13G2 Nx=4
-xq_sel4_dump vcc base_sel4_dump shared vss npn13G2 Nx=4
-xs_sel4_out_on base_sel4_out sel4_n cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel4_out_off base_sel4_out sel4 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel4_dump_on base_sel4_dump sel4 cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel4_dump_off base_sel4_dump sel4_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel4_out base_sel4_out vss cap_cmim w=30u l=30u
-xc_sel4_dump base_sel4_dump vss cap_cmim w=30u l=30u
-
-* SEL3, 8 UNITS
-xq_sel3_out load base_sel3_out shared vss npn13G2 Nx=4
-xq_sel3_dump vcc base_sel3_dump shared vss npn13G2 Nx=4
-xs_sel3_out_on base_sel3_out sel3_n cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel3_out_off base_sel3_out sel3 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel3_dump_on base_sel3_dump sel3 cas vcc sg13_hv_pmos w=8u l=0.4u
-xs_sel3_dump_off base_sel3_dump sel3_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel3_out base_sel3_out vss cap_cmim w=30u l=30u
-xc_sel3_dump base_sel3_dump vss cap_cmim w=30u l=30u
-
-* SEL2, 4 UNITS
-xq_sel2_out load base_sel2_out shared vss npn13G2 Nx=2                      ; 4 units, 2 emitters
-xq_sel2_dump vcc base_sel2_dump shared vss npn13G2 Nx=2
-xs_sel2_out_on base_sel2_out sel2_n cas vcc sg13_hv_pmos w=4u l=0.4u       ; 2 emitters
-xs_sel2_out_off base_sel2_out sel2 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel2_dump_on base_sel2_dump sel2 cas vcc sg13_hv_pmos w=4u l=0.4u
-xs_sel2_dump_off base_sel2_dump sel2_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel2_out base_sel2_out vss cap_cmim w=20u l=20u                          ; 0.60 pF
-xc_sel2_dump base_sel2_dump vss cap_cmim w=20u l=20u
-
-* SEL1, 2 UNITS
-xq_sel1_out load base_sel1_out shared vss npn13G2 Nx=1                      ; 2 units, 1 emitter
-xq_sel1_dump vcc base_sel1_dump shared vss npn13G2 Nx=1
-xs_sel1_out_on base_sel1_out sel1_n cas vcc sg13_hv_pmos w=2u l=0.4u
-xs_sel1_out_off base_sel1_out sel1 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel1_dump_on base_sel1_dump sel1 cas vcc sg13_hv_pmos w=2u l=0.4u
-xs_sel1_dump_off base_sel1_dump sel1_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel1_out base_sel1_out vss cap_cmim w=20u l=20u                          ; 0.60 pF
-xc_sel1_dump base_sel1_dump vss cap_cmim w=20u l=20u
-
-* SEL0, 1 UNIT
-xq_sel0_out load base_sel0_out emit_sel0_out vss npn13G2 Nx=1               ; one emitter, as the 2-unit cell
-xq_sel0_dump vcc base_sel0_dump emit_sel0_dump vss npn13G2 Nx=1
-xr_sel0_out shared emit_sel0_out vss rppd w=2u l=0.5u                       ; halves the cell's 60 GHz share against the 2-unit cell
-xr_sel0_dump shared emit_sel0_dump vss rppd w=2u l=0.5u
-xs_sel0_out_on base_sel0_out sel0_n cas vcc sg13_hv_pmos w=2u l=0.4u       ; one emitter, as the 2-unit cell
-xs_sel0_out_off base_sel0_out sel0 cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xs_sel0_dump_on base_sel0_dump sel0 cas vcc sg13_hv_pmos w=2u l=0.4u
-xs_sel0_dump_off base_sel0_dump sel0_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
-xc_sel0_out base_sel0_out vss cap_cmim w=20u l=20u                          ; 0.60 pF
-xc_sel0_dump base_sel0_dump vss cap_cmim w=20u l=20u
+* Thermometer order: sel1 is the first 2-unit cell on, sel17 the last.
+xcell17 load shared sel17 sel17_n cas cas_off vcc vss steering_cell
+xcell16 load shared sel16 sel16_n cas cas_off vcc vss steering_cell
+xcell15 load shared sel15 sel15_n cas cas_off vcc vss steering_cell
+xcell14 load shared sel14 sel14_n cas cas_off vcc vss steering_cell
+xcell13 load shared sel13 sel13_n cas cas_off vcc vss steering_cell
+xcell12 load shared sel12 sel12_n cas cas_off vcc vss steering_cell
+xcell11 load shared sel11 sel11_n cas cas_off vcc vss steering_cell
+xcell10 load shared sel10 sel10_n cas cas_off vcc vss steering_cell
+xcell9 load shared sel9 sel9_n cas cas_off vcc vss steering_cell
+xcell8 load shared sel8 sel8_n cas cas_off vcc vss steering_cell
+xcell7 load shared sel7 sel7_n cas cas_off vcc vss steering_cell
+xcell6 load shared sel6 sel6_n cas cas_off vcc vss steering_cell
+xcell5 load shared sel5 sel5_n cas cas_off vcc vss steering_cell
+xcell4 load shared sel4 sel4_n cas cas_off vcc vss steering_cell
+xcell3 load shared sel3 sel3_n cas cas_off vcc vss steering_cell
+xcell2 load shared sel2 sel2_n cas cas_off vcc vss steering_cell
+xcell1 load shared sel1 sel1_n cas cas_off vcc vss steering_cell
+xcell0 load shared sel0 sel0_n cas cas_off vcc vss half_cell
 
 * OUTPUT
-xc_out load out cap_cmim w=5u l=5u                                          ; 38 fF, series arm of the output match
+xc_out load out cap_cmim w=5u l=5u                                          ; 38 fF, series arm of the output match, under the RF model's 7 um
 xr_damp load vcc vss rppd w=2u l=6u                                         ; lowers the load Q so that the off cascodes move the gain less
 xr_bleed out vss vss rppd w=2u l=7.55u                                      ; 1 kohm, mu 1.10 where the DC block is nearly lossless
 
 * WIRE LOADS
 * Estimates until the core is drawn: the shared and load lines run along
-* the ten cells.
+* the 50 emitters.
 cw_base base vss 3f
 cw_emit emit vss 2f
 cw_shared shared vss 10f
 cw_load load vss 10f
 cw_out out vss 3f
+
+* OPERATING POINT START
+* Levels near the operating point at every vcc. From the simulator's own
+* start the HBTs' temperature limiter gets a NaN and the direct solve fails,
+* and gmin stepping then costs several seconds for every code.
+.nodeset v(base)=0.91 v(shared)={vcc - 1.12}
 
 .ends vga_amp

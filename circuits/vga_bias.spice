@@ -49,4 +49,11 @@ xq_sink cas_off mirror_base vss vss npn13G2 Nx=5                            ; fi
 xc_cas cas vss cap_cmim w=30u l=30u                                         ; 1.3 pF
 xc_cas_off cas_off vss cap_cmim w=30u l=30u
 
+* OPERATING POINT START
+* Levels at tt, the supply-bound ones relative to vcc. From the simulator's
+* own start the direct solve fails and gmin stepping takes over.
+.nodeset v(mirror_base)=0.77 v(ptat_collector)={vcc - 1.06} v(ptat_emitter)=0.056 v(sense)={vcc - 0.16}
+.nodeset v(bias)=0.92 v(replica_base)=0.91 v(replica_emitter)=0.009
+.nodeset v(cas)={vcc - 0.31} v(cas_off)={vcc - 0.61}
+
 .ends vga_bias

@@ -10,6 +10,8 @@ from .sparams import MeasurementError, read_wrdata
 CODE_COUNT = 64
 TOP_CODE = 63
 LOW_CODE = 29
+FIRST_CODE = 28  # every code below sets the steering lines as this one does
+LARGEST_STEP = 0.3  # dB, the range is counted down to the last code within it
 CENTER_FREQUENCY = 60e9
 BAND = (57e9, 64e9)
 LOW_SPAN = (1e9, 10e9)
@@ -25,10 +27,14 @@ def code_file(folder, code):
 # READER
 
 def read_codes(folder):
-    """S-parameters of every code as (frequency, s[code, point, 2, 2])."""
+    """S-parameters of every code as (frequency, s[code, point, 2, 2]).
+
+    The bench runs codes FIRST_CODE to TOP_CODE, and every lower code takes
+    the two-port of FIRST_CODE, whose steering lines it shares.
+    """
     frequency = None
     s = []
-    for code in range(CODE_COUNT):
+    for code in range(FIRST_CODE, CODE_COUNT):
         path = code_file(folder, code)
         vectors = read_wrdata(path)
         for name in S_VECTORS:
@@ -49,7 +55,7 @@ def read_codes(folder):
         if not np.all(np.isfinite(matrix)):
             raise MeasurementError(f"{path}: S-parameters contain NaN or inf")
         s.append(matrix)
-    return frequency, np.stack(s)
+    return frequency, np.stack([s[0]] * FIRST_CODE + s)
 
 
 # FIGURES
@@ -91,11 +97,17 @@ def vga_figures(frequency, s):
     steps = gain[:-1] - gain[1:]
     phase = wrap_180(np.degrees(np.angle(s21 / s21[0])))
 
+    # range from the top code down to the lowest code whose every step above
+    # it is within LARGEST_STEP
+    within = np.cumprod(steps <= LARGEST_STEP).sum()
+    range_low_code = TOP_CODE - int(within)
+
     return {
         "min_mu": float(mu[:, _span(frequency, HIGH_SPAN)].min()),
         "min_mu_low": float(mu[:, _span(frequency, LOW_SPAN)].min()),
         "gain_db": float(gain[0]),
-        "range_db": float(gain[0] - gain[-1]),
+        "range_db": float(gain[0] - gain[within]),
+        "range_low_code": range_low_code,
         "largest_step_db": float(steps.max()),
         "smallest_step_db": float(steps.min()),
         "phase_change_deg": float(phase.max() - phase.min()),
