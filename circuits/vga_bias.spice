@@ -36,7 +36,7 @@ xr_replica_base2 replica_base1 replica_base2 vss rppd w=2u l=7.55u
 xr_replica_base3 replica_base2 replica_base3 vss rppd w=2u l=7.55u
 xr_replica_base4 replica_base3 replica_base vss rppd w=2u l=7.55u
 xr_replica_emitter replica_emitter vss vss rppd w=33u l=0.5u                ; 6.06 ohm, four times the 1.51 ohm of 40 pH, not the 0.75 ohm of 20 pH
-xc_bias bias vss cap_cmim w=20u l=20u                                       ; 0.6 pF, holds the base feed at RF
+xc_bias bias vss vss cap_rfcmim w=17u l=17u                                ; 0.43 pF, series resonance near 59 GHz holds the base feed at RF
 
 * CASCODE BASES
 * A string from vcc carries five core sides, so cas stays 0.3 V under vcc
@@ -46,8 +46,10 @@ xc_bias bias vss cap_cmim w=20u l=20u                                       ; 0.
 xr_cas vcc cas vss rppd w=2u l=8.56u                                        ; 1.14 kohm, 0.3 V at 260 uA
 xr_cas_off cas cas_off vss rppd w=2u l=8.56u                                ; another 0.3 V
 xq_sink cas_off mirror_base vss vss npn13G2 Nx=5                            ; five unit sides, 260 uA
-xc_cas cas vss cap_cmim w=30u l=30u                                         ; 1.3 pF
-xc_cas_off cas_off vss cap_cmim w=30u l=30u
+xc_cas cas vss vss cap_rfcmim w=17u l=17u                                  ; two plates a line, each near series resonance at 59 GHz
+xc_cas_b cas vss vss cap_rfcmim w=17u l=17u
+xc_cas_off cas_off vss vss cap_rfcmim w=17u l=17u
+xc_cas_off_b cas_off vss vss cap_rfcmim w=17u l=17u
 
 * OPERATING POINT START
 * Levels at tt, the supply-bound ones relative to vcc. From the simulator's
