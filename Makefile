@@ -334,16 +334,46 @@ datasheet: datasheet-runs
 	  --output doc/datasheet.md --plots doc/datasheet
 
 # GAIN TABLE
-# The reset contents come from the chain and the VGA at tt in the signed-off
-# view, cascaded as two-ports at 60 GHz.
-TABLE_RUN := build/table_runs
+# The chain and the VGA at tt, cascaded as two-ports at 60 GHz. The reset
+# contents come from the signed-off view. TABLE_VIEW=merged writes the
+# contents that a chip following the merged view gets through the serial port,
+# from the chain on the merged netlists. The VGA is the same in both views, so
+# vga_sparams always runs on the signed-off configuration, beside the chain.
+TABLE_VIEW ?= signed-off
+TABLE_RUN := build/table_runs/$(TABLE_VIEW)
+TABLE_REVISION = revision $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')
 
-table: deps gds
-	signoff sim $(CONFIG) chain vga_sparams --corner tt --samples 0 -j 2 --out $(TABLE_RUN)
-	python3 -m mobius_vane.gain_table --chain $(TABLE_RUN)/spec/chain/tt \
-	  --vga $(TABLE_RUN)/spec/vga_sparams/tt --output $(TABLE_RESET) \
-	  --source "the chain and vga_sparams benches at tt in the signed-off view, revision \
-	$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"
+ifeq ($(TABLE_VIEW),signed-off)
+TABLE_CHAIN_CONFIG := $(CONFIG)
+TABLE_NETLISTS :=
+TABLE_OUTPUT := $(TABLE_RESET)
+TABLE_FLAGS :=
+else ifeq ($(TABLE_VIEW),merged)
+TABLE_CHAIN_CONFIG := signoff/mobius_vane_merged.toml
+TABLE_NETLISTS := merged
+TABLE_OUTPUT := rtl/gain_table_merged.mem
+TABLE_FLAGS := --serial
+else
+$(error TABLE_VIEW=$(TABLE_VIEW): use TABLE_VIEW=signed-off or TABLE_VIEW=merged)
+endif
+
+# The chain runs in the background with its console output in a log, so that
+# the two benches share the two simulation slots and their output stays apart.
+table: deps gds $(TABLE_NETLISTS)
+	@mkdir -p $(TABLE_RUN); \
+	chain="signoff sim $(TABLE_CHAIN_CONFIG) chain --corner tt --samples 0 --out $(TABLE_RUN)/chain"; \
+	vga="signoff sim $(CONFIG) vga_sparams --corner tt --samples 0 --out $(TABLE_RUN)/vga"; \
+	echo "$$chain &"; echo "$$vga"; \
+	$$chain > $(TABLE_RUN)/chain.log 2>&1 & chain_job=$$!; \
+	$$vga; vga_status=$$?; \
+	wait $$chain_job; chain_status=$$?; \
+	cat $(TABLE_RUN)/chain.log; \
+	test $$chain_status = 0 -a $$vga_status = 0 || \
+	  { echo "table: the chain exited with $$chain_status and vga_sparams with $$vga_status"; exit 1; }; \
+	python3 -m mobius_vane.gain_table --chain $(TABLE_RUN)/chain/spec/chain/tt \
+	  --vga $(TABLE_RUN)/vga/spec/vga_sparams/tt --output $(TABLE_OUTPUT) $(TABLE_FLAGS) \
+	  --source "the chain bench of $(TABLE_CHAIN_CONFIG) and the vga_sparams bench of $(CONFIG) at tt, \
+	$(TABLE_REVISION)"
 
 # TESTS
 test: pytest model-check table-check signoff

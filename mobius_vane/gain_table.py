@@ -63,10 +63,14 @@ def read_contents(path=CONTENTS):
     return codes
 
 
-def contents_text(codes, source):
+RESET_TITLE = "Reset contents of gain_table"
+SERIAL_TITLE = "Contents of gain_table to write through its serial port"
+
+
+def contents_text(codes, source, title=RESET_TITLE):
     if len(codes) != STATE_COUNT:
         raise TableError(f"{len(codes)} codes, {STATE_COUNT} are needed")
-    lines = [f"// Reset contents of gain_table, written by make table (python3 -m mobius_vane.gain_table)",
+    lines = [f"// {title}, written by make table (python3 -m mobius_vane.gain_table)",
              f"// from {source}. One gain code a line, state 00000 first."]
     lines += [f"{code:02x}  // {state_word(state)}" for state, code in enumerate(codes)]
     return "\n".join(lines) + "\n"
@@ -136,20 +140,30 @@ def amplifier_two_ports(folder, frequency=CENTER_FREQUENCY):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mobius_vane.gain_table",
-                                     description="Reset contents of the gain table from the receive path's "
-                                                 "two-ports at 60 GHz.")
-    parser.add_argument("--chain", required=True, type=Path, help="run folder of the chain bench")
-    parser.add_argument("--vga", required=True, type=Path, help="run folder of the vga_sparams bench")
-    parser.add_argument("--source", default="", help="words naming the runs, for the file's header")
-    parser.add_argument("--output", type=Path, default=CONTENTS)
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mobius_vane.gain_table",
+        description="Gain table contents from the receive path's two-ports at 60 GHz: the reset contents, or "
+                    "with --serial the contents that a chip following another view of the switches gets "
+                    "through the serial port.")
+    parser.add_argument("--chain", required=True, type=Path, help="run folder of the chain bench at one corner")
+    parser.add_argument("--vga", required=True, type=Path, help="run folder of the vga_sparams bench at one corner")
+    parser.add_argument("--source", default="",
+                        help="words naming the runs and their revision, for the file's header "
+                             "(default: the two run folders)")
+    parser.add_argument("--serial", action="store_true",
+                        help="head the file as contents to write through the serial port, not as the reset")
+    parser.add_argument("--output", type=Path, default=CONTENTS, help=f"file to write (default {CONTENTS})")
     arguments = parser.parse_args(argv)
+
+    source = arguments.source.strip() or f"{arguments.chain} and {arguments.vga}"
+    title = SERIAL_TITLE if arguments.serial else RESET_TITLE
     try:
         codes, gain = choose_codes(shifter_two_ports(arguments.chain), amplifier_two_ports(arguments.vga))
-        text = contents_text(codes, arguments.source or f"{arguments.chain} and {arguments.vga}")
+        text = contents_text(codes, source, title)
     except (TableError, MeasurementError) as error:
         print(f"gain_table: {error}", file=sys.stderr)
         return 1
+
     arguments.output.write_text(text)
     chosen = gain[np.arange(STATE_COUNT), codes]
     print(f"codes {min(codes)} to {max(codes)}, gains {chosen.min():.3f} to {chosen.max():.3f} dB, "
