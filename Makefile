@@ -73,11 +73,16 @@ trim: deps
 # CORNER CROSSINGS
 # Run once outside CI. SIM_JOBS caps the ngspice runs at once, one thread each.
 # The drawn core's bench runs again on the core's own configuration, whose row
-# it carries. Each log holds its command, the console output and the exit status.
+# it carries. The VGA's two shortest benches run in a configuration of their
+# own at every crossing, including the two that move vcc alone, which leave
+# the phase shifter as it is at ss and ff. Each log holds its command, the
+# console output and the exit status.
 SIM_JOBS ?= 3
 CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain
 CORE_CROSSING_BENCHES := tee_group
+VGA_CROSSING_CORNERS := $(CROSSING_CORNERS),ss_cold_vcc_high,ff_hot_vcc_low
+VGA_CROSSING_BENCHES := vga_startup vga_shift
 
 crossings: deps gds
 	@mkdir -p build/crossings; \
@@ -91,8 +96,10 @@ crossings: deps gds
 	  --samples 0 -j $(SIM_JOBS) --out build/crossings/mobius_vane; \
 	crossing tee_core signoff sim crossings/tee_core.toml $(CORE_CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(SIM_JOBS) --out build/crossings/tee_core; \
+	crossing vga signoff sim crossings/vga.toml $(VGA_CROSSING_BENCHES) --corner $(VGA_CROSSING_CORNERS) \
+	  --samples 0 -j $(SIM_JOBS) --out build/crossings/vga; \
 	python3 -m mobius_vane.crossings build/crossings/mobius_vane.log build/crossings/tee_core.log \
-	  --output doc/crossings.md
+	  build/crossings/vga.log --output doc/crossings.md
 
 # RECORDED COMPRESSION
 # Run outside CI. The sweep forces every state in turn through sweep_state, on

@@ -210,7 +210,8 @@ def passives(corner):
 
 
 def corner_line(name, corner):
-    return (f"| {name} | {corner.get('process', '?')} | {corner.get('vdd', '?')} | "
+    vcc = corner.get("params", {}).get("vcc", "?")
+    return (f"| {name} | {corner.get('process', '?')} | {corner.get('vdd', '?')} | {vcc} | "
             f"{corner.get('temp', '?')} | {passives(corner)} |")
 
 
@@ -262,20 +263,24 @@ def write_note(runs, corner_table, where):
         "# Corner crossings",
         "",
         "Mobius-Vane is signed off at the corners of its sign-off configurations. The",
-        "specification's ranges of process, supply, temperature and passives also allow",
-        "the crossings below. Each block's shortest bench is run once at each of them,",
-        "outside CI, before the corners count as closed. A block that stops working or",
-        "misses a row here is mended and the case kept as a corner of the sign-off, or",
-        "listed as open.",
+        "specification's ranges of process, both supplies, temperature and passives also",
+        "allow the crossings below. Each block's shortest benches are run once at the",
+        "crossings that bear on it, outside CI, before the corners count as closed. A",
+        "block that stops working or misses a row here is mended and the case kept as a",
+        "corner of the sign-off, or listed as open.",
         "",
-        "| crossing | process | supply (V) | temperature (C) | passives |",
-        "|---|---|---|---|---|",
+        "| crossing | process | vdd (V) | vcc (V) | temperature (C) | passives |",
+        "|---|---|---|---|---|---|",
     ]
     lines += [corner_line(name, corner_table[name]) for name in crossings]
     lines += [
         "",
         "The whole chain's benches run on the chain's configuration, and the drawn",
         "core's bench runs again on the core's own, so that its row is held here too.",
+        "The VGA's start-up and level-shifter benches run on a configuration of their",
+        "own at every crossing. Two of the crossings differ from the sign-off's ss and",
+        "ff corners in `vcc` alone, which reaches only the VGA, so the phase shifter is",
+        "not run there.",
         "Each table gives the figures as the bench printed them. A run that failed, or",
         "a figure that was not printed or cannot be read as a number, is marked",
         "**failed** and counted. Nothing else is judged in the tables.",

@@ -64,7 +64,7 @@ def read_contents(path=CONTENTS):
 
 
 RESET_TITLE = "Reset contents of gain_table"
-SERIAL_TITLE = "Contents of gain_table to write through its serial port"
+SERIAL_TITLE = "Contents of gain_table for its serial port"
 
 
 def contents_text(codes, source, title=RESET_TITLE):

@@ -11,6 +11,7 @@ temp = 85
 res = "bcs"
 cap = "bcs"
 hbt = "bcs"
+params = {vcc = 1.8}
 
 [[corner]]
 name = "cold"
@@ -20,10 +21,12 @@ temp = -20
 res = "wcs"
 cap = "wcs"
 hbt = "wcs"
+params = {vcc = 2.2}
 '''
 
 CHAIN_CONFIG = 'include = ["signoff.toml", "corners.toml"]\n'
 CORE_CONFIG = 'include = ["core_signoff.toml", "corners.toml"]\n'
+VGA_CONFIG = 'include = ["signoff.toml", "corners.toml"]\n'
 SIGNOFF = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n'
 
 CHAIN_LOG = """$ signoff sim chain.toml chain idle --corner hot,cold --samples 0 -j 2 --out build/chain
@@ -46,10 +49,21 @@ exit status 1
 """
 
 
+VGA_LOG = """$ signoff sim vga.toml startup --corner hot,cold --samples 0 -j 2 --out build/vga
+startup hot: settle_us=0, vcc_current_ma=9.5
+startup cold: settle_us=2.5, vcc_current_ma=6.25
+row vga_startup, met on the schematic: 2.5 us (at most 10) at cold; 2 values from 0 to 2.5
+Not a sign-off. Schematic of vga_amp, vga_bias, vga_shift; runs in build/vga/spec
+exit status 0
+"""
+
+
 def note(*logs):
     runs = [read_log(log) for log in logs]
-    table = {"hot": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-             "cold": {"process": "ss", "vdd": 1.08, "temp": -20, "res": "wcs", "cap": "wcs", "hbt": "wcs"}}
+    table = {"hot": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+                     "params": {"vcc": 1.8}},
+             "cold": {"process": "ss", "vdd": 1.08, "temp": -20, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+                      "params": {"vcc": 2.2}}}
     return write_note(runs, table, "revision test")
 
 
@@ -100,6 +114,8 @@ def test_corners_follow_includes(tmp_path):
 
     assert list(corners) == ["tt", "hot", "cold"]
     assert corners["cold"]["res"] == "wcs"
+    assert corners["hot"]["params"] == {"vcc": 1.8}
+    assert corners["cold"]["params"] == {"vcc": 2.2}
 
 
 # COLLECTED FIGURES
@@ -115,8 +131,18 @@ def test_clean_run_carries_figures_and_row_lines_over_unchanged():
         if line.startswith(("row ", "Not a sign-off.")):
             assert f"    {line}\n" in text
     assert "It exited with status 1." in text
-    assert "| hot | ff | 1.08 | 85 | bcs |" in text
-    assert "| cold | ss | 1.08 | -20 | wcs |" in text
+    assert "| hot | ff | 1.08 | 1.8 | 85 | bcs |" in text
+    assert "| cold | ss | 1.08 | 2.2 | -20 | wcs |" in text
+
+
+def test_corner_without_vcc_shows_it():
+    runs = [read_log(CHAIN_LOG)]
+    table = {"hot": {"process": "ff", "vdd": 1.08, "temp": 85, "params": {"vcc": 2.2}},
+             "cold": {"process": "ss", "vdd": 1.32, "temp": -20}}
+    text, _, _ = write_note(runs, table, "revision test")
+
+    assert "| hot | ff | 1.08 | 2.2 | 85 | typical |" in text
+    assert "| cold | ss | 1.32 | ? | -20 | typical |" in text
 
 
 def test_nothing_is_judged():
@@ -187,6 +213,8 @@ def project(tmp_path, monkeypatch):
     (tmp_path / "core.toml").write_text(CORE_CONFIG)
     (tmp_path / "chain.log").write_text(CHAIN_LOG)
     (tmp_path / "core.log").write_text(CORE_LOG)
+    (tmp_path / "vga.toml").write_text(VGA_CONFIG)
+    (tmp_path / "vga.log").write_text(VGA_LOG)
     return tmp_path
 
 
@@ -197,6 +225,17 @@ def test_command_line_writes_one_note_for_both_runs(project):
     assert text.startswith("# Corner crossings")
     assert text.index("## chain.toml") < text.index("## core.toml")
     assert "    row core_return_loss, missed: 7.5 dB (at least 8) at hot; 2 values from 7.5 to 10.25, 1 outside\n" in text
+
+
+def test_vga_run_gets_its_own_section_and_corners(project):
+    assert main(["chain.log", "core.log", "vga.log", "--output", "note.md"]) == 0
+
+    text = (project / "note.md").read_text()
+    assert text.index("## core.toml") < text.index("## vga.toml")
+    assert "| settle_us | 0 | 2.5 |" in text
+    assert "| vcc_current_ma | 9.5 | 6.25 |" in text
+    assert "| hot | ff | 1.08 | 1.8 | 85 | bcs |" in text
+    assert "    row vga_startup, met on the schematic: 2.5 us (at most 10) at cold; 2 values from 0 to 2.5\n" in text
 
 
 def test_command_line_fails_on_a_failed_figure(project):
