@@ -298,6 +298,41 @@ every address, and frames cut short or too long. `make table-synth` maps the
 logic on the kit's standard cells with Yosys and compiles the netlist for
 ngspice's `d_cosim`, which the `table_rw` bench uses.
 
+### Contents of a chip
+
+The silicon follows one of the two views of the phase shifter's switches,
+and we cannot tell which before a chip is measured. The table is therefore
+calibrated in both views at tt, and each chip gets the contents of the view
+that it follows.
+
+| file | view | written by | reaches the table |
+|---|---|---|---|
+| `rtl/gain_table_reset.mem` | signed-off | `make table` | at every reset |
+| `rtl/gain_table_merged.mem` | merged | `make table TABLE_VIEW=merged` | through the serial port |
+
+Both targets run the chain bench in the view's own configuration and
+`vga_sparams` in the signed-off one, because the VGA is the same in both
+views. The codes come from the same generator. The merged target makes its
+netlists with `make merged` first. Each file's header names its runs and
+revision. The `rx` bench holds the channel to the flattening rows on the
+reset contents in `signoff/mobius_vane.toml` and on the merged contents in
+`signoff/mobius_vane_merged.toml`.
+
+We choose the view from the channel's S21 at 60 GHz in all 32 states,
+measured with the reset contents at 1.2 V `vdd`, 2.0 V `vcc` and room
+temperature. With those contents the two-port cascade at tt predicts an RMS
+gain error of 0.054 dB for a chip that follows the signed-off view and 1.58 dB
+for one that follows the merged view (chain bench in both views and
+`vga_sparams`, revision c8a9b2e). A chip near the first figure keeps its reset
+contents. A chip near the second gets the merged contents.
+
+Each word is written in one frame while `cs_n` is low: the state's 5 address
+bits and then its 6-bit code, most significant bit first, shifted in from
+`sdi` on rising `clk`. The word is taken at the rise of `cs_n` (state 01110
+with code 62 is the frame 01110 111110). The merged contents take 32 frames.
+A reset loads the reset contents again, so a chip that follows the merged view
+must have its contents written after every reset and power-up.
+
 ## Phase shifter model
 
 `model/mobius_vane.sv` is a real-number model of the whole chain. For the
