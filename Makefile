@@ -73,11 +73,16 @@ trim: deps
 # CORNER CROSSINGS
 # Run once outside CI. SIM_JOBS caps the ngspice runs at once, one thread each.
 # The drawn core's bench runs again on the core's own configuration, whose row
-# it carries. Each log holds its command, the console output and the exit status.
+# it carries. The VGA's two shortest benches run in a configuration of their
+# own at every crossing, including the two that move vcc alone, which leave
+# the phase shifter as it is at ss and ff. Each log holds its command, the
+# console output and the exit status.
 SIM_JOBS ?= 3
 CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain
 CORE_CROSSING_BENCHES := tee_group
+VGA_CROSSING_CORNERS := $(CROSSING_CORNERS),ss_cold_vcc_high,ff_hot_vcc_low
+VGA_CROSSING_BENCHES := vga_startup vga_shift
 
 crossings: deps gds
 	@mkdir -p build/crossings; \
@@ -91,8 +96,10 @@ crossings: deps gds
 	  --samples 0 -j $(SIM_JOBS) --out build/crossings/mobius_vane; \
 	crossing tee_core signoff sim crossings/tee_core.toml $(CORE_CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(SIM_JOBS) --out build/crossings/tee_core; \
+	crossing vga signoff sim crossings/vga.toml $(VGA_CROSSING_BENCHES) --corner $(VGA_CROSSING_CORNERS) \
+	  --samples 0 -j $(SIM_JOBS) --out build/crossings/vga; \
 	python3 -m mobius_vane.crossings build/crossings/mobius_vane.log build/crossings/tee_core.log \
-	  --output doc/crossings.md
+	  build/crossings/vga.log --output doc/crossings.md
 
 # RECORDED COMPRESSION
 # Run outside CI. The sweep forces every state in turn through sweep_state, on
@@ -334,16 +341,46 @@ datasheet: datasheet-runs
 	  --output doc/datasheet.md --plots doc/datasheet
 
 # GAIN TABLE
-# The reset contents come from the chain and the VGA at tt in the signed-off
-# view, cascaded as two-ports at 60 GHz.
-TABLE_RUN := build/table_runs
+# The chain and the VGA at tt, cascaded as two-ports at 60 GHz. The reset
+# contents come from the signed-off view. TABLE_VIEW=merged writes the
+# contents that a chip following the merged view gets through the serial port,
+# from the chain on the merged netlists. The VGA is the same in both views, so
+# vga_sparams always runs on the signed-off configuration, beside the chain.
+TABLE_VIEW ?= signed-off
+TABLE_RUN := build/table_runs/$(TABLE_VIEW)
+TABLE_REVISION = revision $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')
 
-table: deps gds
-	signoff sim $(CONFIG) chain vga_sparams --corner tt --samples 0 -j 2 --out $(TABLE_RUN)
-	python3 -m mobius_vane.gain_table --chain $(TABLE_RUN)/spec/chain/tt \
-	  --vga $(TABLE_RUN)/spec/vga_sparams/tt --output $(TABLE_RESET) \
-	  --source "the chain and vga_sparams benches at tt in the signed-off view, revision \
-	$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')"
+ifeq ($(TABLE_VIEW),signed-off)
+TABLE_CHAIN_CONFIG := $(CONFIG)
+TABLE_NETLISTS :=
+TABLE_OUTPUT := $(TABLE_RESET)
+TABLE_FLAGS :=
+else ifeq ($(TABLE_VIEW),merged)
+TABLE_CHAIN_CONFIG := signoff/mobius_vane_merged.toml
+TABLE_NETLISTS := merged
+TABLE_OUTPUT := rtl/gain_table_merged.mem
+TABLE_FLAGS := --serial
+else
+$(error TABLE_VIEW=$(TABLE_VIEW): use TABLE_VIEW=signed-off or TABLE_VIEW=merged)
+endif
+
+# The chain runs in the background with its console output in a log, so that
+# the two benches share the two simulation slots and their output stays apart.
+table: deps gds $(TABLE_NETLISTS)
+	@mkdir -p $(TABLE_RUN); \
+	chain="signoff sim $(TABLE_CHAIN_CONFIG) chain --corner tt --samples 0 --out $(TABLE_RUN)/chain"; \
+	vga="signoff sim $(CONFIG) vga_sparams --corner tt --samples 0 --out $(TABLE_RUN)/vga"; \
+	echo "$$chain &"; echo "$$vga"; \
+	$$chain > $(TABLE_RUN)/chain.log 2>&1 & chain_job=$$!; \
+	$$vga; vga_status=$$?; \
+	wait $$chain_job; chain_status=$$?; \
+	cat $(TABLE_RUN)/chain.log; \
+	test $$chain_status = 0 -a $$vga_status = 0 || \
+	  { echo "table: the chain exited with $$chain_status and vga_sparams with $$vga_status"; exit 1; }; \
+	python3 -m mobius_vane.gain_table --chain $(TABLE_RUN)/chain/spec/chain/tt \
+	  --vga $(TABLE_RUN)/vga/spec/vga_sparams/tt --output $(TABLE_OUTPUT) $(TABLE_FLAGS) \
+	  --source "the chain bench of $(TABLE_CHAIN_CONFIG) and the vga_sparams bench of $(CONFIG) at tt, \
+	$(TABLE_REVISION)"
 
 # TESTS
 test: pytest model-check table-check signoff
