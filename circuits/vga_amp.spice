@@ -46,7 +46,7 @@ xc_out base_out vss vss cap_rfcmim w=17u l=17u
 .subckt vga_amp in out bias cas cas_off
 + sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + sel17_n sel16_n sel15_n sel14_n sel13_n sel12_n sel11_n sel10_n sel9_n sel8_n sel7_n sel6_n sel5_n sel4_n sel3_n sel2_n sel1_n sel0_n
-+ emit load vcc vss
++ emit shared tank load vcc vss
 
 * INPUT DEVICE
 xc_in in base vss cap_rfcmim w=17u l=17u                                    ; 0.43 pF DC block, near series resonance at 60 GHz
@@ -93,9 +93,15 @@ xcell2 load shared sel2 sel2_n cas cas_off vcc vss steering_cell
 xcell1 load shared sel1 sel1_n cas cas_off vcc vss steering_cell
 xcell0 load shared sel0 sel0_n cas cas_off vcc vss half_cell
 
+* SHARED LINE RETURN
+* The shared line's inductor closes to ground through this plate. With the
+* off devices' capacitance resonated, the split between out and dump cascodes
+* turns the phase less with the code at slow and hot.
+xc_tank tank vss vss cap_rfcmim w=17u l=17u                                  ; near series resonance at 60 GHz
+
 * OUTPUT
-xc_out load out cap_cmim w=5u l=5u                                          ; 38 fF, series arm of the output match, under the RF model's 7 um
-xr_damp load vcc vss rppd w=2u l=6u                                         ; lowers the load Q so that the off cascodes move the gain less
+xc_out load out vss cap_rfcmim w=7u l=7u                                     ; 75 fF with its 14 pH feed, series arm of the output match
+xr_damp load vcc vss rppd w=2u l=5u                                          ; 680 ohm, lowers the load Q so that the off cascodes move the phase less
 xr_bleed out vss vss rppd w=2u l=7.55u                                      ; 1 kohm, mu 1.10 where the DC block is nearly lossless
 
 * WIRE LOADS
