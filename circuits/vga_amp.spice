@@ -12,7 +12,7 @@ xs_dump_on base_dump sel cas vcc sg13_hv_pmos w=2u l=0.4u
 xs_dump_off base_dump sel_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
 xc_out base_out vss vss cap_rfcmim w=17u l=17u                             ; 0.43 pF, resonates near 59 GHz with its feed
 xc_dump base_dump vss vss cap_rfcmim w=17u l=17u
-.nodeset v(base_out)={vcc - 0.46} v(base_dump)={vcc - 0.46}
+.nodeset v(base_out)={vcc - 0.46} v(base_dump)={vcc - 0.46} v(xq_out.t)=1.3 v(xq_dump.t)=1.3
 .ends steering_cell
 
 * HALF CELL
@@ -29,7 +29,7 @@ xs_dump_on base_dump sel cas vcc sg13_hv_pmos w=2u l=0.4u
 xs_dump_off base_dump sel_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
 xc_out base_out vss vss cap_rfcmim w=17u l=17u
 xc_dump base_dump vss vss cap_rfcmim w=17u l=17u
-.nodeset v(base_out)={vcc - 0.46} v(base_dump)={vcc - 0.46}
+.nodeset v(base_out)={vcc - 0.46} v(base_dump)={vcc - 0.46} v(xq_out.t)=1 v(xq_dump.t)=1
 .ends half_cell
 
 * FIXED UNIT
@@ -40,7 +40,7 @@ xq_out load base_out shared vss npn13G2 Nx=1
 xs_out_on base_out vss cas vcc sg13_hv_pmos w=2u l=0.4u
 xs_out_off base_out vcc cas_off vcc sg13_hv_pmos w=1u l=0.4u
 xc_out base_out vss vss cap_rfcmim w=17u l=17u
-.nodeset v(base_out)={vcc - 0.31}
+.nodeset v(base_out)={vcc - 0.31} v(xq_out.t)=2.6
 .ends fixed_unit
 
 .subckt vga_amp in out bias cas cas_off
@@ -56,7 +56,7 @@ xq_in1 shared base emit vss npn13G2 Nx=1
 xq_in2 shared base emit vss npn13G2 Nx=1
 xq_in3 shared base emit vss npn13G2 Nx=1
 
-* FIXED GROUP, 28 UNITS
+* FIXED GROUP, 28 UNITS AND ONE
 xfixed0 load shared cas cas_off vcc vss fixed_unit
 xfixed1 load shared cas cas_off vcc vss fixed_unit
 xfixed2 load shared cas cas_off vcc vss fixed_unit
@@ -71,6 +71,10 @@ xfixed10 load shared cas cas_off vcc vss fixed_unit
 xfixed11 load shared cas cas_off vcc vss fixed_unit
 xfixed12 load shared cas cas_off vcc vss fixed_unit
 xfixed13 load shared cas cas_off vcc vss fixed_unit
+* At 60 GHz the law came out about half a unit steeper than 20 log10(k / 63)
+* at ss_hot and ff, so the steps near code 29 passed 0.3 dB. A 1-unit cell
+* held on makes it about 20 log10((k + 1) / 64).
+xfixed_half load shared vcc vss cas cas_off vcc vss half_cell
 
 * STEERING CELLS
 * Thermometer order: sel1 is the first 2-unit cell on, sel17 the last.
@@ -114,9 +118,11 @@ cw_load load vss 10f
 cw_out out vss 3f
 
 * OPERATING POINT START
-* Levels near the operating point at every vcc. From the simulator's own
-* start the HBTs' temperature limiter gets a NaN and the direct solve fails,
-* and gmin stepping then costs several seconds for every code.
+* Levels near the operating point at every vcc, and the HBTs' temperature
+* rise in kelvin on their thermal nodes. From the simulator's own start the
+* temperature limiter gets a NaN and the direct solve fails, and gmin
+* stepping then costs several seconds for every code.
 .nodeset v(base)=0.91 v(shared)={vcc - 1.12}
+.nodeset v(xq_in0.t)=15 v(xq_in1.t)=15 v(xq_in2.t)=15 v(xq_in3.t)=15
 
 .ends vga_amp

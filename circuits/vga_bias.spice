@@ -52,10 +52,12 @@ xc_cas_off cas_off vss vss cap_rfcmim w=17u l=17u
 xc_cas_off_b cas_off vss vss cap_rfcmim w=17u l=17u
 
 * OPERATING POINT START
-* Levels at tt, the supply-bound ones relative to vcc. From the simulator's
-* own start the direct solve fails and gmin stepping takes over.
-.nodeset v(mirror_base)=0.77 v(ptat_collector)={vcc - 1.06} v(ptat_emitter)=0.056 v(sense)={vcc - 0.16}
+* Levels at tt, the supply-bound ones relative to vcc, and the HBTs'
+* temperature rise in kelvin. From the simulator's own start the direct
+* solve fails and gmin stepping takes over.
+.nodeset v(mirror_base)=0.79 v(ptat_collector)={vcc - 1.06} v(ptat_emitter)=0.056 v(sense)={vcc - 0.16}
 .nodeset v(bias)=0.92 v(replica_base)=0.91 v(replica_emitter)=0.009
 .nodeset v(cas)={vcc - 0.31} v(cas_off)={vcc - 0.61}
+.nodeset v(xq_replica.t)=16 v(xq_sink.t)=1 v(xq_unit.t)=0.45 v(xq_wide.t)=0.08
 
 .ends vga_bias
