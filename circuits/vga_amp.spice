@@ -71,6 +71,7 @@ xfixed10 load shared cas cas_off vcc vss fixed_unit
 xfixed11 load shared cas cas_off vcc vss fixed_unit
 xfixed12 load shared cas cas_off vcc vss fixed_unit
 xfixed13 load shared cas cas_off vcc vss fixed_unit
+
 * At 60 GHz the law came out about half a unit steeper than 20 log10(k / 63)
 * at ss_hot and ff, so the steps near code 29 passed 0.3 dB. A 1-unit cell
 * held on makes it about 20 log10((k + 1) / 64).
