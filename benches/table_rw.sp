@@ -17,15 +17,24 @@ acontrols [clk rst_n cs_n sdi state4 state3 state2 state1 state0]
 .model control_bridge adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=50p fall_delay=50p
 
 atable [clk_d rst_n_d cs_n_d sdi_d state4_d state3_d state2_d state1_d state0_d]
-+ [steer9_d steer8_d steer7_d steer6_d steer5_d steer4_d steer3_d steer2_d steer1_d steer0_d] null table_logic
++ [steer17_d steer16_d steer15_d steer14_d steer13_d steer12_d steer11_d steer10_d steer9_d steer8_d steer7_d steer6_d steer5_d steer4_d steer3_d steer2_d steer1_d steer0_d]
++ null table_logic
 .model table_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/table/gain_table_cosim.vvp"] delay=500p
 
-asteer [steer9_d steer8_d steer7_d steer6_d steer5_d steer4_d steer3_d steer2_d steer1_d steer0_d]
-+ [drive9 drive8 drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0] steer_bridge
+asteer [steer17_d steer16_d steer15_d steer14_d steer13_d steer12_d steer11_d steer10_d steer9_d steer8_d steer7_d steer6_d steer5_d steer4_d steer3_d steer2_d steer1_d steer0_d]
++ [drive17 drive16 drive15 drive14 drive13 drive12 drive11 drive10 drive9 drive8 drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0] steer_bridge
 .model steer_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * OUTPUT DRIVERS
 * A kit buffer drives each steering line, as the table's own output cells will.
+xdrive17 steer17 drive17 vdd vss sg13g2_buf_1
+xdrive16 steer16 drive16 vdd vss sg13g2_buf_1
+xdrive15 steer15 drive15 vdd vss sg13g2_buf_1
+xdrive14 steer14 drive14 vdd vss sg13g2_buf_1
+xdrive13 steer13 drive13 vdd vss sg13g2_buf_1
+xdrive12 steer12 drive12 vdd vss sg13g2_buf_1
+xdrive11 steer11 drive11 vdd vss sg13g2_buf_1
+xdrive10 steer10 drive10 vdd vss sg13g2_buf_1
 xdrive9 steer9 drive9 vdd vss sg13g2_buf_1
 xdrive8 steer8 drive8 vdd vss sg13g2_buf_1
 xdrive7 steer7 drive7 vdd vss sg13g2_buf_1
@@ -42,32 +51,41 @@ xdrive0 steer0 drive0 vdd vss sg13g2_buf_1
 * amplifier's own switches and biased by its own bias block.
 rport_in rf_in 0 50
 rport_out rf_out 0 50
-xdut rf_in rf_out steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0 vdd vcc vss vga_stage
+xdut rf_in rf_out
++ steer17 steer16 steer15 steer14 steer13 steer12 steer11 steer10 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
++ vdd vcc vss vga_stage
 
 .control
-save xdut.sel9 xdut.sel8 xdut.sel7 xdut.sel6 xdut.sel5 xdut.sel4 xdut.sel3 xdut.sel2 xdut.sel1 xdut.sel0
-save xdut.sel9_n xdut.sel8_n xdut.sel7_n xdut.sel6_n xdut.sel5_n xdut.sel4_n xdut.sel3_n xdut.sel2_n xdut.sel1_n xdut.sel0_n
+save xdut.sel17 xdut.sel16 xdut.sel15 xdut.sel14 xdut.sel13 xdut.sel12 xdut.sel11 xdut.sel10 xdut.sel9 xdut.sel8 xdut.sel7 xdut.sel6 xdut.sel5 xdut.sel4 xdut.sel3 xdut.sel2 xdut.sel1 xdut.sel0
+save xdut.sel17_n xdut.sel16_n xdut.sel15_n xdut.sel14_n xdut.sel13_n xdut.sel12_n xdut.sel11_n xdut.sel10_n xdut.sel9_n xdut.sel8_n xdut.sel7_n xdut.sel6_n xdut.sel5_n xdut.sel4_n xdut.sel3_n xdut.sel2_n xdut.sel1_n xdut.sel0_n
 * The step is capped at 2 ns, not at the 100 ps edges, which the PWL sources
 * make breakpoints anyway. A 100 ps cap made the run four times longer.
 tran 1n $&stop_time 0 2n
 
 * READ BACK
 * Every state holds for read_step and is sampled sample_delay after its
-* change. A word counts as an error when its code differs from the one
-* written or when any sel and sel_n pair is not complementary within 10% of
-* a rail. The frames cut short and too long must have left their words.
-* Each measure is preset to a sentinel, because a failed meas keeps its old
-* value, and its printout is discarded, because the sign-off would read it as
-* a figure.
+* change. The levels are decoded into units, 28 + 2 for each of sel1..sel17
+* high + 1 for sel0, and compared with the units of the code written, so the
+* state written 27 must read 28. A word counts as an error when its units or
+* its lines differ from those of the code written, or when any sel and sel_n
+* pair is not complementary within 10% of a rail. The frames cut short and
+* too long must have left their words. Each measure is preset to a sentinel,
+* because a failed meas keeps its old value, and its printout is discarded,
+* because the sign-off would read it as a figure.
 let errors = 0
 let state = 0
 while state < 32
  let sample = read_start + state * read_step + sample_delay
- let expected = 7 * state + 5
- let expected = expected - 64 * floor(expected / 64)
- let code = 0
+ let written = 27 + (13 * state + 17) - 36 * floor((13 * state + 17) / 36)
+ let expected = 28
+ if written gt 28
+  let expected = written
+ end
+ let pairs = floor((expected - 28) / 2)
+ let units = 28
  let broken = 0
- foreach line 9 8 7 6 5 4 3 2 1 0
+ let misplaced = 0
+ foreach line 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   let level = 1e30
   let level_n = 1e30
   meas tran level find v(xdut.sel{$line}) at=$&sample > /dev/null
@@ -77,18 +95,22 @@ while state < 32
   let high_n = level_n gt 0.9 * rail
   let low_n = level_n lt 0.1 * rail
   if (high & low_n) | (low & high_n)
-   if $line gt 2
-    let weight = 8
+   if $line eq 0
+    let units = units + high
+    let wanted = expected - 28 - 2 * pairs
    else
-    let weight = 2^$line
+    let units = units + 2 * high
+    let wanted = $line le pairs
    end
-   let code = code + weight * high
+   if high ne wanted
+    let misplaced = 1
+   end
   else
    let broken = 1
   end
  end
- if broken | (code ne expected)
-  echo state $&state read as code $&code with broken pairs $&broken, written $&expected
+ if broken | misplaced | (units ne expected)
+  echo state $&state read as $&units units with broken pairs $&broken and misplaced lines $&misplaced, written code $&written for $&expected units
   let errors = errors + 1
  end
  let state = state + 1

@@ -209,54 +209,54 @@ vcs_n cs_n 0 pwl(
 + 8015.10n {vdd} 8040.00n {vdd} 8040.10n 0 8205.00n 0 8205.10n {vdd} 8230.00n {vdd} 8230.10n 0 8475.00n 0
 + 8475.10n {vdd})
 vsdi sdi 0 pwl(
-+ 0.00n 0 200.00n 0 200.10n {vdd} 220.00n {vdd} 220.10n 0 240.00n 0 240.10n {vdd} 290.00n {vdd}
-+ 290.10n 0 370.00n 0 370.10n {vdd} 390.00n {vdd} 390.10n 0 430.00n 0 430.10n {vdd} 470.00n {vdd}
-+ 470.10n 0 600.00n 0 600.10n {vdd} 620.00n {vdd} 620.10n 0 660.00n 0 660.10n {vdd} 680.00n {vdd}
-+ 680.10n 0 720.00n 0 720.10n {vdd} 790.00n {vdd} 790.10n 0 850.00n 0 850.10n {vdd} 890.00n {vdd}
-+ 890.10n 0 910.00n 0 910.10n {vdd} 950.00n {vdd} 950.10n 0 970.00n 0 970.10n {vdd} 990.00n {vdd}
-+ 990.10n 0 1080.00n 0 1080.10n {vdd} 1100.00n {vdd} 1100.10n 0 1140.00n 0 1140.10n {vdd} 1160.00n {vdd}
-+ 1160.10n 0 1240.00n 0 1240.10n {vdd} 1290.00n {vdd} 1290.10n 0 1330.00n 0 1330.10n {vdd} 1350.00n {vdd}
-+ 1350.10n 0 1370.00n 0 1370.10n {vdd} 1410.00n {vdd} 1410.10n 0 1430.00n 0 1430.10n {vdd} 1450.00n {vdd}
-+ 1450.10n 0 1580.00n 0 1580.10n {vdd} 1620.00n {vdd} 1620.10n 0 1640.00n 0 1640.10n {vdd} 1660.00n {vdd}
-+ 1660.10n 0 1680.00n 0 1680.10n {vdd} 1790.00n {vdd} 1790.10n 0 1830.00n 0 1830.10n {vdd} 1930.00n {vdd}
-+ 1930.10n 0 1950.00n 0 1950.10n {vdd} 1990.00n {vdd} 1990.10n 0 2060.00n 0 2060.10n {vdd} 2080.00n {vdd}
-+ 2080.10n 0 2140.00n 0 2140.10n {vdd} 2220.00n {vdd} 2220.10n 0 2240.00n 0 2240.10n {vdd} 2290.00n {vdd}
-+ 2290.10n 0 2310.00n 0 2310.10n {vdd} 2330.00n {vdd} 2330.10n 0 2370.00n 0 2370.10n {vdd} 2390.00n {vdd}
-+ 2390.10n 0 2450.00n 0 2450.10n {vdd} 2470.00n {vdd} 2470.10n 0 2560.00n 0 2560.10n {vdd} 2580.00n {vdd}
-+ 2580.10n 0 2600.00n 0 2600.10n {vdd} 2620.00n {vdd} 2620.10n 0 2680.00n 0 2680.10n {vdd} 2700.00n {vdd}
-+ 2700.10n 0 2720.00n 0 2720.10n {vdd} 2790.00n {vdd} 2790.10n 0 2810.00n 0 2810.10n {vdd} 2830.00n {vdd}
-+ 2830.10n 0 2850.00n 0 2850.10n {vdd} 2890.00n {vdd} 2890.10n 0 2910.00n 0 2910.10n {vdd} 2930.00n {vdd}
-+ 2930.10n 0 2970.00n 0 2970.10n {vdd} 2990.00n {vdd} 2990.10n 0 3060.00n 0 3060.10n {vdd} 3100.00n {vdd}
-+ 3100.10n 0 3160.00n 0 3160.10n {vdd} 3200.00n {vdd} 3200.10n 0 3240.00n 0 3240.10n {vdd} 3290.00n {vdd}
-+ 3290.10n 0 3310.00n 0 3310.10n {vdd} 3350.00n {vdd} 3350.10n 0 3370.00n 0 3370.10n {vdd} 3410.00n {vdd}
-+ 3410.10n 0 3560.00n 0 3560.10n {vdd} 3620.00n {vdd} 3620.10n 0 3640.00n 0 3640.10n {vdd} 3660.00n {vdd}
-+ 3660.10n 0 3700.00n 0 3700.10n {vdd} 3790.00n {vdd} 3790.10n 0 3810.00n 0 3810.10n {vdd} 3910.00n {vdd}
-+ 3910.10n 0 3930.00n 0 3930.10n {vdd} 3990.00n {vdd} 3990.10n 0 4040.00n 0 4040.10n {vdd} 4060.00n {vdd}
-+ 4060.10n 0 4140.00n 0 4140.10n {vdd} 4180.00n {vdd} 4180.10n 0 4200.00n 0 4200.10n {vdd} 4220.00n {vdd}
-+ 4220.10n 0 4240.00n 0 4240.10n {vdd} 4310.00n {vdd} 4310.10n 0 4370.00n 0 4370.10n {vdd} 4470.00n {vdd}
-+ 4470.10n 0 4540.00n 0 4540.10n {vdd} 4560.00n {vdd} 4560.10n 0 4600.00n 0 4600.10n {vdd} 4620.00n {vdd}
-+ 4620.10n 0 4720.00n 0 4720.10n {vdd} 4810.00n {vdd} 4810.10n 0 4850.00n 0 4850.10n {vdd} 4890.00n {vdd}
-+ 4890.10n 0 4930.00n 0 4930.10n {vdd} 4950.00n {vdd} 4950.10n 0 4970.00n 0 4970.10n {vdd} 4990.00n {vdd}
-+ 4990.10n 0 5040.00n 0 5040.10n {vdd} 5060.00n {vdd} 5060.10n 0 5080.00n 0 5080.10n {vdd} 5100.00n {vdd}
-+ 5100.10n 0 5160.00n 0 5160.10n {vdd} 5180.00n {vdd} 5180.10n 0 5240.00n 0 5240.10n {vdd} 5310.00n {vdd}
-+ 5310.10n 0 5330.00n 0 5330.10n {vdd} 5350.00n {vdd} 5350.10n 0 5370.00n 0 5370.10n {vdd} 5390.00n {vdd}
-+ 5390.10n 0 5410.00n 0 5410.10n {vdd} 5450.00n {vdd} 5450.10n 0 5540.00n 0 5540.10n {vdd} 5560.00n {vdd}
-+ 5560.10n 0 5580.00n 0 5580.10n {vdd} 5620.00n {vdd} 5620.10n 0 5660.00n 0 5660.10n {vdd} 5810.00n {vdd}
-+ 5810.10n 0 5830.00n 0 5830.10n {vdd} 5910.00n {vdd} 5910.10n 0 5950.00n 0 5950.10n {vdd} 5990.00n {vdd}
-+ 5990.10n 0 6040.00n 0 6040.10n {vdd} 6080.00n {vdd} 6080.10n 0 6140.00n 0 6140.10n {vdd} 6160.00n {vdd}
-+ 6160.10n 0 6180.00n 0 6180.10n {vdd} 6220.00n {vdd} 6220.10n 0 6240.00n 0 6240.10n {vdd} 6330.00n {vdd}
-+ 6330.10n 0 6370.00n 0 6370.10n {vdd} 6430.00n {vdd} 6430.10n 0 6450.00n 0 6450.10n {vdd} 6470.00n {vdd}
-+ 6470.10n 0 6540.00n 0 6540.10n {vdd} 6580.00n {vdd} 6580.10n 0 6600.00n 0 6600.10n {vdd} 6620.00n {vdd}
-+ 6620.10n 0 6640.00n 0 6640.10n {vdd} 6700.00n {vdd} 6700.10n 0 6720.00n 0 6720.10n {vdd} 6830.00n {vdd}
-+ 6830.10n 0 6850.00n 0 6850.10n {vdd} 6890.00n {vdd} 6890.10n 0 6970.00n 0 6970.10n {vdd} 6990.00n {vdd}
-+ 6990.10n 0 7040.00n 0 7040.10n {vdd} 7100.00n {vdd} 7100.10n 0 7180.00n 0 7180.10n {vdd} 7200.00n {vdd}
-+ 7200.10n 0 7240.00n 0 7240.10n {vdd} 7350.00n {vdd} 7350.10n 0 7370.00n 0 7370.10n {vdd} 7390.00n {vdd}
-+ 7390.10n 0 7410.00n 0 7410.10n {vdd} 7430.00n {vdd} 7430.10n 0 7540.00n 0 7540.10n {vdd} 7620.00n {vdd}
-+ 7620.10n 0 7660.00n 0 7660.10n {vdd} 7680.00n {vdd} 7680.10n 0 7700.00n 0 7700.10n {vdd} 7890.00n {vdd}
-+ 7890.10n 0 7910.00n 0 7910.10n {vdd} 7990.00n {vdd} 7990.10n 0 8060.00n 0 8060.10n {vdd} 8100.00n {vdd}
++ 0.00n 0 140.00n 0 140.10n {vdd} 160.00n {vdd} 160.10n 0 180.00n 0 180.10n {vdd} 220.00n {vdd}
++ 220.10n 0 370.00n 0 370.10n {vdd} 450.00n {vdd} 450.10n 0 490.00n 0 490.10n {vdd} 540.00n {vdd}
++ 540.10n 0 600.00n 0 600.10n {vdd} 620.00n {vdd} 620.10n 0 640.00n 0 640.10n {vdd} 660.00n {vdd}
++ 660.10n 0 720.00n 0 720.10n {vdd} 740.00n {vdd} 740.10n 0 850.00n 0 850.10n {vdd} 910.00n {vdd}
++ 910.10n 0 930.00n 0 930.10n {vdd} 1040.00n {vdd} 1040.10n 0 1080.00n 0 1080.10n {vdd} 1100.00n {vdd}
++ 1100.10n 0 1140.00n 0 1140.10n {vdd} 1220.00n {vdd} 1220.10n 0 1330.00n 0 1330.10n {vdd} 1350.00n {vdd}
++ 1350.10n 0 1370.00n 0 1370.10n {vdd} 1410.00n {vdd} 1410.10n 0 1450.00n 0 1450.10n {vdd} 1470.00n {vdd}
++ 1470.10n 0 1490.00n 0 1490.10n {vdd} 1540.00n {vdd} 1540.10n 0 1580.00n 0 1580.10n {vdd} 1620.00n {vdd}
++ 1620.10n 0 1640.00n 0 1640.10n {vdd} 1680.00n {vdd} 1680.10n 0 1720.00n 0 1720.10n {vdd} 1740.00n {vdd}
++ 1740.10n 0 1830.00n 0 1830.10n {vdd} 1890.00n {vdd} 1890.10n 0 1910.00n 0 1910.10n {vdd} 1950.00n {vdd}
++ 1950.10n 0 1970.00n 0 1970.10n {vdd} 2040.00n {vdd} 2040.10n 0 2060.00n 0 2060.10n {vdd} 2080.00n {vdd}
++ 2080.10n 0 2140.00n 0 2140.10n {vdd} 2160.00n {vdd} 2160.10n 0 2180.00n 0 2180.10n {vdd} 2200.00n {vdd}
++ 2200.10n 0 2310.00n 0 2310.10n {vdd} 2330.00n {vdd} 2330.10n 0 2370.00n 0 2370.10n {vdd} 2430.00n {vdd}
++ 2430.10n 0 2450.00n 0 2450.10n {vdd} 2470.00n {vdd} 2470.10n 0 2490.00n 0 2490.10n {vdd} 2540.00n {vdd}
++ 2540.10n 0 2560.00n 0 2560.10n {vdd} 2580.00n {vdd} 2580.10n 0 2600.00n 0 2600.10n {vdd} 2620.00n {vdd}
++ 2620.10n 0 2660.00n 0 2660.10n {vdd} 2740.00n {vdd} 2740.10n 0 2810.00n 0 2810.10n {vdd} 2830.00n {vdd}
++ 2830.10n 0 2850.00n 0 2850.10n {vdd} 2910.00n {vdd} 2910.10n 0 2930.00n 0 2930.10n {vdd} 2950.00n {vdd}
++ 2950.10n 0 2970.00n 0 2970.10n {vdd} 3040.00n {vdd} 3040.10n 0 3060.00n 0 3060.10n {vdd} 3100.00n {vdd}
++ 3100.10n 0 3140.00n 0 3140.10n {vdd} 3200.00n {vdd} 3200.10n 0 3310.00n 0 3310.10n {vdd} 3350.00n {vdd}
++ 3350.10n 0 3370.00n 0 3370.10n {vdd} 3410.00n {vdd} 3410.10n 0 3490.00n 0 3490.10n {vdd} 3540.00n {vdd}
++ 3540.10n 0 3560.00n 0 3560.10n {vdd} 3620.00n {vdd} 3620.10n 0 3640.00n 0 3640.10n {vdd} 3660.00n {vdd}
++ 3660.10n 0 3680.00n 0 3680.10n {vdd} 3740.00n {vdd} 3740.10n 0 3810.00n 0 3810.10n {vdd} 3950.00n {vdd}
++ 3950.10n 0 3970.00n 0 3970.10n {vdd} 4060.00n {vdd} 4060.10n 0 4140.00n 0 4140.10n {vdd} 4160.00n {vdd}
++ 4160.10n 0 4200.00n 0 4200.10n {vdd} 4220.00n {vdd} 4220.10n 0 4290.00n 0 4290.10n {vdd} 4310.00n {vdd}
++ 4310.10n 0 4370.00n 0 4370.10n {vdd} 4430.00n {vdd} 4430.10n 0 4490.00n 0 4490.10n {vdd} 4560.00n {vdd}
++ 4560.10n 0 4600.00n 0 4600.10n {vdd} 4620.00n {vdd} 4620.10n 0 4640.00n 0 4640.10n {vdd} 4740.00n {vdd}
++ 4740.10n 0 4790.00n 0 4790.10n {vdd} 4810.00n {vdd} 4810.10n 0 4850.00n 0 4850.10n {vdd} 4910.00n {vdd}
++ 4910.10n 0 4950.00n 0 4950.10n {vdd} 5060.00n {vdd} 5060.10n 0 5080.00n 0 5080.10n {vdd} 5100.00n {vdd}
++ 5100.10n 0 5140.00n 0 5140.10n {vdd} 5180.00n {vdd} 5180.10n 0 5200.00n 0 5200.10n {vdd} 5220.00n {vdd}
++ 5220.10n 0 5290.00n 0 5290.10n {vdd} 5310.00n {vdd} 5310.10n 0 5330.00n 0 5330.10n {vdd} 5350.00n {vdd}
++ 5350.10n 0 5370.00n 0 5370.10n {vdd} 5390.00n {vdd} 5390.10n 0 5410.00n 0 5410.10n {vdd} 5470.00n {vdd}
++ 5470.10n 0 5490.00n 0 5490.10n {vdd} 5560.00n {vdd} 5560.10n 0 5580.00n 0 5580.10n {vdd} 5620.00n {vdd}
++ 5620.10n 0 5640.00n 0 5640.10n {vdd} 5660.00n {vdd} 5660.10n 0 5680.00n 0 5680.10n {vdd} 5700.00n {vdd}
++ 5700.10n 0 5720.00n 0 5720.10n {vdd} 5740.00n {vdd} 5740.10n 0 5790.00n 0 5790.10n {vdd} 5810.00n {vdd}
++ 5810.10n 0 5830.00n 0 5830.10n {vdd} 5930.00n {vdd} 5930.10n 0 5950.00n 0 5950.10n {vdd} 6080.00n {vdd}
++ 6080.10n 0 6140.00n 0 6140.10n {vdd} 6160.00n {vdd} 6160.10n 0 6290.00n 0 6290.10n {vdd} 6330.00n {vdd}
++ 6330.10n 0 6370.00n 0 6370.10n {vdd} 6410.00n {vdd} 6410.10n 0 6430.00n 0 6430.10n {vdd} 6470.00n {vdd}
++ 6470.10n 0 6490.00n 0 6490.10n {vdd} 6580.00n {vdd} 6580.10n 0 6600.00n 0 6600.10n {vdd} 6620.00n {vdd}
++ 6620.10n 0 6640.00n 0 6640.10n {vdd} 6700.00n {vdd} 6700.10n 0 6720.00n 0 6720.10n {vdd} 6740.00n {vdd}
++ 6740.10n 0 6790.00n 0 6790.10n {vdd} 6830.00n {vdd} 6830.10n 0 6850.00n 0 6850.10n {vdd} 6910.00n {vdd}
++ 6910.10n 0 6970.00n 0 6970.10n {vdd} 7100.00n {vdd} 7100.10n 0 7140.00n 0 7140.10n {vdd} 7180.00n {vdd}
++ 7180.10n 0 7290.00n 0 7290.10n {vdd} 7350.00n {vdd} 7350.10n 0 7370.00n 0 7370.10n {vdd} 7470.00n {vdd}
++ 7470.10n 0 7490.00n 0 7490.10n {vdd} 7620.00n {vdd} 7620.10n 0 7640.00n 0 7640.10n {vdd} 7660.00n {vdd}
++ 7660.10n 0 7700.00n 0 7700.10n {vdd} 7740.00n {vdd} 7740.10n 0 7790.00n 0 7790.10n {vdd} 7930.00n {vdd}
++ 7930.10n 0 7970.00n 0 7970.10n {vdd} 8040.00n {vdd} 8040.10n 0 8060.00n 0 8060.10n {vdd} 8100.00n {vdd}
 + 8100.10n 0 8120.00n 0 8120.10n {vdd} 8140.00n {vdd} 8140.10n 0 8160.00n 0 8160.10n {vdd} 8250.00n {vdd}
-+ 8250.10n 0 8270.00n 0 8270.10n {vdd} 8310.00n {vdd} 8310.10n 0 8330.00n 0 8330.10n {vdd} 8350.00n {vdd}
-+ 8350.10n 0 8450.00n 0 8450.10n {vdd})
++ 8250.10n 0 8270.00n 0 8270.10n {vdd} 8310.00n {vdd} 8310.10n 0 8350.00n 0 8350.10n {vdd} 8370.00n {vdd}
++ 8370.10n 0 8390.00n 0 8390.10n {vdd} 8410.00n {vdd} 8410.10n 0 8430.00n 0 8430.10n {vdd})
 vstate4 state4 0 pwl(
 + 0.00n 0 8820.00n 0 8820.10n {vdd})
 vstate3 state3 0 pwl(

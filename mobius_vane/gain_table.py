@@ -9,8 +9,10 @@ from .figures import CENTER_FREQUENCY, STATE_COUNT, frequency_index, magnitude_d
 from .sparams import MeasurementError, read_chain, state_word
 from .vga_report import CODE_COUNT, TOP_CODE, read_codes
 
-SEGMENT_UNITS = 8
-SEGMENT_COUNT = 7
+FIXED_UNITS = 28
+PAIR_UNITS = 2
+PAIR_COUNT = 17
+LINE_COUNT = PAIR_COUNT + 1
 CONTENTS = Path("rtl/gain_table_reset.mem")
 WORD = re.compile(r"^[0-9a-fA-F]{1,2}$")
 
@@ -20,23 +22,24 @@ class TableError(Exception):
 
 
 # STEERING DECODE
-# steer9..steer3 are the thermometer code of the upper three bits of k (seven
-# 8-unit segments), steer2..steer0 the lower three bits (4, 2 and 1 unit).
+# steer0 is the 1-unit cell and steer1..steer17 the 2-unit cells in
+# thermometer order, above 28 units that are always on. Every code under 28
+# sets no line.
 
 def steering_lines(code):
-    """The ten steering lines for gain code k, steer9 first."""
+    """The 18 steering lines for gain code k, steer17 first."""
     if not 0 <= code <= TOP_CODE:
         raise TableError(f"gain code {code} is outside 0 to {TOP_CODE}")
-    segments = [1 if code // SEGMENT_UNITS > index else 0 for index in range(SEGMENT_COUNT)]
-    binary = [(code >> bit) & 1 for bit in (2, 1, 0)]
-    return tuple(reversed(segments)) + tuple(binary)
+    above = max(code - FIXED_UNITS, 0)
+    pairs = [1 if above // PAIR_UNITS >= line else 0 for line in range(PAIR_COUNT, 0, -1)]
+    return tuple(pairs) + (above % PAIR_UNITS,)
 
 
 def units(lines):
-    """Units sent to the output by the ten steering lines, steer9 first."""
-    if len(lines) != SEGMENT_COUNT + 3 or any(line not in (0, 1) for line in lines):
-        raise TableError(f"steering lines {lines} are not ten bits")
-    return SEGMENT_UNITS * sum(lines[:SEGMENT_COUNT]) + 4 * lines[7] + 2 * lines[8] + lines[9]
+    """Units sent to the output by the 18 steering lines, steer17 first."""
+    if len(lines) != LINE_COUNT or any(line not in (0, 1) for line in lines):
+        raise TableError(f"steering lines {lines} are not {LINE_COUNT} bits")
+    return FIXED_UNITS + PAIR_UNITS * sum(lines[:PAIR_COUNT]) + lines[PAIR_COUNT]
 
 
 # CONTENTS FILE

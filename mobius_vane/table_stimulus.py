@@ -24,8 +24,13 @@ OUTPUT = Path("benches/table_rw_stimulus.spice")
 
 
 def pattern(state):
-    """Code written to a state, distinct in every state; each steering line is set in some states and clear in others."""
-    return (7 * state + 5) % 64
+    """Code written to a state, 27 to 62.
+
+    The states read back distinct units, every steering line is set in some
+    states and clear in others, and one state gets 27, under the first
+    steering code, which must read back as 28 units with every line clear.
+    """
+    return 27 + (13 * state + 17) % 36
 
 
 def frames():

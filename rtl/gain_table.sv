@@ -9,7 +9,7 @@ module gain_table #(
   input  logic       cs_n,
   input  logic       sdi,
   input  logic [4:0] state,
-  output logic [9:0] steer
+  output logic [17:0] steer
 );
 
   localparam int WORDS = 32;
@@ -60,14 +60,23 @@ module gain_table #(
   end
 
   // STEERING LINES
+  // Line 0 is the 1-unit cell and lines 1 to 17 the 2-unit cells in
+  // thermometer order. The 28 fixed units are always on, so every code under
+  // 28 sets no line.
+  localparam logic [5:0] FIXED_UNITS = 6'd28;
+
   logic [5:0] code;
+  logic [5:0] above;        // units over the fixed group
+  logic       steering;
 
   assign code = words[state];
+  assign steering = code >= FIXED_UNITS;
+  assign above = code - FIXED_UNITS;
 
-  for (genvar segment = 0; segment < 7; segment++) begin : segment_line
-    assign steer[3 + segment] = code[5:3] > 3'(segment);
+  for (genvar pair = 1; pair < 18; pair++) begin : pair_line
+    assign steer[pair] = steering && above[5:1] >= 5'(pair);
   end
 
-  assign steer[2:0] = code[2:0];
+  assign steer[0] = steering && above[0];
 
 endmodule

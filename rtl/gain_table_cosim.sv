@@ -3,7 +3,7 @@
 
 module gain_table_cosim (
   input  wire [8:0] controls,   // clk rst_n cs_n sdi state[4:0], from the highest bit
-  output wire [9:0] steer
+  output wire [17:0] steer
 );
 
   gain_table logic_table (

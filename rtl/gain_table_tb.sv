@@ -18,7 +18,9 @@ module gain_table_tb;
   logic       cs_n = 1'b1;
   logic       sdi = 1'b0;
   logic [4:0] state = '0;
-  logic [9:0] steer;
+  logic [17:0] steer;
+  logic [17:0] seen_set = '0;    // lines read high at least once
+  logic [17:0] seen_clear = '0;
 
   logic [5:0]  reset_words [WORDS];
   logic [5:0]  expected [WORDS];
@@ -33,14 +35,29 @@ module gain_table_tb;
 `endif
 
   // CHECKS
-  function automatic logic [9:0] lines_of(input logic [5:0] code);
-    logic [6:0] segments = 7'((8'd1 << code[5:3]) - 8'd1);
-    return {segments, code[2:0]};
+  function automatic int units_wanted(input logic [5:0] code);
+    return code < 6'd28 ? 28 : int'(code);
   endfunction
 
-  function automatic int units_of(input logic [9:0] lines);
-    int units = 4 * lines[2] + 2 * lines[1] + lines[0];
-    for (int line = 3; line < 10; line++) units += 8 * lines[line];
+  // The reference fills the cells from the lowest line: the 1-unit cell
+  // takes an odd remainder, then each 2-unit cell takes two units.
+  function automatic logic [17:0] lines_of(input logic [5:0] code);
+    logic [17:0] lines = '0;
+    int rest = units_wanted(code) - 28;
+    if (rest % 2 == 1) begin
+      lines[0] = 1'b1;
+      rest--;
+    end
+    for (int line = 1; rest > 0; line++) begin
+      lines[line] = 1'b1;
+      rest -= 2;
+    end
+    return lines;
+  endfunction
+
+  function automatic int units_of(input logic [17:0] lines);
+    int units = 28 + int'(lines[0]);
+    for (int line = 1; line < 18; line++) units += 2 * int'(lines[line]);
     return units;
   endfunction
 
@@ -53,19 +70,21 @@ module gain_table_tb;
     end
   endtask
 
-  task automatic read_state(input logic [4:0] address, output logic [9:0] lines);
+  task automatic read_state(input logic [4:0] address, output logic [17:0] lines);
     state = address;
     #(SETTLE);
     lines = steer;
+    seen_set |= lines;
+    seen_clear |= ~lines;
   endtask
 
   // Every state is read and compared with the expected words.
   task automatic check_all(input string when);
-    logic [9:0] lines;
+    logic [17:0] lines;
     for (int address = 0; address < WORDS; address++) begin
       read_state(5'(address), lines);
       check(!$isunknown(lines) && lines == lines_of(expected[address]) &&
-            units_of(lines) == int'(expected[address]),
+            units_of(lines) == units_wanted(expected[address]),
             $sformatf("%s: state %05b gives lines %b, expected %b (k = %0d)",
                       when, 5'(address), lines, lines_of(expected[address]), expected[address]));
     end
@@ -101,7 +120,7 @@ module gain_table_tb;
   endtask
 
   task automatic reset();
-    logic [9:0] lines;
+    logic [17:0] lines;
     rst_n = 1'b0;
     #(HALF_PERIOD);
     for (int address = 0; address < WORDS; address++) begin
@@ -115,7 +134,7 @@ module gain_table_tb;
 
   // TESTS
   initial begin
-    logic [9:0] lines;
+    logic [17:0] lines;
 
     $readmemh(`CONTENTS_FILE, reset_words);
     foreach (reset_words[address])
@@ -126,7 +145,7 @@ module gain_table_tb;
     reset();
     check_all("reset contents");
 
-    // two patterns that set and clear every steering line
+    // two patterns over the whole code range, then the extremes
     for (int address = 0; address < WORDS; address++) write(5'(address), 6'((7 * address + 5) % 64));
     check_all("first pattern");
     for (int address = 0; address < WORDS; address++) write(5'(address), 6'(63 - (7 * address + 5) % 64));
@@ -159,8 +178,11 @@ module gain_table_tb;
     // the steering lines follow the state within the settle time
     for (int address = 0; address < WORDS; address++) begin
       read_state(5'(address), lines);
-      check(units_of(lines) == int'(expected[address]), $sformatf("state %05b after its settle time", 5'(address)));
+      check(units_of(lines) == units_wanted(expected[address]), $sformatf("state %05b after its settle time", 5'(address)));
     end
+
+    // every line both set and cleared at some read
+    check(&seen_set && &seen_clear, $sformatf("lines never set %b, never cleared %b", ~seen_set, ~seen_clear));
 
     $display("gain_table_tb: %0d passed, %0d failed", passed, failed);
     if (failed != 0 || passed == 0) $fatal(1, "gain_table_tb: FAILED");

@@ -23,21 +23,47 @@ def amplifier_law():
 # STEERING DECODE
 
 def test_known_codes_set_known_lines():
-    assert steering_lines(63) == (1,) * 10
-    assert steering_lines(0) == (0,) * 10
-    assert steering_lines(29) == (0, 0, 0, 0, 1, 1, 1, 1, 0, 1)
-    assert steering_lines(8) == (0, 0, 0, 0, 0, 0, 1, 0, 0, 0)
-    assert steering_lines(7) == (0, 0, 0, 0, 0, 0, 0, 1, 1, 1)
+    assert steering_lines(63) == (1,) * 18
+    assert steering_lines(62) == (1,) * 17 + (0,)
+    assert steering_lines(0) == (0,) * 18
+    assert steering_lines(27) == (0,) * 18
+    assert steering_lines(28) == (0,) * 18
+    assert steering_lines(29) == (0,) * 17 + (1,)
+    assert steering_lines(30) == (0,) * 16 + (1, 0)
+    assert steering_lines(45) == (0,) * 9 + (1,) * 9
 
 
 def test_every_code_sends_its_own_count_of_units():
-    assert [units(steering_lines(code)) for code in range(CODE_COUNT)] == list(range(CODE_COUNT))
+    assert [units(steering_lines(code)) for code in range(CODE_COUNT)] == [28] * 28 + list(range(28, CODE_COUNT))
+
+
+def test_lines_are_a_thermometer_code():
+    for code in range(28, CODE_COUNT - 2):
+        lower, upper = steering_lines(code)[:17], steering_lines(code + 2)[:17]
+        assert sum(upper) == sum(lower) + 1
+        assert all(high >= low for high, low in zip(upper, lower))
+
+
+@pytest.mark.parametrize("lines, expected", [
+    ((1,) + (0,) * 17, 30),
+    ((0,) * 17 + (1,), 29),
+    ((1, 0) * 9, 46),
+    ((0, 1) * 9, 45),
+])
+def test_units_of_single_lines_at_either_end(lines, expected):
+    assert units(lines) == expected
 
 
 @pytest.mark.parametrize("code", [-1, 64])
 def test_code_out_of_range_fails(code):
     with pytest.raises(TableError):
         steering_lines(code)
+
+
+@pytest.mark.parametrize("lines", [(1,) * 10, (1,) * 19, (0,) * 17 + (2,), ()])
+def test_garbled_lines_fail(lines):
+    with pytest.raises(TableError, match="18 bits"):
+        units(lines)
 
 
 # CONTENTS FILE

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from mobius_vane import table_stimulus
+from mobius_vane.gain_table import steering_lines, units
 from mobius_vane.numeric_text import same_text
 from mobius_vane.table_stimulus import (EDGE, FRAME_BITS, LONG_STATE, PERIOD, SHORT_STATE, STATES, levels,
                                         main, pattern, schedule, stimulus)
@@ -58,13 +59,18 @@ def test_check_refuses_a_stale_file(tmp_path):
     assert main(["--check", "--output", str(stale)]) == 1
 
 
-def test_pattern_is_distinct_and_sets_and_clears_every_line():
+def test_pattern_reads_back_distinct_and_sets_and_clears_every_line():
     codes = [pattern(state) for state in range(STATES)]
-    assert len(set(codes)) == STATES
-    for segment in range(7):
-        assert {code >> 3 > segment for code in codes} == {True, False}
-    for bit in range(3):
-        assert {(code >> bit) & 1 for code in codes} == {0, 1}
+    assert len({units(steering_lines(code)) for code in codes}) == STATES
+    for line in range(18):
+        assert {steering_lines(code)[line] for code in codes} == {0, 1}
+    assert min(codes) < 28 and max(codes) <= 63
+
+
+def test_frames_cut_short_or_too_long_would_change_the_read_back():
+    for state in (SHORT_STATE, LONG_STATE):
+        written = units(steering_lines(pattern(state)))
+        assert units(steering_lines(pattern(state) ^ 0x3f)) != written
 
 
 def test_frames_on_the_pins():
