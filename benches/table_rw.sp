@@ -3,6 +3,11 @@ Gain table written through its serial port and read back on the VGA stage's leve
 .include circuits/mobius_vane_rx.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* SOLVER
+* KLU, because the default solver spent half of the analysis at ss in its
+* factorisation (306 of 603 s).
+.options klu
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
@@ -10,10 +15,17 @@ vss vss 0 0
 .csparam rail = {vcc}
 
 * TABLE
-* The netlist runs without cell delays, so the d_cosim output delay of 500 ps
-* stands in for its read path.
-acontrols [clk rst_n cs_n sdi state4 state3 state2 state1 state0]
-+ [clk_d rst_n_d cs_n_d sdi_d state4_d state3_d state2_d state1_d state0_d] control_bridge
+* The serial clock and data come from a digital source, so that their edges
+* set no breakpoints, and reset, cs_n and the state from PWL sources through
+* bridges. The steering lines change only after one of the latter, so the
+* step is short when they switch. After a long step a switching line stopped
+* the run with a timestep too small. The netlist runs without cell delays,
+* so the d_cosim output delay of 500 ps stands in for its read path.
+aserial [clk_d sdi_d] serial_source
+.model serial_source d_source input_file="$ROOT/benches/table_rw_serial.txt"
+
+acontrols [rst_n cs_n state4 state3 state2 state1 state0]
++ [rst_n_d cs_n_d state4_d state3_d state2_d state1_d state0_d] control_bridge
 .model control_bridge adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=50p fall_delay=50p
 
 atable [clk_d rst_n_d cs_n_d sdi_d state4_d state3_d state2_d state1_d state0_d]
@@ -58,20 +70,21 @@ xdut rf_in rf_out
 .control
 save xdut.sel17 xdut.sel16 xdut.sel15 xdut.sel14 xdut.sel13 xdut.sel12 xdut.sel11 xdut.sel10 xdut.sel9 xdut.sel8 xdut.sel7 xdut.sel6 xdut.sel5 xdut.sel4 xdut.sel3 xdut.sel2 xdut.sel1 xdut.sel0
 save xdut.sel17_n xdut.sel16_n xdut.sel15_n xdut.sel14_n xdut.sel13_n xdut.sel12_n xdut.sel11_n xdut.sel10_n xdut.sel9_n xdut.sel8_n xdut.sel7_n xdut.sel6_n xdut.sel5_n xdut.sel4_n xdut.sel3_n xdut.sel2_n xdut.sel1_n xdut.sel0_n
-* The step is capped at 2 ns, not at the 100 ps edges, which the PWL sources
-* make breakpoints anyway. A 100 ps cap made the run four times longer.
-tran 1n $&stop_time 0 2n
+* The step is capped at 10 ns, because between the PWL breakpoints only the
+* logic moves.
+tran 1n $&stop_time 0 10n
 
 * READ BACK
 * Every state holds for read_step and is sampled sample_delay after its
-* change. The levels are decoded into units, 28 + 2 for each of sel1..sel17
-* high + 1 for sel0, and compared with the units of the code written, so the
-* state written 27 must read 28. A word counts as an error when its units or
-* its lines differ from those of the code written, or when any sel and sel_n
-* pair is not complementary within 10% of a rail. The frames cut short and
-* too long must have left their words. Each measure is preset to a sentinel,
-* because a failed meas keeps its old value, and its printout is discarded,
-* because the sign-off would read it as a figure.
+* change. State s is written 27 + (13 s + 17) mod 36, as the stimulus
+* generator does, and its lines are decoded into units, 28 + 2 for each of
+* sel1..sel17 high + 1 for sel0, so the state written 27 must read 28. A word
+* counts as an error when its units or its lines differ from those of the
+* code written, or when any sel and sel_n pair is not complementary within
+* 10% of a rail. The frames cut short and too long must have left their
+* words. Each measure is preset to a sentinel, because a failed meas keeps
+* its old value, and its printout is discarded, because the sign-off would
+* read it as a figure.
 let errors = 0
 let state = 0
 while state < 32

@@ -20,7 +20,10 @@ SHORT_BITS = 8
 LONG_STATE = 22
 LONG_BITS = 12
 
+SERIAL = ("clk", "sdi")    # digital source, the rest are PWL sources
+
 OUTPUT = Path("benches/table_rw_stimulus.spice")
+SERIAL_OUTPUT = Path("benches/table_rw_serial.txt")
 
 
 def pattern(state):
@@ -95,23 +98,45 @@ def pwl_line(name, points):
 def stimulus():
     initial, changes, timing = schedule()
     parts = ["* Control inputs of the table_rw bench, written by python3 -m mobius_vane.table_stimulus"]
-    parts += [pwl_line(name, levels(initial[name], changes[name])) for name in changes]
+    parts += [pwl_line(name, levels(initial[name], changes[name])) for name in changes if name not in SERIAL]
     parts += [f".csparam {name} = {value:.6g}" for name, value in timing.items()]
     return "\n".join(parts) + "\n"
 
 
+def serial_rows(initial, changes):
+    """(time, levels of SERIAL) at the start and at every time that one of them changes."""
+    level = {name: initial[name] for name in SERIAL}
+    rows = [(0.0, tuple(level.values()))]
+    for time in sorted({time for name in SERIAL for time, _ in changes[name]}):
+        for name in SERIAL:
+            level[name] = next((new for when, new in changes[name] if when == time), level[name])
+        if tuple(level.values()) != rows[-1][1]:
+            rows.append((time, tuple(level.values())))
+    return rows
+
+
+def serial_stimulus():
+    """d_source vectors of the serial clock and data, one line per change."""
+    initial, changes, _ = schedule()
+    lines = [f"* {' '.join(SERIAL)} of the table_rw bench, written by python3 -m mobius_vane.table_stimulus"]
+    lines += [f"{time:.6e} " + " ".join(f"{level}s" for level in row) for time, row in serial_rows(initial, changes)]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the PWL control inputs of the table_rw bench.")
-    parser.add_argument("--output", type=Path, default=OUTPUT)
-    parser.add_argument("--check", action="store_true", help="exit 1 if the output differs from what would be written, numbers compared as numbers")
+    parser = argparse.ArgumentParser(description="Write the control inputs of the table_rw bench.")
+    parser.add_argument("--output", type=Path, default=OUTPUT, help="PWL sources")
+    parser.add_argument("--serial-output", type=Path, default=SERIAL_OUTPUT, help="d_source vectors of clk and sdi")
+    parser.add_argument("--check", action="store_true", help="exit 1 if an output differs from what would be written, numbers compared as numbers")
     args = parser.parse_args(argv)
-    text = stimulus()
+    files = {args.output: stimulus(), args.serial_output: serial_stimulus()}
     if args.check:
-        if not args.output.is_file() or not same_text(args.output.read_text(), text):
-            print(f"{args.output} is not what python3 -m mobius_vane.table_stimulus writes", file=sys.stderr)
-            return 1
-        return 0
-    args.output.write_text(text)
+        stale = [path for path, text in files.items() if not path.is_file() or not same_text(path.read_text(), text)]
+        for path in stale:
+            print(f"{path} is not what python3 -m mobius_vane.table_stimulus writes", file=sys.stderr)
+        return 1 if stale else 0
+    for path, text in files.items():
+        path.write_text(text)
     return 0
 
 
