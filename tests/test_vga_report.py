@@ -80,6 +80,23 @@ def test_ideal_law():
     assert figures["output_return_loss_db"] == pytest.approx(20.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("steep_code", [31, 45])
+def test_range_ends_above_the_first_step_over_limit(steep_code):
+    # a step of 0.4 dB from steep_code down to steep_code - 1: the range is
+    # counted from 63 down to steep_code
+    s = ideal_vga()
+    s[:steep_code, :, 1, 0] *= 10 ** (-(0.4 - 20 * np.log10(steep_code / (steep_code - 1))) / 20)
+    figures = vga_figures(FREQUENCY, s)
+    assert figures["range_low_code"] == steep_code
+    assert figures["range_db"] == pytest.approx(20 * np.log10(63 / steep_code), abs=1e-9)
+    assert figures["largest_step_db"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_range_of_ideal_law_reaches_29():
+    figures = vga_figures(FREQUENCY, ideal_vga())
+    assert figures["range_low_code"] == 29
+
+
 def test_step_of_wrong_sign_shows():
     s = ideal_vga()
     s[40, :, 1, 0] = s[42, :, 1, 0]
@@ -142,16 +159,29 @@ def test_report_reads_folder(tmp_path, capsys):
     assert vga_report.main([str(tmp_path)]) == 0
     figures = parse(capsys.readouterr().out)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(TOP_GAIN), abs=1e-5)
-    assert set(figures) == {"min_mu", "min_mu_low", "gain_db", "range_db", "largest_step_db",
+    assert set(figures) == {"min_mu", "min_mu_low", "gain_db", "range_db", "range_low_code", "largest_step_db",
                             "smallest_step_db", "phase_change_deg", "input_return_loss_db",
                             "input_return_loss_band_db", "output_return_loss_db"}
 
 
 def test_missing_code_fails(tmp_path, capsys):
     write_folder(tmp_path, ideal_vga())
-    vga_report.code_file(tmp_path, 17).unlink()
+    vga_report.code_file(tmp_path, 40).unlink()
     assert vga_report.main([str(tmp_path)]) == 1
-    assert "vga_code_17" in capsys.readouterr().err
+    assert "vga_code_40" in capsys.readouterr().err
+
+
+def test_codes_below_28_take_its_two_port(tmp_path):
+    # the bench runs codes 28 to 63 only, because every lower code sets the
+    # steering lines as 28 does
+    s = ideal_vga()
+    write_folder(tmp_path, s)
+    for code in range(vga_report.FIRST_CODE):
+        vga_report.code_file(tmp_path, code).unlink()
+    frequency, read = vga_report.read_codes(tmp_path)
+    assert read.shape == (64, FREQUENCY.size, 2, 2)
+    assert np.allclose(read[0], s[28]) and np.allclose(read[27], s[28])
+    assert np.allclose(read[28:], s[28:])
 
 
 def test_garbled_number_fails(tmp_path):
@@ -165,7 +195,7 @@ def test_garbled_number_fails(tmp_path):
 
 def test_real_vector_fails(tmp_path):
     write_folder(tmp_path, ideal_vga())
-    path = vga_report.code_file(tmp_path, 3)
+    path = vga_report.code_file(tmp_path, 33)
     lines = path.read_text().splitlines()
     trimmed = [" ".join(line.split()[:-1]) for line in lines]
     path.write_text("\n".join(trimmed) + "\n")
