@@ -15,6 +15,14 @@ vss vss 0 0
 
 * STEERING DRIVERS, CODE 63
 vsteer steer_drive 0 {vdd}
+xbuf17 steer17 steer_drive vdd vss sg13g2_buf_1
+xbuf16 steer16 steer_drive vdd vss sg13g2_buf_1
+xbuf15 steer15 steer_drive vdd vss sg13g2_buf_1
+xbuf14 steer14 steer_drive vdd vss sg13g2_buf_1
+xbuf13 steer13 steer_drive vdd vss sg13g2_buf_1
+xbuf12 steer12 steer_drive vdd vss sg13g2_buf_1
+xbuf11 steer11 steer_drive vdd vss sg13g2_buf_1
+xbuf10 steer10 steer_drive vdd vss sg13g2_buf_1
 xbuf9 steer9 steer_drive vdd vss sg13g2_buf_1
 xbuf8 steer8 steer_drive vdd vss sg13g2_buf_1
 xbuf7 steer7 steer_drive vdd vss sg13g2_buf_1
@@ -50,7 +58,9 @@ vsmall source_in carrier dc 0 ac 1
 rsource source_in rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0 vdd vcc vss vga_stage
+xdut rf_in rf_out
++ steer17 steer16 steer15 steer14 steer13 steer12 steer11 steer10 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
++ vdd vcc vss vga_stage
 
 .control
 set wr_singlescale
@@ -62,6 +72,12 @@ ac lin 1 60g 60g
 let ac_gain = db(2 * v(rf_out))
 echo frequency_hz $&frequency > vga_compression.txt
 echo ac_gain_db $&ac_gain >> vga_compression.txt
+
+* PTAT CORE CURRENT
+* Read from the OSDI rppd's own ibody at the operating point. The model gives
+* current from ptat_emitter into vss a negative sign.
+let core_current_ua = -@n.xdut.xbias.xr_ptat.nr1[ibody]/1u
+echo core_current_ua = $&core_current_ua
 
 * TWO POWERS
 * The report fits each window against as long a stretch in front of it, so

@@ -9,6 +9,14 @@ vss vss 0 0
 
 * STEERING DRIVERS, CODE 63
 vsteer steer_drive 0 {vdd}
+xbuf17 steer17 steer_drive vdd vss sg13g2_buf_1
+xbuf16 steer16 steer_drive vdd vss sg13g2_buf_1
+xbuf15 steer15 steer_drive vdd vss sg13g2_buf_1
+xbuf14 steer14 steer_drive vdd vss sg13g2_buf_1
+xbuf13 steer13 steer_drive vdd vss sg13g2_buf_1
+xbuf12 steer12 steer_drive vdd vss sg13g2_buf_1
+xbuf11 steer11 steer_drive vdd vss sg13g2_buf_1
+xbuf10 steer10 steer_drive vdd vss sg13g2_buf_1
 xbuf9 steer9 steer_drive vdd vss sg13g2_buf_1
 xbuf8 steer8 steer_drive vdd vss sg13g2_buf_1
 xbuf7 steer7 steer_drive vdd vss sg13g2_buf_1
@@ -31,11 +39,20 @@ rload rf_out 0 50
 btemperature kelvin 0 v=temper+273.15
 rtemperature kelvin 0 1meg
 
-xdut rf_in rf_out steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0 vdd vcc vss vga_stage
+xdut rf_in rf_out
++ steer17 steer16 steer15 steer14 steer13 steer12 steer11 steer10 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
++ vdd vcc vss vga_stage
 
 .control
 op
 let source_kelvin = v(kelvin)
+
+* PTAT CORE CURRENT
+* Read from the OSDI rppd's own ibody at the operating point. The model gives
+* current from ptat_emitter into vss a negative sign.
+let core_current_ua = -@n.xdut.xbias.xr_ptat.nr1[ibody]/1u
+echo core_current_ua = $&core_current_ua
+
 noise v(rf_out) vsource lin 1 60g 60g
 setplot noise1
 let source_noise = 4 * 1.380649e-23 * op1.source_kelvin * 50

@@ -19,7 +19,9 @@ xbuf steer steer_drive vdd vss sg13g2_buf_1
 * STAGE BETWEEN 50 OHM PORTS
 rport_in rf_in 0 50
 rport_out rf_out 0 50
-xdut rf_in rf_out steer steer steer steer steer steer steer steer steer steer vdd vcc_stage vss vga_stage
+xdut rf_in rf_out
++ steer steer steer steer steer steer steer steer steer steer steer steer steer steer steer steer steer steer
++ vdd vcc_stage vss vga_stage
 
 * UNLOADED COPY
 * Gives the cascode base levels without the cascodes' base current, so that
