@@ -21,6 +21,14 @@ xbuf1 bit1 b1_drive vdd vss sg13g2_buf_1
 xbuf0 bit0 b0_drive vdd vss sg13g2_buf_1
 
 * STEERING DRIVERS
+vs17 s17_drive 0 dc 0
+vs16 s16_drive 0 dc 0
+vs15 s15_drive 0 dc 0
+vs14 s14_drive 0 dc 0
+vs13 s13_drive 0 dc 0
+vs12 s12_drive 0 dc 0
+vs11 s11_drive 0 dc 0
+vs10 s10_drive 0 dc 0
 vs9 s9_drive 0 dc 0
 vs8 s8_drive 0 dc 0
 vs7 s7_drive 0 dc 0
@@ -31,6 +39,14 @@ vs3 s3_drive 0 dc 0
 vs2 s2_drive 0 dc 0
 vs1 s1_drive 0 dc 0
 vs0 s0_drive 0 dc 0
+xsbuf17 steer17 s17_drive vdd vss sg13g2_buf_1
+xsbuf16 steer16 s16_drive vdd vss sg13g2_buf_1
+xsbuf15 steer15 s15_drive vdd vss sg13g2_buf_1
+xsbuf14 steer14 s14_drive vdd vss sg13g2_buf_1
+xsbuf13 steer13 s13_drive vdd vss sg13g2_buf_1
+xsbuf12 steer12 s12_drive vdd vss sg13g2_buf_1
+xsbuf11 steer11 s11_drive vdd vss sg13g2_buf_1
+xsbuf10 steer10 s10_drive vdd vss sg13g2_buf_1
 xsbuf9 steer9 s9_drive vdd vss sg13g2_buf_1
 xsbuf8 steer8 s8_drive vdd vss sg13g2_buf_1
 xsbuf7 steer7 s7_drive vdd vss sg13g2_buf_1
@@ -46,7 +62,8 @@ xsbuf0 steer0 s0_drive vdd vss sg13g2_buf_1
 vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport_out rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
+xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0
++ steer17 steer16 steer15 steer14 steer13 steer12 steer11 steer10 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
 + vdd vcc vss mobius_vane_rx
 
 * Every state changes the operating point of the VGA's bias loop and level
@@ -60,6 +77,13 @@ set wr_vecnames
 save vdd
 op
 set supply = "$&v(vdd)"
+
+* PTAT CORE CURRENT
+* Read from the OSDI rppd's own ibody at the operating point of state 00000
+* with every steering line low. The model gives current from ptat_emitter
+* into vss a negative sign.
+let core_current_ua = -@n.xdut.xvga.xbias.xr_ptat.nr1[ibody]/1u
+echo core_current_ua = $&core_current_ua
 
 * sp runs only with every vector saved
 save all

@@ -9,9 +9,12 @@ vss vss 0 0
 .csparam supply = {vdd}
 
 * SOLVER
-* KLU halved the CPU time of a tt run against the default solver, with the
-* same gains to 1e-9 dB.
-.options klu
+* A 1 Gohm shunt on every node (rshunt) took a tt run from 36 to 21 CPU
+* seconds and moved its gains by under 0.001 dB. KLU is kept out: under
+* mismatch a direct solve can meet a NaN in the HBTs' self-heating, and KLU
+* then failed every later code, where the default solver recovers by gmin
+* stepping.
+.options rshunt=1e9
 
 * STEERING DRIVERS
 vs17 s17_drive 0 dc 0

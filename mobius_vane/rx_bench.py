@@ -1,4 +1,6 @@
+import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +14,8 @@ from .sparams import MeasurementError, read_chain, read_wrdata, state_word
 
 VECTORS = ("rx_s11", "rx_s21", "rx_s22")
 MARKER = "* STATES"
+DRIVER = re.compile(r"^vs(\d+)\s", re.MULTILINE)
+CORE_CURRENT = re.compile(r"^core_current_ua = (\S+)\s*$", re.MULTILINE)
 
 STATE_BLOCK = """{bits}
 {lines}
@@ -28,22 +32,49 @@ destroy all
 # The sign-off's header and cells go in front of benches/rx.sp, and each state
 # sets its bits and the steering lines of its gain code.
 
-def state_lines(codes):
+def state_lines(codes, driver_count):
+    """Bit and steering alters of every state; the table's lines come highest first."""
     blocks = []
     for state, code in enumerate(codes):
         word = state_word(state)
         bits = "\n".join(f"alter vb{4 - index} dc = {digit}*$supply" for index, digit in enumerate(word))
-        lines = "\n".join(f"alter vs{9 - index} dc = {level}*$supply"
-                          for index, level in enumerate(steering_lines(code)))
+        levels = steering_lines(code)
+        if len(levels) != driver_count:
+            raise BenchError(f"the table gives {len(levels)} steering lines for code {code}, "
+                             f"benches/rx.sp drives {driver_count}")
+        top = len(levels) - 1
+        lines = "\n".join(f"alter vs{top - index} dc = {level}*$supply" for index, level in enumerate(levels))
         blocks.append(STATE_BLOCK.format(bits=bits, lines=lines, word=word))
     return "\n".join(blocks)
+
+
+def steering_drivers(deck):
+    """Count of the deck's steering drivers, which must be vs0 up without a gap."""
+    numbers = sorted(int(number) for number in DRIVER.findall(deck))
+    if not numbers or numbers != list(range(len(numbers))):
+        raise BenchError(f"benches/rx.sp drives steering lines {numbers}, not vs0 up without a gap")
+    return len(numbers)
 
 
 def rx_deck(root, header, netlist, corner, codes):
     deck = bench_deck(root, "rx", header, netlist, corner)
     if deck.count(MARKER + "\n") != 1:
         raise BenchError(f"benches/rx.sp must hold exactly one line '{MARKER}'")
-    return deck.replace(MARKER + "\n", state_lines(codes))
+    return deck.replace(MARKER + "\n", state_lines(codes, steering_drivers(deck)))
+
+
+def core_current(log_text):
+    """The PTAT core's current in uA that the deck echoes once."""
+    found = CORE_CURRENT.findall(log_text)
+    if len(found) != 1:
+        raise MeasurementError(f"the rx log holds {len(found)} core_current_ua lines, one is needed")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"core_current_ua = {found[0]} is not a number") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"core_current_ua = {found[0]} is not finite")
+    return value
 
 
 # FIGURES
@@ -87,7 +118,12 @@ def rx_figures(frequency, s, shifter_frequency, shifter_s):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mobius_vane.rx_bench",
+                                     description="Receive channel bench: the 32 states with the table's gain codes.")
+    parser.add_argument("--contents", type=Path, default=CONTENTS,
+                        help=f"table contents to run, relative to the project's root (default: {CONTENTS})")
+    arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -98,7 +134,7 @@ def main():
         return 1
     root = Path.cwd()
     try:
-        codes = read_contents(root / CONTENTS)
+        codes = read_contents(root / arguments.contents)
         folder = folder / "rx"
         folder.mkdir(parents=True, exist_ok=True)
         for old in folder.glob("state_*.dat"):
@@ -106,6 +142,7 @@ def main():
         deck = folder / "run.sp"
         deck.write_text(rx_deck(root, header, netlist, corner, codes))
         run_ngspice(folder, deck, "rx")
+        current = core_current((folder / "run.log").read_text(errors="replace"))
         chain = run_deck(root, folder.parent, "chain", header, netlist, corner)
         shifter_frequency, networks = read_chain(chain)
         shifter_s = np.stack([network.s for network in networks])
@@ -115,6 +152,7 @@ def main():
         return 1
     print(f"least_code = {min(codes)}")
     print(f"largest_code = {max(codes)}")
+    print(f"core_current_ua = {current:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from mobius_vane.figures import STATE_COUNT
-from mobius_vane.rx_bench import VECTORS, read_states, rx_figures, state_lines
+from mobius_vane import rx_bench
+from mobius_vane.model_bench import BenchError
+from mobius_vane.rx_bench import VECTORS, core_current, read_states, rx_figures, state_lines, steering_drivers
 from mobius_vane.sparams import MeasurementError, state_word
 
 FREQUENCY = 57e9 + 0.5e9 * np.arange(15)
@@ -89,10 +91,75 @@ def test_missing_or_garbled_state_fails(tmp_path, skip, garble):
         read_states(tmp_path)
 
 
-def test_each_state_sets_its_bits_and_lines():
-    text = state_lines([63] + [29] * (STATE_COUNT - 1))
+# STEERING ALTERS
+# A stand-in of the 18-line decode, steer17 first: line i (1..17) is on when
+# i <= (k - 28) / 2, rounded down, and steer0 for odd k, all off below 28.
+
+def eighteen_lines(code):
+    cells = (code - 28) // 2 if code >= 28 else 0
+    odd = int(code >= 28 and code % 2 == 1)
+    return tuple(int(line <= cells) for line in range(17, 0, -1)) + (odd,)
+
+
+def test_each_state_sets_its_bits_and_lines(monkeypatch):
+    monkeypatch.setattr(rx_bench, "steering_lines", eighteen_lines)
+    text = state_lines([63, 33] + [29] * (STATE_COUNT - 2), 18)
     first, second = text.split("destroy all")[:2]
-    assert "alter vs9 dc = 1*$supply" in first and "alter vs0 dc = 1*$supply" in first
+    assert "alter vs17 dc = 1*$supply" in first and "alter vs0 dc = 1*$supply" in first
     assert "alter vb0 dc = 1*$supply" in second and "alter vb4 dc = 0*$supply" in second
-    assert "alter vs5 dc = 1*$supply" in second and "alter vs6 dc = 0*$supply" in second
-    assert "alter vs1 dc = 0*$supply" in second and "wrdata state_00001.dat" in second
+    assert "alter vs0 dc = 1*$supply" in second and "alter vs2 dc = 1*$supply" in second
+    assert "alter vs3 dc = 0*$supply" in second and "alter vs17 dc = 0*$supply" in second
+    assert "wrdata state_00001.dat" in second
+
+
+def test_line_count_must_match_the_drivers(monkeypatch):
+    monkeypatch.setattr(rx_bench, "steering_lines", eighteen_lines)
+    with pytest.raises(BenchError, match="18 steering lines"):
+        state_lines([63] * STATE_COUNT, 10)
+
+
+def test_drivers_are_counted_from_the_deck():
+    deck = "".join(f"vs{line} s{line}_drive 0 dc 0\n" for line in range(17, -1, -1)) + "vsupply vcc 0 2\n"
+    assert steering_drivers(deck) == 18
+    with pytest.raises(BenchError):
+        steering_drivers(deck.replace("vs5 ", "vx5 "))
+    with pytest.raises(BenchError):
+        steering_drivers("vdd vdd 0 1.2\n")
+
+
+# CORE CURRENT
+
+def test_core_current_is_read_from_the_log():
+    log = "No. of Data Rows : 1\ncore_current_ua = 52.0252\nNote: done\n"
+    assert core_current(log) == pytest.approx(52.0252)
+
+
+@pytest.mark.parametrize("log", ["", "core_current_ua = 52.0\ncore_current_ua = 51.0\n",
+                                 "core_current_ua = 5x.0\n", "core_current_ua = nan\n"])
+def test_missing_or_garbled_core_current_fails(log):
+    with pytest.raises(MeasurementError):
+        core_current(log)
+
+
+# CONTENTS OPTION
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return tmp_path
+
+
+def test_contents_default_to_the_reset_file(signoff_environment, capsys):
+    assert rx_bench.main([]) == 1
+    assert "rtl/gain_table_reset.mem" in capsys.readouterr().err
+
+
+def test_contents_option_names_the_file(signoff_environment, capsys):
+    other = signoff_environment / "other.mem"
+    other.write_text("3f\n" * 31)
+    assert rx_bench.main(["--contents", "other.mem"]) == 1
+    error = capsys.readouterr().err
+    assert "other.mem" in error and "31 words" in error
