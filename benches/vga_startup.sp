@@ -29,7 +29,7 @@ xdut rf_in rf_out
 xbias_idle vcc vss bias_idle cas_idle cas_off_idle vga_bias
 
 .control
-save supply vcc vcc_stage xdut.cas xdut.cas_off xdut.bias xdut.emit xdut.xamp.shared cas_idle cas_off_idle
+save supply vcc vcc_stage xdut.cas xdut.cas_off xdut.bias xdut.emit xdut.shared cas_idle cas_off_idle
 + xdut.xbias.ptat_emitter vprobe#branch l.xdut.xl_emit.l1#branch
 tran 10n 30u 0 10n
 
@@ -67,8 +67,8 @@ let cas_off_drop_v = v(xdut.cas)[last] - v(xdut.cas_off)[last]
 let cas_shift_mv = (v(cas_idle)[last] - v(xdut.cas)[last])/1m
 let cas_off_shift_mv = (v(cas_off_idle)[last] - v(xdut.cas_off)[last])/1m
 let in_band_us = last_outside/1u
-let input_vce_v = v(xdut.xamp.shared)[last] - v(xdut.emit)[last]
-let cascode_vce_v = v(vcc_stage)[last] - v(xdut.xamp.shared)[last]
+let input_vce_v = v(xdut.shared)[last] - v(xdut.emit)[last]
+let cascode_vce_v = v(vcc_stage)[last] - v(xdut.shared)[last]
 
 echo settle_us = $&settle
 echo vcc_current_ma = $&vcc_current_ma

@@ -12,7 +12,7 @@ xs_dump_on base_dump sel cas vcc sg13_hv_pmos w=2u l=0.4u
 xs_dump_off base_dump sel_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
 xc_out base_out vss vss cap_rfcmim w=17u l=17u                             ; 0.43 pF, resonates near 59 GHz with its feed
 xc_dump base_dump vss vss cap_rfcmim w=17u l=17u
-.nodeset v(base_out)={vcc - 0.46} v(base_dump)={vcc - 0.46} v(xq_out.t)=1.3 v(xq_dump.t)=1.3
+.nodeset v(base_out)={vcc - 0.31} v(base_dump)={vcc - 0.31} v(xq_out.t)=1.3 v(xq_dump.t)=1.3
 .ends steering_cell
 
 * HALF CELL
@@ -29,7 +29,7 @@ xs_dump_on base_dump sel cas vcc sg13_hv_pmos w=2u l=0.4u
 xs_dump_off base_dump sel_n cas_off vcc sg13_hv_pmos w=1u l=0.4u
 xc_out base_out vss vss cap_rfcmim w=17u l=17u
 xc_dump base_dump vss vss cap_rfcmim w=17u l=17u
-.nodeset v(base_out)={vcc - 0.46} v(base_dump)={vcc - 0.46} v(xq_out.t)=1 v(xq_dump.t)=1
+.nodeset v(base_out)={vcc - 0.31} v(base_dump)={vcc - 0.31} v(xq_out.t)=1 v(xq_dump.t)=1
 .ends half_cell
 
 * FIXED UNIT
@@ -40,7 +40,7 @@ xq_out load base_out shared vss npn13G2 Nx=1
 xs_out_on base_out vss cas vcc sg13_hv_pmos w=2u l=0.4u
 xs_out_off base_out vcc cas_off vcc sg13_hv_pmos w=1u l=0.4u
 xc_out base_out vss vss cap_rfcmim w=17u l=17u
-.nodeset v(base_out)={vcc - 0.31} v(xq_out.t)=2.6
+.nodeset v(base_out)={vcc - 0.16} v(xq_out.t)=2.6
 .ends fixed_unit
 
 .subckt vga_amp in out bias cas cas_off
@@ -123,7 +123,7 @@ cw_out out vss 3f
 * rise in kelvin on their thermal nodes. From the simulator's own start the
 * temperature limiter gets a NaN and the direct solve fails, and gmin
 * stepping then costs several seconds for every code.
-.nodeset v(base)=0.91 v(shared)={vcc - 1.12}
+.nodeset v(base)=0.91 v(shared)={vcc - 0.97}
 .nodeset v(xq_in0.t)=15 v(xq_in1.t)=15 v(xq_in2.t)=15 v(xq_in3.t)=15
 
 .ends vga_amp

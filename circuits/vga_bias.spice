@@ -39,11 +39,13 @@ xr_replica_emitter replica_emitter vss vss rppd w=33u l=0.5u                ; 6.
 xc_bias bias vss vss cap_rfcmim w=17u l=17u                                ; 0.43 pF, series resonance near 59 GHz holds the base feed at RF
 
 * CASCODE BASES
-* A string from vcc carries five core sides, so cas stays 0.3 V under vcc
+* A string from vcc carries five core sides, so cas stays 0.15 V under vcc
 * at every supply and the drop is PTAT like the core. The on-side base
-* current of every cell comes from cas through 1.14 kohm, 34 mV at 30 uA.
-* cas_off draws only off-side leakage.
-xr_cas vcc cas vss rppd w=2u l=8.56u                                        ; 1.14 kohm, 0.3 V at 260 uA
+* current of every cell comes from cas through 0.59 kohm, 18 mV at 30 uA.
+* cas_off draws only off-side leakage. At vcc 1.8 V and 85 C a 0.3 V drop left
+* the input device 0.65 V collector to emitter, near quasi-saturation, and its
+* input impedance then moved with the corner.
+xr_cas vcc cas vss rppd w=2u l=4.3u                                         ; 0.59 kohm, 0.15 V at 260 uA
 xr_cas_off cas cas_off vss rppd w=2u l=8.56u                                ; another 0.3 V
 xq_sink cas_off mirror_base vss vss npn13G2 Nx=5                            ; five unit sides, 260 uA
 xc_cas cas vss vss cap_rfcmim w=17u l=17u                                  ; two plates a line, each near series resonance at 59 GHz
@@ -57,7 +59,7 @@ xc_cas_off_b cas_off vss vss cap_rfcmim w=17u l=17u
 * solve fails and gmin stepping takes over.
 .nodeset v(mirror_base)=0.79 v(ptat_collector)={vcc - 1.06} v(ptat_emitter)=0.056 v(sense)={vcc - 0.16}
 .nodeset v(bias)=0.92 v(replica_base)=0.91 v(replica_emitter)=0.009
-.nodeset v(cas)={vcc - 0.31} v(cas_off)={vcc - 0.61}
+.nodeset v(cas)={vcc - 0.16} v(cas_off)={vcc - 0.46}
 .nodeset v(xq_replica.t)=16 v(xq_sink.t)=1 v(xq_unit.t)=0.45 v(xq_wide.t)=0.08
 
 .ends vga_bias

@@ -293,6 +293,65 @@ reviewed with a fresh-clone CI run. These are its findings.
      - Titles wrap to the figure's width. The README gives CI's time with
        the core count and says that it varies between machines.
      - ``tests/test_datasheet.py``. The README.
+   * - R25
+     - high
+     - Every MIM of the VGA was a ``cap_cmim``, which has no inductance. On
+       the kit's RF MIM model the 30 um base plates resonate at 28 GHz, and
+       the input return loss fell from 25.2 to 12.6 dB at tt.
+     - Every MIM on an RF node or a base, bias or supply decoupling node of
+       the VGA is a ``cap_rfcmim``, 17 um where it decouples, so that the
+       plate resonates near 59 GHz. The output's series arm is a 7 um
+       ``cap_rfcmim``. The input match's 20 fF shunt arm is under 7 um and
+       stays a ``cap_cmim``, its self-resonance estimated in the design
+       notes.
+     - ``vga_sparams`` and every VGA row, all on the RF model.
+   * - R26
+     - high
+     - The VGA's input match moved with the corner (abs(S11) 0.051 at tt,
+       0.169 at ss_hot) and rotated against the phase shifter's output
+       reflection.
+     - An L-match with a shunt MIM at the port. The input return loss at
+       60 GHz is at least 20 dB at every corner and code, and a cascode
+       drop of 0.15 V keeps the input device out of quasi-saturation at
+       1.8 V and 85 C. ``rx`` prints ``phase_error_change_deg``, held
+       within 0.5 deg in the merged configuration.
+     - ``vga_sparams`` (``input_return_loss_db``). ``rx`` in both
+       configurations, row ``flatten_phase`` in the merged one.
+   * - R27
+     - high
+     - The VGA's phase moved 1.42 deg at ss_hot over the merged view's
+       codes.
+     - The phase change from code 63 to 29 is at most 1 deg at every
+       corner. A shunt inductor on the shared line, a lower load Q and a
+       retuned output match gave it, after the attempts that the design
+       notes list.
+     - ``vga_sparams`` (``phase_change_deg``). ``rx`` in the merged
+       configuration.
+   * - R28
+     - medium
+     - The merged view had no table, and its channel stayed 1.64 dB RMS
+       from flat at tt.
+     - ``make table TABLE_VIEW=merged`` writes ``rtl/gain_table_merged.mem``
+       with its generator, and ``signoff/mobius_vane_merged.toml`` runs
+       ``rx`` on it with the same flattening limits.
+     - Rows ``flatten_typical``, ``flatten_corners`` and ``flatten_phase``
+       of ``signoff/mobius_vane_merged.toml``.
+   * - R29
+     - medium
+     - At ``vcc`` 1.8 V the input device had 0.63 V collector to emitter at
+       ss_hot, and the gain at code 63 was 6.88 dB against 8.
+     - The cascode drop went from 0.3 to 0.15 V. The gain at ss_hot is
+       still under 8 dB after the attempts in ``signoff/pending``.
+     - ``vga_sparams`` (``gain_db``). ``vga_startup`` (``input_vce_v``).
+   * - R30
+     - low
+     - Every VGA operating point ended in gmin stepping, and no AC bench
+       showed that the core was running.
+     - The AC benches print ``core_current_ua`` from their own operating
+       point, and a planted fault cuts the start-up device's drain.
+     - ``vga_sparams``, ``vga_noise``, ``vga_steps`` and ``rx``
+       (``core_current_ua``). The ``[[fault]]`` ``vga_startup_drain`` on
+       row ``vga_startup``.
 
 Review of the VGA plan
 ----------------------
@@ -375,3 +434,61 @@ W3 replaced an analog steering pair with digital current steering.
      - The shared node's current does not change with the code.
      - ``vga_sparams`` phase change. ``rx`` phase error against the phase
        shifter's own.
+
+Review of the plan to close the receive channel
+-----------------------------------------------
+
+The plan to close the receive channel was reviewed before the work. X1 to
+X5 changed the steering to a thermometer code on one-emitter HBTs and sized
+the MIMs from the RF model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - high
+     - A 20 um ``cap_rfcmim`` carries about 18 pH with its feed on both
+       sides and resonates at 48 GHz, so it is inductive at 60 GHz. The
+       38 fF output DC block is under the model's 7 um.
+     - Plates are sized from the whole series inductance: 17 um, near
+       59 GHz at tt. The output's series arm is a 7 um ``cap_rfcmim`` of
+       75 fF, with the output match retuned around it.
+     - ``vga_sparams`` on the RF MIM model. The design notes.
+   * - X2
+     - high
+     - With 8-unit segments a carry step rested on one instance's area
+       draw, and all 34 steps stayed positive in 73% of samples.
+     - 28 units always on ``out``, 17 one-emitter 2-unit cells and one
+       1-unit cell on 18 thermometer lines.
+     - Row ``vga_monotonic`` (bench ``vga_steps``, 20 fixed-seed samples
+       at tt).
+   * - X3
+     - medium
+     - 20 log10(63/30) is 6.44 dB, so the range of 6.5 dB and the steps of
+       0.3 dB hold together only if the 60 GHz law follows the DC law
+       closely.
+     - The range is counted from code 63 down to the lowest code whose
+       every step is at most 0.3 dB (``range_db``, ``range_low_code``). A
+       1-unit cell held on keeps the law within that at ss_hot and ff.
+     - ``vga_sparams`` (``range_db``, ``range_low_code``,
+       ``largest_step_db``). ``tests/test_vga_report.py``.
+   * - X4
+     - high
+     - The kit's LVS drops ``Nx``, and ``m`` copies share one mismatch
+       draw and scale the substrate network differently.
+     - Every HBT is its own one-emitter instance in ``vga_amp``.
+     - ``circuits/vga_amp.spice``. The LVS of the drawn core, when it is
+       drawn.
+   * - X5
+     - medium
+     - The new benches would take CI past 100 CPU minutes, and every VGA
+       operating point ran gmin stepping.
+     - ``.nodeset`` lines in ``vga_amp`` and ``vga_bias`` give the
+       operating point a start. CI's CPU time is counted from its run.
+     - CI's CPU minutes in the README.

@@ -738,9 +738,9 @@ loss is under 8 dB at ss_hot and ff.
 
 Every code's operating point fails the direct solve and finishes by gmin
 stepping, and ngspice prints a NaN from the HBT temperature limiter on the
-first solve. `vga_sparams` sets `.options noopiter`, which took a tt run
-from 74 to 63 CPU seconds with the same figures. The cause of the failed
-direct solve is not yet found. With the bodies of `xr_cas`, `xr_cas_off`
+first solve. `vga_sparams` set `.options noopiter`, which took a tt run
+from 74 to 63 CPU seconds with the same figures. The nodesets of the closed
+channel (see "Subcircuit nodesets took effect") replaced it there. With the bodies of `xr_cas`, `xr_cas_off`
 and `xr_damp` moved from `vss` to `vcc` (both ends of each sit near `vcc`,
 and ff warns of rppd vmax), gmin stepping itself failed on some codes at ss,
 so the bodies stay at `vss` until that is understood.
@@ -759,6 +759,149 @@ shifter alone beside the channel in the same deck for its own phase error.
   phase shifter's own figures come from the chain deck run beside it by the
   same command. The bench took 2 min 38 s at tt with the same figures to the
   printed digit. The cause of the failed direct solve is still open.
+
+### Thermometer steering on one-emitter HBTs
+
+The first cut's 8-unit segments were Nx=4 devices. The kit draws each
+instance's area with one 10% sigma whatever its `Nx`, and its LVS setup drops
+`Nx`, so a segment's carry step rested on one draw and the drawn core would
+not have matched its schematic.
+
+- Cause: a carry from 31 to 32 (and 39, 47, 55) swapped a segment for the 4,
+  2 and 1 unit cells, a step of one unit with a sigma near 0.7 unit.
+- Fix: every HBT is its own one-emitter instance. 28 units always go to
+  `load` (14 fixed units), and 17 2-unit cells and one 1-unit cell hang on
+  18 thermometer lines, so each step adds a cell or swaps the 1-unit cell
+  for a 2-unit one.
+
+### Subcircuit nodesets took effect
+
+The first cut's notes said that a `.nodeset` inside a subcircuit had no
+effect. On this netlist it does. At tt, with the bias core's nodes, the
+amplifier's base and shared line and every cascode base set near its level,
+one operating point took 2.8 s instead of 11.3 s, with no gmin stepping
+(scratch op runs of the `vga_sparams` netlist, revision bc92490).
+
+- Cause of the failed direct solve: ngspice prints that the HBT temperature
+  limiter received a NaN on the first iteration. From the simulator's own
+  start the thermal nodes sit at zero and the junctions at their critical
+  voltages.
+- Fix: `.nodeset` lines in `vga_amp` and `vga_bias`, written relative to
+  `vcc` where the level follows it, with the temperature rise of each HBT on
+  its thermal node (15 K for the input device, 16 K for the replica). The
+  direct solve now converges at tt, ss and ff. At ss_hot some codes still
+  fall back to gmin stepping, because the bias core's levels move about
+  50 mV with temperature and a nodeset cannot read the temperature.
+
+### RF MIMs on the bases and the input
+
+On the kit's RF MIM model a 30 um plate resonates near 28 GHz and is
+inductive in the band. Every base plate is now a 17 um `cap_rfcmim`, whose
+plate and feed inductance (about 18 pH) resonate its 0.43 pF near 59 GHz at
+tt. The input DC block is the same plate, so it adds almost no reactance at
+60 GHz. The bias block's `bias`, `cas` and `cas_off` plates are 17 um too,
+two a line on `cas` and `cas_off`.
+
+- The output's series arm is a 7 um `cap_rfcmim` (75 fF, about 14 pH), the
+  smallest plate that the model covers.
+- The input match's shunt arm is a 3.6 um `cap_cmim` (20 fF), under the RF
+  model's 7 um. Its plate and feed inductance, estimated from the RF
+  model's formulas at 3.6 um, is about 12 pH, which puts its self-resonance
+  near 320 GHz, far above the band.
+
+### The input match moved with the corner
+
+With the RF MIMs in place the input return loss at 60 GHz was 15.7, 15.0,
+11.5 and 16.0 dB at tt, ss, ss_hot and ff (scratch runs of the stage at
+codes 63, 46 and 29, revision bc92490), against 20 dB.
+
+- Cause: the input impedance was 42 + j13 ohm at tt and 41 + j24 ohm at
+  ss_hot. Its real part comes mostly from the base resistance and the feed,
+  not from the degeneration: 25 pH in place of 20 pH raised it by 1.2 ohm,
+  and 40 pH by 11 ohm at the cost of 1.4 dB of gain.
+- Fix: an L-match, a 20 fF shunt MIM at the port with 188 pH in series,
+  which lifts the real part to about 50 ohm and leaves the corners' spread
+  of reactance centred. The input return loss at 60 GHz is now at least
+  21.6 dB at every corner and code (`vga_sparams`, see the README for the
+  run).
+
+### Phase turned with the code at slow and hot and at fast
+
+With the input matched, S21's phase moved 0.65, 0.93, 1.40 and 1.39 deg from
+code 63 to 29 at tt, ss, ss_hot and ff (`vga_sparams` on revision 081f691),
+against 1 deg.
+
+- Cause, as far as the runs show it: at ss_hot the phase followed
+  1/k, as an added term of about 1.25 units in quadrature would, while at
+  ff it fell and rose again. The shared line's capacitance set the balance:
+  with 14 more off devices on it (the fixed units drawn as full cells) the
+  change was 2.11 deg at ss_hot and 1.16 deg at ff.
+- Tried without success (scratch runs of the stage at five codes from 63 to
+  29, each at ss_hot and ff): a load inductor of 54 pH (1.06 and 1.65 deg),
+  base plates doubled (1.35 and 1.38 deg), 15 um base plates (1.47 and 1.26
+  deg), a `cas_off` drop of 0.2 V or 0.4 V (1.12 and 1.42 deg, 1.53 and 1.24
+  deg), a `cas` drop of 0.2 V (1.50 and 1.33 deg), 66 or 164 ohm of emitter
+  degeneration on every cascode (2.72 and 0.94 deg, 2.83 and 1.38 deg), and
+  a dummy load on the dump collectors (3.98 and 1.56 deg).
+- Fix: a 150 pH inductor from the shared line to a 17 um return plate
+  resonates the off devices' and collector capacitance, and the load goes to
+  66 pH with 680 ohm of damping and the output match retuned (75 fF, 70 pH).
+  The change is now within 1 deg at every corner (figures in the README).
+  The shunt inductor alone at 80 pH gave 0.47 deg at ss_hot but 1.65 deg at
+  ff, so the load and output had to move with it.
+
+### The law came out steeper than its DC count
+
+With the shared-line inductor the steps near code 29 were 0.3075 dB at
+ss_hot and 0.303 dB at ff, so the range counted down to the last step within
+0.3 dB ended at code 31 with 6.41 dB at ss_hot, against 6.5 dB.
+
+- Cause: at 60 GHz the gain follows about 20 log10((k - 0.5) / 63) there,
+  half a unit steeper than the count of units.
+- Fix: a 1-unit cell held on beside the fixed group, so the law is about
+  20 log10((k + 1) / 64). Every step from 63 to 29 is within 0.3 dB at every
+  corner and the range reaches code 29 (scratch runs of all codes at 60 GHz,
+  revision ff9300d with the cell added: 6.77 to 6.82 dB).
+
+### Stability margin moved to 200 GHz
+
+The least mu moved from 10 GHz (1.107 at tt) to the top of the range, 200 GHz,
+where it is 1.055 to 1.061 (`vga_sparams`, revision ff9300d). The row's
+limit is 1.05.
+
+- Cause: the 7 um RF MIM in the output's series arm carries about 14 pH, so
+  above 150 GHz the output port is nearly lossless (abs(S22) 0.948 at
+  200 GHz at ff), and mu follows 1 / abs(S22). The same plate on the
+  `cap_cmim` model gave 1.065.
+- Still open: more loss at the output above the band without loss at 60 GHz.
+  The bleed at 680 ohm instead of 1 kohm did not move it.
+
+### Gain at slow and hot
+
+A series inductor between the input device and the shared line raised the
+gain at code 63 by 0.8 dB with 30 pH and by 1.7 dB with 80 pH at every
+corner (scratch runs, revision 081f691), but it halved the input's real part
+and widened its spread over the corners. The best L-match found for 50 pH
+gave 20.8 dB of input return loss, with no margin, so the inductor was not
+kept. The gain at ss_hot stays under 8 dB.
+
+### Steps under mismatch met a NaN
+
+Under mismatch some codes of `vga_steps` (sample 1 from code 50, sample 11 at
+code 30) ran into the NaN of the HBTs' temperature limiter in the direct
+solve. The default solver recovered by gmin stepping, at up to 72 CPU s a
+sample, and under KLU every later code of that sample failed.
+
+- Fix: the default solver and a 1 Gohm shunt on every node
+  (`.options rshunt=1e9`). A tt run went from 36 to 21 CPU s and its gains
+  moved by under 0.001 dB, and all 20 samples ran without gmin stepping
+  (revision b0223bf). `noopiter` made it slower, 53 s.
+
+### The start-up device is what starts the core
+
+With the drain of `xp_kick` cut (the planted fault), the core started only
+at 17.4 us at tt and not within 30 us at ss (`vga_startup` on a patched
+copy, revision b0223bf), so the bench and its row catch a lost start-up.
 
 ## Table logic
 
@@ -793,6 +936,23 @@ The testbench's parameter for the reset contents, handed to the table as its
 - Cause: Icarus 13 cannot use a module parameter of the testbench in the
   parameter override of an instance, typed or not.
 - Fix: the testbench takes the file as the macro `CONTENTS_FILE`.
+
+### table_rw slowed down on 18 lines
+
+After the change to 18 steering lines `table_rw` took 7.6 CPU minutes at tt
+and 14.2 at ss.
+
+- Cause: every PWL edge of `clk` and `sdi` is a breakpoint that restarts the
+  step at 10 ps, about 31 points for every 20 ns clock period, and the
+  writes took 75% of 18,481 points at tt. At ss the default sparse solver
+  also spent 306 of 603 s of analysis in factorisation.
+- Fix: `clk` and `sdi` come from a digital source file that the stimulus
+  generator writes beside the deck, the step cap is 10 ns and the solver is
+  KLU. A corner now takes about 2 CPU minutes (7,027 points).
+- With every control on a digital source the run stopped with "Timestep
+  too small" when the steering lines switched after a 10 ns step. Reset,
+  `cs_n` and `state` stay PWL sources through the bridges, so the lines
+  switch just after one of their edges, where the step is short.
 
 ### table_rw took five CPU minutes
 
