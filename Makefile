@@ -73,7 +73,7 @@ trim: deps
 # CORNER CROSSINGS
 # Run once outside CI. SIM_JOBS caps the ngspice runs at once, one thread each.
 # The drawn core's bench runs again on the core's own configuration, whose row
-# it carries. The VGA's two shortest benches run in a configuration of their
+# it carries. The VGA's four shortest benches run in a configuration of their
 # own at every crossing, including the two that move vcc alone, which leave
 # the phase shifter as it is at ss and ff. Each log holds its command, the
 # console output and the exit status.
@@ -82,7 +82,7 @@ CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain
 CORE_CROSSING_BENCHES := tee_group
 VGA_CROSSING_CORNERS := $(CROSSING_CORNERS),ss_cold_vcc_high,ff_hot_vcc_low
-VGA_CROSSING_BENCHES := vga_startup vga_shift
+VGA_CROSSING_BENCHES := vga_startup vga_shift vga_noise vga_steps
 
 crossings: deps gds
 	@mkdir -p build/crossings; \

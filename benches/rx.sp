@@ -66,13 +66,6 @@ xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0
 + steer17 steer16 steer15 steer14 steer13 steer12 steer11 steer10 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
 + vdd vcc vss mobius_vane_rx
 
-* Every state changes the operating point of the VGA's bias loop and level
-* shifters, where the direct solve fails and gmin stepping takes over. Going
-* to gmin stepping at once saves the failed iterations on every state. At tt
-* the direct solve failed on 32 of the 33 operating points, and the command
-* took 203 CPU seconds with this option against 287 without.
-.options noopiter
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,7 +9,7 @@ the kit's SiGe HBTs follows it, and a small table logic gives the VGA a gain
 code for each phase state, so the VGA makes up the loss that the state adds.
 
 ```
-          bit4..bit0                         steer9..steer0
+          bit4..bit0                         steer17..steer0
                |                                    ^
 rf_in --[ mobius_vane: 5-bit phase shifter ]--[ vga_stage ]-- rf_out
                                                     |
@@ -87,13 +87,13 @@ its switches, follow in its own section.
 
 The top cell `mobius_vane_rx` (`circuits/mobius_vane_rx.spice`) holds the
 phase shifter and `vga_stage`. The table logic is a separate block
-(`rtl/gain_table.sv`) whose steering outputs drive `steer9` to `steer0`.
+(`rtl/gain_table.sv`) whose steering outputs drive `steer17` to `steer0`.
 
 | pin | direction | function |
 |---|---|---|
 | `rf_in`, `rf_out` | RF | 50 ohm ports, DC-blocked at `rf_out` |
 | `bit4` .. `bit0` | input | phase state word, as in the phase shifter |
-| `steer9` .. `steer0` | input | steering lines from the table, at `vdd` levels |
+| `steer17` .. `steer0` | input | steering lines from the table, at `vdd` levels |
 | `vdd` | supply | control supply, 1.08 to 1.32 V |
 | `vcc` | supply | VGA supply, 1.8 to 2.2 V |
 | `vss` | ground | substrate and RF ground |
@@ -246,34 +246,46 @@ comparison, and RMS phase and gain error from 57 to 71 GHz in both views.
 
 ## VGA
 
-The VGA is a common-emitter npn13G2 input device (four emitters, 6.35 mA at
-tt from `vga_startup` in the CI run of c12297d) with inductive degeneration, whose collector current is split among ten
-cascode steering cells. Each cell is a pair of cascodes on the shared
-collector, one to the output load and one (the dump) to `vcc`. Thick-oxide
-pMOS switches tie one base of each pair to `cas` and the other to `cas_off`,
-0.3 V lower, so every cell sends all of its current to one side. The cells
-are counted in units of half an emitter: seven segments of 8 units, and cells
-of 4, 2 and 1 unit, 63 units in all. The gain code k is the number of units
-sent to the output, and the gain follows 20 log10(k / 63). From k = 63 down
-to 29 it falls by 7.2 to 7.3 dB in steps of 0.15 to 0.31 dB at the four corners
-(`vga_sparams` on the schematics in the CI run of c12297d). The shared node always
-carries the whole current, so the input match does not move with the code.
+The VGA is a common-emitter npn13G2 input device (four one-emitter
+instances, 6.4 mA at tt) with inductive degeneration, whose collector current
+is split among cascodes on a shared line. 14 one-emitter cascodes always send
+their current to the output load. Above them hang 17 steering cells of one
+emitter a side and one cell whose emitters sit behind resistors that halve
+its share. Each cell is a pair of cascodes, one to the load and one (the
+dump) to `vcc`. Thick-oxide pMOS switches tie one base of each pair to `cas`
+and the other to `cas_off`, 0.3 V lower, so every cell sends all of its
+current to one side. A unit is half an emitter's current: 28 units always
+reach the output, and the cells add 2 units each and 1 unit. One more 1-unit
+cell is held on beside the fixed group, because at 60 GHz the law came out
+half a unit steeper than the count of units. The gain code k (28 to 63) is
+the number of units that the lines send to the output, and the gain follows
+about 20 log10((k + 1) / 64).
+
+Every HBT is its own one-emitter instance, so that each carries its own
+mismatch draw and the drawn core will match its schematic device by device.
+Every MIM on an RF node or a decoupling node is the kit's RF MIM model,
+17 um where it decouples, because that plate resonates with its own feed
+inductance near 60 GHz. The shared line always carries the whole current, so
+the input match does not move with the code. A 150 pH inductor from the
+shared line to a return plate resonates the off devices' capacitance there,
+which keeps the phase within 1 deg over the gain range at every corner.
 
 | block | file | contents |
 |---|---|---|
-| `vga_amp` | `circuits/vga_amp.spice` | input device, the ten steering cells with their switches and base caps, DC blocks, output bleed |
+| `vga_amp` | `circuits/vga_amp.spice` | input device, the fixed group, the held-on cell and the 18 steering cells with their switches and base caps, the shared line's return plate, DC blocks, output bleed |
 | `vga_bias` | `circuits/vga_bias.spice` | PTAT reference with its start-up, the replica that sets the input device's base, `cas` and `cas_off` |
-| `vga_shift` | `circuits/vga_shift.spice` | ten level shifters from `vdd` to `vcc`, true and complement outputs |
-| `vga_stage` | `circuits/mobius_vane_rx.spice` | the three blocks with the input, degeneration, load and output inductors (lumped, Q = 10) |
+| `vga_shift` | `circuits/vga_shift.spice` | 18 level shifters from `vdd` to `vcc`, true and complement outputs |
+| `vga_stage` | `circuits/mobius_vane_rx.spice` | the three blocks with the input match, degeneration, shared-line, load and output inductors (lumped, Q = 10) |
 
-Steering lines `steer9` to `steer3` are the thermometer code of k's three
-upper bits and `steer2` to `steer0` its three lower bits. A line at 1 sends
-its cell to the output.
+The steering lines are a thermometer code. `steer0` drives the 1-unit cell
+and is set for odd codes. `steer1` to `steer17` drive the 2-unit cells in
+order, and line i is set when i is at most (k - 28) / 2, rounded down. Every
+code below 28 sets no line. A line at 1 sends its cell to the output.
 
 ## Gain table
 
 `rtl/gain_table.sv` holds 32 words of 6 bits, one gain code per phase state,
-read combinationally by `state` and decoded to the ten steering lines. A word
+read combinationally by `state` and decoded to the 18 steering lines. A word
 is written through a 3-wire serial port: while `cs_n` is low, 11 bits are
 shifted in on rising `clk` from `sdi`, 5 address bits and then 6 data bits,
 most significant first, and the word is written when `cs_n` rises. A frame of
@@ -288,7 +300,7 @@ asynchronous active-low `rst_n` loads the reset contents from
 | `cs_n` | input | frame select, low for one write, a rising edge writes the word |
 | `sdi` | input | serial data, address then data, most significant bit first |
 | `state[4:0]` | input | phase state, the word's address for reading |
-| `steer[9:0]` | output | steering lines of the addressed word |
+| `steer[17:0]` | output | steering lines of the addressed word |
 
 `make table-check` lints the RTL and runs its self-checking testbench in
 Icarus on the RTL and on the gate-level netlist, each with the reset contents
@@ -321,9 +333,10 @@ reset contents in `signoff/mobius_vane.toml` and on the merged contents in
 We choose the view from the channel's S21 at 60 GHz in all 32 states,
 measured with the reset contents at 1.2 V `vdd`, 2.0 V `vcc` and room
 temperature. With those contents the two-port cascade at tt predicts an RMS
-gain error of 0.054 dB for a chip that follows the signed-off view and 1.58 dB
-for one that follows the merged view (chain bench in both views and
-`vga_sparams`, revision c8a9b2e). A chip near the first figure keeps its reset
+gain error of 0.045 dB for a chip that follows the signed-off view and 1.65 dB
+for one that follows the merged view, and the merged contents bring the
+second to 0.056 dB (the chain bench in both views and `vga_sparams` at tt,
+revision a49250e). A chip near the first figure keeps its reset
 contents. A chip near the second gets the merged contents.
 
 Each word is written in one frame while `cs_n` is low: the state's 5 address
@@ -455,7 +468,7 @@ make test
 | `make merged` | the sign-off's extraction of every drawn cell with each switch's fingers merged into one device, in `build/merged/` |
 | `make trim TRIM_ROUNDS=2 SIM_JOBS=6` | outside CI: each round draws and extracts the cells, simulates every leaf's admittance in both views at the four corners (`trim/`, bench `leaf_ports`), centres the inductors and caps and writes them into `circuits/`; then the chain bench in both views |
 | `make mc VDD=1.08 TEMP=-20` | the chain's 40 fixed-seed mismatch samples at ss and that supply and temperature; prints how many are within 8 degrees RMS phase error and the worst |
-| `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, outside CI; writes `doc/crossings.md` |
+| `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, and the VGA's start-up, level shifters, noise and steps at those and two crossings of `vcc` alone, outside CI; writes `doc/crossings.md` |
 | `make model-check` | Verilator lint, then the model's self-checking testbench on its known answers and damaged files |
 | `make budget CORNER=ss` | the model bench at that corner, then the scan loss of its 32 gains and of the specification's limits |
 | `make compression-rank` | the compression bench's small-signal search alone at tt; prints the eight states with the largest combined off swing and their `SWEEP_STATES` list |
@@ -463,6 +476,7 @@ make test
 | `make compression-ff` | the compression bench with its own state search at ff, outside CI; rewrites `doc/compression_records.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs of both views of the switches, of the compression configuration and of the T and pi cores (reused when their report.json exists) and its own schematic, idle and band runs |
 | `make table` | the chain and `vga_sparams` at tt, then the table's reset contents in `rtl/gain_table_reset.mem` |
+| `make table TABLE_VIEW=merged` | the same on the merged view's chain, then the merged contents in `rtl/gain_table_merged.mem` |
 | `make table-check` | Verilator lint, then the table's self-checking testbench on the RTL and the gate-level netlist |
 | `make table-synth` | the table's gate-level netlist on the kit's cells and its `d_cosim` object in `build/table/` |
 | `make test` | pytest, `make model-check`, `make table-check`, then `signoff run` on every configuration in `signoff/` |
@@ -491,18 +505,23 @@ plants the faults listed in the configuration. Only a last line of
 SIGNOFF PASS is signed off. There are five configurations:
 
 - `signoff/mobius_vane.toml`, every row of the specification with the model
-  bench, the VGA's stability and start-up rows, the receive channel's
-  flatness rows, the table's write and read in ngspice, and two planted
-  circuit faults (pi180's two high-pass switches on one gate net and
-  resistor, in its schematic and layout, caught by `function_typical`, and
-  bit0 and bit1 crossed in the top cell, caught by `model_agreement`).
+  bench, the VGA's stability, start-up and steps under mismatch
+  (`vga_monotonic`, 20 fixed-seed samples at tt), the receive channel's
+  flatness rows on the reset contents, the table's write and read in ngspice,
+  and three planted circuit faults: pi180's two high-pass switches on one
+  gate net and resistor, in its schematic and layout, caught by
+  `function_typical`; bit0 and bit1 crossed in the top cell, caught by
+  `model_agreement`; and the VGA's start-up device with its drain cut,
+  caught by `vga_startup`.
 - `signoff/mobius_vane_schematic.toml`, the compression row with every leaf
   of the phase shifter from its schematic. signoff judges a configuration of
   this kind only with a binding row, so the schematic chain is held there to
   the specification's 27 dB loss limit.
 - `signoff/mobius_vane_merged.toml`, the chain's RF rows at the specification's
-  limits in the merged view of the switches. `make test` builds its netlists
-  with `make merged` first.
+  limits in the merged view of the switches, and the receive channel on the
+  merged contents, held to the same flattening limits and to a change of RMS
+  phase error within 0.5 deg. `make test` builds its netlists with
+  `make merged` first.
 - `signoff/tee_core.toml`, the three T stages with their DRC, LVS,
   return-loss row and planted layout fault.
 - `signoff/pi_core.toml`, pi180 and pi90 with their DRC, LVS and each stage's
@@ -510,24 +529,24 @@ SIGNOFF PASS is signed off. There are five configurations:
 
 CI prints `signoff/pending`. It holds two `tool:` items (how signoff labels
 the view of its rows, and the finger-by-finger split of its extraction, for
-which the merged view stands in), the VGA's budgets that the first cut
-misses, and the parts of the receive channel that are not built yet: the
-table logic's OpenROAD flow and planted fault, the VGA's layout, the merged
-view's own table, the VGA in the model, the VGA's corner crossings and
-mismatch, and the datasheet of the whole channel.
+which the merged view stands in), the VGA's budgets that are still missed,
+with their best figures and the attempts made, and the parts of the receive
+channel that are not built yet: the table logic's OpenROAD flow and planted
+fault, the VGA's layout, the VGA in the model, and the datasheet of the whole
+channel.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: the five leaf stages, the lumped inductor, the stage wrappers with the phase shifter's top cell, the three VGA blocks, and `vga_stage` with the receive channel's top cell |
-| `rtl/` | the gain table in SystemVerilog, its testbench, the `d_cosim` top and the reset contents that `make table` writes |
+| `rtl/` | the gain table in SystemVerilog, its testbench, the `d_cosim` top, and the reset and merged contents that `make table` writes |
 | `layout/` | the klayout.db script that draws the five stage cells, and the picture of all five for the datasheet |
 | `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
 | `records/` | the configuration of the recorded compression runs |
-| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage, the three-T group, the leaves' port admittances for the trim (`leaf_ports`), the VGA's S-parameters, noise, start-up and compression, the level shifters, the receive channel (`rx`) and the table's write and read (`table_rw`) |
-| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet, the netlist reader, the finger merge of the second view, the trim, the VGA's figures (mu, steps, compression), the receive-channel bench, the table's contents and generator, and the table bench's stimulus |
+| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage, the three-T group, the leaves' port admittances for the trim (`leaf_ports`), the VGA's S-parameters, noise, start-up, compression and steps at 60 GHz (`vga_steps`), the level shifters, the receive channel (`rx`) and the table's write and read (`table_rw`) |
+| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet, the netlist reader, the finger merge of the second view, the trim, the VGA's figures (mu, steps, compression, steps under mismatch), the receive-channel bench, the table's contents and generator, and the table bench's stimulus |
 | `signoff/` | sign-off configurations, the specification's limits and the pending list |
 | `trim/` | the two configurations of the trim's leaf runs, one for each view of the switches |
 | `tests/` | pytest tests, generated cases and planted faults |

@@ -897,6 +897,18 @@ sample, and under KLU every later code of that sample failed.
   moved by under 0.001 dB, and all 20 samples ran without gmin stepping
   (revision b0223bf). `noopiter` made it slower, 53 s.
 
+### noopiter cost the receive channel its time at ff
+
+With `.options noopiter`, which the first cut's `rx` deck set, the signed-off
+channel's run at ff had used 14 CPU minutes for 21 of its 32 states when it
+was stopped, while the same deck without the option finished all 32 in about
+3 minutes with no gmin stepping at tt or ff (revision a49250e).
+
+- Cause: the option sends every operating point straight to gmin stepping,
+  which paid off only while the direct solve failed anyway. With the VGA's
+  nodesets the direct solve converges.
+- Fix: the option is gone from `rx`.
+
 ### The start-up device is what starts the core
 
 With the drain of `xp_kick` cut (the planted fault), the core started only
