@@ -59,11 +59,14 @@ set wr_vecnames
 * No save line: any save drops the S-parameter vectors of the sp analysis.
 op
 let supply = v(vdd)
-let core = v(xdut.xbias.ptat_emitter)
+
+* CORE CURRENT
+* Read from the OSDI rppd's own ibody at the operating point. The model
+* gives current from ptat_emitter into vss a negative sign.
+let core_current_ua = -@n.xdut.xbias.xr_ptat.nr1[ibody]/1u
+echo core_current_ua = $&core_current_ua
 setplot const
 let vdd_level = op1.supply
-let core_mv = op1.core/1m
-echo core_mv = $&core_mv
 
 * CODES 28 TO 63
 * Every code below 28 sets the lines as 28 does. The 1-unit cell is on for
