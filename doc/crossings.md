@@ -1,21 +1,28 @@
 # Corner crossings
 
 Mobius-Vane is signed off at the corners of its sign-off configurations. The
-specification's ranges of process, supply, temperature and passives also allow
-the crossings below. Each block's shortest bench is run once at each of them,
-outside CI, before the corners count as closed. A block that stops working or
-misses a row here is mended and the case kept as a corner of the sign-off, or
-listed as open.
+specification's ranges of process, both supplies, temperature and passives also
+allow the crossings below. Each block's shortest benches are run once at the
+crossings that bear on it, outside CI, before the corners count as closed. A
+block that stops working or misses a row here is mended and the case kept as a
+corner of the sign-off, or listed as open.
 
-| crossing | process | supply (V) | temperature (C) | passives |
-|---|---|---|---|---|
-| ff_hot_low | ff | 1.08 | 85 | bcs |
-| ff_cold_high | ff | 1.32 | -20 | bcs |
-| ss_cold_bcs | ss | 1.08 | -20 | bcs |
-| ff_hot_wcs | ff | 1.32 | 85 | wcs |
+| crossing | process | vdd (V) | vcc (V) | temperature (C) | passives |
+|---|---|---|---|---|---|
+| ff_hot_low | ff | 1.08 | 2.2 | 85 | bcs |
+| ff_cold_high | ff | 1.32 | 2.2 | -20 | bcs |
+| ss_cold_bcs | ss | 1.08 | 1.8 | -20 | bcs |
+| ff_hot_wcs | ff | 1.32 | 1.8 | 85 | wcs |
+| ss_cold_vcc_high | ss | 1.08 | 2.2 | -20 | wcs |
+| ff_hot_vcc_low | ff | 1.32 | 1.8 | 85 | bcs |
 
 The whole chain's benches run on the chain's configuration, and the drawn
 core's bench runs again on the core's own, so that its row is held here too.
+The VGA's start-up, level-shifter, noise and steps benches run on a
+configuration of their own at every crossing. Two of the crossings differ from
+the sign-off's ss and ff corners in `vcc` alone, which reaches only the VGA, so
+the phase shifter is not run there.
+
 Each table gives the figures as the bench printed them. A run that failed, or
 a figure that was not printed or cannot be read as a number, is marked
 **failed** and counted. Nothing else is judged in the tables.
@@ -30,12 +37,12 @@ is given. This includes `supply_current`, whose limit the specification sets
 at typical, 1.2 V, 27 C alone, so its line at the crossings is printed for
 information and is not a miss of the specification.
 
-This note was written by `make crossings` on revision e22ebb5.
+This note was written by `make crossings` on revision b7221b3 with local changes.
 It counts 0 failed runs and 0 missing or unreadable figures.
 
 ## crossings/mobius_vane.toml
 
-    $ signoff sim crossings/mobius_vane.toml stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/crossings/mobius_vane
+    $ signoff sim crossings/mobius_vane.toml stage_pi180 stage_tee45 stage_tee11 stage_tee22 stage_pi90 tee_group switching idle chain --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings/mobius_vane
 
 It exited with status 1.
 
@@ -123,35 +130,35 @@ Its summary of the views was:
 
 | figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| settle_x180_gate_hp_in_rise_ns | 1.1597 | 0.998 | 1.4903 | 1.1787 |
-| settle_x180_gate_hp_in_fall_ns | 0.99256 | 0.85579 | 1.2487 | 1.0158 |
-| settle_x180_gate_hp_out_rise_ns | 1.1596 | 0.9979 | 1.4903 | 1.1785 |
-| settle_x180_gate_hp_out_fall_ns | 0.99255 | 0.85578 | 1.2487 | 1.0158 |
-| settle_x180_gate_lp_in_rise_ns | 1.6045 | 1.3911 | 1.9027 | 1.6103 |
-| settle_x180_gate_lp_in_fall_ns | 1.2174 | 1.0103 | 1.3197 | 1.2317 |
-| settle_x180_gate_lp_out_rise_ns | 1.6046 | 1.3913 | 1.9028 | 1.6105 |
-| settle_x180_gate_lp_out_fall_ns | 1.2176 | 1.0105 | 1.3198 | 1.2319 |
-| settle_x90_gate_hp_in_rise_ns | 0.8738 | 0.7021 | 1.2219 | 0.8168 |
-| settle_x90_gate_hp_in_fall_ns | 0.76738 | 0.61442 | 1.0657 | 0.71578 |
-| settle_x90_gate_hp_out_rise_ns | 0.8738 | 0.7022 | 1.2219 | 0.8168 |
-| settle_x90_gate_hp_out_fall_ns | 0.76736 | 0.61441 | 1.0657 | 0.71578 |
-| settle_x90_gate_lp_in_rise_ns | 1.4676 | 1.2792 | 1.727 | 1.483 |
-| settle_x90_gate_lp_in_fall_ns | 1.1123 | 0.9295 | 1.1958 | 1.1344 |
-| settle_x90_gate_lp_out_rise_ns | 1.4676 | 1.2792 | 1.727 | 1.4831 |
-| settle_x90_gate_lp_out_fall_ns | 1.1123 | 0.9296 | 1.1959 | 1.1344 |
-| settle_x45_gate_bypass_rise_ns | 1.0041 | 0.9639 | 1.0722 | 1.1524 |
-| settle_x45_gate_bypass_fall_ns | 0.85418 | 0.80478 | 0.89886 | 0.97691 |
-| settle_x45_gate_shunt_rise_ns | 0.61502 | 0.55148 | 0.70611 | 0.64505 |
-| settle_x45_gate_shunt_fall_ns | 0.491 | 0.432 | 0.5219 | 0.5222 |
-| settle_x22_gate_bypass_rise_ns | 1.1924 | 1.1334 | 1.2863 | 1.3365 |
-| settle_x22_gate_bypass_fall_ns | 1.01 | 0.94985 | 1.0812 | 1.1337 |
-| settle_x22_gate_shunt_rise_ns | 0.66303 | 0.55334 | 0.84412 | 0.63393 |
-| settle_x22_gate_shunt_fall_ns | 0.5309 | 0.4287 | 0.6275 | 0.5104 |
-| settle_x11_gate_bypass_rise_ns | 1.1988 | 1.1435 | 1.2965 | 1.3555 |
-| settle_x11_gate_bypass_fall_ns | 1.0198 | 0.95949 | 1.092 | 1.1514 |
-| settle_x11_gate_shunt_rise_ns | 0.81362 | 0.71187 | 0.97055 | 0.82731 |
-| settle_x11_gate_shunt_fall_ns | 0.6446 | 0.551 | 0.7067 | 0.6646 |
-| worst_settle_ns | 1.6046 | 1.3912 | 1.9028 | 1.6105 |
+| settle_x180_gate_hp_in_rise_ns | 1.158 | 0.9964 | 1.4895 | 1.1767 |
+| settle_x180_gate_hp_in_fall_ns | 0.99212 | 0.85578 | 1.2489 | 1.0152 |
+| settle_x180_gate_hp_out_rise_ns | 1.158 | 0.9963 | 1.4895 | 1.1765 |
+| settle_x180_gate_hp_out_fall_ns | 0.99211 | 0.85576 | 1.2489 | 1.0152 |
+| settle_x180_gate_lp_in_rise_ns | 1.6035 | 1.3914 | 1.9021 | 1.6098 |
+| settle_x180_gate_lp_in_fall_ns | 1.2174 | 1.0101 | 1.3192 | 1.2315 |
+| settle_x180_gate_lp_out_rise_ns | 1.6036 | 1.3915 | 1.9022 | 1.6099 |
+| settle_x180_gate_lp_out_fall_ns | 1.2176 | 1.0102 | 1.3193 | 1.2316 |
+| settle_x90_gate_hp_in_rise_ns | 0.8717 | 0.7003 | 1.2211 | 0.8141 |
+| settle_x90_gate_hp_in_fall_ns | 0.76751 | 0.61439 | 1.0651 | 0.7156 |
+| settle_x90_gate_hp_out_rise_ns | 0.8718 | 0.7004 | 1.2211 | 0.8142 |
+| settle_x90_gate_hp_out_fall_ns | 0.7675 | 0.61438 | 1.0651 | 0.71559 |
+| settle_x90_gate_lp_in_rise_ns | 1.4671 | 1.2787 | 1.7257 | 1.4828 |
+| settle_x90_gate_lp_in_fall_ns | 1.1122 | 0.9298 | 1.1952 | 1.1339 |
+| settle_x90_gate_lp_out_rise_ns | 1.4671 | 1.2787 | 1.7258 | 1.4828 |
+| settle_x90_gate_lp_out_fall_ns | 1.1123 | 0.9298 | 1.1953 | 1.134 |
+| settle_x45_gate_bypass_rise_ns | 1.0028 | 0.9635 | 1.07 | 1.1517 |
+| settle_x45_gate_bypass_fall_ns | 0.85323 | 0.80435 | 0.90072 | 0.97598 |
+| settle_x45_gate_shunt_rise_ns | 0.61125 | 0.54893 | 0.70639 | 0.64163 |
+| settle_x45_gate_shunt_fall_ns | 0.4905 | 0.4323 | 0.5201 | 0.5218 |
+| settle_x22_gate_bypass_rise_ns | 1.1915 | 1.133 | 1.2847 | 1.3353 |
+| settle_x22_gate_bypass_fall_ns | 1.0097 | 0.9491 | 1.0825 | 1.1325 |
+| settle_x22_gate_shunt_rise_ns | 0.66115 | 0.55141 | 0.8441 | 0.63086 |
+| settle_x22_gate_shunt_fall_ns | 0.5308 | 0.4291 | 0.627 | 0.5099 |
+| settle_x11_gate_bypass_rise_ns | 1.1978 | 1.143 | 1.2941 | 1.3548 |
+| settle_x11_gate_bypass_fall_ns | 1.0196 | 0.95889 | 1.0929 | 1.1504 |
+| settle_x11_gate_shunt_rise_ns | 0.8111 | 0.70888 | 0.97022 | 0.82443 |
+| settle_x11_gate_shunt_fall_ns | 0.6442 | 0.5512 | 0.7049 | 0.664 |
+| worst_settle_ns | 1.6036 | 1.3915 | 1.9022 | 1.6099 |
 
 ### idle
 
@@ -191,7 +198,7 @@ Its summary of the views was:
     row insertion_loss, met on the schematic: 23.04062 dB (at most 27) at ss_cold_bcs; 4 values from 19.184 to 23.041
     row input_return_loss, met on the schematic: 13.7718 dB (at least 8) at ff_hot_wcs; 4 values from 13.772 to 15.219
     row output_return_loss, met on the schematic: 14.31977 dB (at least 8) at ff_cold_high; 4 values from 14.32 to 15.466
-    row gate_settling, met on the schematic: 1.902803 ns (at most 5) at ss_cold_bcs; 4 values from 1.3912 to 1.9028
+    row gate_settling, met on the schematic: 1.902236 ns (at most 5) at ss_cold_bcs; 4 values from 1.3915 to 1.9022
     row supply_current, missed on the schematic: 254.378 nA (at most 50) at ff_hot_wcs; 4 values from 1.7186 to 254.38, 3 outside
     row function_typical, met on the schematic: 32 (at least 32) at ff_hot_low; 4 values from 32 to 32
     row function_corners, met on the schematic: 32 (at least 32) at ff_hot_low; 4 values from 32 to 32
@@ -200,7 +207,7 @@ Its summary of the views was:
 
 ## crossings/tee_core.toml
 
-    $ signoff sim crossings/tee_core.toml tee_group --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/crossings/tee_core
+    $ signoff sim crossings/tee_core.toml tee_group --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings/tee_core
 
 It exited with status 0.
 
@@ -222,3 +229,59 @@ Its summary of the views was:
 ### Row lines of crossings/tee_core.toml
 
     row tee_core_return_loss, met: 9.292071 dB (at least 8) at ff_cold_high; 4 values from 9.2921 to 9.5318
+
+## crossings/vga.toml
+
+    $ signoff sim crossings/vga.toml vga_startup vga_shift vga_noise vga_steps --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,ss_cold_vcc_high,ff_hot_vcc_low --samples 0 -j 3 --out build/crossings/vga
+
+It exited with status 0.
+
+Its summary of the views was:
+
+    Not a sign-off. Schematic of sg13g2_buf_1, vga_bias, vga_shift, vga_amp; runs in build/crossings/vga/spec
+
+### vga_startup
+
+| figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs | ss_cold_vcc_high | ff_hot_vcc_low |
+|---|---|---|---|---|---|---|
+| settle_us | 0 | 0 | 0 | 0 | 0 | 0 |
+| vcc_current_ma | 11.392 | 8.4905 | 7.5228 | 8.5672 | 6.7038 | 10.701 |
+| input_current_ma | 8.9008 | 6.6181 | 5.7898 | 6.5783 | 5.1778 | 8.2475 |
+| ptat_mv | 68.076 | 49.369 | 46.85 | 67.508 | 49.392 | 67.535 |
+| bias_v | 0.88151 | 0.92958 | 0.92592 | 0.92799 | 0.95777 | 0.8804 |
+| cas_drop_v | 0.1987 | 0.15706 | 0.13242 | 0.19576 | 0.15524 | 0.1915 |
+| cas_off_drop_v | 0.37439 | 0.29891 | 0.25192 | 0.35343 | 0.29077 | 0.3612 |
+| cas_shift_mv | 4.5973 | 1.5745 | 1.3839 | 13.531 | 4.8557 | 4.3042 |
+| cas_off_shift_mv | 4.3842 | 1.529 | 1.3677 | 13.364 | 4.7305 | 4.2386 |
+| in_band_us | 0.58056 | 0.6247 | 0.78915 | 0.6873 | 0.6979 | 0.66924 |
+| input_vce_v | 1.2204 | 1.1803 | 0.81001 | 0.81795 | 1.1766 | 0.83149 |
+| cascode_vce_v | 0.95901 | 1.0044 | 0.97637 | 0.9665 | 1.0112 | 0.94912 |
+
+### vga_shift
+
+| figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs | ss_cold_vcc_high | ff_hot_vcc_low |
+|---|---|---|---|---|---|---|
+| shift_delay_ns | 0.97088 | 0.66367 | 1.3932 | 1.1403 | 1.1312 | 1.1403 |
+| static_vcc_na | 2.0042 | 0.0039408 | 0.00015474 | 1.7529 | 0.00019163 | 1.7529 |
+| static_vdd_na | 63.806 | 1.1159 | 0.04739 | 76.562 | 0.04739 | 76.562 |
+
+### vga_noise
+
+| figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs | ss_cold_vcc_high | ff_hot_vcc_low |
+|---|---|---|---|---|---|---|
+| core_current_ua | 69.098 | 50.874 | 48.21 | 56.388 | 41.922 | 68.528 |
+| noise_figure_db | 4.3226 | 3.1016 | 3.1178 | 6.1109 | 4.4576 | 4.3201 |
+
+### vga_steps
+
+| figure | ff_hot_low | ff_cold_high | ss_cold_bcs | ff_hot_wcs | ss_cold_vcc_high | ff_hot_vcc_low |
+|---|---|---|---|---|---|---|
+| core_current_ua | 69.098 | 50.875 | 48.209 | 56.388 | 41.922 | 68.528 |
+| monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
+| smallest_step_db | 0.14389 | 0.13682 | 0.14316 | 0.14386 | 0.15047 | 0.14739 |
+| smallest_step_code | 63 | 63 | 63 | 62 | 62 | 63 |
+| top_gain_db | 10.743 | 11.802 | 11.487 | 6.3656 | 8.0992 | 10.485 |
+
+### Row lines of crossings/vga.toml
+
+    row vga_startup, met on the schematic: 0 us (at most 10) at ff_hot_low; 6 values from 0 to 0
