@@ -4,17 +4,7 @@ import pytest
 from mobius_vane import gain_table
 from mobius_vane.figures import STATE_COUNT
 from mobius_vane.gain_table import CODE_COUNT, TableError, read_contents
-
-
-def matched(gains_db):
-    s = np.zeros((len(gains_db), 2, 2), dtype=complex)
-    s[:, 1, 0] = s[:, 0, 1] = 10 ** (np.asarray(gains_db) / 20)
-    return s
-
-
-def amplifier_law():
-    codes = np.arange(CODE_COUNT)
-    return 10 + 20 * np.log10(np.maximum(codes, 0.01) / 63)
+from test_gain_table import amplifier_law, matched
 
 
 # RUN FOLDERS
