@@ -3,7 +3,7 @@ import pytest
 
 from mobius_vane import gain_table
 from mobius_vane.figures import STATE_COUNT
-from mobius_vane.gain_table import CODE_COUNT, TableError, read_contents
+from mobius_vane.gain_table import TableError, read_contents
 from test_gain_table import amplifier_law, matched
 
 
