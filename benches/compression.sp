@@ -38,6 +38,10 @@ xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 vdd vss mobius_vane
 .param power_sweep = 1
 .csparam run_sweep = {power_sweep}
 
+* KLU gives the same figures as the default solver in a half to a third of
+* its time on this netlist.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -34,6 +34,10 @@ rport_out rf_out 0 50
 
 xdut rf_in rf_out pin4 pin3 pin2 pin1 pin0 vdd_dut vss mobius_vane
 
+* KLU gives the same figures as the default solver in a half to a third of
+* its time on this netlist.
+.options klu
+
 .control
 save vdd
 op

@@ -25,6 +25,10 @@ x45 rf_in n11 bit2 vdd vss tee45_stage
 x11 n11 n22 bit0 vdd vss tee11_stage
 x22 n22 rf_out bit1 vdd vss tee22_stage
 
+* KLU gives the same figures as the default solver in a half to a third of
+* its time on this netlist.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,11 +10,10 @@ vss vss 0 0
 
 * SOLVER
 * A 1 Gohm shunt on every node (rshunt) took a tt run from 36 to 21 CPU
-* seconds and moved its gains by under 0.001 dB. KLU is kept out: under
-* mismatch a direct solve can meet a NaN in the HBTs' self-heating, and KLU
-* then failed every later code, where the default solver recovers by gmin
-* stepping.
-.options rshunt=1e9
+* seconds and moved its gains by under 0.001 dB. With the VGA's nodesets KLU
+* gave three mismatch samples the same figures as the default solver, with
+* no NaN in the HBTs' self-heating, in a third of its time.
+.options rshunt=1e9 klu
 
 * STEERING DRIVERS
 vs17 s17_drive 0 dc 0

@@ -909,6 +909,28 @@ was stopped, while the same deck without the option finished all 32 in about
   nodesets the direct solve converges.
 - Fix: the option is gone from `rx`.
 
+### CI outgrew its CPU budget with the closed channel
+
+The first fresh-clone run of the closed channel (revision 51ef9a3, stopped
+after `signoff/mobius_vane.toml`) spent about 138 minutes of simulation in
+that configuration alone. The largest parts were the chain's 40 mismatch
+samples (37 min), `rx` (25 min, 9.4 of them at ss_hot, where every state
+fell back to gmin stepping), `vga_steps` (25 min), `table_rw` (16 min) and
+`vga_sparams` (13 min), as read from the run folders' file times with eight
+runs at once.
+
+- Cause: the default sparse solver on netlists of several thousand nodes,
+  and at ss_hot an operating point that the nodesets do not start well
+  enough for it.
+- Fix: `.options klu` in every deck that gives a row's figure, except
+  `vga_noise` (KLU breaks `.noise`). On the same revision at tt KLU gave the
+  same figures to the printed digit in the chain, switching, idle, stage,
+  group, band, compression, `vga_startup`, `vga_sparams`, `rx` and
+  `vga_steps` decks (three samples), and took the chain from 38 to 20 CPU s,
+  `vga_steps` from 66 to 25 s a sample and `vga_sparams` at tt and ss_hot
+  from 478 to 86 s. With KLU the operating points at ss_hot converge without
+  gmin stepping in `vga_sparams` and `rx`.
+
 ### The start-up device is what starts the core
 
 With the drain of `xp_kick` cut (the planted fault), the core started only
