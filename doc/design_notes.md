@@ -926,10 +926,10 @@ runs at once.
   `vga_noise` (KLU breaks `.noise`). On the same revision at tt KLU gave the
   same figures to the printed digit in the chain, switching, idle, stage,
   group, band, compression, `vga_startup`, `vga_sparams`, `rx` and
-  `vga_steps` decks (three samples), and took the chain from 38 to 20 CPU s,
-  `vga_steps` from 66 to 25 s a sample and `vga_sparams` at tt and ss_hot
-  from 478 to 86 s. With KLU the operating points at ss_hot converge without
-  gmin stepping in `vga_sparams` and `rx`.
+  `vga_steps` decks (three samples), and took the chain from 38 to 20 CPU s
+  and `vga_steps` from 66 to 25 s a sample, each pair run side by side. With
+  KLU the operating points at ss_hot converge without gmin stepping in
+  `vga_sparams` and `rx`.
 
 ### The start-up device is what starts the core
 
