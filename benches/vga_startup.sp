@@ -28,10 +28,6 @@ xdut rf_in rf_out
 * its drop can be read.
 xbias_idle vcc vss bias_idle cas_idle cas_off_idle vga_bias
 
-* KLU gives the same figures as the default solver in a half to a third of
-* its time on this netlist.
-.options klu
-
 .control
 save supply vcc vcc_stage xdut.cas xdut.cas_off xdut.bias xdut.emit xdut.shared cas_idle cas_off_idle
 + xdut.xbias.ptat_emitter vprobe#branch l.xdut.xl_emit.l1#branch

@@ -25,9 +25,9 @@ gets its own contents through the serial port.
 
 The signed-off figures are in the results below, each with its view and its
 run. The phase shifter is drawn and simulated from its extraction. The VGA
-and the table logic are the first cut of the receive channel. The VGA is
-simulated from its schematics, and the table logic from its gate-level
-netlist inside ngspice.
+is closed over the corners, mismatch and both views of the phase shifter's
+switches, and is simulated from its schematics until its core is drawn. The
+table logic runs from its gate-level netlist inside ngspice.
 
 ## Results
 

@@ -923,13 +923,17 @@ runs at once.
   and at ss_hot an operating point that the nodesets do not start well
   enough for it.
 - Fix: `.options klu` in every deck that gives a row's figure, except
-  `vga_noise` (KLU breaks `.noise`). On the same revision at tt KLU gave the
-  same figures to the printed digit in the chain, switching, idle, stage,
-  group, band, compression, `vga_startup`, `vga_sparams`, `rx` and
+  `vga_noise` (KLU breaks `.noise`) and `vga_startup`. On revision 51ef9a3
+  at tt KLU gave the same figures to the printed digit in the chain,
+  switching, idle, stage, group, band, compression, `vga_sparams`, `rx` and
   `vga_steps` decks (three samples), and took the chain from 38 to 20 CPU s
   and `vga_steps` from 66 to 25 s a sample, each pair run side by side. With
   KLU the operating points at ss_hot converge without gmin stepping in
   `vga_sparams` and `rx`.
+- `vga_startup` stays on the default solver. In the planted start-up fault
+  at ss, where the core never starts, it had used 5.7 CPU minutes on KLU
+  when it was stopped, while the whole fault stage of the earlier run, this
+  fault at four corners included, took 144 s.
 
 ### The start-up device is what starts the core
 
