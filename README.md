@@ -32,55 +32,63 @@ table logic runs from its gate-level netlist inside ngspice.
 ## Results
 
 The receive channel's figures below are from the `.ci/run` of revision
-c12297d on a fresh clone with an empty HOME (2026-12-21, 8 cores), from
-`signoff run signoff/mobius_vane.toml`. The earlier runs of 1c63b2d and
-f77efb2 gave the same figures. The phase shifter is simulated from
-its extraction, finger by finger, with every RF switch on the RF card (the
-signed-off view). The VGA is simulated from its schematics with estimated
-wire loads, at the corner's `vcc` (2.0 V at tt, 1.8 V at ss and ss_hot, 2.2 V
-at ff). The steering lines carry the table's reset contents, which
-`make table` made at tt on revision daf2b7a (codes 56 to 62). signoff labels
-every row of this configuration "met on the schematic", which is listed in
+1659933 on a fresh clone with an empty HOME (2026-12-21, 8 cores), from
+`signoff run` of `signoff/mobius_vane.toml` (the signed-off view of the phase
+shifter's switches, on the reset contents) and of
+`signoff/mobius_vane_merged.toml` (the merged view, on the merged contents).
+The phase shifter is simulated from its extraction with every RF switch on
+the RF card. The VGA is simulated from its schematics with estimated wire
+loads, at the corner's `vcc` (2.0 V at tt, 1.8 V at ss and ss_hot, 2.2 V at
+ff), with every MIM on the kit's RF model. `make table` made the reset
+contents (codes 56 to 62) and `make table TABLE_VIEW=merged` the merged
+contents (codes 39 to 62), both at tt on revision a49250e. signoff labels
+every row of both configurations "met on the schematic", which is listed in
 `signoff/pending`.
 
-| row | limit | tt | ss | ss_hot | ff |
-|---|---|---|---|---|---|
-| RMS gain error of the 32 states at 60 GHz, channel (dB) | at most 0.15 at tt, 0.3 at every corner | 0.048 | 0.077 | 0.129 | 0.147 |
-| RMS gain error, phase shifter alone (dB) | | 0.24 | 0.21 | 0.27 | 0.34 |
-| RMS phase error at 60 GHz, channel (deg) | | 1.80 | 2.30 | 3.47 | 2.64 |
-| RMS phase error, phase shifter alone (deg) | | 1.81 | 2.09 | 2.92 | 2.94 |
-| change of RMS phase error by the VGA (deg) | within 1 (plan) | -0.01 | 0.21 | 0.55 | -0.30 |
-| mean gain of the channel at 60 GHz (dB) | | -11.0 | -14.3 | -18.4 | -9.7 |
-| VGA mu, 10 to 200 GHz, every code | at least 1.05 | 1.107 | 1.098 | 1.097 | 1.117 |
-| VGA mu, 1 to 10 GHz, every code | above 1 | 1.104 | 1.095 | 1.093 | 1.115 |
-| VGA start-up after the `vcc` ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
-| words read back wrong through the table and level shifters | 0 | 0 | 0 | 0 | 0 |
+| row | limit | view | tt | ss | ss_hot | ff |
+|---|---|---|---|---|---|---|
+| RMS gain error of the 32 states at 60 GHz, channel (dB) | at most 0.15 at tt, 0.3 at every corner | signed off | 0.045 | 0.086 | 0.117 | 0.126 |
+| | | merged | 0.056 | 0.108 | 0.292 | 0.141 |
+| RMS gain error, phase shifter alone (dB) | | signed off | 0.24 | 0.21 | 0.27 | 0.34 |
+| | | merged | 1.66 | 1.74 | 1.90 | 1.71 |
+| RMS phase error of the channel less the phase shifter's own (deg) | within 0.5 (plan; a row in the merged view) | signed off | -0.09 | -0.02 | -0.02 | -0.11 |
+| | | merged | 0.26 | -0.43 | 0.21 | 0.45 |
+| RMS phase error, phase shifter alone (deg) | | signed off | 1.81 | 2.09 | 2.92 | 2.94 |
+| | | merged | 0.98 | 2.42 | 2.18 | 2.51 |
+| VGA mu, 10 to 200 GHz, every code | at least 1.05 | | 1.056 | 1.058 | 1.060 | 1.054 |
+| VGA mu, 1 to 10 GHz, every code | above 1 | | 1.104 | 1.095 | 1.094 | 1.115 |
+| VGA start-up after the `vcc` ramp (us) | at most 10 | | 0 | 0 | 0 | 0 |
+| words read back wrong through the table and level shifters | 0 | | 0 | 0 | 0 | 0 |
 
-The rows are `flatten_typical` and `flatten_corners` (bench `rx`),
+The rows are `flatten_typical` and `flatten_corners` (bench `rx`, in both
+configurations), `flatten_phase` (`rx`, merged configuration),
 `vga_stability` and `vga_stability_low` (`vga_sparams`), `vga_startup` and
 `table_write_read` (`table_rw`). A start-up of 0 us means that the reference
-current is within 10% of its final value before `vcc` reaches 90%. At tt the
-table's cascade of two-ports predicted a spread of 0.167 dB over the 32 states
-and the channel gave 0.167 dB.
+current is within 10% of its final value before `vcc` reaches 90%. In the
+merged view at ss_hot the phase shifter's own loss pattern moves 0.27 dB RMS
+from its pattern at tt, where the table is calibrated (the chain beside `rx`
+in the same run), so that corner has little margin. Row `vga_monotonic` (bench `vga_steps`, 20 fixed-seed
+mismatch samples at tt) is 1 in every sample, and the smallest step over the
+samples is 0.098 dB.
 
 The VGA's own budgets from the same run (`vga_sparams`, `vga_startup`), and
 from `signoff sim signoff/mobius_vane.toml vga_noise vga_compression --corner
-tt --schematic` on revision 4843b2a:
+tt` on revision b7221b3, whose circuits are those of the run:
 
 | budget at 60 GHz | plan | tt | ss | ss_hot | ff |
 |---|---|---|---|---|---|
-| gain at code 63 (dB) | at least 10 at tt, 8 at every corner | 10.40 | 8.68 | **6.88** | 11.49 |
-| range, code 63 to 29 (dB) | at least 6.5 | 7.27 | 7.22 | 7.24 | 7.25 |
-| largest and smallest step, code 63 to 29 (dB) | 0.05 to 0.3, one sign | 0.298, 0.161 | **0.304**, 0.155 | **0.313**, 0.151 | **0.310**, 0.162 |
-| phase change, code 63 to 29 (deg) | at most 2 at tt, 3 at every corner | 1.01 | 1.74 | 2.33 | 1.24 |
-| input return loss at 60 GHz, and over 57 to 64 GHz (dB) | at least 20 and 10 at tt | 25.2, 17.2 | 26.7, 18.1 | 15.1, 12.1 | 21.1, 15.7 |
-| output return loss, 57 to 64 GHz (dB) | at least 10 at tt, 8 at every corner | **9.49** | 8.50 | 8.31 | **6.60** |
-| `vcc` current of the stage (mA) | at most 10 at tt | 8.22 | 6.14 | 8.50 | 11.32 |
+| gain at code 63 (dB) | at least 10 at tt, 8 at every corner | **9.34** | **7.69** | **6.36** | 10.74 |
+| range from code 63 down to the last step within 0.3 dB (dB), and that code | at least 6.5 | 6.80, 29 | 6.82, 29 | 6.82, 29 | 6.77, 29 |
+| largest and smallest step, code 63 to 29 (dB) | 0.05 to 0.3, one sign | 0.283, 0.149 | 0.290, 0.145 | 0.296, 0.143 | 0.295, 0.144 |
+| phase change, code 63 to 29 (deg) | at most 1 at every corner | 0.60 | 0.44 | 0.71 | 0.83 |
+| input return loss at 60 GHz, and over 57 to 64 GHz, every code (dB) | at least 20 and 12 | 24.6, 17.8 | 20.9, 15.8 | 32.4, 19.2 | 31.7, 21.3 |
+| output return loss, 57 to 64 GHz, every code (dB) | at least 10 at tt, 8 at every corner | **7.31** | **7.12** | **7.17** | **7.48** |
+| `vcc` current of the stage (mA) | at most 10 at tt | 8.24 | 6.15 | 8.54 | 11.39 |
 | noise figure at code 63 (dB) | at most 7 at tt | 4.34 | | | |
-| gain drop at -15 dBm input, code 63 (dB) | under 1 at tt | 0.36 | | | |
+| gain drop at -15 dBm input, code 63 (dB) | under 1 at tt | 0.35 | | | |
 
 Figures in bold miss the plan's budget. They are listed in `signoff/pending`
-with what was tried. The figures of the phase shifter alone, in both views of
+with their attempts. The figures of the phase shifter alone, in both views of
 its switches, follow in its own section.
 
 ## Receive channel pins
@@ -173,8 +181,8 @@ signed-off view is the sign-off's own extraction, finger by finger
 (`signoff run signoff/mobius_vane.toml`), and the merged view the same
 extraction with each switch's fingers merged into one device (`signoff run
 signoff/mobius_vane_merged.toml`). Both runs are those of the `.ci/run` of
-revision c12297d on a fresh clone, which gave the same figures to the digits
-below as the earlier run of e22ebb5. The sign-off's own tables call every row "met on
+revision 1659933 on a fresh clone, which gave the same figures to the digits
+below as the earlier runs of c12297d and e22ebb5. The sign-off's own tables call every row "met on
 the schematic", which is a labelling fault listed in `signoff/pending`, so
 this table names the view instead.
 
@@ -246,20 +254,20 @@ comparison, and RMS phase and gain error from 57 to 71 GHz in both views.
 
 ## VGA
 
-The VGA is a common-emitter npn13G2 input device (four one-emitter
-instances, 6.4 mA at tt) with inductive degeneration, whose collector current
-is split among cascodes on a shared line. 14 one-emitter cascodes always send
-their current to the output load. Above them hang 17 steering cells of one
-emitter a side and one cell whose emitters sit behind resistors that halve
-its share. Each cell is a pair of cascodes, one to the load and one (the
-dump) to `vcc`. Thick-oxide pMOS switches tie one base of each pair to `cas`
-and the other to `cas_off`, 0.3 V lower, so every cell sends all of its
-current to one side. A unit is half an emitter's current: 28 units always
-reach the output, and the cells add 2 units each and 1 unit. One more 1-unit
-cell is held on beside the fixed group, because at 60 GHz the law came out
-half a unit steeper than the count of units. The gain code k (28 to 63) is
-the number of units that the lines send to the output, and the gain follows
-about 20 log10((k + 1) / 64).
+The VGA is a common-emitter npn13G2 input device (four one-emitter instances,
+6.4 mA at tt in `vga_startup` of the run above) with inductive degeneration,
+whose collector current is split among cascodes on a shared line. 14
+one-emitter cascodes always send their current to the output load. Above them
+hang 17 steering cells of one emitter a side and one cell whose emitters sit
+behind resistors that halve its share. Each cell is a pair of cascodes, one to
+the load and one (the dump) to `vcc`. Thick-oxide pMOS switches tie one base
+of each pair to `cas` and the other to `cas_off`, 0.3 V lower, so every cell
+sends all of its current to one side. A unit is half an emitter's current: 28
+units always reach the output, and the cells add 2 units each and 1 unit. One
+more 1-unit cell is held on beside the fixed group, because at 60 GHz the law
+came out half a unit steeper than the count of units. The gain code k (28 to
+63) is the number of units that the lines send to the output, and the gain
+follows about 20 log10((k + 1) / 64).
 
 Every HBT is its own one-emitter instance, so that each carries its own
 mismatch draw and the drawn core will match its schematic device by device.
@@ -488,14 +496,14 @@ Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). The VGA's supply `vcc` is
 2.0 V at tt, 1.8 V at ss and ss_hot, and 2.2 V at ff.
 
-A whole `.ci/run` took 14 minutes 16 seconds on 8 cores and 77 CPU minutes
+A whole `.ci/run` took 18 minutes 11 seconds on 8 cores and 79 CPU minutes
 (user and system time summed over cores), on a fresh clone of revision
-c12297d with an empty HOME on 2026-12-21. The wall time varies between
-machines and with their load, and the CPU time between runs too. The run of
-the revision before it, whose model bench took about 6 CPU minutes more, took
-96 CPU minutes. The CPU time is what bounds a run on a machine with fewer
-cores, about 40 to 50 minutes on 2 cores. The largest parts are the 40 mismatch samples of the
-chain, the receive-channel bench and the switching bench.
+1659933 with an empty HOME on 2026-12-21. The wall time varies between
+machines and with their load, and the CPU time between runs too. The CPU
+time is what bounds a run on a machine with fewer cores, about 40 to 50
+minutes on 2 cores. The largest parts are the 40 mismatch samples of the
+chain, the receive-channel bench in both views, the 20 mismatch samples of
+`vga_steps` and the table's write and read.
 
 ## Sign-off
 
