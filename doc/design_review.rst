@@ -426,7 +426,8 @@ W3 replaced an analog steering pair with digital current steering.
      - Taps spaced for equal dB steps of the DC law gave steps of 0.73 to
        0.10 dB and a range under 6.5 dB at 60 GHz.
      - Steps set by counts of equal units (seven 8-unit segments and cells
-       of 4, 2 and 1 unit), 20 log10(k / 63).
+       of 4, 2 and 1 unit), 20 log10(k / 63). The segments later gave way
+       to the thermometer cells of X2.
      - ``vga_sparams`` steps and range. Row ``flatten_typical``.
    * - W3
      - low
