@@ -111,7 +111,7 @@ xr_bleed out vss vss rppd w=2u l=7.55u                                      ; 1 
 
 * WIRE LOADS
 * Estimates until the core is drawn: the shared and load lines run along
-* the 50 emitters.
+* the 52 emitters.
 cw_base base vss 3f
 cw_emit emit vss 2f
 cw_shared shared vss 10f
