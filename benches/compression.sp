@@ -38,8 +38,8 @@ xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 vdd vss mobius_vane
 .param power_sweep = 1
 .csparam run_sweep = {power_sweep}
 
-* KLU gives the same figures as the default solver in a half to a third of
-* its time on this netlist.
+* KLU gives the same figures as the default solver on this netlist, and
+* the design notes give the time it saves.
 .options klu
 
 .control

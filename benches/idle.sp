@@ -34,8 +34,8 @@ rport_out rf_out 0 50
 
 xdut rf_in rf_out pin4 pin3 pin2 pin1 pin0 vdd_dut vss mobius_vane
 
-* KLU gives the same figures as the default solver in a half to a third of
-* its time on this netlist.
+* KLU gives the same figures as the default solver on this netlist, and
+* the design notes give the time it saves.
 .options klu
 
 .control

@@ -66,8 +66,8 @@ xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0
 + steer17 steer16 steer15 steer14 steer13 steer12 steer11 steer10 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
 + vdd vcc vss mobius_vane_rx
 
-* KLU gives the same figures as the default solver in a half to a third of
-* its time on this netlist.
+* KLU gives the same figures as the default solver on this netlist, and
+* the design notes give the time it saves.
 .options klu
 
 .control

@@ -18,8 +18,8 @@ vport_out rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 xdut rf_in rf_out bit vdd vss tee45_stage
 
-* KLU gives the same figures as the default solver in a half to a third of
-* its time on this netlist.
+* KLU gives the same figures as the default solver on this netlist, and
+* the design notes give the time it saves.
 .options klu
 
 .control

@@ -27,8 +27,8 @@ rport_out rf_out 0 50
 
 xdut rf_in rf_out bit4 bit3 bit2 bit1 bit0 vdd vss mobius_vane
 
-* KLU gives the same figures as the default solver in a half to a third of
-* its time on this netlist.
+* KLU gives the same figures as the default solver on this netlist, and
+* the design notes give the time it saves.
 .options klu
 
 .control

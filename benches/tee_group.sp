@@ -25,8 +25,8 @@ x45 rf_in n11 bit2 vdd vss tee45_stage
 x11 n11 n22 bit0 vdd vss tee11_stage
 x22 n22 rf_out bit1 vdd vss tee22_stage
 
-* KLU gives the same figures as the default solver in a half to a third of
-* its time on this netlist.
+* KLU gives the same figures as the default solver on this netlist, and
+* the design notes give the time it saves.
 .options klu
 
 .control

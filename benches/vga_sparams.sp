@@ -53,8 +53,8 @@ xdut rf_in rf_out
 + steer17 steer16 steer15 steer14 steer13 steer12 steer11 steer10 steer9 steer8 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
 + vdd vcc vss vga_stage
 
-* KLU gives the same figures as the default solver in a half to a third of
-* its time on this netlist.
+* KLU gives the same figures as the default solver on this netlist, and
+* the design notes give the time it saves.
 .options klu
 
 .control
