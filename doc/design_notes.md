@@ -925,8 +925,10 @@ runs at once.
 - Fix: `.options klu` in every deck that gives a row's figure, except
   `vga_noise` (KLU breaks `.noise`) and `vga_startup`. On revision 51ef9a3
   at tt KLU gave the same figures to the printed digit in the chain,
-  switching, idle, stage, group, band, compression, `vga_sparams`, `rx` and
-  `vga_steps` decks (three samples), and took the chain from 38 to 20 CPU s
+  switching, idle, stage (pi180 and tee11), group, band, compression,
+  `vga_sparams`, `rx` and `vga_steps` decks (three samples), and in the CI
+  run of 1659933 pi90's return loss matched the datasheet's run at every
+  corner, and took the chain from 38 to 20 CPU s
   and `vga_steps` from 66 to 25 s a sample, each pair run side by side. With
   KLU the operating points at ss_hot converge without gmin stepping in
   `vga_sparams` and `rx`.
