@@ -17,7 +17,7 @@ class CountError(Exception):
 # ONE SAMPLE
 
 def read_figure(post_log, name=FIGURE):
-    """The one finite value printed as 'name = number' by the chain report."""
+    """The one finite value printed as 'name = number' in a report or log."""
     if not post_log.is_file():
         raise CountError(f"{post_log} is missing")
     values = []

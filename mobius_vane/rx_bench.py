@@ -9,13 +9,13 @@ import numpy as np
 from .figures import (STATE_COUNT, frequency_index, gain_errors, least_return_loss, magnitude_db, phase_errors,
                       relative_phase, rms)
 from .gain_table import CONTENTS, TableError, read_contents, steering_lines
+from .mismatch import CountError, read_figure
 from .model_bench import BenchError, bench_deck, run_deck, run_ngspice
 from .sparams import MeasurementError, read_chain, read_wrdata, state_word
 
 VECTORS = ("rx_s11", "rx_s21", "rx_s22")
 MARKER = "* STATES"
 DRIVER = re.compile(r"^vs(\d+)\s", re.MULTILINE)
-CORE_CURRENT = re.compile(r"^core_current_ua = (\S+)\s*$", re.MULTILINE)
 
 STATE_BLOCK = """{bits}
 {lines}
@@ -63,18 +63,12 @@ def rx_deck(root, header, netlist, corner, codes):
     return deck.replace(MARKER + "\n", state_lines(codes, steering_drivers(deck)))
 
 
-def core_current(log_text):
+def core_current(log_path):
     """The PTAT core's current in uA that the deck echoes once."""
-    found = CORE_CURRENT.findall(log_text)
-    if len(found) != 1:
-        raise MeasurementError(f"the rx log holds {len(found)} core_current_ua lines, one is needed")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasurementError(f"core_current_ua = {found[0]} is not a number") from None
-    if not np.isfinite(value):
-        raise MeasurementError(f"core_current_ua = {found[0]} is not finite")
-    return value
+        return read_figure(Path(log_path), "core_current_ua")
+    except CountError as error:
+        raise MeasurementError(str(error)) from None
 
 
 # FIGURES
@@ -142,7 +136,7 @@ def main(argv=None):
         deck = folder / "run.sp"
         deck.write_text(rx_deck(root, header, netlist, corner, codes))
         run_ngspice(folder, deck, "rx")
-        current = core_current((folder / "run.log").read_text(errors="replace"))
+        current = core_current(folder / "run.log")
         chain = run_deck(root, folder.parent, "chain", header, netlist, corner)
         shifter_frequency, networks = read_chain(chain)
         shifter_s = np.stack([network.s for network in networks])

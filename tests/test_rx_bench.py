@@ -129,16 +129,24 @@ def test_drivers_are_counted_from_the_deck():
 
 # CORE CURRENT
 
-def test_core_current_is_read_from_the_log():
-    log = "No. of Data Rows : 1\ncore_current_ua = 52.0252\nNote: done\n"
+def test_core_current_is_read_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 1\ncore_current_ua = 52.0252\nNote: done\n")
     assert core_current(log) == pytest.approx(52.0252)
 
 
 @pytest.mark.parametrize("log", ["", "core_current_ua = 52.0\ncore_current_ua = 51.0\n",
                                  "core_current_ua = 5x.0\n", "core_current_ua = nan\n"])
-def test_missing_or_garbled_core_current_fails(log):
+def test_missing_or_garbled_core_current_fails(tmp_path, log):
+    path = tmp_path / "run.log"
+    path.write_text(log)
     with pytest.raises(MeasurementError):
-        core_current(log)
+        core_current(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        core_current(tmp_path / "run.log")
 
 
 # CONTENTS OPTION
