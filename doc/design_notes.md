@@ -807,7 +807,7 @@ two a line on `cas` and `cas_off`.
 - The input match's shunt arm is a 3.6 um `cap_cmim` (20 fF), under the RF
   model's 7 um. Its plate and feed inductance, estimated from the RF
   model's formulas at 3.6 um, is about 12 pH, which puts its self-resonance
-  near 320 GHz, far above the band.
+  near 330 GHz, far above the band.
 
 ### The input match moved with the corner
 
@@ -862,6 +862,35 @@ ss_hot and 0.303 dB at ff, so the range counted down to the last step within
   20 log10((k + 1) / 64). Every step from 63 to 29 is within 0.3 dB at every
   corner and the range reaches code 29 (scratch runs of all codes at 60 GHz,
   revision ff9300d with the cell added: 6.77 to 6.82 dB).
+
+### The merged view missed its flattening at slow and hot
+
+With its own table, the merged view's channel gave 0.314 dB RMS gain error at
+ss_hot against 0.3 dB (`rx` in `signoff/mobius_vane_merged.toml`, revision
+c197ebe), while tt, ss and ff gave 0.055, 0.109 and 0.142 dB.
+
+- Cause: the phase shifter's own loss pattern in the merged view moves
+  0.267 dB RMS from tt to ss_hot, 0.14 dB of it a 14% stretch of its
+  spread. A two-port cascade of the same runs put the rest on the VGA's
+  input reflection, which moved by 0.11 from tt to ss_hot: with the VGA's
+  tt reflection at ss_hot the figure would have been 0.245 dB. A shunt
+  resistor at the input would have cut that spread only to 0.098 for
+  1.2 dB of gain.
+- Fix: the cascode drop went from 0.3 to 0.15 V, which keeps the input
+  device out of quasi-saturation at 1.8 V and 85 C and moves its input
+  impedance less. The channel gives 0.292 dB at ss_hot in the CI run of
+  1659933, with little margin, which the shifter's own pattern leaves.
+
+### Benches lost their nodes when the amplifier's pins changed
+
+Each change of `vga_stage`'s or `vga_amp`'s pins stopped the decks that
+still named the old ones: the 10-line benches in ngspice ("Too few
+parameters for subcircuit"), and `vga_startup` on `xdut.xamp.shared` once
+the shared line became a pin (`xdut.shared`).
+
+- Fix: every deck and `rx_bench` follows the 18 lines, `rx_bench` stops when
+  the table's line count differs from the deck's drivers, and
+  `vga_startup` reads the shared line at the stage.
 
 ### Stability margin moved to 200 GHz
 
