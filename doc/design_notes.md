@@ -870,12 +870,12 @@ ss_hot against 0.3 dB (`rx` in `signoff/mobius_vane_merged.toml`, revision
 c197ebe), while tt, ss and ff gave 0.055, 0.109 and 0.142 dB.
 
 - Cause: the phase shifter's own loss pattern in the merged view moves
-  0.267 dB RMS from tt to ss_hot, 0.14 dB of it a 14% stretch of its
-  spread. A two-port cascade of the same runs put the rest on the VGA's
-  input reflection, which moved by 0.11 from tt to ss_hot: with the VGA's
-  tt reflection at ss_hot the figure would have been 0.245 dB. A shunt
-  resistor at the input would have cut that spread only to 0.098 for
-  1.2 dB of gain.
+  0.267 dB RMS from tt to ss_hot, mostly a 14% stretch of its spread
+  (0.142 dB RMS is left once the stretch is taken out). A two-port cascade
+  of the same runs put the rest on the VGA's input reflection, which moved
+  by 0.11 from tt to ss_hot: with the VGA's tt reflection at ss_hot the
+  figure would have been 0.245 dB. By a two-port estimate, a shunt resistor
+  at the input would have cut that move only to 0.098 for 1.2 dB of gain.
 - Fix: the cascode drop went from 0.3 to 0.15 V, which keeps the input
   device out of quasi-saturation at 1.8 V and 85 C and moves its input
   impedance less. The channel gives 0.292 dB at ss_hot in the CI run of
