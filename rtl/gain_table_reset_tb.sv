@@ -1,0 +1,127 @@
+// Power-up and reset test of the gain table, for the RTL and for the gate-level netlist.
+`timescale 1ns / 1ps
+
+// The contents file is a macro for the same reason as in gain_table_tb, and
+// at gate level it must be the netlist's own.
+`ifndef CONTENTS_FILE
+`define CONTENTS_FILE "rtl/gain_table_reset.mem"
+`endif
+
+module gain_table_reset_tb;
+
+  localparam real HALF_PERIOD = 10.0;       // 50 MHz serial clock
+  localparam real SETTLE = 5.0;             // state to steering lines
+  localparam int  WORDS = 32;
+  localparam int  FIRST_ADDRESS = 21;       // word of the first frame after reset
+  localparam logic [5:0] FIRST_CODE = 6'd43;  // every one-bit change of it moves the lines
+
+  // Every input and register starts unknown, as at power-up.
+  logic       clk;
+  logic       rst_n;
+  logic       cs_n;
+  logic       sdi;
+  logic [4:0] state;
+  wire  [17:0] steer;
+
+  logic [5:0] contents [WORDS];
+  logic [5:0] expected [WORDS];
+  int         passed = 0;
+  int         failed = 0;
+
+`ifdef GATE_LEVEL
+  gain_table dut (.*);
+`else
+  gain_table #(.RESET_FILE(`CONTENTS_FILE)) dut (.*);
+`endif
+
+  // CHECKS
+  // The reference follows the thermometer rule as stated for the VGA: line 0
+  // is set for odd codes from 28 up, and line i for i up to (k - 28) / 2.
+  function automatic logic [17:0] thermometer(input logic [5:0] code);
+    logic [17:0] lines = '0;
+    if (code >= 6'd28) begin
+      lines[0] = code[0];
+      for (int line = 1; line < 18; line++) lines[line] = (line <= (int'(code) - 28) / 2);
+    end
+    return lines;
+  endfunction
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAILED: %s (%0t)", what, $time);
+    end
+  endtask
+
+  // Each read checks that no line is unknown or floating, then that the lines
+  // are those of the expected word.
+  task automatic read_all(input string when);
+    logic [17:0] lines;
+    for (int address = 0; address < WORDS; address++) begin
+      state = 5'(address);
+      #(SETTLE);
+      lines = steer;
+      check(!$isunknown(lines), $sformatf("%s: state %05b gives unknown or floating lines %b",
+                                          when, 5'(address), lines));
+      check(lines === thermometer(expected[address]),
+            $sformatf("%s: state %05b gives lines %b, expected %b (k = %0d)",
+                      when, 5'(address), lines, thermometer(expected[address]), expected[address]));
+    end
+  endtask
+
+  // SERIAL PORT
+  task automatic frame(input logic [4:0] address, input logic [5:0] code);
+    logic [10:0] word = {address, code};
+    cs_n = 1'b0;
+    #(HALF_PERIOD);
+    for (int bit_index = 0; bit_index < 11; bit_index++) begin
+      sdi = word[10 - bit_index];
+      #(HALF_PERIOD) clk = 1'b1;
+      #(HALF_PERIOD) clk = 1'b0;
+    end
+    cs_n = 1'b1;
+    #(HALF_PERIOD);
+  endtask
+
+  // TESTS
+  initial begin
+    $readmemh(`CONTENTS_FILE, contents);
+    foreach (contents[address]) begin
+      if ($isunknown(contents[address])) $fatal(1, "gain_table_reset_tb: %s has no word %0d", `CONTENTS_FILE, address);
+      expected[address] = contents[address];
+    end
+
+    // Reset is asserted first, then the other inputs settle at their idle
+    // levels 1 ns later, so no edge of clk or cs_n comes before it.
+    rst_n = 1'b0;
+    #1;
+    clk = 1'b0;
+    cs_n = 1'b1;
+    sdi = 1'b0;
+    state = '0;
+    #(HALF_PERIOD);
+    read_all("in reset");
+
+    // a frame while in reset changes no word
+    frame(5'(FIRST_ADDRESS), ~contents[FIRST_ADDRESS]);
+    read_all("frame in reset");
+
+    // released
+    rst_n = 1'b1;
+    #(HALF_PERIOD);
+    read_all("after reset");
+
+    // The framing flag is cleared by cs_n and not by rst_n, so the first
+    // frame after power-up shows whether the port came out of it known.
+    frame(5'(FIRST_ADDRESS), FIRST_CODE);
+    expected[FIRST_ADDRESS] = FIRST_CODE;
+    read_all("first frame");
+
+    $display("gain_table_reset_tb: %0d passed, %0d failed", passed, failed);
+    if (failed != 0 || passed == 0) $fatal(1, "gain_table_reset_tb: FAILED");
+    $finish;
+  end
+
+endmodule
