@@ -209,38 +209,21 @@ model-check:
 	exit $$status
 
 # TABLE LOGIC
-# The netlist is mapped on the kit's cells at typical. The testbench runs on
-# the RTL and on the netlist, each with the product's reset contents and with
-# the distinct contents of the test case, which show that the netlist holds
-# the contents of its own file. The kit's cell models compile with warnings
-# about their specify blocks, which -gno-specify leaves out, so the compile
-# logs are shown only on failure. The d_cosim object for table_rw is the
-# netlist under a top with one input and one output vector.
+# rtl/gain_table_synth.sh maps the logic on the kit's cells at typical, here
+# and in the table bench. table-check lints, then runs the table bench into
+# build/table and fails on any failed check. The d_cosim object for table_rw
+# is the netlist under a top with one input and one output vector. The kit's
+# cell models compile with warnings about their specify blocks, which
+# -gno-specify leaves out, so the compile log is shown only on failure.
 TABLE_BUILD := build/table
 TABLE_RESET := rtl/gain_table_reset.mem
-TABLE_DISTINCT := tests/cases/table/distinct.mem
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-STDCELL_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 GATE_SIM := iverilog -g2012 -gno-specify
 
-# netlist of rtl/gain_table.sv with the reset contents of $(1)
-define table_netlist
-	@mkdir -p $(TABLE_BUILD)
-	yosys -q -l $(basename $@).log -p 'read_liberty -lib $(STDCELL_LIBERTY); read_slang -G RESET_FILE="$(1)" rtl/gain_table.sv; \
-	  synth -top gain_table -flatten; dfflibmap -liberty $(STDCELL_LIBERTY); abc -liberty $(STDCELL_LIBERTY); \
-	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; check -assert; \
-	  tee -q -o $(basename $@)_cells.txt stat -liberty $(STDCELL_LIBERTY); write_verilog -noattr $@'
-	@! grep -n '\$$' $@ || { echo "$@ holds cells that are not the kit's"; exit 1; }
-	@grep -E '^ +[0-9]+ .* cells$$' $(basename $@)_cells.txt
-endef
-
-$(TABLE_BUILD)/gain_table_gl.v: rtl/gain_table.sv $(TABLE_RESET)
-	$(call table_netlist,$(TABLE_RESET))
-
-$(TABLE_BUILD)/distinct_gl.v: rtl/gain_table.sv $(TABLE_DISTINCT)
-	$(call table_netlist,$(TABLE_DISTINCT))
+$(TABLE_BUILD)/gain_table_gl.v: rtl/gain_table.sv rtl/gain_table_synth.sh $(TABLE_RESET)
+	bash rtl/gain_table_synth.sh $(TABLE_RESET) $@
 
 $(TABLE_BUILD)/gain_table_cosim.vvp: $(TABLE_BUILD)/gain_table_gl.v rtl/gain_table_cosim.sv
 	$(GATE_SIM) -o $@ rtl/gain_table_cosim.sv $< $(STDCELL_MODELS) 2> $(TABLE_BUILD)/cosim_compile.log || \
@@ -248,21 +231,11 @@ $(TABLE_BUILD)/gain_table_cosim.vvp: $(TABLE_BUILD)/gain_table_gl.v rtl/gain_tab
 
 table-synth: $(TABLE_BUILD)/gain_table_cosim.vvp
 
-table-check: $(TABLE_BUILD)/gain_table_gl.v $(TABLE_BUILD)/distinct_gl.v
+table-check:
 	$(LINT) rtl/gain_table.sv
 	$(LINT) rtl/gain_table.sv rtl/gain_table_tb.sv --top-module gain_table_tb
-	iverilog -g2012 -Wall -o $(TABLE_BUILD)/tb.vvp rtl/gain_table.sv rtl/gain_table_tb.sv
-	vvp -n $(TABLE_BUILD)/tb.vvp
-	iverilog -g2012 -Wall -DCONTENTS_FILE='"$(TABLE_DISTINCT)"' -o $(TABLE_BUILD)/tb_distinct.vvp \
-	  rtl/gain_table.sv rtl/gain_table_tb.sv
-	vvp -n $(TABLE_BUILD)/tb_distinct.vvp
-	$(GATE_SIM) -DGATE_LEVEL -o $(TABLE_BUILD)/tb_gl.vvp $(TABLE_BUILD)/gain_table_gl.v $(STDCELL_MODELS) \
-	  rtl/gain_table_tb.sv 2> $(TABLE_BUILD)/tb_gl_compile.log || { cat $(TABLE_BUILD)/tb_gl_compile.log; exit 1; }
-	vvp -n $(TABLE_BUILD)/tb_gl.vvp
-	$(GATE_SIM) -DGATE_LEVEL -DCONTENTS_FILE='"$(TABLE_DISTINCT)"' -o $(TABLE_BUILD)/tb_gl_distinct.vvp \
-	  $(TABLE_BUILD)/distinct_gl.v $(STDCELL_MODELS) rtl/gain_table_tb.sv 2> $(TABLE_BUILD)/tb_gl_compile.log || \
-	  { cat $(TABLE_BUILD)/tb_gl_compile.log; exit 1; }
-	vvp -n $(TABLE_BUILD)/tb_gl_distinct.vvp
+	$(LINT) rtl/gain_table.sv rtl/gain_table_reset_tb.sv --top-module gain_table_reset_tb
+	python3 -m mobius_vane.table_bench --out $(TABLE_BUILD) --strict
 
 # ARRAY BUDGET
 # The model bench at one corner, then the scan loss of the model's 32 gains and
