@@ -16,4 +16,4 @@ def test_fault_applies(patch):
 
 
 def test_faults_are_listed():
-    assert len(PATCHES) == 4
+    assert len(PATCHES) == 5
