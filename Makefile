@@ -264,6 +264,23 @@ table-check: $(TABLE_BUILD)/gain_table_gl.v $(TABLE_BUILD)/distinct_gl.v
 	  { cat $(TABLE_BUILD)/tb_gl_compile.log; exit 1; }
 	vvp -n $(TABLE_BUILD)/tb_gl_distinct.vvp
 
+# TABLE FLOW
+# The kit's stock OpenROAD flow takes the table from its RTL to GDS in
+# build/table_flow. The figures of the gain_table_flow bench are then read
+# from that run, and the self-checking testbench runs on the routed netlist
+# with the reset contents.
+TABLE_FLOW_BUILD := build/table_flow
+TABLE_FLOW_NETLIST := $(TABLE_FLOW_BUILD)/results/ihp-sg13g2/gain_table/base/6_final.v
+
+.PHONY: table-flow
+table-flow:
+	flow/run.sh $(TABLE_FLOW_BUILD)
+	python3 -m mobius_vane.table_flow $(TABLE_FLOW_BUILD) --reuse
+	$(GATE_SIM) -DGATE_LEVEL -o $(TABLE_FLOW_BUILD)/tb_routed.vvp $(TABLE_FLOW_NETLIST) $(STDCELL_MODELS) \
+	  rtl/gain_table_tb.sv 2> $(TABLE_FLOW_BUILD)/tb_routed_compile.log || \
+	  { cat $(TABLE_FLOW_BUILD)/tb_routed_compile.log; exit 1; }
+	vvp -n $(TABLE_FLOW_BUILD)/tb_routed.vvp
+
 # ARRAY BUDGET
 # The model bench at one corner, then the scan loss of the model's 32 gains and
 # of the specification's limits, e.g. make budget CORNER=ss
