@@ -240,8 +240,8 @@ table-check:
 # TABLE FLOW
 # The kit's stock OpenROAD flow takes the table from its RTL to GDS in
 # build/table_flow. The figures of the gain_table_flow bench are then read
-# from that run, and the self-checking testbench runs on the routed netlist
-# with the reset contents.
+# from that run, and the self-checking testbench and the reset test run on
+# the routed netlist with the reset contents.
 TABLE_FLOW_BUILD := build/table_flow
 TABLE_FLOW_NETLIST := $(TABLE_FLOW_BUILD)/results/ihp-sg13g2/gain_table/base/6_final.v
 
@@ -249,10 +249,12 @@ TABLE_FLOW_NETLIST := $(TABLE_FLOW_BUILD)/results/ihp-sg13g2/gain_table/base/6_f
 table-flow:
 	flow/run.sh $(TABLE_FLOW_BUILD)
 	python3 -m mobius_vane.table_flow $(TABLE_FLOW_BUILD) --reuse
-	$(GATE_SIM) -DGATE_LEVEL -o $(TABLE_FLOW_BUILD)/tb_routed.vvp $(TABLE_FLOW_NETLIST) $(STDCELL_MODELS) \
-	  rtl/gain_table_tb.sv 2> $(TABLE_FLOW_BUILD)/tb_routed_compile.log || \
-	  { cat $(TABLE_FLOW_BUILD)/tb_routed_compile.log; exit 1; }
-	vvp -n $(TABLE_FLOW_BUILD)/tb_routed.vvp
+	@for testbench in gain_table_tb gain_table_reset_tb; do \
+	  $(GATE_SIM) -DGATE_LEVEL -o $(TABLE_FLOW_BUILD)/$${testbench}_routed.vvp $(TABLE_FLOW_NETLIST) $(STDCELL_MODELS) \
+	    rtl/$$testbench.sv 2> $(TABLE_FLOW_BUILD)/$${testbench}_routed_compile.log || \
+	    { cat $(TABLE_FLOW_BUILD)/$${testbench}_routed_compile.log; exit 1; }; \
+	  vvp -n $(TABLE_FLOW_BUILD)/$${testbench}_routed.vvp || exit 1; \
+	done
 
 # ARRAY BUDGET
 # The model bench at one corner, then the scan loss of the model's 32 gains and
