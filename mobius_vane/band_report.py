@@ -6,7 +6,7 @@ import numpy as np
 from .figures import (BAND, band_indices, format_figures, frequency_index, gain_errors, least_return_loss,
                       phase_errors, relative_phase, rms)
 from .report_cli import folder_parser, run_report
-from .sparams import (DRIVE, FREQUENCY_TOLERANCE, STATE_COUNT, MeasurementError, read_wrdata,
+from .sparams import (DRIVE, FREQUENCY_TOLERANCE, STATE_COUNT, MeasurementError, read_complex_vectors,
                       state_word)
 
 BAND_FREQUENCIES = 57e9 + 0.5e9 * np.arange(29)
@@ -29,12 +29,7 @@ def check_band_grid(frequency, path):
 def read_forward(path, drive=DRIVE):
     """S11 and S21 of one state file from the forward drive alone."""
     path = Path(path)
-    vectors = read_wrdata(path)
-    for name in FORWARD_VECTORS:
-        if name not in vectors:
-            raise MeasurementError(f"{path}: vector {name} is missing")
-        if not np.iscomplexobj(vectors[name]):
-            raise MeasurementError(f"{path}: vector {name} has one column, a complex pair is needed")
+    vectors = read_complex_vectors(path, FORWARD_VECTORS)
     check_band_grid(vectors["frequency"], path)
     incident = drive / 2.0
     return vectors["frequency"], vectors["fwd_in"] / incident - 1.0, vectors["fwd_out"] / incident

@@ -1,11 +1,11 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .decks import BenchError, bench_deck, run_deck, run_text
 from .figures import (frequency_index, least_return_loss, phase_errors, relative_phase, rms, stage_figures,
                       wrap_180)
 from .sparams import MeasurementError, read_chain, read_model_sparams, read_stage, read_wrdata
@@ -20,55 +20,6 @@ STAGES = [
     ("pi90", 3, 90.0),
 ]
 MODEL_SOURCES = ["model/mobius_vane.sv", "model/mobius_vane_sweep.sv"]
-INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
-SIMULATOR_FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|line, ignored", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    """A run of the model bench that failed or gave no figure."""
-
-
-# DECKS
-# Each block run is the sign-off's own bench deck, with the corner's header and
-# cells put in front and its relative includes made absolute.
-
-def bench_deck(root, bench, header, netlist, corner):
-    source = root / "benches" / f"{bench}.sp"
-    if not source.is_file():
-        raise BenchError(f"{source}: bench deck not found")
-    lines = [f"Mobius-Vane model bench, {bench} at {corner}", f'.include "{header}"', f'.include "{netlist}"']
-    for line in source.read_text().splitlines()[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            path = Path(os.path.expandvars(match.group(1)))
-            if "$" in str(path):
-                raise BenchError(f"{source}: cannot expand {match.group(1)}")
-            line = f'.include "{path if path.is_absolute() else root / path}"'
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def run_ngspice(folder, deck, what):
-    log = folder / "run.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{what}: ngspice exited with status {result.returncode}, see {log}")
-    failures = [line for line in text.splitlines() if SIMULATOR_FAILURE.search(line)]
-    if failures:
-        raise BenchError(f"{what}: ngspice reported '{failures[0].strip()}', see {log}")
-
-
-def run_deck(root, run_folder, bench, header, netlist, corner):
-    folder = run_folder / bench
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.dat"):
-        old.unlink()
-    deck = folder / "run.sp"
-    deck.write_text(bench_deck(root, bench, header, netlist, corner))
-    run_ngspice(folder, deck, bench)
-    return folder
 
 
 # SWITCHING DELAY
@@ -165,13 +116,8 @@ def stage_delay_ps(vectors, name):
 
 
 def run_switching(root, run_folder, name, header, netlist, corner):
-    folder = run_folder / f"switching_{name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.dat"):
-        old.unlink()
-    deck = folder / "run.sp"
-    deck.write_text(switching_deck(root, name, header, netlist, corner))
-    run_ngspice(folder, deck, f"switching_{name}")
+    folder = run_text(run_folder / f"switching_{name}", switching_deck(root, name, header, netlist, corner),
+                      f"switching_{name}")
     try:
         vectors = read_wrdata(folder / "gates.dat", scale="time")
     except MeasurementError as error:

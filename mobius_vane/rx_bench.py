@@ -6,20 +6,21 @@ from pathlib import Path
 
 import numpy as np
 
+from .decks import BenchError, bench_deck, insert_at_marker, run_deck, run_text
 from .figures import (STATE_COUNT, frequency_index, gain_errors, least_return_loss, magnitude_db, phase_errors,
                       relative_phase, rms)
 from .gain_table import CONTENTS, TableError, read_contents, steering_lines
 from .mismatch import CountError, read_figure
-from .model_bench import BenchError, bench_deck, run_deck, run_ngspice
 from .sparams import MeasurementError, read_chain, read_wrdata, state_word
 
 VECTORS = ("rx_s11", "rx_s21", "rx_s22")
 MARKER = "* STATES"
 DRIVER = re.compile(r"^vs(\d+)\s", re.MULTILINE)
+BAND_ANALYSIS = "sp lin 15 57g 64g"
 
 STATE_BLOCK = """{bits}
 {lines}
-sp lin 15 57g 64g
+{analysis}
 let rx_s11 = s_1_1
 let rx_s21 = s_2_1
 let rx_s22 = s_2_2
@@ -32,19 +33,24 @@ destroy all
 # The sign-off's header and cells go in front of benches/rx.sp, and each state
 # sets its bits and the steering lines of its gain code.
 
-def state_lines(codes, driver_count):
-    """Bit and steering alters of every state; the table's lines come highest first."""
+def steering_alters(code, driver_count):
+    """Alters of the steering drivers for a gain code; the table's lines come highest first."""
+    levels = steering_lines(code)
+    if len(levels) != driver_count:
+        raise BenchError(f"the table gives {len(levels)} steering lines for code {code}, "
+                         f"the deck drives {driver_count}")
+    top = len(levels) - 1
+    return "\n".join(f"alter vs{top - index} dc = {level}*$supply" for index, level in enumerate(levels))
+
+
+def state_lines(codes, driver_count, analysis=BAND_ANALYSIS):
+    """Bit and steering alters of every state, each followed by the analysis."""
     blocks = []
     for state, code in enumerate(codes):
         word = state_word(state)
         bits = "\n".join(f"alter vb{4 - index} dc = {digit}*$supply" for index, digit in enumerate(word))
-        levels = steering_lines(code)
-        if len(levels) != driver_count:
-            raise BenchError(f"the table gives {len(levels)} steering lines for code {code}, "
-                             f"benches/rx.sp drives {driver_count}")
-        top = len(levels) - 1
-        lines = "\n".join(f"alter vs{top - index} dc = {level}*$supply" for index, level in enumerate(levels))
-        blocks.append(STATE_BLOCK.format(bits=bits, lines=lines, word=word))
+        lines = steering_alters(code, driver_count)
+        blocks.append(STATE_BLOCK.format(bits=bits, lines=lines, analysis=analysis, word=word))
     return "\n".join(blocks)
 
 
@@ -52,15 +58,13 @@ def steering_drivers(deck):
     """Count of the deck's steering drivers, which must be vs0 up without a gap."""
     numbers = sorted(int(number) for number in DRIVER.findall(deck))
     if not numbers or numbers != list(range(len(numbers))):
-        raise BenchError(f"benches/rx.sp drives steering lines {numbers}, not vs0 up without a gap")
+        raise BenchError(f"the deck drives steering lines {numbers}, not vs0 up without a gap")
     return len(numbers)
 
 
-def rx_deck(root, header, netlist, corner, codes):
+def rx_deck(root, header, netlist, corner, codes, analysis=BAND_ANALYSIS):
     deck = bench_deck(root, "rx", header, netlist, corner)
-    if deck.count(MARKER + "\n") != 1:
-        raise BenchError(f"benches/rx.sp must hold exactly one line '{MARKER}'")
-    return deck.replace(MARKER + "\n", state_lines(codes, steering_drivers(deck)))
+    return insert_at_marker(deck, "rx", MARKER, state_lines(codes, steering_drivers(deck), analysis))
 
 
 def core_current(log_path):
@@ -75,11 +79,11 @@ def core_current(log_path):
 # Gain error is each state's gain less the mean of the 32 states, and phase
 # error the phase behind state 00000 less 11.25 degrees a state, both at 60 GHz.
 
-def read_states(folder):
+def read_states(folder, least_rows=2):
     frequency = None
     columns = {name: [] for name in VECTORS}
     for state in range(STATE_COUNT):
-        vectors = read_wrdata(Path(folder) / f"state_{state_word(state)}.dat")
+        vectors = read_wrdata(Path(folder) / f"state_{state_word(state)}.dat", least_rows=least_rows)
         if frequency is None:
             frequency = vectors["frequency"]
         elif vectors["frequency"].shape != frequency.shape or np.any(vectors["frequency"] != frequency):
@@ -129,13 +133,7 @@ def main(argv=None):
     root = Path.cwd()
     try:
         codes = read_contents(root / arguments.contents)
-        folder = folder / "rx"
-        folder.mkdir(parents=True, exist_ok=True)
-        for old in folder.glob("state_*.dat"):
-            old.unlink()
-        deck = folder / "run.sp"
-        deck.write_text(rx_deck(root, header, netlist, corner, codes))
-        run_ngspice(folder, deck, "rx")
+        folder = run_text(folder / "rx", rx_deck(root, header, netlist, corner, codes), "rx")
         current = core_current(folder / "run.log")
         chain = run_deck(root, folder.parent, "chain", header, netlist, corner)
         shifter_frequency, networks = read_chain(chain)

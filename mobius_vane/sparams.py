@@ -34,7 +34,7 @@ def _read_lines(path):
         raise MeasurementError(f"{path}: cannot read as text ({error})") from error
 
 
-def read_wrdata(path, scale="frequency"):
+def read_wrdata(path, scale="frequency", least_rows=2):
     """Read an ngspice wrdata file into a dict of vectors keyed by name; the scale must increase."""
     path = Path(path)
     lines = _read_lines(path)
@@ -51,8 +51,8 @@ def read_wrdata(path, scale="frequency"):
             raise MeasurementError(
                 f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
         rows.append([_parse_number(path, number, field) for field in fields])
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+    if len(rows) < least_rows:
+        raise MeasurementError(f"{path}: {len(rows)} data rows, at least {least_rows} are needed")
     table = np.array(rows, dtype=float)
 
     vectors = {}
@@ -131,15 +131,21 @@ def network_from_vectors(frequency, fwd_in, fwd_out, rev_in, rev_out, drive=DRIV
     return skrf.Network(frequency=grid, s=s, z0=Z0, name=name)
 
 
-def read_network(path, drive=DRIVE):
-    """Read one bench file as a two-port network."""
-    path = Path(path)
-    vectors = read_wrdata(path)
-    for name in BENCH_VECTORS:
+def read_complex_vectors(path, names, least_rows=2):
+    """The vectors of a wrdata file in which each named one must be complex."""
+    vectors = read_wrdata(path, least_rows=least_rows)
+    for name in names:
         if name not in vectors:
             raise MeasurementError(f"{path}: vector {name} is missing")
         if not np.iscomplexobj(vectors[name]):
             raise MeasurementError(f"{path}: vector {name} has one column, a complex pair is needed")
+    return vectors
+
+
+def read_network(path, drive=DRIVE):
+    """Read one bench file as a two-port network."""
+    path = Path(path)
+    vectors = read_complex_vectors(path, BENCH_VECTORS)
     return network_from_vectors(
         vectors["frequency"], *(vectors[name] for name in BENCH_VECTORS),
         drive=drive, name=path.stem)

@@ -5,7 +5,7 @@ import numpy as np
 
 from .figures import format_figures, magnitude_db, wrap_180
 from .report_cli import folder_parser, run_report
-from .sparams import MeasurementError, read_wrdata
+from .sparams import MeasurementError, read_complex_vectors
 
 CODE_COUNT = 64
 TOP_CODE = 63
@@ -26,6 +26,20 @@ def code_file(folder, code):
 
 # READER
 
+def read_code(folder, code):
+    """Frequencies and S-parameters s[point, 2, 2] of one code's file."""
+    path = code_file(folder, code)
+    vectors = read_complex_vectors(path, S_VECTORS)
+    matrix = np.empty((vectors["frequency"].size, 2, 2), dtype=complex)
+    matrix[:, 0, 0] = vectors["S_1_1"]
+    matrix[:, 1, 0] = vectors["S_2_1"]
+    matrix[:, 0, 1] = vectors["S_1_2"]
+    matrix[:, 1, 1] = vectors["S_2_2"]
+    if not np.all(np.isfinite(matrix)):
+        raise MeasurementError(f"{path}: S-parameters contain NaN or inf")
+    return vectors["frequency"], matrix
+
+
 def read_codes(folder):
     """S-parameters of every code as (frequency, s[code, point, 2, 2]).
 
@@ -35,25 +49,11 @@ def read_codes(folder):
     frequency = None
     s = []
     for code in range(FIRST_CODE, CODE_COUNT):
-        path = code_file(folder, code)
-        vectors = read_wrdata(path)
-        for name in S_VECTORS:
-            if name not in vectors:
-                raise MeasurementError(f"{path}: vector {name} is missing")
-            if not np.iscomplexobj(vectors[name]):
-                raise MeasurementError(f"{path}: vector {name} is not complex")
+        code_frequency, matrix = read_code(folder, code)
         if frequency is None:
-            frequency = vectors["frequency"]
-        elif vectors["frequency"].shape != frequency.shape or np.any(
-                abs(vectors["frequency"] - frequency) > FREQUENCY_TOLERANCE):
-            raise MeasurementError(f"{path}: frequency grid differs from code 0")
-        matrix = np.empty((frequency.size, 2, 2), dtype=complex)
-        matrix[:, 0, 0] = vectors["S_1_1"]
-        matrix[:, 1, 0] = vectors["S_2_1"]
-        matrix[:, 0, 1] = vectors["S_1_2"]
-        matrix[:, 1, 1] = vectors["S_2_2"]
-        if not np.all(np.isfinite(matrix)):
-            raise MeasurementError(f"{path}: S-parameters contain NaN or inf")
+            frequency = code_frequency
+        elif code_frequency.shape != frequency.shape or np.any(abs(code_frequency - frequency) > FREQUENCY_TOLERANCE):
+            raise MeasurementError(f"{code_file(folder, code)}: frequency grid differs from code 0")
         s.append(matrix)
     return frequency, np.stack([s[0]] * FIRST_CODE + s)
 
