@@ -183,30 +183,56 @@ mc: deps gds
 
 # MODEL
 # The testbench checks known answers on two parameter files, then every damaged
-# file must stop the model with its own message.
-MODEL_SOURCES := model/mobius_vane.sv
+# file must stop the model with its own message. Built with CHANNEL, the same
+# testbench and sweep run the receive channel's model, on the same cases with a
+# VGA file and table contents beside them.
+MODEL_SOURCES := model/two_port.sv model/mobius_vane.sv
+CHANNEL_SOURCES := $(MODEL_SOURCES) model/mobius_vane_rx.sv
 MODEL_CASES := tests/cases/model
+CHANNEL_FILES := +params=$(MODEL_CASES)/lines.txt +vga=$(MODEL_CASES)/vga_lines.txt \
+	+contents=$(MODEL_CASES)/contents.mem
 LINT := verilator --lint-only -Wall --timing --no-sched-zero-delay
+
+# Runs testbench $(1) on each file of $(2), given by the plusargs $(3) with
+# FILE in its place, and takes the first message of model $(4). A damaged file
+# whose second line reads "stops with: TEXT" must give a message holding TEXT.
+# The first of two equal plusargs wins, so FILE goes ahead of the good files.
+define refused
+	@status=0; \
+	for file in $(2); do \
+	  vvp -n $(1) $(subst FILE,$$file,$(3)) +case=bad > build/model/bad.log 2>&1; code=$$?; \
+	  message=$$(grep -m1 -o '$(4): .*' build/model/bad.log); \
+	  expected=$$(sed -n '2s/^\(#\|\/\/\) stops with: //p' $$file 2>/dev/null); \
+	  if [ $$code -ne 0 ] && [ -n "$$message" ] && printf '%s' "$$message" | grep -qF -- "$$expected"; then \
+	    echo "refused $$file: $$message"; \
+	  else \
+	    echo "FAILED: the model did not stop on $$file with '$$expected' (exit $$code)"; cat build/model/bad.log; \
+	    status=1; \
+	  fi; \
+	done; \
+	exit $$status
+endef
 
 model-check:
 	@mkdir -p build/model
 	$(LINT) $(MODEL_SOURCES)
+	$(LINT) $(CHANNEL_SOURCES) --top-module mobius_vane_rx
 	$(LINT) $(MODEL_SOURCES) model/mobius_vane_tb.sv --top-module mobius_vane_tb
+	$(LINT) -DCHANNEL $(CHANNEL_SOURCES) model/mobius_vane_tb.sv --top-module mobius_vane_tb
 	$(LINT) $(MODEL_SOURCES) model/mobius_vane_sweep.sv --top-module mobius_vane_sweep
+	$(LINT) -DCHANNEL $(CHANNEL_SOURCES) model/mobius_vane_sweep.sv --top-module mobius_vane_sweep
 	iverilog -g2012 -Wall -o build/model/tb.vvp $(MODEL_SOURCES) model/mobius_vane_tb.sv
+	iverilog -g2012 -Wall -DCHANNEL -o build/model/tb_channel.vvp $(CHANNEL_SOURCES) model/mobius_vane_tb.sv
 	vvp -n build/model/tb.vvp +params=$(MODEL_CASES)/lines.txt +case=lines
 	vvp -n build/model/tb.vvp +params=$(MODEL_CASES)/pair.txt +case=pair
-	@status=0; \
-	for file in $(MODEL_CASES)/bad_*.txt $(MODEL_CASES)/absent.txt; do \
-	  vvp -n build/model/tb.vvp +params=$$file +case=bad > build/model/bad.log 2>&1; code=$$?; \
-	  message=$$(grep -m1 -o 'mobius_vane: .*' build/model/bad.log); \
-	  if [ $$code -ne 0 ] && [ -n "$$message" ]; then \
-	    echo "refused $$file: $$message"; \
-	  else \
-	    echo "FAILED: the model did not stop on $$file (exit $$code)"; cat build/model/bad.log; status=1; \
-	  fi; \
-	done; \
-	exit $$status
+	vvp -n build/model/tb_channel.vvp $(CHANNEL_FILES) +case=lines
+	vvp -n build/model/tb_channel.vvp +params=$(MODEL_CASES)/pair.txt +vga=$(MODEL_CASES)/vga_pair.txt \
+	  +contents=$(MODEL_CASES)/contents.mem +case=pair
+	$(call refused,build/model/tb.vvp,$(MODEL_CASES)/bad_*.txt $(MODEL_CASES)/absent.txt,+params=FILE,mobius_vane)
+	$(call refused,build/model/tb_channel.vvp,$(MODEL_CASES)/vga_bad_*.txt $(MODEL_CASES)/vga_absent.txt,\
+	  +vga=FILE $(CHANNEL_FILES),mobius_vane_rx)
+	$(call refused,build/model/tb_channel.vvp,$(MODEL_CASES)/contents_bad_*.mem $(MODEL_CASES)/contents_absent.mem,\
+	  +contents=FILE $(CHANNEL_FILES),mobius_vane_rx)
 
 # TABLE LOGIC
 # The netlist is mapped on the kit's cells at typical. The testbench runs on

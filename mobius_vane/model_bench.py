@@ -19,7 +19,7 @@ STAGES = [
     ("tee22", 1, 22.5),
     ("pi90", 3, 90.0),
 ]
-MODEL_SOURCES = ["model/mobius_vane.sv", "model/mobius_vane_sweep.sv"]
+MODEL_SOURCES = ["model/two_port.sv", "model/mobius_vane.sv", "model/mobius_vane_sweep.sv"]
 
 
 # SWITCHING DELAY

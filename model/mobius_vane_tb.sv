@@ -1,4 +1,4 @@
-// Self-checking testbench of the Mobius-Vane model on parameter files with known answers.
+// Self-checking testbench of the Mobius-Vane model, or with CHANNEL defined the receive channel's, on known answers.
 `timescale 1ps / 1fs
 
 module mobius_vane_tb;
@@ -15,7 +15,12 @@ module mobius_vane_tb;
   int         errors = 0;
   int         checks = 0;
 
+`ifdef CHANNEL
+  int         gain_code;
+  mobius_vane_rx model (.*);
+`else
   mobius_vane model (.*);
+`endif
 
   // EXPECTED VALUES
   // The rules of the case generator, written again here: keep the two in step.
@@ -44,10 +49,8 @@ module mobius_vane_tb;
   endfunction
 
   // The phases and losses of matched lines add.
-  task automatic line_cascade(input logic [4:0] state, input int k, output real gain_re, output real gain_im);
-    real phase_deg;
-    real loss_db;
-    int  stage_state;
+  task automatic line_cascade(input logic [4:0] state, input int k, output real loss_db, output real phase_deg);
+    int stage_state;
     phase_deg = 0.0;
     loss_db = 0.0;
     for (int position = 0; position < 5; position++) begin
@@ -55,9 +58,41 @@ module mobius_vane_tb;
       phase_deg += 10.0 * (position + 1) + stage_state * nominal_deg(position) + 0.5 * k;
       loss_db += 0.1 * (position + 1) * (1 + stage_state);
     end
-    gain_re = 10.0 ** (-loss_db / 20.0) * $cos(-phase_deg * 3.14159265358979323846 / 180.0);
-    gain_im = 10.0 ** (-loss_db / 20.0) * $sin(-phase_deg * 3.14159265358979323846 / 180.0);
   endtask
+
+  function automatic real polar_re(input real loss_db, input real phase_deg);
+    return 10.0 ** (-loss_db / 20.0) * $cos(-phase_deg * 3.14159265358979323846 / 180.0);
+  endfunction
+
+  function automatic real polar_im(input real loss_db, input real phase_deg);
+    return 10.0 ** (-loss_db / 20.0) * $sin(-phase_deg * 3.14159265358979323846 / 180.0);
+  endfunction
+
+`ifdef CHANNEL
+  // Every state's code is 63 less the state, but 3 in 00101 and 27 in 10001,
+  // and the VGA runs at 28 for both.
+  function automatic int state_code(input logic [4:0] state);
+    if (state == 5'b00101 || state == 5'b10001) return 28;
+    return 63 - int'(state);
+  endfunction
+
+  // The matched VGA gains 4 dB at code 28 and 0.2 dB a code, and lags 30 deg
+  // at code 28, 0.5 deg a code and 2 deg a point. Its S12 is 0.05 and lags
+  // 40 deg more.
+  function automatic real vga_gain_db(input int code);
+    return 4.0 + 0.2 * (code - 28);
+  endfunction
+
+  function automatic real vga_lag_deg(input int code, input int k);
+    return 30.0 + 0.5 * (code - 28) + 2.0 * k;
+  endfunction
+
+  // The reflective VGA has S11 = 0.2, S22 = 0.3, S12 = 0.05 and a real S21 of
+  // 1 at code 28, 0.1 more a code.
+  function automatic real vga_pair_gain(input int code);
+    return 1.0 + 0.1 * (code - 28);
+  endfunction
+`endif
 
   // CHECKS
   task automatic expect_near(input string what, input real got, input real want);
@@ -101,11 +136,29 @@ module mobius_vane_tb;
     expect_near("S22 imaginary", s22_im, want_s22_im);
   endtask
 
+  // The phase shifter in the given state. The channel's VGA follows the pins
+  // at once and adds its own gain and lag.
   task automatic expect_line_state(input logic [4:0] state);
-    real gain_re;
-    real gain_im;
-    line_cascade(state, point, gain_re, gain_im);
-    expect_s(0.0, 0.0, gain_re, gain_im, gain_re, gain_im, 0.0, 0.0);
+    real loss_db;
+    real phase_deg;
+    real reverse_loss_db;
+    real reverse_phase_deg;
+    line_cascade(state, point, loss_db, phase_deg);
+    reverse_loss_db = loss_db;
+    reverse_phase_deg = phase_deg;
+`ifdef CHANNEL
+    loss_db -= vga_gain_db(state_code(bits));
+    phase_deg += vga_lag_deg(state_code(bits), point);
+    reverse_loss_db -= 20.0 * $log10(0.05);
+    reverse_phase_deg += vga_lag_deg(state_code(bits), point) + 40.0;
+    checks++;
+    if (gain_code != state_code(bits)) begin
+      errors++;
+      $display("ERROR: gain code %0d in state %05b, expected %0d", gain_code, bits, state_code(bits));
+    end
+`endif
+    expect_s(0.0, 0.0, polar_re(loss_db, phase_deg), polar_im(loss_db, phase_deg),
+             polar_re(reverse_loss_db, reverse_phase_deg), polar_im(reverse_loss_db, reverse_phase_deg), 0.0, 0.0);
   endtask
 
   // MATCHED LINES AND SWITCHING DELAY
@@ -133,12 +186,15 @@ module mobius_vane_tb;
     expect_invalid("a point past the last");
     point = 6;
 
-    // Each bit alone reaches the output exactly after its own delay.
+    // Each bit alone reaches the output exactly after its own delay, and the
+    // channel's gain code at once.
     bits = 5'b00000;
     #(SETTLE_PS);
     for (int b = 0; b < 5; b++) begin
       bits[b] = 1'b1;
-      #(line_delay_ps(b) - 1.0);
+      #1;
+      expect_line_state(5'b00000);
+      #(line_delay_ps(b) - 2.0);
       expect_line_state(5'b00000);
       #2;
       expect_line_state(5'b00000 | (5'b00001 << b));
@@ -201,6 +257,35 @@ module mobius_vane_tb;
     end
   endtask
 
+`ifdef CHANNEL
+  // REFLECTIVE VGA BEHIND THE PAIRS
+  // With every stage a through the channel is the VGA alone. With pi180 in
+  // state 1 (S11 = S22 = 0.5, S21 = S12 = 0.5j) the loop is D = 1 - 0.5*0.2 = 0.9:
+  //   S11 = 0.5 + (0.5j)^2*0.2/D   S21 = 0.5j*a/D   S12 = 0.5j*0.05/D   S22 = 0.3 + a*0.05*0.5/D
+  // With tee11 in state 1 (matched, S21 = 0.8, S12 = 0.4) it is
+  //   S11 = 0.8*0.4*0.2   S21 = 0.8*a   S12 = 0.4*0.05   S22 = 0.3
+  // and the reverse order would give S11 = 0.2 and S22 = 0.3 + a*0.05*0.5/D.
+  task automatic check_channel_pairs();
+    real gain;
+    for (int state = 0; state < 32; state++) begin
+      bits = 5'(state);
+      #(SETTLE_PS);
+      gain = vga_pair_gain(state_code(bits));
+      for (int k = 0; k < POINTS; k += 7) begin
+        point = k;
+        #1;
+        case (bits)
+          5'b00000: expect_s(0.2, 0.0, gain, 0.0, 0.05, 0.0, 0.3, 0.0);
+          5'b10000: expect_s(0.5 - 0.25 * 0.2 / 0.9, 0.0, 0.0, 0.5 * gain / 0.9, 0.0, 0.5 * 0.05 / 0.9,
+                             0.3 + gain * 0.05 * 0.5 / 0.9, 0.0);
+          5'b00001: expect_s(0.8 * 0.4 * 0.2, 0.0, 0.8 * gain, 0.0, 0.4 * 0.05, 0.0, 0.3, 0.0);
+          default: expect_valid();
+        endcase
+      end
+    end
+  endtask
+`endif
+
   initial begin
     string test_case;
     bits = 5'bx;
@@ -210,7 +295,11 @@ module mobius_vane_tb;
     if (test_case == "lines") begin
       check_lines();
     end else if (test_case == "pair") begin
+`ifdef CHANNEL
+      check_channel_pairs();
+`else
       check_pairs();
+`endif
     end else if (test_case == "bad") begin
       // The model must stop on the file before this point.
       #(SETTLE_PS);
