@@ -5,10 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .decks import BenchError, bench_deck, run_deck, run_text
-from .figures import (frequency_index, least_return_loss, phase_errors, relative_phase, rms, stage_figures,
-                      wrap_180)
+from .decks import BenchError, bench_deck, insert_at_marker, run_deck, run_text
+from .figures import (frequency_index, gain_errors, least_return_loss, magnitude_db, phase_errors, relative_phase,
+                      rms, stage_figures, wrap_180)
+from .gain_table import CONTENTS, TableError, read_contents
+from .rx_bench import BAND_ANALYSIS, read_states, rx_deck, steering_alters, steering_drivers
 from .sparams import MeasurementError, read_chain, read_model_sparams, read_stage, read_wrdata
+from .vga_report import FIRST_CODE, code_file, read_code
 
 # STAGES IN SIGNAL ORDER
 # name, bit, nominal step in degrees
@@ -20,6 +23,7 @@ STAGES = [
     ("pi90", 3, 90.0),
 ]
 MODEL_SOURCES = ["model/two_port.sv", "model/mobius_vane.sv", "model/mobius_vane_sweep.sv"]
+CHANNEL_SOURCES = ["model/two_port.sv", "model/mobius_vane.sv", "model/mobius_vane_rx.sv", "model/mobius_vane_sweep.sv"]
 
 
 # SWITCHING DELAY
@@ -125,43 +129,105 @@ def run_switching(root, run_folder, name, header, netlist, corner):
     return stage_delay_ps(vectors, name)
 
 
-# PARAMETER FILE
+# VGA AT THE TABLE'S CODES
+# benches/vga_codes.sp holds the stage alone. Each code that the contents use
+# sets its steering lines and runs on the chain's grid, and every word under
+# 28 runs at 28, whose lines it shares.
+CODES_MARKER = "* CODES"
+
+CODE_BLOCK = """{lines}
+{analysis}
+wrdata {name} S_1_1 S_2_1 S_1_2 S_2_2
+destroy all
+"""
+
+
+def vga_codes(codes):
+    return sorted({max(code, FIRST_CODE) for code in codes})
+
+
+def vga_deck(root, header, netlist, corner, codes):
+    deck = bench_deck(root, "vga_codes", header, netlist, corner)
+    driver_count = steering_drivers(deck)
+    blocks = [CODE_BLOCK.format(lines=steering_alters(code, driver_count), analysis=BAND_ANALYSIS,
+                                name=code_file(".", code).name) for code in vga_codes(codes)]
+    return insert_at_marker(deck, "vga_codes", CODES_MARKER, "\n".join(blocks))
+
+
+def run_vga(root, run_folder, header, netlist, corner, codes):
+    """The VGA's S-parameters s[point, 2, 2] at each code that the contents use."""
+    folder = run_text(run_folder / "vga_codes", vga_deck(root, header, netlist, corner, codes), "vga_codes")
+    return {code: read_code(folder, code) for code in vga_codes(codes)}
+
+
+# PARAMETER FILES
+
+def grid_lines(frequency):
+    return [f"points {len(frequency)}"] + [f"frequency {point} {value:.9e}" for point, value in enumerate(frequency)]
+
+
+def two_port_fields(s):
+    return " ".join(f"{value.real:.12e} {value.imag:.12e}" for value in (s[0, 0], s[1, 0], s[0, 1], s[1, 1]))
+
 
 def parameter_text(corner, frequency, stage_networks, delays_ps):
-    lines = [f"# Mobius-Vane model parameters at {corner}, written by the model bench",
-             f"points {len(frequency)}"]
-    lines += [f"frequency {point} {value:.9e}" for point, value in enumerate(frequency)]
+    lines = [f"# Mobius-Vane model parameters at {corner}, written by the model bench"] + grid_lines(frequency)
     lines += [f"delay {bit} {delays_ps[bit]:.3f}" for bit in range(5)]
     for name, _, _ in STAGES:
         for state, network in enumerate(stage_networks[name]):
-            for point in range(len(frequency)):
-                s = network.s[point]
-                values = [s[0, 0], s[1, 0], s[0, 1], s[1, 1]]
-                fields = " ".join(f"{value.real:.12e} {value.imag:.12e}" for value in values)
-                lines.append(f"stage {name} {state} {point} {fields}")
+            lines += [f"stage {name} {state} {point} {two_port_fields(network.s[point])}"
+                      for point in range(len(frequency))]
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def vga_parameter_text(corner, frequency, vga_s):
+    """The VGA's file from its S-parameters s[point, 2, 2] by code."""
+    lines = [f"# VGA stage at {corner}, written by the model bench"] + grid_lines(frequency)
+    for code in sorted(vga_s):
+        lines += [f"code {code} {point} {two_port_fields(vga_s[code][point])}" for point in range(len(frequency))]
     lines.append("end")
     return "\n".join(lines) + "\n"
 
 
 # MODEL RUN
+# The sweep runs the phase shifter's model, or with channel given as the VGA
+# file and the table contents, the receive channel's.
 
-def run_model(root, run_folder, parameters):
-    compiled = run_folder / "model.vvp"
-    output = run_folder / "model_sparams.txt"
+def run_model(root, run_folder, parameters, channel=None):
+    name = "model" if channel is None else "model_rx"
+    compiled = run_folder / f"{name}.vvp"
+    output = run_folder / f"{name}_sparams.txt"
     if output.exists():
         output.unlink()
-    log = run_folder / "model.log"
-    sources = [str(root / source) for source in MODEL_SOURCES]
+    log = run_folder / f"{name}.log"
+    if channel is None:
+        sources, define, files = MODEL_SOURCES, [], []
+    else:
+        sources, define, files = CHANNEL_SOURCES, ["-DCHANNEL"], [f"+vga={channel[0]}", f"+contents={channel[1]}"]
     with log.open("w") as stream:
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *sources],
+        build = subprocess.run(["iverilog", "-g2012", *define, "-s", "mobius_vane_sweep", "-o", str(compiled),
+                                *(str(root / source) for source in sources)],
                                stdout=stream, stderr=subprocess.STDOUT)
         if build.returncode != 0:
             raise BenchError(f"iverilog exited with status {build.returncode}, see {log}")
-        run = subprocess.run(["vvp", "-n", str(compiled), f"+params={parameters}", f"+out={output}"],
+        run = subprocess.run(["vvp", "-n", str(compiled), f"+params={parameters}", *files, f"+out={output}"],
                              stdout=stream, stderr=subprocess.STDOUT)
     if run.returncode != 0:
         raise BenchError(f"the model stopped with status {run.returncode}, see {log}")
     return output
+
+
+# CHANNEL ON TRANSISTORS
+# benches/rx.sp with the contents' codes, at 60 GHz alone.
+CHANNEL_ANALYSIS = "sp lin 1 60g 60g"
+
+
+def run_channel(root, run_folder, header, netlist, corner, codes):
+    """S21 of the 32 states at 60 GHz."""
+    folder = run_text(run_folder / "rx", rx_deck(root, header, netlist, corner, codes, CHANNEL_ANALYSIS), "rx")
+    frequency, s = read_states(folder, least_rows=1)
+    return s["rx_s21"][:, frequency_index(frequency)]
 
 
 # FIGURES
@@ -187,6 +253,23 @@ def model_figures(frequency, chain_s, model_s, stage_networks, delays_ps):
     for bit in sorted(delays_ps, reverse=True):
         figures[f"delay_bit{bit}_ps"] = delays_ps[bit]
     return figures
+
+
+def channel_figures(model_s21, transistor_s21):
+    """Figures of the channel's model against the channel on transistors from the 32 states' S21 at 60 GHz."""
+    model_gain = gain_errors(model_s21)
+    transistor_gain = gain_errors(transistor_s21)
+    gain_difference = magnitude_db(model_s21) - magnitude_db(transistor_s21)
+    phase_difference = wrap_180(np.degrees(np.angle(model_s21 * np.conj(transistor_s21))))
+    return {
+        "rx_gain_difference_db": float(np.max(np.abs(gain_difference))),
+        "rx_rms_phase_difference_deg": rms(phase_difference),
+        "rx_peak_phase_difference_deg": float(np.max(np.abs(phase_difference))),
+        "rx_model_rms_gain_error_db": rms(model_gain),
+        "rx_transistor_rms_gain_error_db": rms(transistor_gain),
+        "rx_model_rms_phase_error_deg": rms(phase_errors(relative_phase(model_s21))),
+        "rx_transistor_rms_phase_error_deg": rms(phase_errors(relative_phase(transistor_s21))),
+    }
 
 
 def check_same_grid(frequency, other, what):
@@ -215,7 +298,22 @@ def run_bench(root, run_folder, header, netlist, corner):
     parameters.write_text(parameter_text(corner, frequency, stage_networks, delays_ps))
     model_frequency, model_s = read_model_sparams(run_model(root, run_folder, parameters))
     check_same_grid(frequency, model_frequency, "model_sparams.txt")
-    return model_figures(frequency, chain_s, model_s, stage_networks, delays_ps)
+    figures = model_figures(frequency, chain_s, model_s, stage_networks, delays_ps)
+
+    # receive channel
+    contents = root / CONTENTS
+    codes = read_contents(contents)
+    vga_s = {}
+    for code, (vga_frequency, s) in run_vga(root, run_folder, header, netlist, corner, codes).items():
+        check_same_grid(frequency, vga_frequency, f"vga_codes code {code}")
+        vga_s[code] = s
+    vga_parameters = run_folder / "vga_params.txt"
+    vga_parameters.write_text(vga_parameter_text(corner, frequency, vga_s))
+    rx_frequency, rx_s = read_model_sparams(run_model(root, run_folder, parameters, (vga_parameters, contents)))
+    check_same_grid(frequency, rx_frequency, "model_rx_sparams.txt")
+    transistor_s21 = run_channel(root, run_folder, header, netlist, corner, codes)
+    figures.update(channel_figures(rx_s[:, frequency_index(rx_frequency), 1, 0], transistor_s21))
+    return figures
 
 
 def main():
@@ -230,7 +328,7 @@ def main():
     try:
         figures = run_bench(root, run_folder, Path(os.environ["SIGNOFF_HEADER"]),
                             Path(os.environ["SIGNOFF_NETLIST"]), corner)
-    except (BenchError, MeasurementError) as error:
+    except (BenchError, MeasurementError, TableError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -7,6 +7,7 @@ import skrf
 
 from mobius_vane import model_bench
 from mobius_vane.model_bench import BenchError, STAGES
+from mobius_vane.rx_bench import BAND_ANALYSIS, read_states
 from mobius_vane.sparams import CHAIN_FREQUENCIES, MODEL_HEADER, MeasurementError, read_model_sparams, state_word
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -299,3 +300,210 @@ def test_damaged_model_output_fails(tmp_path, damage):
 def test_missing_model_output_fails(tmp_path):
     with pytest.raises(MeasurementError, match="not found"):
         read_model_sparams(tmp_path / "model_sparams.txt")
+
+
+# RECEIVE CHANNEL MODEL
+# Codes 63 less the state, but 3 in state 00101 and 27 in 10001, which run at 28.
+
+def channel_codes():
+    codes = [63 - state for state in range(32)]
+    codes[5], codes[17] = 3, 27
+    return codes
+
+
+def vga_networks(codes, seed=5):
+    """A reflective, non-reciprocal VGA whose gain and phase follow the code, at every code it runs."""
+    generator = np.random.default_rng(seed)
+    slope = np.linspace(-1, 1, CHAIN_FREQUENCIES.size)
+    networks = {}
+    for code in model_bench.vga_codes(codes):
+        s = np.empty((CHAIN_FREQUENCIES.size, 2, 2), dtype=complex)
+        s[:, 0, 0] = 0.15 * np.exp(1j * (generator.uniform(-3, 3) + 0.2 * slope))
+        s[:, 1, 1] = 0.3 * np.exp(1j * (generator.uniform(-3, 3) - 0.4 * slope))
+        s[:, 1, 0] = (code + 1) / 64 * 3.0 * np.exp(-1j * np.radians(120 + 0.3 * code + 8 * slope))
+        s[:, 0, 1] = 0.02 * np.exp(-1j * np.radians(40 + 5 * slope))
+        networks[code] = network(s)
+    return networks
+
+
+def contents_file(folder, codes):
+    path = folder / "contents.mem"
+    path.write_text("// test contents\n" + "".join(f"{code:02x}  // {state_word(state)}\n"
+                                                     for state, code in enumerate(codes)))
+    return path
+
+
+def channel_files(folder, codes):
+    stages = stage_networks()
+    vga = vga_networks(codes)
+    parameters = folder / "model_params.txt"
+    parameters.write_text(model_bench.parameter_text("test", CHAIN_FREQUENCIES, stages, DELAYS))
+    vga_parameters = folder / "vga_params.txt"
+    vga_parameters.write_text(model_bench.vga_parameter_text(
+        "test", CHAIN_FREQUENCIES, {code: vga[code].s for code in vga}))
+    return stages, vga, parameters, vga_parameters
+
+
+@needs_icarus
+def test_channel_model_matches_scikit_rf(tmp_path):
+    codes = channel_codes()
+    stages, vga, parameters, vga_parameters = channel_files(tmp_path, codes)
+    output = model_bench.run_model(ROOT, tmp_path, parameters, (vga_parameters, contents_file(tmp_path, codes)))
+    frequency, s = read_model_sparams(output)
+
+    assert output.name == "model_rx_sparams.txt"
+    assert np.allclose(frequency, CHAIN_FREQUENCIES)
+    for state in range(32):
+        shifter = network(cascade(stages, state))
+        expected = (shifter ** vga[max(codes[state], 28)]).s
+        assert np.allclose(s[state], expected, atol=1e-9, rtol=0), state_word(state)
+
+
+@needs_icarus
+@pytest.mark.parametrize("damage", ["vga", "contents"])
+def test_channel_model_stops_on_a_damaged_file(tmp_path, damage):
+    codes = channel_codes()
+    _, _, parameters, vga_parameters = channel_files(tmp_path, codes)
+    contents = contents_file(tmp_path, codes)
+    if damage == "vga":
+        vga_parameters.write_text(vga_parameters.read_text().replace("\ncode 40 ", "\n# code 40 "))
+    else:
+        contents.write_text(contents.read_text().replace("28  //", "2x  //"))
+    with pytest.raises(BenchError, match="model stopped"):
+        model_bench.run_model(ROOT, tmp_path, parameters, (vga_parameters, contents))
+    log = (tmp_path / "model_rx.log").read_text()
+    assert ("no code 40, which state 10111 uses" if damage == "vga" else "'2x' is not a hex word") in log
+
+
+# VGA DECK
+
+def test_vga_runs_each_code_once_and_codes_under_28_at_28():
+    assert model_bench.vga_codes([63, 3, 40, 27, 63, 28]) == [28, 40, 63]
+
+
+def test_vga_deck_sets_each_code_on_the_chain_grid(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    deck = model_bench.vga_deck(ROOT, Path("/run/header.spice"), Path("/run/cells.spice"), "ss", [29, 3, 62, 29])
+    blocks = deck.split("destroy all")
+    assert len(blocks) == 4
+    assert "wrdata vga_code_28.dat S_1_1 S_2_1 S_1_2 S_2_2" in blocks[0]
+    assert "alter vs0 dc = 0*$supply" in blocks[0] and "alter vs1 dc = 0*$supply" in blocks[0]
+    assert "alter vs0 dc = 1*$supply" in blocks[1] and "alter vs1 dc = 0*$supply" in blocks[1]
+    assert "alter vs17 dc = 1*$supply" in blocks[2] and "alter vs0 dc = 0*$supply" in blocks[2]
+    assert "wrdata vga_code_62.dat" in blocks[2]
+    assert all(BAND_ANALYSIS in block for block in blocks[:3])
+    assert "* CODES" not in deck
+
+
+def test_vga_deck_without_its_marker_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    drivers = "".join(f"vs{line} s{line}_drive 0 dc 0\n" for line in range(18))
+    (tmp_path / "benches" / "vga_codes.sp").write_text(f"Title\n{drivers}.control\n.endc\n.end\n")
+    with pytest.raises(BenchError, match="CODES"):
+        model_bench.vga_deck(tmp_path, Path("h"), Path("n"), "tt", [60])
+
+
+def test_vga_parameter_file_lists_each_code_at_each_point():
+    networks = vga_networks([28, 60])
+    text = model_bench.vga_parameter_text("tt", CHAIN_FREQUENCIES, {code: networks[code].s for code in networks})
+    lines = text.splitlines()
+    assert lines[1] == "points 15" and lines[-1] == "end"
+    code_lines = [line.split() for line in lines if line.startswith("code ")]
+    assert [(int(fields[1]), int(fields[2])) for fields in code_lines] == [
+        (code, point) for code in (28, 60) for point in range(15)]
+    s = networks[60].s[4]
+    assert [float(field) for field in code_lines[19][3:]] == pytest.approx(
+        [s[0, 0].real, s[0, 0].imag, s[1, 0].real, s[1, 0].imag, s[0, 1].real, s[0, 1].imag,
+         s[1, 1].real, s[1, 1].imag], abs=1e-12)
+
+
+# CHANNEL ON TRANSISTORS
+
+def test_channel_deck_runs_60_ghz_alone(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    deck = model_bench.rx_deck(ROOT, Path("h"), Path("n"), "tt", channel_codes(), model_bench.CHANNEL_ANALYSIS)
+    assert deck.count("sp lin 1 60g 60g") == 32
+    assert BAND_ANALYSIS not in deck
+
+
+def write_one_point_states(folder, rows=1):
+    for state in range(32):
+        lines = ["frequency rx_s11 rx_s11 rx_s21 rx_s21 rx_s22 rx_s22"]
+        lines += [f"{60e9 + point * 1e9:.6e} 0.1 0 {0.25 + 0.001 * state:.6e} -0.1 0.2 0" for point in range(rows)]
+        (folder / f"state_{state_word(state)}.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_one_point_states_are_read(tmp_path):
+    write_one_point_states(tmp_path)
+    frequency, s = read_states(tmp_path, least_rows=1)
+    assert frequency.tolist() == [60e9]
+    assert s["rx_s21"][17, 0] == pytest.approx(complex(0.267, -0.1))
+
+
+def test_states_without_rows_fail(tmp_path):
+    write_one_point_states(tmp_path, rows=0)
+    with pytest.raises(MeasurementError, match="0 data rows"):
+        read_states(tmp_path, least_rows=1)
+
+
+# CHANNEL FIGURES
+
+def transistor_s21():
+    state = np.arange(32)
+    return 10 ** ((-12.0 + 0.05 * np.sin(state)) / 20) * np.exp(-1j * np.radians(11.25 * state + 0.7 * np.cos(state)))
+
+
+def offset(s21, gain_db, phase_deg):
+    return s21 * 10 ** (np.asarray(gain_db) / 20) * np.exp(-1j * np.radians(phase_deg))
+
+
+def test_equal_model_and_transistors_agree():
+    figures = model_bench.channel_figures(transistor_s21(), transistor_s21())
+    assert figures["rx_gain_difference_db"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["rx_rms_phase_difference_deg"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["rx_model_rms_gain_error_db"] == pytest.approx(figures["rx_transistor_rms_gain_error_db"])
+
+
+def test_known_gain_and_phase_differences():
+    # the model is 0.04 dB high in even states and 0.02 dB low in odd ones, and
+    # lags 2 deg in half the states and leads 1 deg in the others
+    state = np.arange(32)
+    gain = np.where(state % 2 == 0, 0.04, -0.02)
+    phase = np.where(state < 16, 2.0, -1.0)
+    figures = model_bench.channel_figures(offset(transistor_s21(), gain, phase), transistor_s21())
+    assert figures["rx_gain_difference_db"] == pytest.approx(0.04, abs=1e-9)
+    assert figures["rx_rms_phase_difference_deg"] == pytest.approx(np.sqrt((4 + 1) / 2), abs=1e-9)
+    assert figures["rx_peak_phase_difference_deg"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["rx_model_rms_gain_error_db"] > figures["rx_transistor_rms_gain_error_db"]
+
+
+@pytest.mark.parametrize("first, second", [(0.05, -0.08), (-0.08, 0.05), (0.08, -0.05), (-0.05, 0.08)])
+def test_gain_difference_is_the_largest_either_sign_or_order(first, second):
+    gain = np.zeros(32)
+    gain[3], gain[20] = first, second
+    figures = model_bench.channel_figures(offset(transistor_s21(), gain, 0.0), transistor_s21())
+    assert figures["rx_gain_difference_db"] == pytest.approx(0.08, abs=1e-9)
+
+
+def test_model_gain_error_of_a_known_pattern():
+    flat = 10 ** (-12 / 20) * np.exp(-1j * np.radians(11.25 * np.arange(32)))
+    model = offset(flat, np.where(np.arange(32) % 2 == 0, 0.1, -0.1), 0.0)
+    figures = model_bench.channel_figures(model, flat)
+    assert figures["rx_model_rms_gain_error_db"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["rx_transistor_rms_gain_error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["rx_transistor_rms_phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "zero"])
+def test_missing_or_garbled_channel_input_fails(damage):
+    model = transistor_s21()
+    if damage == "short":
+        model = model[:31]
+    elif damage == "nan":
+        model[9] = complex(np.nan, 0)
+    else:
+        model[9] = 0
+    with pytest.raises(MeasurementError):
+        model_bench.channel_figures(model, transistor_s21())
+    with pytest.raises(MeasurementError):
+        model_bench.channel_figures(transistor_s21(), model)
