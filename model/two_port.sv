@@ -13,7 +13,7 @@ package two_port;
     return {$realtobits(re), $realtobits(im)};
   endfunction
 
-  // Each reader takes one half of the number.
+  // Each reader leaves one half unread, which the lint would flag, so that check is off here.
   /* verilator lint_off UNUSEDSIGNAL */
   function automatic real real_part(input complex_t z);
     return $bitstoreal(z[127:64]);
