@@ -167,9 +167,9 @@ module mobius_vane_rx
   end
 
   // GAIN CODE
-  // The code follows the state word at once. The table logic's delay from the
-  // state to the steering lines has no timing run yet, and the level shifters'
-  // delay alone would understate the path, so no delay is modelled. Until the
+  // The code follows the state word at once. The flow times the logic from
+  // the state to the steering lines, but no bench gives the level shifters'
+  // and the cells' settling behind them, so no delay is modelled. Until the
   // slowest bit arrives, the output mixes the new code with the old phase state.
   always @(bits or loaded)
     gain_code = loaded && !$isunknown(bits) ? effective_code(words[bits]) : 0;
