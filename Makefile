@@ -259,8 +259,8 @@ table-synth: $(TABLE_BUILD)/gain_table_cosim.vvp
 
 table-check:
 	$(LINT) rtl/gain_table.sv
-	$(LINT) rtl/gain_table.sv rtl/gain_table_tb.sv --top-module gain_table_tb
-	$(LINT) rtl/gain_table.sv rtl/gain_table_reset_tb.sv --top-module gain_table_reset_tb
+	$(LINT) -Irtl rtl/gain_table.sv rtl/gain_table_tb.sv --top-module gain_table_tb
+	$(LINT) -Irtl rtl/gain_table.sv rtl/gain_table_reset_tb.sv --top-module gain_table_reset_tb
 	python3 -m mobius_vane.table_bench --out $(TABLE_BUILD) --strict
 
 # TABLE FLOW
@@ -276,7 +276,7 @@ table-flow:
 	flow/run.sh $(TABLE_FLOW_BUILD)
 	python3 -m mobius_vane.table_flow $(TABLE_FLOW_BUILD) --reuse
 	@for testbench in gain_table_tb gain_table_reset_tb; do \
-	  $(GATE_SIM) -DGATE_LEVEL -o $(TABLE_FLOW_BUILD)/$${testbench}_routed.vvp $(TABLE_FLOW_NETLIST) $(STDCELL_MODELS) \
+	  $(GATE_SIM) -Irtl -DGATE_LEVEL -o $(TABLE_FLOW_BUILD)/$${testbench}_routed.vvp $(TABLE_FLOW_NETLIST) $(STDCELL_MODELS) \
 	    rtl/$$testbench.sv 2> $(TABLE_FLOW_BUILD)/$${testbench}_routed_compile.log || \
 	    { cat $(TABLE_FLOW_BUILD)/$${testbench}_routed_compile.log; exit 1; }; \
 	  vvp -n $(TABLE_FLOW_BUILD)/$${testbench}_routed.vvp || exit 1; \

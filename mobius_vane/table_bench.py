@@ -90,8 +90,8 @@ def compile_command(testbench, level, contents, netlist, compiled):
     file = CONTENTS[contents][0]
     source = f"rtl/{testbench}.sv"
     if level == "rtl":
-        return ["iverilog", "-g2012", "-Wall", f'-DCONTENTS_FILE="{file}"', "-o", str(compiled), RTL, source]
-    return ["iverilog", "-g2012", "-gno-specify", "-DGATE_LEVEL", f'-DCONTENTS_FILE="{file}"', "-o", str(compiled),
+        return ["iverilog", "-g2012", "-Wall", "-Irtl", f'-DCONTENTS_FILE="{file}"', "-o", str(compiled), RTL, source]
+    return ["iverilog", "-g2012", "-gno-specify", "-Irtl", "-DGATE_LEVEL", f'-DCONTENTS_FILE="{file}"', "-o", str(compiled),
             str(netlist), *cell_models(), source]
 
 

@@ -25,14 +25,14 @@ module gain_table_reset_tb;
 
   logic [5:0] contents [WORDS];
   logic [5:0] expected [WORDS];
-  int         passed = 0;
-  int         failed = 0;
 
 `ifdef GATE_LEVEL
   gain_table dut (.*);
 `else
   gain_table #(.RESET_FILE(`CONTENTS_FILE)) dut (.*);
 `endif
+
+`include "gain_table_tb.svh"
 
   // CHECKS
   // The reference follows the thermometer rule as stated for the VGA: line 0
@@ -45,15 +45,6 @@ module gain_table_reset_tb;
     end
     return lines;
   endfunction
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAILED: %s (%0t)", what, $time);
-    end
-  endtask
 
   // Each read checks that no line is unknown or floating, then that the lines
   // are those of the expected word.
@@ -69,20 +60,6 @@ module gain_table_reset_tb;
             $sformatf("%s: state %05b gives lines %b, expected %b (k = %0d)",
                       when, 5'(address), lines, thermometer(expected[address]), expected[address]));
     end
-  endtask
-
-  // SERIAL PORT
-  task automatic frame(input logic [4:0] address, input logic [5:0] code);
-    logic [10:0] word = {address, code};
-    cs_n = 1'b0;
-    #(HALF_PERIOD);
-    for (int bit_index = 0; bit_index < 11; bit_index++) begin
-      sdi = word[10 - bit_index];
-      #(HALF_PERIOD) clk = 1'b1;
-      #(HALF_PERIOD) clk = 1'b0;
-    end
-    cs_n = 1'b1;
-    #(HALF_PERIOD);
   endtask
 
   // TESTS
@@ -105,7 +82,7 @@ module gain_table_reset_tb;
     read_all("in reset");
 
     // a frame while in reset changes no word
-    frame(5'(FIRST_ADDRESS), ~contents[FIRST_ADDRESS]);
+    frame(5'(FIRST_ADDRESS), ~contents[FIRST_ADDRESS], 11);
     read_all("frame in reset");
 
     // released
@@ -115,13 +92,11 @@ module gain_table_reset_tb;
 
     // The framing flag is cleared by cs_n and not by rst_n, so the first
     // frame after power-up shows whether the port came out of it known.
-    frame(5'(FIRST_ADDRESS), FIRST_CODE);
+    frame(5'(FIRST_ADDRESS), FIRST_CODE, 11);
     expected[FIRST_ADDRESS] = FIRST_CODE;
     read_all("first frame");
 
-    $display("gain_table_reset_tb: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0) $fatal(1, "gain_table_reset_tb: FAILED");
-    $finish;
+    finish("gain_table_reset_tb");
   end
 
 endmodule

@@ -24,8 +24,6 @@ module gain_table_tb;
 
   logic [5:0]  reset_words [WORDS];
   logic [5:0]  expected [WORDS];
-  int          passed = 0;
-  int          failed = 0;
 
   // The netlist holds its reset contents as constants and has no parameter.
 `ifdef GATE_LEVEL
@@ -33,6 +31,8 @@ module gain_table_tb;
 `else
   gain_table #(.RESET_FILE(`CONTENTS_FILE)) dut (.*);
 `endif
+
+`include "gain_table_tb.svh"
 
   // CHECKS
   function automatic int units_wanted(input logic [5:0] code);
@@ -61,15 +61,6 @@ module gain_table_tb;
     return units;
   endfunction
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAILED: %s (%0t)", what, $time);
-    end
-  endtask
-
   task automatic read_state(input logic [4:0] address, output logic [17:0] lines);
     state = address;
     #(SETTLE);
@@ -88,22 +79,6 @@ module gain_table_tb;
             $sformatf("%s: state %05b gives lines %b, expected %b (k = %0d)",
                       when, 5'(address), lines, lines_of(expected[address]), expected[address]));
     end
-  endtask
-
-  // SERIAL PORT
-  // Data change on the falling clock edge, and cs_n moves half a period away
-  // from the rising edges.
-  task automatic frame(input logic [4:0] address, input logic [5:0] code, input int bits);
-    logic [10:0] word = {address, code};
-    cs_n = 1'b0;
-    #(HALF_PERIOD);
-    for (int bit_index = 0; bit_index < bits; bit_index++) begin
-      sdi = bit_index < 11 ? word[10 - bit_index] : ~sdi;
-      #(HALF_PERIOD) clk = 1'b1;
-      #(HALF_PERIOD) clk = 1'b0;
-    end
-    cs_n = 1'b1;
-    #(HALF_PERIOD);
   endtask
 
   task automatic write(input logic [4:0] address, input logic [5:0] code);
@@ -184,9 +159,7 @@ module gain_table_tb;
     // every line both set and cleared at some read
     check(&seen_set && &seen_clear, $sformatf("lines never set %b, never cleared %b", ~seen_set, ~seen_clear));
 
-    $display("gain_table_tb: %0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0) $fatal(1, "gain_table_tb: FAILED");
-    $finish;
+    finish("gain_table_tb");
   end
 
 endmodule
