@@ -266,15 +266,16 @@ table-check:
 # TABLE FLOW
 # The kit's stock OpenROAD flow takes the table from its RTL to GDS in
 # build/table_flow. The figures of the gain_table_flow bench are then read
-# from that run, and the self-checking testbench and the reset test run on
-# the routed netlist with the reset contents.
+# from that run, the flow's picture of the block is written small into doc/,
+# and the self-checking testbench and the reset test run on the routed
+# netlist with the reset contents.
 TABLE_FLOW_BUILD := build/table_flow
 TABLE_FLOW_NETLIST := $(TABLE_FLOW_BUILD)/results/ihp-sg13g2/gain_table/base/6_final.v
 
 .PHONY: table-flow
 table-flow:
 	flow/run.sh $(TABLE_FLOW_BUILD)
-	python3 -m mobius_vane.table_flow $(TABLE_FLOW_BUILD) --reuse
+	python3 -m mobius_vane.table_flow $(TABLE_FLOW_BUILD) --reuse --picture doc/gain_table_layout.png
 	@for testbench in gain_table_tb gain_table_reset_tb; do \
 	  $(GATE_SIM) -Irtl -DGATE_LEVEL -o $(TABLE_FLOW_BUILD)/$${testbench}_routed.vvp $(TABLE_FLOW_NETLIST) $(STDCELL_MODELS) \
 	    rtl/$$testbench.sv 2> $(TABLE_FLOW_BUILD)/$${testbench}_routed_compile.log || \

@@ -14,6 +14,9 @@ FLOW_CONFIG = Path("flow/config.mk")
 TIMING_SCRIPT = Path("flow/corner_timing.tcl")
 CHECKS_SCRIPT = Path("flow/route_checks.tcl")
 THREADS = 2
+PICTURE = "final_all.webp.png"    # the flow's picture of the routed block, a PNG despite its name
+PICTURE_PIXELS = 480
+PICTURE_COLOURS = 64
 
 WORST_SLACK = re.compile(r"^worst slack (min|max) (\S+)$")
 SESSION_FAILURE = re.compile(r"^\[ERROR|^Error:|^\[WARNING STA-")
@@ -190,12 +193,30 @@ def run_bench(root, folder, reuse):
     return read_figures(folder, corners)
 
 
+# PICTURE
+# The flow's own picture of the routed block, made small enough to commit.
+
+def layout_picture(source, output):
+    from PIL import Image, UnidentifiedImageError
+
+    if not source.is_file():
+        raise FlowError(f"{source}: picture not found")
+    try:
+        with Image.open(source) as image:
+            small = image.convert("RGB").resize((PICTURE_PIXELS, PICTURE_PIXELS), Image.LANCZOS)
+    except (UnidentifiedImageError, OSError) as error:
+        raise FlowError(f"{source}: cannot read the picture ({error})") from None
+    output.parent.mkdir(parents=True, exist_ok=True)
+    small.quantize(colors=PICTURE_COLOURS).save(output, optimize=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mobius_vane.table_flow",
                                      description="The gain table through the stock OpenROAD flow, "
                                                  "then its routing violations and its slack at each corner.")
     parser.add_argument("folder", nargs="?", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--reuse", action="store_true", help="read a finished flow in the folder without running it")
+    parser.add_argument("--picture", type=Path, help="also write a small PNG of the routed block here")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
     if folder is None:
@@ -204,6 +225,9 @@ def main(argv=None):
     try:
         folder.mkdir(parents=True, exist_ok=True)
         figures = run_bench(Path.cwd(), folder.resolve(), arguments.reuse)
+        if arguments.picture:
+            reports = flow_variables(Path.cwd(), folder.resolve(), ["REPORTS_DIR"])["REPORTS_DIR"]
+            layout_picture(Path(reports) / PICTURE, arguments.picture)
     except FlowError as error:
         print(f"table_flow: {error}", file=sys.stderr)
         return 1

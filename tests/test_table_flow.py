@@ -1,6 +1,6 @@
 import pytest
 
-from mobius_vane.table_flow import FlowError, drc_count, printed_variables, read_figures, worst_slacks
+from mobius_vane.table_flow import FlowError, drc_count, layout_picture, printed_variables, read_figures, worst_slacks
 
 DRC_ENTRY = """violation type: {kind}
 	srcs: net:_0136_ net:net321
@@ -147,3 +147,27 @@ def test_printed_variables():
 def test_empty_variable_fails():
     with pytest.raises(FlowError, match="FAST_LIB_FILES"):
         printed_variables("SLOW_LIB_FILES: a.lib\nFAST_LIB_FILES: \n", ["SLOW_LIB_FILES", "FAST_LIB_FILES"])
+
+
+def test_layout_picture_is_made_small(tmp_path):
+    from PIL import Image
+
+    source = tmp_path / "final_all.webp.png"
+    Image.new("RGBA", (1099, 1099), (200, 30, 60, 255)).save(source)
+    output = tmp_path / "doc" / "layout.png"
+    layout_picture(source, output)
+    with Image.open(output) as picture:
+        assert picture.size == (480, 480)
+        assert picture.convert("RGB").getpixel((240, 240)) == (200, 30, 60)
+
+
+def test_missing_layout_picture_fails(tmp_path):
+    with pytest.raises(FlowError, match="not found"):
+        layout_picture(tmp_path / "final_all.webp.png", tmp_path / "layout.png")
+
+
+def test_garbled_layout_picture_fails(tmp_path):
+    source = tmp_path / "final_all.webp.png"
+    source.write_text("not a picture\n")
+    with pytest.raises(FlowError, match="cannot read"):
+        layout_picture(source, tmp_path / "layout.png")
