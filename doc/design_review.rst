@@ -493,3 +493,148 @@ the MIMs from the RF model.
      - ``.nodeset`` lines in ``vga_amp`` and ``vga_bias`` give the
        operating point a start. CI's CPU time is counted from its run.
      - CI's CPU minutes in the README.
+
+Review of the closed receive channel
+------------------------------------
+
+The closed channel was reviewed as landed, with its VGA figures recomputed
+from the run folders of a fresh-clone CI run and the channel cascaded again
+from the chain's and the VGA's two-ports. R31 to R33 are margins of the
+VGA's schematic that must be settled before its core is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R31
+     - medium
+     - The least mu is 1.054 to 1.060 against 1.05, always at code 63 and
+       200 GHz, where S12 is -65 dB and mu follows 1/abs(S22) of a nearly
+       lossless output. The drawn core moves the output network.
+     - Loss at the output above the band, leaving 60 GHz alone, with mu at
+       least 1.07 at every corner on the schematic. The row stays 1.05.
+     - Rows ``vga_stability`` and ``vga_core_stability``. Built in the step
+       that makes the VGA ready to draw.
+   * - R32
+     - medium
+     - The output return loss is 7.1 to 7.5 dB. The load node's damping and
+       capacitance (about 680 ohm and 107 fF) bound a match over 57 to
+       64 GHz to about 8.5 dB with an ideal network, and one series arm is
+       far from that bound.
+     - The bound is stated at each corner, and the output network comes
+       near it or the node's RC is lowered. A budget still missed stays
+       pending with its bound and attempts.
+     - ``vga_sparams`` (``output_return_loss_db``). Pending row
+       ``vga_output_match`` until the step that makes the VGA ready to
+       draw.
+   * - R33
+     - low
+     - The bias replica's emitter resistor is sized for 40 pH of
+       degeneration while the stage has 20 pH, about 6% of the input
+       device's current.
+     - The replica is sized for the stage's degeneration, or the offset is
+       explained in the design notes.
+     - ``vga_startup`` (``input_current_ma``). Pending row
+       ``vga_bias_levels`` until the step that makes the VGA ready to draw.
+   * - R34
+     - low
+     - The review's fresh-clone run took 88.6 CPU minutes, against 79 to 83
+       in the runs behind the README, which leaves about 11 minutes for the
+       logic flow, the channel model and the drawn core.
+     - Each step measures its additions on one corner, and the README gives
+       CI's CPU time from the largest run seen.
+     - CI's CPU minutes in the README: 74.5 in the fresh-clone run of
+       b5a0b68, with the additions of the table logic and the channel model
+       measured one corner at a time (about 15 CPU minutes) and the
+       estimate from the largest run seen.
+
+Review of the plan for the logic flow, the channel model and the drawn VGA core
+-------------------------------------------------------------------------------
+
+The plan for the last three steps was reviewed before the work, by hand
+and with a small ladder model of the shared line, and the shared node's
+impedance was then checked by hand (33 emitters on at any code make it
+about 4 ohm at 60 GHz, where 1 pH is 0.38 ohm). X6 and X11 changed the
+planned floorplan of the VGA's core to a balanced tree with spread cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - X6
+     - high
+     - On a line fed from one point, a cell 25 um out lags the cells at the
+       feed by 14 to 19 deg, and the phase moves 3.9 deg at ss_hot and
+       5.4 deg at ff over the gain range. A row with one path length starves
+       its far cells, and the compact floorplan cannot keep the base feeds
+       short.
+     - A balanced binary tree from the input device's collector to 32 equal
+       two-unit leaves, each leaf's plates beside its bases, and a mirrored
+       tree from the out collectors to the output. The budget is the match
+       of sibling branches, and the tree's common inductance is designed in.
+     - ``make lines`` at every corner and crossing, in the step that makes
+       the VGA ready to draw. ``vga_sparams`` on the extracted core once it
+       is drawn.
+   * - X7
+     - high
+     - The nodesets that keep the VGA's operating points short sit inside
+       ``vga_amp``. Magic's flat extraction has none, so every extracted
+       operating point would start cold, 9.4 minutes for ``rx`` at ss_hot.
+     - The nodesets move to ``vga_stage`` under the extracted core's net
+       names, and an extracted run at ss_hot shows no gmin stepping before
+       the drawn core lands.
+     - The run logs of the extracted benches, in the step that draws the
+       whole core.
+   * - X8
+     - high
+     - With the layout key in the signed-off configuration alone, the merged
+       view's flattening rows would judge an amplifier that is not the drawn
+       one, while its table is calibrated on the drawn one.
+     - Every configuration that names ``vga_amp`` gives it the same layout
+       key, and the merged table is made again on the drawn core.
+     - Rows ``flatten_*`` of ``signoff/mobius_vane_merged.toml``, in the
+       step that draws the whole core.
+   * - X9
+     - medium
+     - The line-inductance check was planned at tt and ss_hot alone, while
+       ff has the least mu, the largest phase change and a 0.295 dB step.
+       A capacitance-only extraction cannot show a line's inductance.
+     - A recorded make target runs the schematic with every branch's
+       estimated inductance at the four corners and the crossings.
+       ``vga_core`` holds mu at codes 28 and 63 alone.
+     - ``make lines``, in the step that makes the VGA ready to draw. Row
+       ``vga_core_stability``.
+   * - X10
+     - high
+     - From about 83 CPU minutes, the logic flow (10), the channel side of
+       the model (4 to 8) and ``vga_core`` over every code (8) would take CI
+       to 105 to 109 CPU minutes.
+     - The flow takes the closing notes' track settings and its time is
+       measured, the model's transistor side runs at 60 GHz alone,
+       ``vga_core`` holds two codes, and the drawn core's cost is measured
+       on one extracted corner before it lands.
+     - CI's CPU minutes in the README. The flow took 5.0 CPU minutes with
+       the track settings, and the model's channel side 71 to 81 CPU s a
+       corner at 60 GHz alone. ``vga_core`` and the drawn core's cost come
+       with the step that draws the whole core.
+   * - X11
+     - high
+     - With the steering cells in thermometer order down a balanced tree,
+       the phase still turns 4.7, 6.5 and 3.9 deg at tt, ss_hot and ff,
+       because a leaf whose out device is on differs in emitter impedance
+       from one whose dump device is on.
+     - The steering cells take bit-reversed positions in the tree, so that
+       the cells that are on split evenly between the branches at every
+       level.
+     - ``make lines`` and the floorplan, in the step that makes the VGA
+       ready to draw. ``vga_sparams`` on the extracted core.

@@ -27,12 +27,16 @@ The signed-off figures are in the results below, each with its view and its
 run. The phase shifter is drawn and simulated from its extraction. The VGA
 is closed over the corners, mismatch and both views of the phase shifter's
 switches, and is simulated from its schematics until its core is drawn. The
-table logic runs from its gate-level netlist inside ngspice.
+table logic runs from its gate-level netlist inside ngspice, and the kit's
+stock OpenROAD flow takes it to a routed block that meets its timing at the
+slow and fast corners. A real-number SystemVerilog model of the whole channel
+agrees with the transistors at every corner.
 
 ## Results
 
 The receive channel's figures below are from the `.ci/run` of revision
-1659933 on a fresh clone with an empty HOME (2026-12-21, 8 cores), from
+b5a0b68 on a fresh clone with an empty HOME (2026-12-21, 8 cores), which
+gave the same figures to the printed digit as the run of 1659933, from
 `signoff run` of `signoff/mobius_vane.toml` (the signed-off view of the phase
 shifter's switches, on the reset contents) and of
 `signoff/mobius_vane_merged.toml` (the merged view, on the merged contents).
@@ -59,11 +63,16 @@ every row of both configurations "met on the schematic", which is listed in
 | VGA mu, 1 to 10 GHz, every code | above 1 | | 1.104 | 1.095 | 1.094 | 1.115 |
 | VGA start-up after the `vcc` ramp (us) | at most 10 | | 0 | 0 | 0 | 0 |
 | words read back wrong through the table and level shifters | 0 | | 0 | 0 | 0 | 0 |
+| largest gain difference of any state, channel model against transistors (dB) | at most 0.1 | | 0.000 | 0.000 | 0.000 | 0.000 |
 
 The rows are `flatten_typical` and `flatten_corners` (bench `rx`, in both
 configurations), `flatten_phase` (`rx`, merged configuration),
-`vga_stability` and `vga_stability_low` (`vga_sparams`), `vga_startup` and
-`table_write_read` (`table_rw`). A start-up of 0 us means that the reference
+`vga_stability` and `vga_stability_low` (`vga_sparams`), `vga_startup`,
+`table_write_read` (`table_rw`) and `model_rx_agreement` (`model`). The table
+logic's rows hold at one corner in the same run: no failed check
+(`table_bench`), no routing violation (`table_flow_violations`), and a worst
+slack over the slow and fast corners of 1.361 ns for setup and 0.129 ns for
+hold (`table_setup_slack`, `table_hold_slack`). A start-up of 0 us means that the reference
 current is within 10% of its final value before `vcc` reaches 90%. In the
 merged view at ss_hot the phase shifter's own loss pattern moves 0.27 dB RMS
 from its pattern at tt, where the table is calibrated (the chain beside `rx`
@@ -181,8 +190,8 @@ signed-off view is the sign-off's own extraction, finger by finger
 (`signoff run signoff/mobius_vane.toml`), and the merged view the same
 extraction with each switch's fingers merged into one device (`signoff run
 signoff/mobius_vane_merged.toml`). Both runs are those of the `.ci/run` of
-revision 1659933 on a fresh clone, which gave the same figures to the digits
-below as the earlier runs of c12297d and e22ebb5. The sign-off's own tables call every row "met on
+revision b5a0b68 on a fresh clone, which gave the same figures to the digits
+below as the earlier runs of c12297d, e22ebb5 and 1659933. The sign-off's own tables call every row "met on
 the schematic", which is a labelling fault listed in `signoff/pending`, so
 this table names the view instead.
 
@@ -293,30 +302,77 @@ code below 28 sets no line. A line at 1 sends its cell to the output.
 ## Gain table
 
 `rtl/gain_table.sv` holds 32 words of 6 bits, one gain code per phase state,
-read combinationally by `state` and decoded to the 18 steering lines. A word
-is written through a 3-wire serial port: while `cs_n` is low, 11 bits are
-shifted in on rising `clk` from `sdi`, 5 address bits and then 6 data bits,
-most significant first, and the word is written when `cs_n` rises. A frame of
-any other length changes no word. The serial clock runs at up to 50 MHz. An
-asynchronous active-low `rst_n` loads the reset contents from
-`rtl/gain_table_reset.mem`, which `make table` writes.
+read combinationally by `state` and decoded to the 18 steering lines. Words
+are written through a 3-wire serial port, and an asynchronous active-low
+`rst_n` loads the reset contents from `rtl/gain_table_reset.mem`, which
+`make table` writes.
 
 | port | direction | function |
 |---|---|---|
-| `clk` | input | serial clock |
+| `clk` | input | serial clock, up to 50 MHz |
 | `rst_n` | input | asynchronous reset, loads the reset contents |
 | `cs_n` | input | frame select, low for one write, a rising edge writes the word |
 | `sdi` | input | serial data, address then data, most significant bit first |
 | `state[4:0]` | input | phase state, the word's address for reading |
-| `steer[17:0]` | output | steering lines of the addressed word |
+| `steer[17:0]` | output | steering lines of the addressed word, each driving one level shifter |
 
-`make table-check` lints the RTL and runs its self-checking testbench in
-Icarus on the RTL and on the gate-level netlist, each with the reset contents
-and with a test file of distinct contents: a reset test that fails on any
-unknown output, every word read after reset, a pattern written and read at
-every address, and frames cut short or too long. `make table-synth` maps the
-logic on the kit's standard cells with Yosys and compiles the netlist for
-ngspice's `d_cosim`, which the `table_rw` bench uses.
+A frame is 11 bits shifted in from `sdi` on rising `clk` while `cs_n` is low.
+The word is written when `cs_n` rises after exactly 11 rising edges, and a
+frame of any other length changes no word.
+
+| bits of the frame | contents |
+|---|---|
+| 1 to 5 | address, the phase state, most significant bit first |
+| 6 to 11 | gain code k, most significant bit first |
+
+The host launches `sdi` on the falling edge of `clk`. `cs_n` falls at least
+half a period before the first rising edge of a frame and rises at least half
+a period after its last one. The flow's constraints (`flow/gain_table.sdc`)
+time the logic to this protocol at the kit's slow and fast corners with a 5%
+derate.
+
+| path | constraint |
+|---|---|
+| `sdi` into the shift register and bit count | `clk` at 20 ns, input delay 5 ns after the falling edge |
+| shift register and bit count into the words | `cs_n` a clock of its own, rising and falling halfway between rising edges of `clk` |
+| `state` to `steer17` .. `steer0` | within 5 ns, port to port, each line loaded with 20 fF (one level shifter's input) |
+| release of `rst_n` | recovery and removal on both clocks, input delay 5 ns after the falling edge of `clk` |
+
+The kit's stock OpenROAD flow takes the table from its RTL to GDS (`make
+table-flow`, configuration and scripts in `flow/`), with the flow's settings
+for this kit: the slow and fast corners' Liberty, clock-tree clusters of 8,
+the cells' own track pitches and fill cells without decaps. The routed block
+meets every constraint.
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| worst setup slack, derated (ns) | 1.361 | 3.502 |
+| worst hold slack, derated (ns) | 0.306 | 0.129 |
+| `state` to `steer` (ns, limit 5) | 3.639 | 1.499 |
+
+These figures are from the `gain_table_flow` bench in the `.ci/run` of
+revision b5a0b68 on a fresh clone (2026-12-21), which also found no routing
+DRC violation, unrouted net or antenna violation. The routed block has 1024
+standard cells, 208 of them flip-flops, and 5620 fill cells, on a die of
+234.9 um square at 49% utilisation (`doc/gain_table_layout.png`, the flow's
+own picture of that run). The flow and the bench's own checks took 3 min
+20 s and about 5 CPU minutes on this machine with two threads (`signoff sim
+signoff/mobius_vane.toml gain_table_flow`, revision d20c814). Detailed
+routing is most of it.
+
+The table's own checks run in Icarus. `gain_table_tb` is a self-checking
+testbench: every word read after reset, patterns written and read at every
+address, frames cut short or too long, and clock edges between frames. The
+reset test (`gain_table_reset_tb`) starts from power-up with every flip-flop
+unknown and asserts `rst_n` before any clock edge. It fails on any unknown or
+floating steering line in reset and on any word that does not read back as
+its contents file after release. Both run on the RTL and on the gate-level
+netlist, each with the reset contents and with a test file of distinct
+contents, in the `gain_table` bench (row `table_bench`, the count of failed
+checks) and in `make table-check`. `make table-synth` maps the logic on the
+kit's standard cells with Yosys and compiles the netlist for ngspice's
+`d_cosim`, which the `table_rw` bench uses to write and read the table
+through the level shifters at every corner.
 
 ### Contents of a chip
 
@@ -354,7 +410,7 @@ with code 62 is the frame 01110 111110). The merged contents take 32 frames.
 A reset loads the reset contents again, so a chip that follows the merged view
 must have its contents written after every reset and power-up.
 
-## Phase shifter model
+## Model
 
 `model/mobius_vane.sv` is a real-number model of the whole chain. For the
 state on its bit pins and a frequency point of its parameter file it gives the
@@ -400,6 +456,64 @@ the picosecond, and mismatched pairs whose cascade is worked out by hand in the
 testbench. Seventeen damaged files and a missing one must each stop the model
 with its own message. The model bench's own test compares the model with a
 scikit-rf cascade of reflective, lossy and non-reciprocal stages.
+
+### Receive channel
+
+`model/mobius_vane_rx.sv` extends the model to the receive channel. It holds
+`mobius_vane` for the phase shifter and cascades the VGA stage's two-port
+behind it, at the gain code that the table gives the state. The codes are
+read from the table's reset contents with `$readmemh`, as the logic reads
+them, and a code under 28 runs at 28, as the VGA does. The two models share
+their complex arithmetic and their conversions from S to T and back
+(`model/two_port.sv`). The code follows the state word at once, because no
+bench gives the settling of the level shifters and the cells behind them.
+
+| port | direction | function |
+|---|---|---|
+| `bits[4:0]` | input | state word, also the table's address |
+| `point` | input | frequency point of the parameter files |
+| `frequency_hz`, `s11_re` .. `s22_im`, `valid` | output | as in `mobius_vane`, for the whole channel |
+| `gain_code` | output | code that the VGA runs at |
+
+The phase shifter's parameter file is given with `+params=`, the VGA's with
+`+vga=` and the contents with `+contents=`. The VGA's file has the
+`points`, `frequency` and `end` lines of the phase shifter's, on the same
+frequencies, and one line for each code and point in place of the stage and
+delay lines. The model stops with its own message on any line that it cannot
+read, an item that is missing or given twice, a grid that is not the phase
+shifter's, a contents file that is not 32 hexadecimal words, or a code that
+the contents use and the file lacks.
+
+| line | meaning |
+|---|---|
+| `code C K ...` | S11, S21, S12 and S22 of the VGA stage at code C and point K, real then imaginary |
+
+The model bench also simulates the VGA stage alone (`benches/vga_codes.sp`)
+at the distinct codes of the reset contents on the chain's grid, runs the
+channel model for the 32 states, and simulates the receive channel on
+transistors at 60 GHz alone, one AC point a state. The row
+`model_rx_agreement` holds the largest difference of any state's gain
+between model and transistors to at most 0.1 dB.
+
+| figure at 60 GHz | tt | ss | ss_hot | ff |
+|---|---|---|---|---|
+| largest gain difference of any state, model against transistors (dB) | 0.000000 | 0.000000 | 0.000000 | 0.000001 |
+| RMS phase difference (deg) | 0.000001 | 0.000000 | 0.000000 | 0.000006 |
+| RMS gain error of the channel, model and transistors alike (dB) | 0.045 | 0.086 | 0.117 | 0.126 |
+
+The figures are from the model bench in the `.ci/run` of revision b5a0b68.
+Model and transistors agree to rounding, because the channel on transistors
+is the same cascade of linear two-ports. The row still catches a wrong code,
+port order or corner in the model's inputs. With bit0 and bit1 crossed in the
+top cell (the planted fault of `model_agreement`), the largest gain
+difference was 0.116 dB and the RMS phase difference 9.66 deg at tt (the
+model bench on a patched copy of revision cc6cdd9).
+
+`make model-check` runs the channel's testbench too: a matched VGA behind
+the matched lines and a reflective VGA behind the hand-worked pairs, with a
+contents file whose codes differ from state to state and include words under
+28. Damaged or missing VGA files and contents files must each stop the
+channel model with its own message.
 
 ## Array budget
 
@@ -477,7 +591,7 @@ make test
 | `make trim TRIM_ROUNDS=2 SIM_JOBS=6` | outside CI: each round draws and extracts the cells, simulates every leaf's admittance in both views at the four corners (`trim/`, bench `leaf_ports`), centres the inductors and caps and writes them into `circuits/`; then the chain bench in both views |
 | `make mc VDD=1.08 TEMP=-20` | the chain's 40 fixed-seed mismatch samples at ss and that supply and temperature; prints how many are within 8 degrees RMS phase error and the worst |
 | `make crossings SIM_JOBS=2` | each block's shortest bench at the four corner crossings, and the VGA's start-up, level shifters, noise and steps at those and two crossings of `vcc` alone, outside CI; writes `doc/crossings.md` |
-| `make model-check` | Verilator lint, then the model's self-checking testbench on its known answers and damaged files |
+| `make model-check` | Verilator lint, then the self-checking testbenches of the phase shifter's and the channel's models on their known answers and damaged files |
 | `make budget CORNER=ss` | the model bench at that corner, then the scan loss of its 32 gains and of the specification's limits |
 | `make compression-rank` | the compression bench's small-signal search alone at tt; prints the eight states with the largest combined off swing and their `SWEEP_STATES` list |
 | `make compression-sweep SWEEP_JOBS=8` | input P1dB of all 32 states at tt on the extracted core, outside CI, or of a `SWEEP_STATES=31,30,...` list, on the schematics with `VIEW=schematic`; rewrites `doc/compression_records.md` |
@@ -485,7 +599,8 @@ make test
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/`, from the sign-off runs of both views of the switches, of the compression configuration and of the T and pi cores (reused when their report.json exists) and its own schematic, idle and band runs |
 | `make table` | the chain and `vga_sparams` at tt, then the table's reset contents in `rtl/gain_table_reset.mem` |
 | `make table TABLE_VIEW=merged` | the same on the merged view's chain, then the merged contents in `rtl/gain_table_merged.mem` |
-| `make table-check` | Verilator lint, then the table's self-checking testbench on the RTL and the gate-level netlist |
+| `make table-check` | Verilator lint, then the `gain_table` bench into `build/table/`: the self-checking testbench and the reset test on the RTL and the gate-level netlist, with both contents files |
+| `make table-flow` | the kit's stock OpenROAD flow from the RTL to GDS in `build/table_flow/`, the figures of the `gain_table_flow` bench, then the self-checking testbench and the reset test on the routed netlist |
 | `make table-synth` | the table's gate-level netlist on the kit's cells and its `d_cosim` object in `build/table/` |
 | `make test` | pytest, `make model-check`, `make table-check`, then `signoff run` on every configuration in `signoff/` |
 
@@ -496,14 +611,33 @@ Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). The VGA's supply `vcc` is
 2.0 V at tt, 1.8 V at ss and ss_hot, and 2.2 V at ff.
 
-A whole `.ci/run` took 18 minutes 11 seconds on 8 cores and 79 CPU minutes
+A whole `.ci/run` took 16 minutes 10 seconds on 8 cores and 74.5 CPU minutes
 (user and system time summed over cores), on a fresh clone of revision
-1659933 with an empty HOME on 2026-12-21. The wall time varies between
-machines and with their load, and the CPU time between runs too. The CPU
-time is what bounds a run on a machine with fewer cores, about 40 to 50
-minutes on 2 cores. The largest parts are the 40 mismatch samples of the
-chain, the receive-channel bench in both views, the 20 mismatch samples of
-`vga_steps` and the table's write and read.
+b5a0b68 with an empty HOME on 2026-12-21, with nothing else running on the
+machine. The wall time varies between machines and with their load, and the
+CPU time between runs too. The CPU time is what bounds a run on a machine
+with fewer cores, about 40 to 50 minutes on 2 cores. The largest parts are
+the 40 mismatch samples of the chain, the receive-channel bench in both
+views, the 20 mismatch samples of `vga_steps`, the model bench and the
+table's write and read.
+
+The table logic and the channel model added about 15 CPU minutes, measured
+one corner at a time before they landed:
+
+| addition | CPU time | runs in CI | CPU minutes |
+|---|---|---|---|
+| `gain_table_flow`, the stock flow and its checks | 298 s | once | 5.0 |
+| channel side of the model bench | 71 to 81 s a corner | 4 corners, and 4 more under the crossed-bits fault | about 10 |
+| `gain_table`, the testbenches at RTL and gate level | 6 s | once, and once under its fault | 0.2 |
+
+The runs behind these figures are `signoff sim` of each bench at tt, on
+revisions d20c814 (flow), cc6cdd9 (model, against the bench before it on
+b71e143) and e28656a (logic). The largest CI run seen before this step took
+88.6 CPU minutes, on revision a7dc8f2 and on another machine, where the runs
+here took 79 to 83. A machine as slow as that one would take about 104 CPU
+minutes with these additions, over the 100 minutes that CI is budgeted, so
+the step that draws the VGA's core measures the whole run again before it
+adds its own benches.
 
 ## Sign-off
 
@@ -516,11 +650,13 @@ SIGNOFF PASS is signed off. There are five configurations:
   bench, the VGA's stability, start-up and steps under mismatch
   (`vga_monotonic`, 20 fixed-seed samples at tt), the receive channel's
   flatness rows on the reset contents, the table's write and read in ngspice,
-  and three planted circuit faults: pi180's two high-pass switches on one
-  gate net and resistor, in its schematic and layout, caught by
-  `function_typical`; bit0 and bit1 crossed in the top cell, caught by
-  `model_agreement`; and the VGA's start-up device with its drain cut,
-  caught by `vga_startup`.
+  the table logic's testbenches (`gain_table`) and its stock OpenROAD flow
+  (`gain_table_flow`), the channel model's agreement, and four planted
+  faults: pi180's two high-pass switches on one gate net and resistor, in its
+  schematic and layout, caught by `function_typical`; bit0 and bit1 crossed
+  in the top cell, caught by `model_agreement`; the VGA's start-up device
+  with its drain cut, caught by `vga_startup`; and the table's words taken at
+  the fall of `cs_n` instead of its rise, caught by `table_bench`.
 - `signoff/mobius_vane_schematic.toml`, the compression row with every leaf
   of the phase shifter from its schematic. signoff judges a configuration of
   this kind only with a binding row, so the schematic chain is held there to
@@ -539,22 +675,22 @@ CI prints `signoff/pending`. It holds two `tool:` items (how signoff labels
 the view of its rows, and the finger-by-finger split of its extraction, for
 which the merged view stands in), the VGA's budgets that are still missed,
 with their best figures and the attempts made, and the parts of the receive
-channel that are not built yet: the table logic's OpenROAD flow and planted
-fault, the VGA's layout, the VGA in the model, and the datasheet of the whole
-channel.
+channel that are not built yet: the VGA's layout and the datasheet of the
+whole channel.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file: the five leaf stages, the lumped inductor, the stage wrappers with the phase shifter's top cell, the three VGA blocks, and `vga_stage` with the receive channel's top cell |
-| `rtl/` | the gain table in SystemVerilog, its testbench, the `d_cosim` top, and the reset and merged contents that `make table` writes |
+| `rtl/` | the gain table in SystemVerilog, its synthesis script, its testbench and reset test, the `d_cosim` top, and the reset and merged contents that `make table` writes |
+| `flow/` | the gain table's configuration, constraints and scripts for the kit's stock OpenROAD flow |
 | `layout/` | the klayout.db script that draws the five stage cells, and the picture of all five for the datasheet |
-| `model/` | the real-number SystemVerilog model, its sweep for the model bench and its self-checking testbench |
+| `model/` | the real-number SystemVerilog models of the phase shifter and of the receive channel, their shared two-port package, the sweep for the model bench and the self-checking testbench |
 | `crossings/` | the crossing corners and the two configurations that include them |
 | `records/` | the configuration of the recorded compression runs |
-| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage, the three-T group, the leaves' port admittances for the trim (`leaf_ports`), the VGA's S-parameters, noise, start-up, compression and steps at 60 GHz (`vga_steps`), the level shifters, the receive channel (`rx`) and the table's write and read (`table_rw`) |
-| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet, the netlist reader, the finger merge of the second view, the trim, the VGA's figures (mu, steps, compression, steps under mismatch), the receive-channel bench, the table's contents and generator, and the table bench's stimulus |
+| `benches/` | ngspice testbenches: chain, the chain from 57 to 71 GHz (`chain_band`, read by no row), switching, idle, compression, one deck per stage, the three-T group, the leaves' port admittances for the trim (`leaf_ports`), the VGA's S-parameters, noise, start-up, compression and steps at 60 GHz (`vga_steps`), the level shifters, the VGA stage at the table's codes for the model (`vga_codes`), the receive channel (`rx`) and the table's write and read (`table_rw`) |
+| `mobius_vane/` | measurement code: node voltages to S-parameters, phase and gain error, compression, mismatch count, the model bench, the array budget, the crossing note, the datasheet, the netlist reader, the finger merge of the second view, the trim, the VGA's figures (mu, steps, compression, steps under mismatch), the receive-channel bench, the table's contents and generator, the table bench's stimulus, and the logic's testbench and flow benches |
 | `signoff/` | sign-off configurations, the specification's limits and the pending list |
 | `trim/` | the two configurations of the trim's leaf runs, one for each view of the switches |
 | `tests/` | pytest tests, generated cases and planted faults |

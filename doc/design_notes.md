@@ -1032,3 +1032,110 @@ The first run at tt took 4.8 CPU minutes for 9.1 us.
   the write phase.
 - Fix: `tran 1n ... 0 2n`. The PWL edges are still breakpoints, and the run
   takes 1.2 CPU minutes with the same result.
+
+### Icarus would not copy the contents array
+
+The reset test's first cut copied the contents into its expected words with
+one assignment, which Icarus 13 stopped with "type ... doesn't match the
+context type".
+
+- Cause: Icarus cannot assign a whole unpacked array of a different
+  declaration.
+- Fix: the words are copied one by one.
+
+### The testbenches' shared tasks were not found
+
+Moving the check counters, the count line and the serial frame of the two
+testbenches into one include file stopped Verilator and Icarus with
+"Cannot find include file".
+
+- Cause: neither tool searches the folder of the including file.
+- Fix: both are given `-Irtl`, in the Makefile and in the table bench.
+
+### Timing the serial port against cs_n
+
+The words are clocked by the rise of `cs_n`, and `cs_n` also clears the
+framing flag asynchronously, so neither a false path nor one clock would
+time the port. `cs_n` is a clock of two `clk` periods in the flow's
+constraints, rising and falling halfway between rising edges of `clk`. The
+shift register and the bit count then have half a period to reach the words,
+and the framing flag's release is checked for recovery and removal against
+`clk`. The protocol keeps half a period from the last rising edge to the
+rise of `cs_n`, and we took the same from the fall of `cs_n` to the first
+rising edge, which the testbenches also keep.
+
+Points of the first flow run (`make table-flow`, revision d20c814):
+
+- Each steering line is loaded with 20 fF. A level shifter's input has the
+  gates of a 0.5/0.13 um lv nMOS, a 1/0.13 um lv pMOS and a 4/0.45 um hv
+  nMOS, 11.7 fF of gate area at the kit's oxide thicknesses and 3.7 fF of
+  overlap, rounded up for the input inverter's Miller charge.
+- The kit's Liberty files are used at all three corners. The platform's own
+  copies are an older revision of the same files.
+- Both corners are timed with the flow's one extraction of the routed nets,
+  not with a minimum RC at fast. The fast corner's hold slack of 0.13 ns is
+  therefore a little optimistic.
+- The detailed router skips the `LEF58_ENCLOSURE` rules without a cut class
+  on every via layer (warning DRT-0349), so its DRC count covers the rules
+  that it supports. No KLayout DRC of the block's GDS was run.
+- The flow took the same CPU time on one core as on two (about 300 s), and
+  1.5 minutes longer, so it runs on two.
+
+## Channel model
+
+These notes cover the model of the receive channel (`model/mobius_vane_rx.sv`),
+the package that it shares with the phase shifter's model, and the channel
+side of the model bench.
+
+### Icarus and complex numbers
+
+The first cut of the shared package passed complex numbers as unpacked real
+arrays and kept them in a class. Icarus refused the array ports, and the
+class's real arrays read back one value in every element.
+
+- Cause: Icarus 13 has no unpacked-array ports on tasks and functions, and
+  its class members of real arrays are not reliable.
+- Fix: a complex number is a packed 128-bit vector of two reals' bits, and
+  a matrix a packed 2 by 2 array of them. Icarus also refused variable
+  indices into the packed matrix, so the product is written out element by
+  element.
+
+### $readmemh accepted a damaged contents file
+
+A short, long or garbled contents file only gave a warning, and "3g" was read
+as 03.
+
+- Cause: `$readmemh` is lenient by the standard.
+- Fix: the model scans the file line by line first, with the rules of the
+  table generator's own reader, and only then reads it with `$readmemh`.
+
+### The channel testbench missed a delay on the gain code
+
+A 100 ps delay planted on the gain code went unseen by the first channel
+testbench.
+
+- Cause: its first check came 300 ps after each pin change.
+- Fix: it also checks 1 ps after every change.
+
+### A damaged file passed behind a good one
+
+The loop over damaged files first gave the good VGA file ahead of the
+damaged one, and the model read the good one.
+
+- Cause: the first of two equal plusargs wins.
+- Fix: the damaged file goes first. The loop caught it, because it requires
+  the model to stop with a message.
+
+### Every operating point of the channel starts from scratch
+
+The channel side of the model bench costs about 72 CPU s at tt for 32
+operating points, and the VGA's seven codes 7 s. Each operating point took 64
+Newton iterations after a change of the steering lines and 45 with every
+line low, and an operating point repeated with nothing changed took 45 again
+(ngspice's `rusage` on copies of the bench's decks, revision b5a0b68). On
+the VGA stage alone, without the nodesets of `vga_amp` and `vga_bias`, the
+same points took 250 to 1,430 iterations. ngspice starts every operating
+point from its initial junction voltages and the nodesets, so the order of
+the states does not help. On the channel `noopiter` took 1,000 to 2,300
+iterations a point, and neither looser tolerances nor turning off gmin or
+source stepping changed the count of 64.
