@@ -26,12 +26,6 @@ module gain_table_reset_tb;
   logic [5:0] contents [WORDS];
   logic [5:0] expected [WORDS];
 
-`ifdef GATE_LEVEL
-  gain_table dut (.*);
-`else
-  gain_table #(.RESET_FILE(`CONTENTS_FILE)) dut (.*);
-`endif
-
 `include "gain_table_tb.svh"
 
   // CHECKS

@@ -25,13 +25,6 @@ module gain_table_tb;
   logic [5:0]  reset_words [WORDS];
   logic [5:0]  expected [WORDS];
 
-  // The netlist holds its reset contents as constants and has no parameter.
-`ifdef GATE_LEVEL
-  gain_table dut (.*);
-`else
-  gain_table #(.RESET_FILE(`CONTENTS_FILE)) dut (.*);
-`endif
-
 `include "gain_table_tb.svh"
 
   // CHECKS

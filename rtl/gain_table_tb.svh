@@ -1,4 +1,11 @@
-// Check counters and serial frames shared by the gain table's testbenches.
+// Table instance, check counters and serial frames shared by the gain table's testbenches.
+
+  // The netlist holds its reset contents as constants and has no parameter.
+`ifdef GATE_LEVEL
+  gain_table dut (.*);
+`else
+  gain_table #(.RESET_FILE(`CONTENTS_FILE)) dut (.*);
+`endif
 
   int passed = 0;
   int failed = 0;

@@ -436,7 +436,7 @@ def write_one_point_states(folder, rows=1):
 def test_one_point_states_are_read(tmp_path):
     write_one_point_states(tmp_path)
     frequency, s = read_states(tmp_path, least_rows=1)
-    assert frequency.tolist() == [60e9]
+    assert frequency == pytest.approx([60e9])
     assert s["rx_s21"][17, 0] == pytest.approx(complex(0.267, -0.1))
 
 
