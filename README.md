@@ -351,7 +351,8 @@ meets every constraint.
 | `state` to `steer` (ns, limit 5) | 3.639 | 1.499 |
 
 These figures are from the `gain_table_flow` bench in the `.ci/run` of
-revision b5a0b68 on a fresh clone (2026-12-21), which also found no routing
+revision b5a0b68 on a fresh clone (2026-12-21), timed on the routed layout
+with the flow's own extraction of its wires, which also found no routing
 DRC violation, unrouted net or antenna violation. The routed block has 1024
 standard cells, 208 of them flip-flops, and 5620 fill cells, on a die of
 234.9 um square at 49% utilisation (`doc/gain_table_layout.png`, the flow's
@@ -501,8 +502,12 @@ between model and transistors to at most 0.1 dB.
 | RMS phase difference (deg) | 0.000001 | 0.000000 | 0.000000 | 0.000006 |
 | RMS gain error of the channel, model and transistors alike (dB) | 0.045 | 0.086 | 0.117 | 0.126 |
 
-The figures are from the model bench in the `.ci/run` of revision b5a0b68.
-Model and transistors agree to rounding, because the channel on transistors
+The figures are from the model bench in the `.ci/run` of revision b5a0b68,
+in the signed-off view: the phase shifter's five leaves from the sign-off's
+finger-by-finger extraction with every RF switch on the RF card
+(`rfmode=1`), and the VGA from its schematics at the corner's `vcc` (2.0 V
+at tt, 1.8 V at ss and ss_hot, 2.2 V at ff). The model's two-ports come from
+the same netlists. Model and transistors agree to rounding, because the channel on transistors
 is the same cascade of linear two-ports. The row still catches a wrong code,
 port order or corner in the model's inputs. With bit0 and bit1 crossed in the
 top cell (the planted fault of `model_agreement`), the largest gain

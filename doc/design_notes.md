@@ -1132,7 +1132,9 @@ The channel side of the model bench costs about 72 CPU s at tt for 32
 operating points, and the VGA's seven codes 7 s. Each operating point took 64
 Newton iterations after a change of the steering lines and 45 with every
 line low, and an operating point repeated with nothing changed took 45 again
-(ngspice's `rusage` on copies of the bench's decks, revision b5a0b68). On
+(ngspice's `rusage` on copies of the bench's decks from its run at tt on revision cc6cdd9,
+with the phase shifter's leaves extracted finger by finger on the RF card
+and the VGA from its schematics at 2.0 V `vcc`). On
 the VGA stage alone, without the nodesets of `vga_amp` and `vga_bias`, the
 same points took 250 to 1,430 iterations. ngspice starts every operating
 point from its initial junction voltages and the nodesets, so the order of
