@@ -548,8 +548,8 @@ VGA's schematic that must be settled before its core is drawn.
        logic flow, the channel model and the drawn core.
      - Each step measures its additions on one corner, and the README gives
        CI's CPU time from the largest run seen.
-     - CI's CPU minutes in the README: 74.5 in the fresh-clone run of
-       b5a0b68, with the additions of the table logic and the channel model
+     - CI's CPU minutes in the README: 80.9 at most, in the fresh-clone
+       runs of b5a0b68 and 3f4e3bc, with the additions of the table logic and the channel model
        measured one corner at a time (about 15 CPU minutes) and the
        estimate from the largest run seen.
 

@@ -616,10 +616,12 @@ Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, passives wcs), ss_hot
 (1.08 V, 85 C, wcs) and ff (1.32 V, 85 C, bcs). The VGA's supply `vcc` is
 2.0 V at tt, 1.8 V at ss and ss_hot, and 2.2 V at ff.
 
-A whole `.ci/run` took 16 minutes 10 seconds on 8 cores and 74.5 CPU minutes
+A whole `.ci/run` took 16 minutes 40 seconds on 8 cores and 80.9 CPU minutes
 (user and system time summed over cores), on a fresh clone of revision
-b5a0b68 with an empty HOME on 2026-12-21, with nothing else running on the
-machine. The wall time varies between machines and with their load, and the
+3f4e3bc with an empty HOME on 2026-12-21, with nothing else running on the
+machine. That is the largest of the two runs of this step. The run of
+b5a0b68 took 16 minutes 10 seconds and 74.5 CPU minutes, and both gave the
+same figures to the last printed digit in both views. The wall time varies between machines and with their load, and the
 CPU time between runs too. The CPU time is what bounds a run on a machine
 with fewer cores, about 40 to 50 minutes on 2 cores. The largest parts are
 the 40 mismatch samples of the chain, the receive-channel bench in both
